@@ -1,0 +1,139 @@
+"""Run ngspice decks on the ASAP7 BSIM-CMG models and read back their results."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
+MODEL_FILE = {
+    "tt": f"{PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm",
+    "ss": f"{PDK_ROOT}/asap7/models/ngspice/7nm_SS.pm",
+    "ff": f"{PDK_ROOT}/asap7/models/ngspice/7nm_FF.pm",
+}
+
+# ngspice can abort on a too-small time step and still exit 0
+FATAL = re.compile(
+    r"(timestep too small|simulation\(s\) aborted|doAnalyses: .*abort|"
+    r"Error: |error on line|unknown subckt|could not find|singular matrix|"
+    r"no such vector|Too many iterations)",
+    re.IGNORECASE,
+)
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+MEASURE_FAILED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*failed", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_from_env():
+    """Corner settings as signoff passes them, with tt as the default while designing."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "0.7")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+        "rscale": float(os.environ.get("SIGNOFF_RSCALE", "1.0")),
+        "cscale": float(os.environ.get("SIGNOFF_CSCALE", "1.0")),
+        "seed": os.environ.get("SIGNOFF_SEED") or "1",
+        "header": os.environ.get("SIGNOFF_HEADER"),
+        "netlist": os.environ.get("SIGNOFF_NETLIST"),
+        "dir": os.environ.get("SIGNOFF_DIR"),
+    }
+
+
+def header_lines(corner):
+    """Model and corner lines: signoff's header when given, else our own copy of it."""
+    if corner.get("header"):
+        return [f".include {corner['header']}"]
+    return [
+        f".include {MODEL_FILE[corner['process']]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".param rscale={corner['rscale']}",
+        f".param cscale={corner['cscale']}",
+    ]
+
+
+def netlist_lines(corner, cells, root):
+    """The block subcircuits: signoff's netlist when given, else the files under spice/."""
+    if corner.get("netlist"):
+        return [f".include {corner['netlist']}"]
+    return [f".include {Path(root) / 'spice' / (cell + '.sp')}" for cell in cells]
+
+
+def write_spiceinit(folder):
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+
+def run(deck_text, folder, name="run", timeout=3600):
+    """Run one deck in its folder and return its log; raise on any sign of a failed run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=out,
+            stderr=subprocess.STDOUT,
+            timeout=timeout,
+        )
+    text = log.read_text(errors="replace")
+    bad = FATAL.search(text)
+    if proc.returncode != 0 or bad:
+        reason = bad.group(0) if bad else f"exit code {proc.returncode}"
+        raise SimulationError(f"{deck}: {reason}")
+    return text
+
+
+def measures(log_text, names=None):
+    """Values of .meas and echo lines; a measure that failed in this run is an error."""
+    failed = {m.group(1).lower() for line in log_text.splitlines() if (m := MEASURE_FAILED.match(line))}
+    values = {}
+    for line in log_text.splitlines():
+        m = MEASURE.match(line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    for name in names or []:
+        key = name.lower()
+        if key in failed or key not in values:
+            raise SimulationError(f"measure {name} failed or is missing")
+    return values
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file of the given vector names into arrays keyed by name, with 'time'."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
+    out = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        out[column] = data[:, 2 * index + 1]
+    return out
+
+
+def compose(deck_text, corner, cells, root, folder, params=None, kit_cells=None):
+    """Put models, block subcircuits, kit cells and parameter overrides around a bench deck.
+
+    The deck is a plain ngspice deck with a title line and without models or cells.
+    Overrides go last, so they win over the deck's own .param defaults.
+    """
+    from . import kitcells
+
+    lines = deck_text.rstrip().splitlines()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines = lines[:-1]
+    title, body = lines[0], lines[1:]
+    preamble = header_lines(corner) + netlist_lines(corner, cells, root)
+    if kit_cells:
+        preamble.append(f".include {kitcells.write(folder, kit_cells)}")
+    overrides = [f".param {key}={value}" for key, value in (params or {}).items()]
+    return "\n".join([title] + preamble + body + overrides + [".end"]) + "\n"
