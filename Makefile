@@ -1,0 +1,17 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check test signoff lock
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# LOCK TRANSIENT AT TT
+lock:
+	signoff sim signoff/pesclk.toml loop --corner tt
+	$(PYTHON) benches/plot_lock.py build/signoff/pesclk.sim.loop/spec/loop/tt doc/lock_tt.png

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+requirements and the plan. The first review (R1 to R11) changed the plan. The second (S1
+to S4) came later and was worked through against the blocks as built. Each finding is
+kept with the test or run that covers it, or with the note that its part is not built
+yet. A finding whose part is not built stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Loss of lock stayed armed after first lock, so the first calibration window (2
+       counts from the injector, 6 to 15 from the trial trim) raised it and the
+       sequencer restarted forever. Standby entry raised it too.
+     - breaks the design
+     - Loss of lock is armed only in the locked state, and leaving that state clears
+       lock without raising it. Calibration runs before the first lock.
+     - not built yet (logic bench); rule in doc/logic.rst
+   * - R2
+     - The trim moves the tail current at a fixed vctrl, but the band was searched before
+       calibration, so at ss vctrl ends 20 to 60 mV past its mark during the ramp.
+     - misses ramp rows
+     - Band search again at the final trim. Tuning of at least 15% to either mark, drift
+       at most 8%, centring within half a step.
+     - osc bench prints tune_low_pct and tune_high_pct at each corner; ramp rows not
+       built yet (model)
+   * - R3
+     - At ss the tail M0 kept about 80 mV of Vsd, so 1 + gds0/gm0 rose above the top
+       code and calibration ended at 31 with cal_fail.
+     - misses pushing at ss
+     - M0 keeps at least 150 mV at ss with the injector on. G spans 1.00 to 1.25, with
+       1 + gds0/gm0 in the middle half.
+     - push bench prints gds_gm_m0 and the chosen code at each corner; pushing rows
+   * - R4
+     - A vb0 pole at 400 MHz lags vddo by 2.9 degrees at 20 MHz, and the trim cancels
+       only the in-phase part of the response.
+     - misses pushing_sine
+     - vb0 lags vddo by at most 0.3 degrees at 20 MHz. Its capacitance goes to vddo.
+     - push bench prints the in-phase and quadrature parts at 20 MHz; pushing_sine row
+   * - R5
+     - A 10:1 mirror from Mb0 to M0 multiplies the replica's noise 21 times, 3.9 ps of
+       jitter at ss.
+     - misses jitter at ss
+     - The tail mirrors the replica 2:1, and tail and replica have their own line in
+       the noise budget.
+     - spice/replica.sp sizes; jitter row not built yet (model)
+   * - R6
+     - A whole transistor loop may not settle within the CI budget.
+     - misses the CI aim
+     - Measure the cost of one reference cycle first, and use the specification's two
+       runs where settling would take over 30 minutes a corner.
+     - loop bench log; the CPU figure in README
+   * - R7
+     - At N = 18 one count is 0.22 GHz/V, so the search can stop 0.44 GHz/V from the
+       optimum.
+     - degrades pushing margin
+     - Calibration counts with the divider at 8.
+     - not built yet (logic bench); the divider bench counts ratio 8
+   * - R8
+     - The preset through the pump's buffer carried its offset, about 21 mV at 15 mV a
+       device.
+     - degrades ramp_margin
+     - Preset through a switched pair of 10 kOhm resistors across the rail.
+     - pump bench preset_error_mv over three mismatch seeds
+   * - R9
+     - A search ending at code 0 never measured code 0, so cal_fail was set when the
+       optimum lay between 0 and 1.
+     - false failure flag
+     - Count code 0 once more, and set cal_fail only if G is still too large there.
+     - push bench search (benches/push.py); logic bench not built yet
+   * - R10
+     - The loop table left out the vr pole, the vb0 pole and the divider latency, so the
+       ff bandwidth reached 21 MHz.
+     - misses loop_bandwidth at ff
+     - vr pole above 1 GHz, loop re-centred, model carries both poles and the latency.
+     - osc bench prints vr_pole_ghz; bandwidth rows not built yet (model)
+   * - R11
+     - Port slips: the bias block's vmid had no receiver, the pump had no vmid input, and
+       outbuf's ibias was only in the diagram.
+     - would stop the first netlist
+     - Ports corrected.
+     - spice/pesclk_core.sp elaborates in the loop bench
+   * - S1
+     - Calibration holds vctrl at the preset vmid with the preset left on, and the preset
+       divider sits across vddo. The injector's 10 mV step moves vctrl 5 mV, which the
+       search reads as 2.4 GHz/V of pushing, so the ring ends overcompensated or at code
+       31 with cal_fail. The push bench has no pump, so its rows pass.
+     - misses pushing rows in lock
+     - Preset with the injector off, then release preset and keep hold through the three
+       windows of each step.
+     - pump bench hold_droop_mv and the vctrl move on a 10 mV rail step under hold; the
+       sequence is not built yet (logic bench), rule in doc/logic.rst
+   * - S2
+     - At ss with N = 18, acquisition with UP on most of the time can take the ring to
+       5.5 GHz, past a divider that counts only to 1.1 times band 31 at vmid. The
+       divider then drops edges, the pump rails vctrl, and the PLL hangs.
+     - breaks the design
+     - The divider and outbuf must count right at band 31 with vctrl at the highest level
+       the pump reaches, at every corner. Acquisition gets a timeout that presets and
+       retries.
+     - divider bench div_margin row at every corner; the timeout is not built yet
+       (logic), rule in doc/logic.rst
+   * - S3
+     - A DIV write from 14 to 16 or 18 reacquires at the old band, 14 or 29% off
+       centre, so the loop locks near a mark or never.
+     - loses lock over temperature
+     - Every accepted DIV change runs the band search first, and a change made in standby
+       searches on exit.
+     - not built yet (logic bench cases 14 to 16 and 14 to 18); rule in doc/logic.rst
+   * - S4
+     - A steady frequency error below 1/256 reads 255 or 256 in every window, so lock is
+       set while the output slips a period every 333 cycles.
+     - false lock
+     - A signed running sum of count errors over consecutive windows refuses lock or
+       raises loss of lock at two.
+     - not built yet (logic bench case with a steady 0.3% error); rule in doc/logic.rst
