@@ -1,0 +1,301 @@
+"""Divider count at 4 GHz, its top frequency behind the output buffer, and its margin over the ring."""
+
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pesclk import measure, spice  # noqa: E402
+
+RATIOS = (8, 14, 15, 16, 17, 18)
+BASE_FREQUENCY = 4e9
+SWING = 0.45
+SETTLE_PERIODS = 2
+COUNTED_PERIODS = 8  # at the base frequency
+SWEEP_PERIODS = 4  # at each sweep point
+SWEEP_TOP = 16e9  # twice the ring's top at tt; passing there ends the sweep
+REFINEMENTS = 4  # 9 % resolution from 4 to 16 GHz
+EDGE = 20e-12
+WORKERS = 2
+STEPS_PER_CYCLE = 50
+MAX_STEP = 2e-12  # longer steps abort on the dynamic stages
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+DIVIDER_CELLS = ["divider", "outbuf"]
+RING_CELLS = ["ring", "replica", "bias", "outbuf", "divider"]
+RING_RATIO = 15  # the first stage swallows, as in the loop's fastest count
+RING_PERIODS = 8
+RING_SETTLE = 2e-9
+RING_SLOWEST = 5e9  # sets the run length, so the count still sees its periods at ss
+RING_CYCLES = RING_RATIO * (RING_PERIODS + 2) + 2
+
+
+# RATIO SETTINGS
+
+def ratio_bits(ratio):
+    """ext and p3..p0 for one ratio: 16 + p with ext low, 8 + p2..p0 with ext high."""
+    if isinstance(ratio, bool) or not isinstance(ratio, int):
+        raise ValueError(f"ratio must be a whole number, got {ratio!r}")
+    if 8 <= ratio <= 15:
+        code, ext = ratio - 8, 1
+    elif 16 <= ratio <= 31:
+        code, ext = ratio - 16, 0
+    else:
+        raise ValueError(f"ratio {ratio} is outside 8 to 31")
+    return {"ext": ext, "p3": code >> 3 & 1, "p2": code >> 2 & 1, "p1": code >> 1 & 1, "p0": code & 1}
+
+
+# COUNT CHECKS
+
+def input_counts(input_rises, output_rises):
+    """Input rises within each output period, an output rise closing the period it ends."""
+    inputs = measure._edges("input_rises", input_rises)
+    outputs = measure._edges("output_rises", output_rises)
+    if outputs.size < 2:
+        raise ValueError(f"{outputs.size} output rises, needs 2 for one period")
+    closed = np.searchsorted(inputs, outputs, side="right")
+    return np.diff(closed)
+
+
+def counts_right(input_rises, output_rises, ratio, source_period, periods):
+    """True when the last periods output periods each span ratio input rises and ratio source periods."""
+    ratio = measure._count("ratio", ratio)
+    periods = measure._count("periods", periods)
+    source_period = measure._scalar("source_period", source_period, positive=True)
+    outputs = measure._edges("output_rises", output_rises)
+    inputs = measure._edges("input_rises", input_rises)
+
+    # a divider that stalls or races leaves too few or too many output edges
+    if outputs.size < periods + 1:
+        return False
+    last = outputs[-(periods + 1):]
+    counts = input_counts(inputs, last)
+    spans = np.diff(last) / source_period
+    return bool(np.all(counts == ratio) and np.all(np.abs(spans - ratio) < 0.25))
+
+
+# FREQUENCY SEARCH
+
+def search_top(passes, low, high, refinements):
+    """Highest frequency that passes, by halving the ratio between a passing low and a failing high.
+
+    Returns that frequency and whether high failed; when high passes it is returned unbounded.
+    """
+    low = measure._scalar("low", low, positive=True)
+    high = measure._scalar("high", high, positive=True)
+    refinements = measure._count("refinements", refinements)
+    if high <= low:
+        raise ValueError(f"high {high:g} is not above low {low:g}")
+    if not passes(low):
+        raise ValueError(f"fails at the low end {low:g}")
+    if passes(high):
+        return high, False
+
+    for _ in range(refinements):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low, True
+
+
+# SIMULATION
+
+def time_step(stop, step):
+    """The step shortened until it divides the run length by no whole number.
+
+    A run that ends on a whole number of maximum steps aborts on its last, rounding-sized step.
+    """
+    while abs(stop / step - round(stop / step)) < 0.2:
+        step *= 0.97
+    return step
+
+
+def ring_built(corner):
+    """True when the ring, replica and bias subcircuits are there to simulate."""
+    names = [".subckt " + cell + " " for cell in ("ring", "replica", "bias")]
+    if corner.get("netlist"):
+        text = Path(corner["netlist"]).read_text().lower()
+        return all(name in text for name in names)
+    return all((ROOT / "spice" / f"{cell}.sp").exists() for cell in ("ring", "replica", "bias"))
+
+
+class Bench:
+    def __init__(self):
+        self.corner = spice.corner_from_env()
+        self.folder = Path(self.corner["dir"] or ROOT / "build" / "divider" / self.corner["name"])
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = (ROOT / "benches" / "divider.sp").read_text()
+        self.runs = 0
+
+    def count(self, ratio, frequency, periods):
+        """Simulate one ratio at one input frequency; return whether it counts right and its current."""
+        cycles = ratio * (SETTLE_PERIODS + periods) + 2
+        step = time_step(cycles / frequency, min(MAX_STEP, 1 / (STEPS_PER_CYCLE * frequency)))
+        params = {
+            "freq": f"{frequency:.6g}",
+            "swing": SWING,
+            "edge": f"{min(EDGE, 0.3 / frequency):.4g}",
+            "cycles": cycles,
+            "window": ratio * periods,
+            "step": f"{step:.4g}",
+        }
+        params.update(ratio_bits(ratio))
+        folder = self.folder / f"n{ratio}_{frequency / 1e9:.4f}ghz"
+        folder.mkdir(parents=True, exist_ok=True)
+        text = spice.compose(self.deck, self.corner, DIVIDER_CELLS, ROOT, folder, params, KIT_CELLS)
+        log = spice.run(text, folder)
+        self.runs += 1
+        current = spice.measures(log, ["idiv"])["idiv"]
+
+        waves = spice.read_wrdata(folder / "waves", ["clk_div", "out"])
+        level = 0.5 * self.corner["vdd"]
+        input_rises = measure.crossings(waves["time"], waves["clk_div"], level, "rise")
+        output_rises = measure.crossings(waves["time"], waves["out"], level, "rise")
+        if input_rises.size < 2:
+            return False, current
+        return counts_right(input_rises, output_rises, ratio, 1 / frequency, periods), current
+
+    def all_ratios(self, frequency, periods):
+        """Every ratio at one frequency, two runs at a time; stops starting runs after a miss."""
+        results = {}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            pending = {}
+            queue = list(RATIOS)
+            while queue or pending:
+                missed = any(not ok for ok, _ in results.values())
+                while queue and len(pending) < WORKERS and not missed:
+                    ratio = queue.pop(0)
+                    pending[ratio] = pool.submit(self.count, ratio, frequency, periods)
+                if missed and not pending:
+                    break
+                ratio = next(iter(pending))
+                results[ratio] = pending.pop(ratio).result()
+        return results
+
+    def ring_top(self):
+        """Ring frequency at band 31 and the top of the control range, and the count behind it."""
+        folder = self.folder / "ring_top"
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = RING_SETTLE + RING_CYCLES / RING_SLOWEST
+        step = time_step(stop, MAX_STEP)
+        params = {"stop": f"{stop:.6g}", "step": f"{step:.4g}"}
+        params.update(ratio_bits(RING_RATIO))
+        text = spice.compose(RING_DECK, self.corner, RING_CELLS, ROOT, folder, params, KIT_CELLS)
+        spice.run(text, folder)
+        self.runs += 1
+
+        waves = spice.read_wrdata(folder / "waves", ["outp", "outn", "clk_div", "out"])
+        time_points = waves["time"]
+        kept = time_points >= RING_SETTLE
+        difference = waves["outp"][kept] - waves["outn"][kept]
+        frequency = measure.frequency(time_points[kept], difference, 0.0)
+
+        # count against the ring's own period, measured over the same window
+        level = 0.5 * self.corner["vdd"]
+        input_rises = measure.crossings(time_points[kept], waves["clk_div"][kept], level, "rise")
+        output_rises = measure.crossings(time_points[kept], waves["out"][kept], level, "rise")
+        counted = input_rises.size >= 2 and counts_right(input_rises, output_rises, RING_RATIO, 1 / frequency, RING_PERIODS)
+        return frequency, counted
+
+
+# The ring's outputs feed the buffer and the divider. Diodes stand in for the
+# pump's and the injector's bias inputs, and the kick on the first stage
+# starts the ring from rest.
+RING_DECK = """ring top frequency
+.param vdd=0.7 rscale=1 cscale=1
+.param cwire=0.15f cwire_rr=0.15f
+.param stop=20n step=2.5p
+.param ext=0 p3=0 p2=0 p1=0 p0=0
+.option method=trap klu rshunt=1e12
+vsupply supply 0 {vdd}
+rsupply supply vddo {2*rscale}
+cdecap vddo 0 {100p*cscale}
+vload load 0 {vdd}
+vctrl vctrl 0 {vdd-0.15}
+vext ext 0 {ext*vdd}
+vp3 p3 0 {p3*vdd}
+vp2 p2 0 {p2*vdd}
+vp1 p1 0 {p1*vdd}
+vp0 p0 0 {p0*vdd}
+xbias vddo ibias_cp ibias_rep ibias_inj ibias_buf vddo 0 bias
+xreplica vctrl """ + " ".join(["0"] * 31) + """ ibias_rep vb0 vr vddo 0 replica
+xring vr vddo vddo vddo vddo vddo vddo outp outn vddo 0 ring
+cwp outp 0 {cwire_rr}
+cwn outn 0 {cwire_rr}
+xbuf outp outn vddo ibias_buf clkp clkn clk_div vddo 0 outbuf
+xloadp 0 load clkp loadp INVx4_ASAP7_75t_R
+xloadn 0 load clkn loadn INVx4_ASAP7_75t_R
+cloadp clkp 0 10f
+cloadn clkn 0 10f
+xdiv clk_div vddo p3 p2 p1 p0 ext out vddo 0 divider
+Nfbp fbload out vddo vddo pmos_rvt nfin=2 l=20n
+Nfbn fbload out 0 0 nmos_rvt nfin=3 l=20n
+cfb fbload 0 {cwire}
+Ncp ibias_cp ibias_cp vddo vddo pmos_lvt nfin=1 l=40n
+Ninj ibias_inj ibias_inj 0 0 nmos_lvt nfin=1 l=40n
+.ic v(vddo)={vdd} v(xring.a1)=0 v(xring.b1)=0.4
+.tran {step} {stop} 0 {step} uic
+.control
+run
+wrdata waves v(outp) v(outn) v(clk_div) v(out)
+quit
+.endc
+.end
+"""
+
+
+def main():
+    bench = Bench()
+    figures = {}
+    started = time.time()
+
+    # RATIOS AT THE BASE FREQUENCY
+    base = bench.all_ratios(BASE_FREQUENCY, COUNTED_PERIODS)
+    missing = [ratio for ratio in RATIOS if ratio not in base]
+    errors = sum(not ok for ok, _ in base.values()) + len(missing)
+    figures["ratio_errors"] = errors
+    if errors == 0:
+        loop_currents = [abs(base[ratio][1]) for ratio in RATIOS if ratio >= 14]
+        figures["div_current_ua"] = max(loop_currents) * 1e6
+        figures["div_power_mw"] = max(loop_currents) * bench.corner["vdd"] * 1e3
+
+    # TOP FREQUENCY
+    def passes(frequency):
+        if frequency == BASE_FREQUENCY:
+            return errors == 0
+        results = bench.all_ratios(frequency, SWEEP_PERIODS)
+        return len(results) == len(RATIOS) and all(ok for ok, _ in results.values())
+
+    if errors == 0:
+        fmax, bounded = search_top(passes, BASE_FREQUENCY, SWEEP_TOP, REFINEMENTS)
+        if not bounded:
+            print(f"note: still counting at the top of the sweep, {SWEEP_TOP / 1e9:g} GHz", file=sys.stderr)
+        figures["div_fmax_ghz"] = fmax / 1e9
+        figures["div_fmax_bounded"] = int(bounded)
+
+    # RING TOP AND MARGIN
+    if ring_built(bench.corner):
+        ring, counted = bench.ring_top()
+        figures["ring_top_ghz"] = ring / 1e9
+        figures["ring_top_errors"] = 0 if counted else 1
+        if "div_fmax_ghz" in figures:
+            figures["div_margin"] = figures["div_fmax_ghz"] * 1e9 / ring
+    else:
+        print("note: ring, replica or bias not built, so div_margin is not measured", file=sys.stderr)
+
+    figures["runs"] = bench.runs
+    figures["wall_s"] = time.time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0 if errors == 0 and "div_fmax_ghz" in figures else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,364 @@
+"""Closed loop at one corner: band and gain from ring runs, settling, then the whole loop on transistors."""
+
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pesclk import measure, spice  # noqa: E402
+
+FREF = 250e6
+NDIV = 16
+TARGET = NDIV * FREF
+BANDS = 32
+FIRST_BANDS = (16, 24)
+KVCO_SPAN = 0.05  # either side of vmid
+
+# One reference cycle of the whole transistor loop costs about 25 s of CPU at tt
+# (4 ps steps), so settling from the preset error (over 125 cycles) would take
+# more than 30 minutes. The loop therefore runs in the two-run form.
+FORM = 2
+
+RING_SPAN = 4e-9
+RING_WINDOW = (2e-9, 4e-9)
+RING_STEP = "4p"
+SETTLE_CYCLES = 120
+SETTLE_STEP = "4p"  # 5 ps aborts at reference edges
+START_PHASE = -0.25  # fb a quarter reference period late
+FREE_STOP = 13e-9  # long enough for two regular fb edges after the rails rise
+SILENT = 1e-6  # a reference start beyond the free run
+WHOLE_CYCLES = 30.5  # 30 reference edges after release
+WHOLE_STEP = "4p"
+LEAD = 40e-12  # fb starts this far ahead of its settled place
+LAST = 20
+LOCK_TOLERANCE = 50e-12
+SIGN_CYCLES = 5
+
+RING_CELLS = ["ring", "replica", "bias", "outbuf"]
+SETTLE_CELLS = ["pfd", "cp", "lf", "bias"]
+ALL_CELLS = ["pfd", "cp", "lf", "ring", "replica", "inject", "divider", "bias", "outbuf"]
+CORE = ROOT / "spice" / "pesclk_core.sp"
+LOADS = ["BUFx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+
+
+# MEASUREMENTS
+
+def band_bits(band):
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0..{BANDS - 1}")
+    return {f"band_bit{bit}": (band >> bit) & 1 for bit in range(5)}
+
+
+def predicted_band(first, second, target):
+    """Band whose f(vmid) should be nearest target, taking the period as linear in the code.
+
+    first and second are (band, frequency) pairs; the band capacitors are binary
+    weighted, so the period falls by a fixed step for each code.
+    """
+    (band_a, f_a), (band_b, f_b) = first, second
+    if band_a == band_b:
+        raise ValueError("two different bands are needed")
+    for value in (f_a, f_b, target):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"frequency {value} is not positive")
+    slope = (1 / f_b - 1 / f_a) / (band_b - band_a)
+    if slope >= 0:
+        raise ValueError("frequency does not rise with the band code")
+    band = band_a + (1 / target - 1 / f_a) / slope
+    return int(min(BANDS - 1, max(0, round(band))))
+
+
+def nearest_band(frequencies, target):
+    """The band of a {band: frequency} map whose frequency lies nearest target."""
+    if not frequencies:
+        raise ValueError("no band was measured")
+    for band, value in frequencies.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"band {band} has frequency {value}")
+    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
+
+
+def counts_per_period(fb_edges, clock_edges):
+    """Clock rising edges in each interval between successive fb rising edges."""
+    feedback = np.asarray(fb_edges, dtype=float)
+    clock = np.asarray(clock_edges, dtype=float)
+    if feedback.size < 2:
+        raise ValueError(f"{feedback.size} fb edges, needs at least 2")
+    if clock.size == 0:
+        raise ValueError("no clock edges")
+    if np.any(np.diff(feedback) <= 0) or np.any(np.diff(clock) <= 0):
+        raise ValueError("edges must be strictly increasing")
+    return np.diff(np.searchsorted(clock, feedback))
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean power drawn from a source of voltage vdd whose branch current is given (SPICE sign)."""
+    time_axis = np.asarray(t, dtype=float)
+    drawn = -np.asarray(current, dtype=float)
+    if time_axis.size != drawn.size or time_axis.size < 2:
+        raise ValueError("time and current differ in length or are too short")
+    if not (time_axis[0] <= start < stop <= time_axis[-1]):
+        raise ValueError(f"window {start}..{stop} is outside the record")
+    inside = (time_axis > start) & (time_axis < stop)
+    points = np.concatenate([[start], time_axis[inside], [stop]])
+    samples = np.interp(points, time_axis, drawn)
+    area = np.sum(np.diff(points) * 0.5 * (samples[1:] + samples[:-1]))
+    return float(vdd * area / (stop - start))
+
+
+def correction_is_right(offsets, vctrl_at_edges, settled, cycles):
+    """True when the loop pulls the fb offset back toward its settled value.
+
+    offsets are fb-minus-reference per reference edge (positive when fb lags) and
+    vctrl_at_edges the control voltage at the same edges. A lagging fb must raise
+    vctrl over the first cycles, and the error must be smaller at the end.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    vctrl = np.asarray(vctrl_at_edges, dtype=float)
+    if offsets.size != vctrl.size or offsets.size <= 2 * cycles:
+        raise ValueError("too few edges for the correction check")
+    error = offsets - settled
+    if error[0] == 0:
+        raise ValueError("the run starts with no phase error to correct")
+    moved = vctrl[cycles] - vctrl[0]
+    return bool(moved * error[0] > 0 and abs(np.mean(error[-cycles:])) < abs(error[0]))
+
+
+def release_time(fb_edges, lag, fref):
+    """First reference edge of the whole-loop run: lag after the last free-running fb edge.
+
+    The reference must follow an fb edge: an fb edge left unpaired before the first
+    reference edge is then absorbed, where a lone early reference edge would leave
+    the detector one cycle out of step.
+    """
+    feedback = np.asarray(fb_edges, dtype=float)
+    if feedback.size < 2:
+        raise ValueError(f"{feedback.size} fb edges in the free run, needs 2")
+    period = feedback[-1] - feedback[-2]
+    if abs(period * fref - 1) > 0.05:
+        raise ValueError(f"free-running fb period {period} is far from the reference period")
+    if lag <= 0:
+        raise ValueError(f"the reference must follow fb, lag {lag}")
+    return float(feedback[-1] + lag)
+
+
+# RUNS
+
+def run_deck(text, folder, name):
+    try:
+        return spice.run(text, folder, name)
+    except spice.SimulationError as error:
+        # KLU reports a singular matrix on the first operating-point iteration and
+        # recovers by gmin stepping, so that warning alone does not void a run.
+        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        rest = "\n".join(
+            line for line in log.splitlines() if not line.startswith("Warning: singular matrix")
+        )
+        if not str(error).endswith("singular matrix"):
+            raise
+        other = spice.FATAL.search(rest)
+        if other:
+            raise spice.SimulationError(f"{Path(folder) / name}.sp: {other.group(0)}") from None
+        if "No. of Data Rows" not in log:
+            raise
+        return log
+
+
+def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells):
+    """Compose and run one deck and return its waveforms; halve the step once on a too-small step."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    body = (ROOT / "benches" / deck).read_text()
+    settings = {"vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"]}
+    settings.update(params)
+    for attempt in range(2):
+        text = spice.compose(body, corner, cells, ROOT, folder, params=settings, kit_cells=kit_cells)
+        if deck == "loop_transistor.sp":
+            title, rest = text.split("\n", 1)
+            text = f"{title}\n.include {CORE}\n{rest}"
+        try:
+            run_deck(text, folder, name)
+            break
+        except spice.SimulationError as error:
+            if attempt or "Timestep too small" not in str(error):
+                raise
+            settings["step"] = f"{float(settings['step'].rstrip('p')) / 2:g}p"
+            log(f"{name}: step too small, again at {settings['step']}")
+    data = spice.read_wrdata(folder / f"{Path(deck).stem}.dat", vectors)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{name} ended at {data['time'][-1]}, before {stop}")
+    return data
+
+
+def ring_frequency(corner, folder, band, vtune):
+    name = f"ring_b{band}_{vtune * 1000:.0f}mv"
+    params = {"vtune": f"{vtune:.6f}", "span": RING_SPAN, "step": RING_STEP, **band_bits(band)}
+    data = simulate(
+        "loop_ring.sp", RING_CELLS, corner, Path(folder) / name, "ring", params,
+        ["clk_div", "vr"], RING_SPAN, ["INVx4_ASAP7_75t_R"],
+    )
+    level = corner["vdd"] / 2
+    return measure.frequency(data["time"], data["clk_div"], level, *RING_WINDOW)
+
+
+def fit_oscillator(corner, folder):
+    """Band nearest the target at vmid, its gain and the line through the lock point."""
+    vmid = corner["vdd"] / 2
+    at_vmid = {}
+
+    def measure_bands(bands):
+        bands = [band for band in bands if band not in at_vmid]
+        for band in bands:
+            at_vmid[band] = value = ring_frequency(corner, folder, band, vmid)
+            log(f"band {band}: {value / 1e9:.4f} GHz at vmid")
+
+    measure_bands(FIRST_BANDS)
+    guess = predicted_band(*[(band, at_vmid[band]) for band in FIRST_BANDS], TARGET)
+    measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b < BANDS])
+    band = nearest_band(at_vmid, TARGET)
+    if band in (guess - 1, guess + 1) and 0 < band < BANDS - 1:
+        measure_bands([band - 1, band + 1])
+        band = nearest_band(at_vmid, TARGET)
+
+    low = ring_frequency(corner, folder, band, vmid - KVCO_SPAN)
+    high = ring_frequency(corner, folder, band, vmid + KVCO_SPAN)
+    kvco = (high - low) / (2 * KVCO_SPAN)
+    if not kvco > 0:
+        raise ValueError(f"ring gain {kvco} Hz/V is not positive")
+    lock = vmid + (TARGET - at_vmid[band]) / kvco
+    at_lock = ring_frequency(corner, folder, band, lock)
+    return {
+        "band": band,
+        "f_vmid": at_vmid[band],
+        "kvco": kvco,
+        "vlock": lock,
+        "f0": at_lock + kvco * (vmid - lock),
+    }
+
+
+def settle(corner, folder, oscillator):
+    params = {
+        "cycles": SETTLE_CYCLES,
+        "step": SETTLE_STEP,
+        "f0": f"{oscillator['f0']:.6e}",
+        "kvco": f"{oscillator['kvco']:.6e}",
+        "ndiv": NDIV,
+        "vstart": f"{oscillator['vlock']:.6f}",
+        "phase_start": START_PHASE,
+    }
+    return simulate(
+        "loop_behavioural.sp", SETTLE_CELLS, corner, Path(folder) / "settle", "settle", params,
+        ["ref", "fb", "vctrl", "nz", "phase", "supply"], SETTLE_CYCLES / FREF, ["BUFx2_ASAP7_75t_R"],
+    )
+
+
+def whole_loop(corner, folder, oscillator, vstart, nzstart, tref, release, stop, name):
+    params = {
+        "stop": f"{stop:.6e}",
+        "release": f"{release:.6e}",
+        "tref": f"{tref:.6e}",
+        "vstart": f"{vstart:.6f}",
+        "nzstart": f"{nzstart:.6f}",
+        "step": WHOLE_STEP,
+        **band_bits(oscillator["band"]),
+    }
+    return simulate(
+        "loop_transistor.sp", ALL_CELLS, corner, Path(folder) / name, name, params,
+        ["ref", "fb", "vctrl", "clk_div", "up", "dn", "supply"], stop, LOADS,
+    )
+
+
+def edges(data, name, level):
+    return measure.crossings(data["time"], data[name], level, "rise")
+
+
+# REPORT
+
+LOG_LINES = []
+
+
+def log(text):
+    LOG_LINES.append(text)
+    print(text, file=sys.stderr)
+
+
+def main():
+    corner = spice.corner_from_env()
+    folder = Path(corner["dir"] or ROOT / "build" / "loop" / corner["name"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    level = corner["vdd"] / 2
+    log(f"corner {corner['name']}, form {FORM}: settling on the behavioural oscillator, then the whole loop")
+    started = time.time()
+
+    oscillator = fit_oscillator(corner, folder)
+    log(
+        f"band {oscillator['band']}, f(vmid) {oscillator['f_vmid'] / 1e9:.4f} GHz, "
+        f"Kvco {oscillator['kvco'] / 1e9:.3f} GHz/V, lock near {oscillator['vlock']:.4f} V"
+    )
+
+    # settling run
+    first = settle(corner, folder, oscillator)
+    ref, fb = edges(first, "ref", level), edges(first, "fb", level)
+    settled = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
+    settled_phase = measure.static_phase(ref, fb, 1 / FREF, LAST)
+    vstart, nzstart = float(first["vctrl"][-1]), float(first["nz"][-1])
+    log(f"settling run: locked {int(settled)}, static phase {settled_phase * 1e12:.2f} ps, vctrl {vstart:.4f} V")
+
+    # whole loop, free-running start to find the fb edges
+    tick = time.time()
+    free = whole_loop(corner, folder, oscillator, vstart, nzstart, SILENT, SILENT, FREE_STOP, "free")
+    free_cost = (time.time() - tick) / (FREE_STOP * FREF)
+    tref = release_time(edges(free, "fb", level), LEAD - settled_phase, FREF)
+
+    # whole loop started in lock, fb leading, pump held over the first reference edge
+    release = tref + 0.5 / FREF
+    whole_stop = tref + WHOLE_CYCLES / FREF
+    second = whole_loop(corner, folder, oscillator, vstart, nzstart, tref, release, whole_stop, "whole")
+    t = second["time"]
+    ref, fb = edges(second, "ref", level), edges(second, "fb", level)
+    ref, fb = ref[ref > release], fb[fb > release - 0.5 / FREF]
+    offsets = measure.edge_offsets(ref, fb, 1 / FREF)
+    counts = counts_per_period(fb[fb > release], edges(second, "clk_div", level))
+    right_count = bool(np.all(counts == NDIV))
+    vctrl_at_edges = np.interp(ref, t, second["vctrl"])
+    right_sign = correction_is_right(offsets, vctrl_at_edges, settled_phase, SIGN_CYCLES)
+    held = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
+    log(
+        f"whole loop: {counts.size} fb periods of {sorted(set(counts.tolist()))} ring cycles, "
+        f"first offset {offsets[0] * 1e12:.2f} ps, last {offsets[-1] * 1e12:.2f} ps, "
+        f"correction right {int(right_sign)}, held {int(held)}"
+    )
+
+    window = (ref[-LAST - 1], ref[-1])
+    spur = measure.reference_spur_dbc(t, second["vctrl"], FREF, oscillator["kvco"], *window)
+    power = mean_power(t, second["supply"], corner["vdd"], *window)
+    static_phase = measure.static_phase(ref, fb, 1 / FREF, LAST)
+    locked = settled and right_count and right_sign and held
+    cycles = SETTLE_CYCLES + (FREE_STOP + whole_stop) * FREF
+    log(f"CPU {free_cost:.1f} s per reference cycle of the whole loop, {time.time() - started:.0f} s in all")
+    (folder / "loop.log").write_text("\n".join(LOG_LINES) + "\n")
+
+    print(f"form = {FORM}")
+    print(f"locked = {int(locked)}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"static_phase_ps = {static_phase * 1e12:.2f}")
+    print(f"settle_static_phase_ps = {settled_phase * 1e12:.2f}")
+    print(f"cycles = {cycles:.1f}")
+    print(f"band = {oscillator['band']}")
+    print(f"kvco_ghz_v = {oscillator['kvco'] / 1e9:.3f}")
+    print(f"f_vmid_ghz = {oscillator['f_vmid'] / 1e9:.4f}")
+    print(f"vctrl_lock = {vstart:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,214 @@
+"""Phase detector: dead zone, reset pulse and output skew over a swept feedback phase."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pesclk import measure, spice  # noqa: E402
+
+CELLS = ["pfd"]
+KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
+DECK = ROOT / "benches" / "pfd.sp"
+COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "up_switch", "dnb_switch"]
+WORKERS = 2
+
+FREF = 250e6
+PERIOD = 1 / FREF
+TREF = 1e-9  # first reference edge
+
+# feedback phase of the first cycle, its change per cycle, and the cycle count
+SWEEPS = {
+    "fine": (-1e-12, 0.5e-12, 5),
+    "wide": (-60e-12, 40e-12, 4),
+}
+SMALL = 2e-12  # local gain is read inside this phase error
+LARGE = 15e-12  # large-signal gain is read beyond it
+LOW_GAIN = 0.5  # share of the large-signal gain below which the output is dead
+ZERO = 0.25e-12  # the zero-phase cycle must lie this close to zero
+
+
+# PER-CYCLE FIGURES
+
+def high_time(t, v, level, start, stop):
+    """Time that v spends at or above level between start and stop."""
+    time = np.asarray(t, dtype=float)
+    value = np.asarray(v, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise ValueError("waveform is missing or its vectors differ in length")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start}..{stop} is empty or outside the record")
+    edges = measure.crossings(time, value, level, "both")
+    edges = edges[(edges > start) & (edges < stop)]
+    bounds = np.concatenate([[start], edges, [stop]])
+    spans = np.diff(bounds)
+    high_at_start = np.interp(start, time, value) >= level
+    return float(np.sum(spans[0::2] if high_at_start else spans[1::2]))
+
+
+def cycle_windows(ref_edges, period):
+    """One window per reference edge, from a quarter period before it to three quarters after."""
+    edges = np.asarray(ref_edges, dtype=float)
+    if edges.size == 0:
+        raise ValueError("no reference edges")
+    return [(edge - period / 4, edge + 3 * period / 4) for edge in edges]
+
+
+def cycle_figures(wave, level, period):
+    """Phase error and the UP and DN times at the pump switches for every whole cycle."""
+    time = wave["time"]
+    ref_edges = measure.crossings(time, wave["ref"], level, "rise")
+    fb_edges = measure.crossings(time, wave["fb"], level, "rise")
+    ref_edges = ref_edges[(ref_edges - period / 4 >= time[0]) & (ref_edges + 3 * period / 4 <= time[-1])]
+    if ref_edges.size == 0:
+        raise ValueError("no whole reference cycle in the record")
+    phase = measure.edge_offsets(ref_edges, fb_edges, period)
+    up_on = -wave["up_switch"]  # the up switch is a PMOS, on while its gate is low
+    up, dn = [], []
+    for start, stop in cycle_windows(ref_edges, period):
+        up.append(high_time(time, up_on, -level, start, stop))
+        dn.append(high_time(time, wave["dnb_switch"], level, start, stop))
+    return ref_edges, phase, np.array(up), np.array(dn)
+
+
+# DEAD ZONE
+
+def large_signal_gain(phase, net, large):
+    """Slope of net output against phase error over the cycles beyond large on both sides."""
+    phase = np.asarray(phase, dtype=float)
+    net = np.asarray(net, dtype=float)
+    if phase.size != net.size:
+        raise ValueError("phase and net output differ in length")
+    wide = np.abs(phase) >= large
+    if not (np.any(phase[wide] > 0) and np.any(phase[wide] < 0)):
+        raise ValueError("the large-signal gain needs cycles beyond the limit on both sides")
+    slope = np.polyfit(phase[wide], net[wide], 1)[0]
+    if not slope > 0:
+        raise ValueError(f"net output falls as the feedback lags (gain {slope})")
+    return float(slope)
+
+
+def dead_zone(phase, net, small, large, low_gain=LOW_GAIN):
+    """Total width of the phase intervals inside small where the local gain is below low_gain
+    of the large-signal gain.
+
+    The local gain is the slope between neighbouring phases, so a flat or falling stretch of
+    the net output counts with the width of the interval that holds it.
+    """
+    phase = np.asarray(phase, dtype=float)
+    net = np.asarray(net, dtype=float)
+    if phase.size != net.size or not np.all(np.isfinite(phase)) or not np.all(np.isfinite(net)):
+        raise ValueError("phase and net output must be finite and of equal length")
+    gain = large_signal_gain(phase, net, large)
+
+    near = np.abs(phase) <= small
+    order = np.argsort(phase[near])
+    x, y = phase[near][order], net[near][order]
+    if x.size < 3 or not (x[0] < 0 < x[-1]):
+        raise ValueError("the sweep needs at least three phases around zero on both sides")
+    width = np.diff(x)
+    if np.any(width <= 0):
+        raise ValueError("two cycles share one phase error")
+    local = np.diff(y) / width
+    return float(np.sum(width[local < low_gain * gain])), gain
+
+
+def zero_cycle(phase, tolerance=ZERO):
+    """Index of the cycle nearest zero phase error, which must lie within tolerance."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size == 0:
+        raise ValueError("no cycles")
+    index = int(np.argmin(np.abs(phase)))
+    if abs(phase[index]) > tolerance:
+        raise ValueError(f"no cycle within {tolerance} of zero phase (nearest {phase[index]})")
+    return index
+
+
+def turn_on_skew(wave, level, start, stop):
+    """Turn-on of the up switch minus that of the down switch inside one window."""
+    time = wave["time"]
+    up_on = measure.crossings(time, wave["up_switch"], level, "fall")
+    dn_on = measure.crossings(time, wave["dnb_switch"], level, "rise")
+    up_on = up_on[(up_on > start) & (up_on < stop)]
+    dn_on = dn_on[(dn_on > start) & (dn_on < stop)]
+    if up_on.size != 1 or dn_on.size != 1:
+        raise ValueError("each switch must turn on once in the zero-phase cycle")
+    return float(up_on[0] - dn_on[0])
+
+
+def complement_skew(wave, level, start, stop):
+    """Worst time between the crossings of each output and its complement inside one window."""
+    time = wave["time"]
+    worst = []
+    for true, bar in (("up", "upb"), ("dn", "dnb")):
+        a = measure.crossings(time, wave[true], level, "both")
+        b = measure.crossings(time, wave[bar], level, "both")
+        a = a[(a > start) & (a < stop)]
+        b = b[(b > start) & (b < stop)]
+        if a.size != 2 or b.size != 2:
+            raise ValueError(f"{true} and {bar} must each switch twice in the zero-phase cycle")
+        worst.append(measure.worst(a - b))
+    return float(measure.worst(worst))
+
+
+# RUNS
+
+def run_sweep(corner, name, folder):
+    offset, step, cycles = SWEEPS[name]
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    params = {"fref": FREF, "tref": TREF, "offset": offset, "step": step, "cycles": cycles}
+    text = spice.compose(DECK.read_text(), corner, CELLS, ROOT, work, params, KIT_CELLS)
+    spice.run(text, work, name="pfd")
+    wave = spice.read_wrdata(work / "pfd.dat", COLUMNS)
+    if wave["time"][-1] < TREF + (cycles + 0.5) * PERIOD - 1e-12:
+        raise spice.SimulationError(f"{name}: the run stopped at {wave['time'][-1]}")
+    return wave
+
+
+def main():
+    corner = spice.corner_from_env()
+    folder = Path(corner["dir"] or ROOT / "build" / "pfd" / corner["name"]).resolve()
+    level = corner["vdd"] / 2
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(run_sweep, corner, name, folder) for name in SWEEPS}
+        waves = {name: job.result() for name, job in jobs.items()}
+
+    phase, up, dn = [], [], []
+    for name, wave in waves.items():
+        _, cycle_phase, cycle_up, cycle_dn = cycle_figures(wave, level, PERIOD)
+        if cycle_phase.size != SWEEPS[name][2]:
+            raise ValueError(f"{name}: {cycle_phase.size} cycles, expected {SWEEPS[name][2]}")
+        phase.append(cycle_phase)
+        up.append(cycle_up)
+        dn.append(cycle_dn)
+    phase, up, dn = np.concatenate(phase), np.concatenate(up), np.concatenate(dn)
+    net = up - dn
+    for p, u, d in sorted(zip(phase, up, dn)):
+        print(f"# phase {p * 1e12:8.2f} ps  up {u * 1e12:7.2f} ps  dn {d * 1e12:7.2f} ps", file=sys.stderr)
+
+    zone, gain = dead_zone(phase, net, SMALL, LARGE)
+
+    fine = waves["fine"]
+    ref_edges, fine_phase, fine_up, fine_dn = cycle_figures(fine, level, PERIOD)
+    index = zero_cycle(fine_phase)
+    start, stop = cycle_windows(ref_edges, PERIOD)[index]
+
+    print(f"dead_zone_ps = {zone * 1e12:.3f}")
+    print(f"reset_pulse_ps = {min(fine_up[index], fine_dn[index]) * 1e12:.2f}")
+    print(f"up_dn_skew_ps = {turn_on_skew(fine, level, start, stop) * 1e12:.2f}")
+    print(f"complement_skew_ps = {complement_skew(fine, level, start, stop) * 1e12:.2f}")
+    print(f"gain = {gain:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"pfd: {error}", file=sys.stderr)
+        sys.exit(1)

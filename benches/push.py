@@ -1,0 +1,279 @@
+"""Supply pushing of ring and replica after the calibration's trim, over three mismatch seeds."""
+
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pesclk import measure, spice  # noqa: E402
+
+CELLS = ["ring", "replica", "inject", "bias"]
+MISMATCHED = ("ring", "replica", "inject")
+COLUMNS = ["v(outp)", "v(vr)", "v(vddo)", "@n.xrep.n0[gm]", "@n.xrep.n0[gds]"]
+SEEDS = (1, 2, 3)
+SIGMA = 0.015             # V, threshold offset per device
+BITS = 5
+TOP_CODE = 2 ** BITS - 1
+START_CODE = 16           # trim code before calibration
+BAND_TARGET = 4.0e9
+
+START = 2.5e-9            # start-up before the first window
+WINDOW = 3.0e-9           # counting window
+SETTLE = 1.0e-9           # after the injector switches
+STEP_SETTLE = 2.0e-9      # after the rail step
+STEP = 0.010              # V on the rail source
+RIPPLE = 0.005            # V amplitude, 10 mVpp
+RIPPLE_FREQUENCY = 20e6
+RIPPLE_PERIODS = 2
+BAND_START = 2.0e-9
+BAND_WINDOW = 1.5e-9
+TAIL = 13e-12             # keeps the last window inside the record
+# Cycle frequencies sit at cycle midpoints, so a record of them ends half a cycle
+# before the run does; the sine run goes on past its window for that reason.
+
+
+# CALIBRATION RULE
+
+def three_window_delta(f_off1, f_on, f_off2):
+    """Injector-on frequency less the mean of the two off windows, which cancels a linear drift."""
+    for name, value in (("f_off1", f_off1), ("f_on", f_on), ("f_off2", f_off2)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} is not a positive frequency: {value!r}")
+    return f_on - 0.5 * (f_off1 + f_off2)
+
+
+def calibrate(delta_at, bits=BITS):
+    """Five-step sign search of the trim code; returns code, cal_fail and the trials.
+
+    The injector lowers the rail. When f falls with it (delta < 0) G is too small and the
+    bit is kept. A search ending at the top with its last decision pointing up fails; one
+    ending at 0 counts code 0 once more and fails only if G is still too large there.
+    """
+    code, trials, kept = 0, [], False
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        delta = delta_at(trial)
+        trials.append((trial, delta))
+        kept = delta < 0
+        if kept:
+            code = trial
+    top = 2 ** bits - 1
+    cal_fail = int(code == top and kept)
+    if code == 0:
+        delta = delta_at(0)
+        trials.append((0, delta))
+        cal_fail = int(delta > 0)
+    return code, cal_fail, trials
+
+
+def band_search(frequency_at, target, bits=BITS):
+    """Highest band whose frequency does not pass target, by successive approximation."""
+    band = 0
+    for bit in reversed(range(bits)):
+        trial = band | (1 << bit)
+        if frequency_at(trial) <= target:
+            band = trial
+    return band
+
+
+# RESPONSES
+
+def sine_response(t_freq, freq, t_rail, rail, frequency, start, stop):
+    """Complex frequency response to the rail ripple in Hz/V, phase taken from the rail itself."""
+    f_in, f_quad = measure.tone(t_freq, freq, frequency, start, stop)
+    v_in, v_quad = measure.tone(t_rail, rail, frequency, start, stop)
+    rail_phasor = complex(v_in, -v_quad)
+    if abs(rail_phasor) < 1e-6:
+        raise ValueError(f"rail ripple of {abs(rail_phasor)} V at the tone frequency is too small to read")
+    return complex(f_in, -f_quad) / rail_phasor
+
+
+def step_pushing(t_freq, freq, t_rail, rail, t_step, settle, window):
+    """Settled frequency change over settled rail change, GHz/V."""
+    delta_f = measure.step_response(t_freq, freq, t_step, settle, window)
+    delta_v = measure.step_response(t_rail, rail, t_step, settle, window)
+    if abs(delta_v) < 1e-4:
+        raise ValueError(f"rail moved only {delta_v} V at the step")
+    return measure.pushing_ghz_per_v(delta_f, delta_v)
+
+
+# NETLIST WITH MISMATCH
+
+def block_text(corner):
+    if corner.get("netlist"):
+        return Path(corner["netlist"]).read_text()
+    return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+
+
+def with_mismatch(text, seed, sigma=SIGMA, blocks=MISMATCHED):
+    """Block netlist with a delvtrand drawn for every device of the named blocks, in netlist order."""
+    rng = np.random.default_rng(seed)
+    out, inside, count = [], None, 0
+    for line in text.splitlines():
+        head = line.split()
+        keyword = head[0].lower() if head else ""
+        if keyword == ".subckt":
+            inside = head[1].lower()
+        elif keyword == ".ends":
+            inside = None
+        elif inside in blocks and keyword.startswith("n"):
+            code = line.split("$")[0].rstrip()
+            if "delvtrand" in code.lower():
+                raise ValueError(f"device already carries a delvtrand: {line}")
+            line = f"{code} delvtrand={rng.normal(0.0, sigma):.6f}"
+            count += 1
+        out.append(line)
+    if count == 0:
+        raise ValueError("no device of the mismatched blocks was found")
+    return "\n".join(out) + "\n", count
+
+
+# RUNS
+
+class Seed:
+    def __init__(self, deck, corner, folder, seed):
+        self.deck, self.seed = deck, seed
+        self.folder = (Path(folder) / f"seed{seed}").resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text, self.devices = with_mismatch(block_text(corner), seed)
+        netlist = self.folder / "blocks.sp"
+        netlist.write_text(text)
+        self.corner = dict(corner, netlist=str(netlist))
+        self.vdd = corner["vdd"]
+        self.runs = 0
+
+    def simulate(self, name, params):
+        params = {key: f"{value:.6g}" if isinstance(value, float) else str(value) for key, value in params.items()}
+        where = self.folder / name
+        text = spice.compose(self.deck, self.corner, CELLS, ROOT, where, params=params)
+        spice.run(text, where, name="push")
+        self.runs += 1
+        return spice.read_wrdata(where / "push.dat", COLUMNS)
+
+    @staticmethod
+    def frequency(data, start, stop):
+        time = data["time"]
+        inside = (time >= start) & (time <= stop)
+        level = 0.5 * float(np.mean(data["v(vr)"][inside]))
+        return measure.frequency(time, data["v(outp)"], level, start, stop)
+
+    @staticmethod
+    def cycles(data):
+        time = data["time"]
+        level = 0.5 * float(np.mean(data["v(vr)"][time > START]))
+        return measure.cycle_frequency(time, data["v(outp)"], level)
+
+    @staticmethod
+    def mean(data, column, start, stop):
+        inside = (data["time"] >= start) & (data["time"] <= stop)
+        if not np.any(inside):
+            raise ValueError(f"no samples of {column} between {start} and {stop}")
+        return float(np.mean(data[column][inside]))
+
+    def band_frequency(self, band):
+        stop = BAND_START + BAND_WINDOW
+        data = self.simulate(f"band{band:02d}", {"band": band, "code": START_CODE, "tstop": stop + TAIL})
+        return self.frequency(data, BAND_START, stop)
+
+    def delta(self, code):
+        on = START + WINDOW
+        off = on + SETTLE + WINDOW
+        stop = off + SETTLE + WINDOW
+        data = self.simulate(f"trim{code:02d}_{self.runs}", {
+            "band": self.band, "code": code, "ton": on, "toff": off, "tstop": stop + TAIL})
+        f_off1 = self.frequency(data, START, on)
+        f_on = self.frequency(data, on + SETTLE, off)
+        f_off2 = self.frequency(data, off + SETTLE, stop)
+        return three_window_delta(f_off1, f_on, f_off2)
+
+    def step(self, code, tag):
+        t_step = START + WINDOW
+        inject_on = t_step + STEP_SETTLE + WINDOW
+        stop = inject_on + SETTLE + WINDOW / 3
+        data = self.simulate(f"step{tag}", {
+            "band": self.band, "code": code, "tstep": t_step, "dstep": STEP,
+            "ton": inject_on, "toff": 1.0, "tstop": stop + TAIL})
+        t_cycle, f_cycle = self.cycles(data)
+        pushing = step_pushing(t_cycle, f_cycle, data["time"], data["v(vddo)"], t_step, STEP_SETTLE, WINDOW)
+        gm = self.mean(data, "@n.xrep.n0[gm]", START, t_step)
+        gds = self.mean(data, "@n.xrep.n0[gds]", START, t_step)
+        vsd_on = self.mean(data, "v(vddo)", inject_on + SETTLE, stop) - self.mean(data, "v(vr)", inject_on + SETTLE, stop)
+        vr = self.mean(data, "v(vr)", START, t_step)
+        return pushing, 1 + gds / gm, vsd_on, vr
+
+    def sine(self, code):
+        start = START + SETTLE
+        stop = start + RIPPLE_PERIODS / RIPPLE_FREQUENCY
+        data = self.simulate("sine", {
+            "band": self.band, "code": code, "ripple": RIPPLE, "fripple": RIPPLE_FREQUENCY,
+            "tsine": START, "tstop": stop + SETTLE})
+        t_cycle, f_cycle = self.cycles(data)
+        return sine_response(t_cycle, f_cycle, data["time"], data["v(vddo)"], RIPPLE_FREQUENCY, start, stop)
+
+    def measure_all(self):
+        self.band = band_search(self.band_frequency, BAND_TARGET)
+        code, cal_fail, trials = calibrate(self.delta)
+        step, gds_gm, vsd_on, vr = self.step(code, "trimmed")
+        untrimmed, _, _, _ = self.step(0, "untrimmed")
+        response = self.sine(code)
+        return {
+            "band": self.band, "code": code, "cal_fail": cal_fail, "trials": trials,
+            "step_ghz_v": step, "untrimmed_ghz_v": untrimmed,
+            "sine_ghz_v": abs(response) / 1e9, "sine_i_ghz_v": response.real / 1e9,
+            "sine_q_ghz_v": response.imag / 1e9, "gds_gm_m0": gds_gm,
+            "m0_vsd_inject_v": vsd_on, "vr_v": vr,
+        }
+
+
+def summary(results):
+    """Worst figures over the seeds; code is that of the seed with the worst trimmed step."""
+    if not results:
+        raise ValueError("no seed gave results")
+    figures = {}
+    for name in ("step_ghz_v", "sine_ghz_v", "sine_i_ghz_v", "sine_q_ghz_v", "untrimmed_ghz_v"):
+        figures[name] = measure.worst([result[name] for result in results])
+
+    # the rows bound the size of the pushing, whichever its sign
+    figures["step_signed_ghz_v"] = figures["step_ghz_v"]
+    figures["untrimmed_signed_ghz_v"] = figures["untrimmed_ghz_v"]
+    figures["step_ghz_v"] = abs(figures["step_ghz_v"])
+    figures["untrimmed_ghz_v"] = abs(figures["untrimmed_ghz_v"])
+    figures["gds_gm_m0"] = max(result["gds_gm_m0"] for result in results)
+    figures["m0_vsd_inject_v"] = min(result["m0_vsd_inject_v"] for result in results)
+    worst_seed = max(results, key=lambda result: abs(result["step_ghz_v"]))
+    figures["code"] = worst_seed["code"]
+    figures["cal_fail"] = max(result["cal_fail"] for result in results)
+    return figures
+
+
+def main():
+    corner = spice.corner_from_env()
+    folder = Path(corner["dir"] or ROOT / "build" / "push" / corner["name"])
+    deck = (ROOT / "benches" / "push.sp").read_text()
+    seeds = [Seed(deck, corner, folder, seed) for seed in SEEDS]
+
+    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+        results = list(pool.map(lambda seed: seed.measure_all(), seeds))
+
+    for name, value in summary(results).items():
+        print(f"{name} = {value:.6g}")
+    for seed, result in zip(SEEDS, results):
+        for name in ("band", "code", "cal_fail", "step_ghz_v", "untrimmed_ghz_v", "sine_ghz_v",
+                     "sine_i_ghz_v", "sine_q_ghz_v", "gds_gm_m0", "m0_vsd_inject_v", "vr_v"):
+            print(f"{name}_seed{seed} = {result[name]:.6g}")
+        for trial, delta in result["trials"]:
+            print(f"trial_seed{seed}_code{trial:02d}_delta_mhz = {delta / 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"push: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,221 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+divider = load("divider")
+outbuf = load("outbuf")
+
+PERIOD = 250e-12
+
+
+def clock(cycles, period=PERIOD, start=0.1e-12):
+    return start + period * np.arange(cycles)
+
+
+def divided(inputs, ratios, delay=30e-12):
+    """Output rises a fixed delay after every ratio-th input rise, ratios taken in turn."""
+    rises, index, turn = [], 0, 0
+    while index < inputs.size:
+        rises.append(inputs[index] + delay)
+        index += ratios[turn % len(ratios)]
+        turn += 1
+    return np.array(rises)
+
+
+# RATIO SETTINGS
+
+@pytest.mark.parametrize(
+    "ratio, bits",
+    [
+        (8, (1, 0, 0, 0, 0)),
+        (14, (1, 0, 1, 1, 0)),
+        (15, (1, 0, 1, 1, 1)),
+        (16, (0, 0, 0, 0, 0)),
+        (17, (0, 0, 0, 0, 1)),
+        (18, (0, 0, 0, 1, 0)),
+        (31, (0, 1, 1, 1, 1)),
+    ],
+)
+def test_ratio_bits(ratio, bits):
+    settings = divider.ratio_bits(ratio)
+    assert tuple(settings[key] for key in ("ext", "p3", "p2", "p1", "p0")) == bits
+
+
+@pytest.mark.parametrize("ratio", [7, 32, 14.0, True, "16", None])
+def test_ratio_bits_refuses(ratio):
+    with pytest.raises(ValueError):
+        divider.ratio_bits(ratio)
+
+
+# INPUT COUNTS
+
+def test_input_counts_steady():
+    inputs = clock(200)
+    counts = divider.input_counts(inputs, divided(inputs, [16]))
+    assert counts.size >= 8
+    assert np.all(counts == 16)
+
+
+def test_input_counts_keeps_order():
+    inputs = clock(300)
+    assert list(divider.input_counts(inputs, divided(inputs, [15, 17]))[:4]) == [15, 17, 15, 17]
+    assert list(divider.input_counts(inputs, divided(inputs, [17, 15]))[:4]) == [17, 15, 17, 15]
+
+
+@pytest.mark.parametrize(
+    "inputs, outputs",
+    [
+        (None, [1e-9, 2e-9]),
+        ([0.0, 1e-10, 2e-10], None),
+        ([0.0, 1e-10, 2e-10], [1e-9]),
+        ([0.0, 2e-10, 1e-10], [1e-9, 2e-9]),
+        ([0.0, float("nan"), 2e-10], [1e-9, 2e-9]),
+        ([0.0, 1e-10, 2e-10], "garbled"),
+    ],
+)
+def test_input_counts_refuses(inputs, outputs):
+    with pytest.raises(ValueError):
+        divider.input_counts(inputs, outputs)
+
+
+# COUNT CHECK
+
+def test_counts_right_exact():
+    inputs = clock(200)
+    assert divider.counts_right(inputs, divided(inputs, [16]), 16, PERIOD, 8)
+
+
+def test_counts_right_wrong_ratio():
+    inputs = clock(200)
+    outputs = divided(inputs, [16])
+    assert not divider.counts_right(inputs, outputs, 17, PERIOD, 8)
+    assert not divider.counts_right(inputs, outputs, 8, PERIOD, 8)
+
+
+def test_counts_right_one_short_period():
+    inputs = clock(200)
+    outputs = divided(inputs, [16] * 9 + [15])
+    assert not divider.counts_right(inputs, outputs, 16, PERIOD, 10)
+
+
+def test_counts_right_buffer_drops_an_edge():
+    # the divider counts the buffer's edges right, but one ring cycle was lost on the way
+    inputs = clock(200)
+    outputs = divided(inputs, [16])
+    kept = np.delete(inputs, 150)
+    shifted = np.where(outputs > inputs[150], outputs + PERIOD, outputs)
+    assert not divider.counts_right(kept, shifted, 16, PERIOD, 8)
+
+
+def test_counts_right_wrong_source_period():
+    inputs = clock(200)
+    outputs = divided(inputs, [16])
+    assert not divider.counts_right(inputs, outputs, 16, 2 * PERIOD, 8)
+
+
+def test_counts_right_too_few_periods():
+    inputs = clock(100)
+    outputs = divided(inputs, [16])
+    assert outputs.size < 9
+    assert not divider.counts_right(inputs, outputs, 16, PERIOD, 8)
+
+
+@pytest.mark.parametrize(
+    "ratio, period, periods",
+    [(0, PERIOD, 8), (16, 0.0, 8), (16, -PERIOD, 8), (16, PERIOD, 0), (16, float("nan"), 8), (16.5, PERIOD, 8)],
+)
+def test_counts_right_refuses(ratio, period, periods):
+    inputs = clock(200)
+    with pytest.raises(ValueError):
+        divider.counts_right(inputs, divided(inputs, [16]), ratio, period, periods)
+
+
+def test_counts_right_refuses_garbled_edges():
+    inputs = clock(200)
+    outputs = divided(inputs, [16])
+    outputs[3] = outputs[2]
+    with pytest.raises(ValueError):
+        divider.counts_right(inputs, outputs, 16, PERIOD, 8)
+
+
+# FREQUENCY SEARCH
+
+def test_search_top_finds_edge():
+    edge = 7.3e9
+    top, bounded = divider.search_top(lambda f: f < edge, 4e9, 24e9, 5)
+    assert bounded
+    assert edge / 6 ** (1 / 32) <= top < edge
+
+
+def test_search_top_edge_near_low_end():
+    edge = 4.2e9
+    top, bounded = divider.search_top(lambda f: f < edge, 4e9, 24e9, 5)
+    assert bounded
+    assert 4e9 <= top < edge
+
+
+def test_search_top_unbounded():
+    top, bounded = divider.search_top(lambda f: True, 4e9, 24e9, 5)
+    assert not bounded
+    assert top == 24e9
+
+
+def test_search_top_tries_few_points():
+    tried = []
+    divider.search_top(lambda f: tried.append(f) or f < 9e9, 4e9, 24e9, 5)
+    assert len(tried) == 7
+
+
+@pytest.mark.parametrize(
+    "low, high, refinements",
+    [(4e9, 4e9, 5), (24e9, 4e9, 5), (0.0, 24e9, 5), (float("nan"), 24e9, 5), (4e9, 24e9, 0), (4e9, 24e9, 2.5)],
+)
+def test_search_top_refuses(low, high, refinements):
+    with pytest.raises(ValueError):
+        divider.search_top(lambda f: True, low, high, refinements)
+
+
+def test_search_top_fails_at_low_end():
+    with pytest.raises(ValueError):
+        divider.search_top(lambda f: f < 3e9, 4e9, 24e9, 5)
+
+
+# OUTPUT BUFFER FIGURES
+
+def test_duty_error_both_orders():
+    assert math.isclose(outbuf.duty_error_pct([0.47, 0.52]), 3.0)
+    assert math.isclose(outbuf.duty_error_pct([0.52, 0.47]), 3.0)
+    assert math.isclose(outbuf.duty_error_pct([0.55, 0.49]), 5.0)
+    assert math.isclose(outbuf.duty_error_pct([0.49, 0.55]), 5.0)
+    assert outbuf.duty_error_pct([0.5, 0.5]) == 0.0
+
+
+@pytest.mark.parametrize("duties", [None, [], [0.5, 1.2], [0.0, 0.5], [0.5, float("nan")], ["half"]])
+def test_duty_error_refuses(duties):
+    with pytest.raises(ValueError):
+        outbuf.duty_error_pct(duties)
+
+
+def test_swing():
+    time_points = np.linspace(0, 1e-9, 401)
+    wave = 0.05 + 0.3 * (1 + np.sin(2 * np.pi * 4e9 * time_points))
+    assert math.isclose(outbuf.swing(wave), 0.6, rel_tol=1e-3)
+
+
+@pytest.mark.parametrize("values", [None, [0.3], [0.1, float("nan")], "garbled"])
+def test_swing_refuses(values):
+    with pytest.raises(ValueError):
+        outbuf.swing(values)

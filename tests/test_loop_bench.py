@@ -1,0 +1,117 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+
+# BAND CHOICE
+
+def test_band_bits_msb_first():
+    assert loop.band_bits(22) == {"band_bit4": 1, "band_bit3": 0, "band_bit2": 1, "band_bit1": 1, "band_bit0": 0}
+    with pytest.raises(ValueError):
+        loop.band_bits(32)
+
+
+def test_predicted_band_on_linear_period():
+    # period 300 ps at code 0, falling 4 ps a code
+    def frequency(code):
+        return 1 / (300e-12 - 4e-12 * code)
+
+    target = frequency(13)
+    assert loop.predicted_band((16, frequency(16)), (24, frequency(24)), target) == 13
+    assert loop.predicted_band((24, frequency(24)), (16, frequency(16)), target) == 13
+
+
+def test_predicted_band_refuses_falling_frequency_and_bad_input():
+    with pytest.raises(ValueError):
+        loop.predicted_band((16, 5e9), (24, 4e9), 4e9)
+    with pytest.raises(ValueError):
+        loop.predicted_band((16, 4e9), (16, 4e9), 4e9)
+    with pytest.raises(ValueError):
+        loop.predicted_band((16, float("nan")), (24, 5e9), 4e9)
+
+
+def test_nearest_band_either_order():
+    assert loop.nearest_band({15: 3.81e9, 16: 3.97e9, 17: 4.10e9}, 4e9) == 16
+    assert loop.nearest_band({17: 4.02e9, 16: 3.97e9}, 4e9) == 17
+    assert loop.nearest_band({16: 3.97e9, 17: 4.02e9}, 4e9) == 17
+    with pytest.raises(ValueError):
+        loop.nearest_band({}, 4e9)
+    with pytest.raises(ValueError):
+        loop.nearest_band({16: -1.0}, 4e9)
+
+
+# COUNT AND CORRECTION
+
+def test_counts_per_period():
+    clock = np.arange(0, 100) * 0.25e-9 + 0.1e-9
+    fb = np.array([0.0, 16, 32, 47]) * 0.25e-9 + 0.05e-9
+    assert loop.counts_per_period(fb, clock).tolist() == [16, 16, 15]
+
+
+def test_counts_per_period_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        loop.counts_per_period([1e-9], [0.5e-9, 1.5e-9])
+    with pytest.raises(ValueError):
+        loop.counts_per_period([1e-9, 2e-9], [])
+    with pytest.raises(ValueError):
+        loop.counts_per_period([2e-9, 1e-9], [0.5e-9, 1.5e-9])
+
+
+def test_correction_sign():
+    edges = np.arange(30)
+    settling = -40e-12 * np.exp(-edges / 4)
+    rising = 0.35 + 1e-3 * (1 - np.exp(-edges / 4))
+    # fb leading must lower vctrl
+    assert loop.correction_is_right(settling, 0.7 - rising, 0.0, 5)
+    assert not loop.correction_is_right(settling, rising, 0.0, 5)
+    # fb lagging must raise it
+    assert loop.correction_is_right(-settling, rising, 0.0, 5)
+    # an error that grows is no correction
+    assert not loop.correction_is_right(settling[::-1], 0.7 - rising, 0.0, 5)
+    # the settled offset is the reference point
+    assert loop.correction_is_right(settling + 10e-12, 0.7 - rising, 10e-12, 5)
+
+
+def test_correction_refuses_short_or_mismatched_input():
+    with pytest.raises(ValueError):
+        loop.correction_is_right(np.ones(8), np.ones(8), 0.0, 5)
+    with pytest.raises(ValueError):
+        loop.correction_is_right(np.ones(20), np.ones(19), 0.0, 5)
+    with pytest.raises(ValueError):
+        loop.correction_is_right(np.zeros(20), np.ones(20), 0.0, 5)
+
+
+def test_release_time_follows_fb():
+    fb = np.array([3.96e-9, 7.96e-9])
+    assert loop.release_time(fb, 40e-12, 250e6) == pytest.approx(8.0e-9)
+    with pytest.raises(ValueError):
+        loop.release_time(fb, -10e-12, 250e6)
+    with pytest.raises(ValueError):
+        loop.release_time(np.array([3.96e-9, 5.96e-9]), 40e-12, 250e6)
+    with pytest.raises(ValueError):
+        loop.release_time(np.array([3.96e-9]), 40e-12, 250e6)
+
+
+# POWER
+
+def test_mean_power_of_square_current():
+    t = np.linspace(0, 8e-9, 8001)
+    current = -np.where((t % 4e-9) < 1e-9, 8e-3, 4e-3)
+    # 5 mA average from 0.7 V
+    assert loop.mean_power(t, current, 0.7, 0, 8e-9) == pytest.approx(3.5e-3, rel=1e-3)
+    assert loop.mean_power(t, -current, 0.7, 0, 8e-9) == pytest.approx(-3.5e-3, rel=1e-3)
+
+
+def test_mean_power_refuses_bad_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        loop.mean_power(t, np.ones(11), 0.7, 0, 2e-9)
+    with pytest.raises(ValueError):
+        loop.mean_power(t, np.ones(10), 0.7, 0, 1e-9)

@@ -1,0 +1,278 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("pump_bench", Path(__file__).resolve().parent.parent / "benches" / "pump.py")
+pump = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(pump)
+
+
+# DECK AND NETLIST
+
+def test_spice_number_scales():
+    assert pump.spice_number("1020n") == pytest.approx(1.02e-6)
+    assert pump.spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert pump.spice_number("10m") == pytest.approx(1e-2)
+    assert pump.spice_number("1meg") == pytest.approx(1e6)
+    assert pump.spice_number("0.15f") == pytest.approx(1.5e-16)
+    assert pump.spice_number("-3e-9") == pytest.approx(-3e-9)
+
+
+@pytest.mark.parametrize("text", ["", "n10", "1..2", "abc"])
+def test_spice_number_refuses_garbage(text):
+    with pytest.raises(ValueError):
+        pump.spice_number(text)
+
+
+def test_deck_parameters_reads_every_line():
+    deck = "title\n.param a=1n b=2u\n.param c=3 d={a*2}\nR1 a b 1k\n"
+    values = pump.deck_parameters(deck)
+    assert values == {"a": pytest.approx(1e-9), "b": pytest.approx(2e-6), "c": pytest.approx(3.0)}
+
+
+def test_deck_parameters_refuses_garbled_value():
+    with pytest.raises(ValueError):
+        pump.deck_parameters(".param a=fast\n")
+
+
+NETLIST = """.subckt other a b
+Nx a b b b nmos_lvt nfin=1
+.ends other
+.subckt cp a b c
+Na a b c c nmos_lvt nfin=2 l=20n $ sized
+Nb a b
++ c c pmos_lvt nfin=3
+R1 a b 1k
+.ends cp
+"""
+
+
+def test_mismatch_only_inside_the_cell():
+    text = pump.with_mismatch(NETLIST, "cp", seed=1, sigma=0.015)
+    lines = text.splitlines()
+    assert "delvtrand" not in lines[1]
+    assert "delvtrand" in lines[4] and lines[4].endswith("$ sized")
+    assert "delvtrand" not in lines[5] and "delvtrand" in lines[6]
+    assert "delvtrand" not in lines[7]
+
+
+def test_mismatch_is_seeded_with_the_stated_sigma():
+    first = pump.with_mismatch(NETLIST, "cp", seed=7, sigma=0.015)
+    again = pump.with_mismatch(NETLIST, "cp", seed=7, sigma=0.015)
+    other = pump.with_mismatch(NETLIST, "cp", seed=8, sigma=0.015)
+    assert first == again and first != other
+    expected = np.random.default_rng(7).normal(0.0, 0.015, 2)
+    drawn = [float(word.split("=")[1]) for word in first.split() if word.startswith("delvtrand=")]
+    assert drawn == pytest.approx(expected, rel=1e-5)
+
+
+def test_mismatch_refuses_a_missing_cell():
+    with pytest.raises(ValueError):
+        pump.with_mismatch(NETLIST, "pfd", seed=1, sigma=0.015)
+
+
+# RAMPS
+
+def ramp(sign=1):
+    time = np.linspace(0, 1e-6, 2001)
+    vctrl = 0.05 + 0.6 * time / 1e-6 if sign > 0 else 0.65 - 0.6 * time / 1e-6
+    current = sign * (70e-6 + 20e-6 * (vctrl - 0.35))
+    return time, vctrl, current
+
+
+def test_ramp_curve_sorts_and_signs():
+    volts, amps = pump.ramp_curve(*ramp(-1), 0.0, 1e-6, -1)
+    assert np.all(np.diff(volts) >= 0)
+    assert pump.current_at(volts, amps, 0.35) == pytest.approx(70e-6)
+    assert pump.current_at(volts, amps, 0.55) == pytest.approx(74e-6)
+
+
+def test_ramp_curve_refuses_short_or_broken_records():
+    time, vctrl, current = ramp()
+    with pytest.raises(ValueError):
+        pump.ramp_curve(time, vctrl, current, 0.99e-6, 1e-6, 1)
+    current = current.copy()
+    current[100] = np.nan
+    with pytest.raises(ValueError):
+        pump.ramp_curve(time, vctrl, current, 0.0, 1e-6, 1)
+
+
+def test_current_at_needs_the_level_inside_the_ramp():
+    with pytest.raises(ValueError):
+        pump.current_at([0.1, 0.2], [1.0, 2.0], 0.3)
+
+
+# COMPLIANCE AND MATCH
+
+def shaped(volts, low_knee, high_knee, low_slope, high_slope):
+    """70 uA flat between the knees, falling by the given fraction per volt outside."""
+    below = np.clip(low_knee - volts, 0, None) * low_slope
+    above = np.clip(volts - high_knee, 0, None) * high_slope
+    return 70e-6 * (1 - below - above)
+
+
+def test_compliance_finds_both_ends():
+    volts = np.linspace(0.0, 0.7, 1401)
+    amps = shaped(volts, 0.2, 0.5, 1.0, 0.5)
+    low, high = pump.compliance(volts, amps, 0.35, 0.10)
+    assert low == pytest.approx(0.1, abs=1e-3)
+    assert high == pytest.approx(0.7, abs=1e-3) or high > 0.69
+    amps = shaped(volts, 0.2, 0.5, 2.0, 1.0)
+    low, high = pump.compliance(volts, amps, 0.35, 0.10)
+    assert low == pytest.approx(0.15, abs=1e-3)
+    assert high == pytest.approx(0.6, abs=1e-3)
+
+
+def test_compliance_counts_a_rise_as_well_as_a_fall():
+    volts = np.linspace(0.0, 0.7, 1401)
+    amps = 70e-6 * (1 + 0.5 * np.clip(volts - 0.4, 0, None))
+    low, high = pump.compliance(volts, amps, 0.35, 0.10)
+    assert high == pytest.approx(0.6, abs=1e-3)
+    assert low == pytest.approx(0.0)
+
+
+def test_compliance_refuses_no_current():
+    volts = np.linspace(0.0, 0.7, 11)
+    with pytest.raises(ValueError):
+        pump.compliance(volts, np.zeros(11), 0.35, 0.10)
+
+
+def test_common_range_takes_the_narrower_end_in_either_order():
+    assert pump.common_range([(0.10, 0.60), (0.14, 0.58)]) == (0.14, 0.58)
+    assert pump.common_range([(0.14, 0.58), (0.10, 0.60)]) == (0.14, 0.58)
+    assert pump.common_range([(0.14, 0.60), (0.10, 0.58)]) == (0.14, 0.58)
+    with pytest.raises(ValueError):
+        pump.common_range([])
+
+
+def test_match_percent_of_a_known_slope():
+    volts = np.linspace(0.0, 0.7, 701)
+    up = (volts, np.full_like(volts, 70e-6))
+    down = (volts, 70e-6 * (1 + 0.2 * (volts - 0.35)))
+    difference = (volts, up[1] - down[1])
+    # equal gaps at both ends, the larger ratio at the lower end: 2.8 uA over 68.6 uA
+    assert pump.match_percent(difference, up, down, 0.15, 0.55) == pytest.approx(100 * 2.8 / 68.6, rel=1e-3)
+    assert pump.match_percent(difference, down, up, 0.15, 0.55) == pytest.approx(100 * 2.8 / 68.6, rel=1e-3)
+    flipped = (volts, -difference[1])
+    assert pump.match_percent(flipped, up, down, 0.15, 0.55) == pytest.approx(100 * 2.8 / 68.6, rel=1e-3)
+
+
+def test_match_percent_needs_the_whole_range():
+    volts = np.linspace(0.2, 0.7, 11)
+    curve = (volts, np.full_like(volts, 70e-6))
+    full = np.linspace(0.0, 0.7, 11)
+    whole = (full, np.full_like(full, 70e-6))
+    with pytest.raises(ValueError):
+        pump.match_percent(curve, whole, whole, 0.15, 0.55)
+    with pytest.raises(ValueError):
+        pump.match_percent(whole, curve, whole, 0.15, 0.55)
+    with pytest.raises(ValueError):
+        pump.match_percent(whole, whole, whole, 0.55, 0.15)
+
+
+# STAIRCASE
+
+def staircase(count=8, period=40e-9):
+    """vctrl steps by 50 mV a period; the meter reads a known gap on the second half."""
+    time = np.linspace(0, count * period, count * 400 + 1)
+    step = np.floor(time / period)
+    vctrl = 0.1 + 0.05 * step
+    second_half = (time - step * period) >= period / 2
+    gap = 2e-6 * (vctrl - 0.3)  # source weaker below 0.3 V, stronger above
+    current = np.where(second_half, gap, 70e-6)
+    return time, vctrl, current
+
+
+def test_plateaus_read_the_both_on_half():
+    time, vctrl, current = staircase()
+    volts, amps = pump.plateaus(time, vctrl, current, 0.0, 40e-9, 8, 8e-9)
+    assert volts == pytest.approx(0.1 + 0.05 * np.arange(8))
+    assert amps == pytest.approx(2e-6 * (volts - 0.3), abs=1e-12)
+
+
+def test_plateaus_refuse_a_short_record_or_bad_window():
+    time, vctrl, current = staircase()
+    with pytest.raises(ValueError):
+        pump.plateaus(time, vctrl, current, 0.0, 40e-9, 9, 8e-9)
+    with pytest.raises(ValueError):
+        pump.plateaus(time, vctrl, current, 0.0, 40e-9, 8, 45e-9)
+    with pytest.raises(ValueError):
+        pump.plateaus(time, vctrl, current, 0.0, 40e-9, 1, 8e-9)
+
+
+def test_extend_carries_each_ramp_past_its_end():
+    up_volts = np.linspace(0.2, 0.7, 51)
+    down_volts = np.linspace(0.0, 0.5, 51)
+    step_volts = np.linspace(0.0, 0.7, 15)
+    up_true = lambda v: 70e-6 + 10e-6 * (v - 0.35)
+    down_true = lambda v: 70e-6 - 10e-6 * (v - 0.35)
+    difference = (step_volts, up_true(step_volts) - down_true(step_volts))
+    up = pump.extend((up_volts, up_true(up_volts)), (down_volts, down_true(down_volts)), difference, 1)
+    down = pump.extend((down_volts, down_true(down_volts)), (up_volts, up_true(up_volts)), difference, -1)
+    assert up[0][0] == pytest.approx(0.0) and down[0][-1] == pytest.approx(0.7)
+    assert np.interp(0.05, *up) == pytest.approx(up_true(0.05))
+    assert np.interp(0.65, *down) == pytest.approx(down_true(0.65))
+    # the wrong sign would put the source below the sink at the bottom
+    wrong = pump.extend((up_volts, up_true(up_volts)), (down_volts, down_true(down_volts)), difference, -1)
+    assert np.interp(0.05, *wrong) != pytest.approx(up_true(0.05))
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert pump.window_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        pump.window_mean(time, 2 * time, 0.5, 1.5)
+
+
+# HOLD
+
+def test_hold_moves_separates_drift_from_step():
+    time = np.linspace(0, 40e-6, 40001)
+    drift = -20.0  # V/s, 0.5 mV over 25 us
+    vctrl = 0.35 + drift * time + np.where(time > 30e-6, -1e-3 * (1 - np.exp(-(time - 30e-6) / 1e-6)), 0)
+    droop, step = pump.hold_moves(time, vctrl, 5e-6, 30e-6, 8e-6)
+    assert droop == pytest.approx(-0.5e-3, rel=1e-3)
+    assert step == pytest.approx(-1e-3, rel=1e-2)
+
+
+def test_hold_moves_refuses_short_or_outside_windows():
+    time = np.linspace(0, 40e-6, 401)
+    vctrl = np.full_like(time, 0.35)
+    with pytest.raises(ValueError):
+        pump.hold_moves(time, vctrl, 25e-6, 30e-6, 8e-6)
+    with pytest.raises(ValueError):
+        pump.hold_moves(time, vctrl, 5e-6, 35e-6, 8e-6)
+
+
+# FIGURES
+
+def result(**changes):
+    base = {"up": 70e-6, "down": 69e-6, "ratio": 2.7, "low": 0.12, "high": 0.58,
+            "match": 2.0, "preset": 1e-3, "droop": -0.2e-3, "step": 0.05e-3}
+    base.update(changes)
+    return base
+
+
+def test_summary_takes_the_worst_run_in_either_order():
+    good = result()
+    bad = result(low=0.14, high=0.55, match=4.0, preset=-3e-3, droop=0.4e-3, step=-0.1e-3)
+    for runs in ({"nominal": good, "seed1": bad}, {"seed1": bad, "nominal": good}):
+        figures = pump.summarise(runs, 0.7)
+        assert figures["icp_up_ua"] == pytest.approx(70.0)
+        assert figures["icp_dn_ua"] == pytest.approx(69.0)
+        assert figures["match_pct"] == pytest.approx(4.0)
+        assert figures["compliance_low_v"] == pytest.approx(0.14)
+        assert figures["compliance_high_v"] == pytest.approx(0.55)
+        assert figures["compliance_headroom_v"] == pytest.approx(0.15)
+        assert figures["preset_error_mv"] == pytest.approx(3.0)
+        assert figures["hold_droop_mv"] == pytest.approx(0.4)
+        assert figures["hold_step_mv"] == pytest.approx(0.1)
+
+
+def test_summary_needs_the_nominal_run_and_finite_figures():
+    with pytest.raises(ValueError):
+        pump.summarise({"seed1": result()}, 0.7)
+    with pytest.raises(ValueError):
+        pump.summarise({"nominal": result(match=float("nan"))}, 0.7)

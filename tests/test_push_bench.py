@@ -1,0 +1,180 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("push_bench", Path(__file__).resolve().parents[1] / "benches" / "push.py")
+push = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(push)
+
+
+def linear_pushing(optimum):
+    """delta of a ring whose pushing crosses zero at optimum: f falls with the rail below it."""
+    return lambda code: 1e6 * (code - optimum)
+
+
+# THREE WINDOWS
+
+def test_three_window_delta_cancels_a_linear_drift():
+    drift = 2e6
+    assert push.three_window_delta(4e9, 4e9 + drift - 3e6, 4e9 + 2 * drift) == pytest.approx(-3e6)
+
+
+def test_three_window_delta_sign_follows_the_on_window():
+    assert push.three_window_delta(4.00e9, 4.01e9, 4.00e9) > 0
+    assert push.three_window_delta(4.01e9, 4.00e9, 4.01e9) < 0
+
+
+def test_three_window_delta_refuses_a_missing_window():
+    with pytest.raises(ValueError):
+        push.three_window_delta(4e9, None, 4e9)
+    with pytest.raises(ValueError):
+        push.three_window_delta(4e9, float("nan"), 4e9)
+    with pytest.raises(ValueError):
+        push.three_window_delta(0.0, 4e9, 4e9)
+
+
+# CALIBRATION RULE
+
+@pytest.mark.parametrize("optimum, expected", [(10.4, 10), (22.6, 22), (3.2, 3), (0.4, 0)])
+def test_calibrate_lands_below_the_crossing(optimum, expected):
+    code, cal_fail, _ = push.calibrate(linear_pushing(optimum))
+    assert code == expected
+    assert cal_fail == 0
+
+
+def test_calibrate_tries_msb_first():
+    _, _, trials = push.calibrate(linear_pushing(10.4))
+    assert [trial for trial, _ in trials] == [16, 8, 12, 10, 11]
+
+
+def test_calibrate_with_the_sign_inverted_goes_the_wrong_way():
+    code, _, _ = push.calibrate(lambda code: -linear_pushing(10.4)(code))
+    assert code != 10
+
+
+def test_calibrate_fails_at_the_top_when_g_is_still_short():
+    code, cal_fail, _ = push.calibrate(linear_pushing(40.0))
+    assert code == 31
+    assert cal_fail == 1
+
+
+def test_calibrate_checks_code_zero_once_more():
+    code, cal_fail, trials = push.calibrate(linear_pushing(-3.0))
+    assert code == 0
+    assert trials[-1][0] == 0
+    assert cal_fail == 1
+
+
+def test_calibrate_passes_at_zero_when_g_is_short_there():
+    code, cal_fail, trials = push.calibrate(linear_pushing(0.5))
+    assert (code, cal_fail) == (0, 0)
+    assert len(trials) == 6
+
+
+def test_band_search_finds_the_highest_band_under_target():
+    bands = 2.4e9 * 1.035 ** np.arange(32)
+    band = push.band_search(lambda code: bands[code], 4.0e9)
+    assert bands[band] <= 4.0e9 < bands[band + 1]
+
+
+# RESPONSES
+
+def test_sine_response_of_a_known_lag():
+    frequency, gain, lag = 20e6, 0.8e9, math.radians(10)
+    t = np.linspace(0, 2 / frequency, 4001)
+    rail = 0.7 + 0.005 * np.sin(2 * math.pi * frequency * t)
+    freq = 4e9 + gain * 0.005 * np.sin(2 * math.pi * frequency * t - lag)
+    response = push.sine_response(t, freq, t, rail, frequency, t[0], t[-1])
+    assert abs(response) == pytest.approx(gain, rel=1e-4)
+    assert response.real == pytest.approx(gain * math.cos(lag), rel=1e-4)
+    assert response.imag == pytest.approx(-gain * math.sin(lag), rel=1e-4)
+
+
+def test_sine_response_sign_follows_the_rail():
+    frequency = 20e6
+    t = np.linspace(0, 2 / frequency, 4001)
+    rail = 0.7 + 0.005 * np.sin(2 * math.pi * frequency * t)
+    freq = 4e9 - 0.5e9 * (rail - 0.7)
+    assert push.sine_response(t, freq, t, rail, frequency, t[0], t[-1]).real == pytest.approx(-0.5e9, rel=1e-4)
+
+
+def test_sine_response_refuses_a_flat_rail():
+    t = np.linspace(0, 1e-7, 4001)
+    with pytest.raises(ValueError):
+        push.sine_response(t, np.full_like(t, 4e9), t, np.full_like(t, 0.7), 20e6, t[0], t[-1])
+
+
+def test_step_pushing_of_a_known_step():
+    t = np.linspace(0, 12e-9, 12001)
+    rail = np.where(t < 5e-9, 0.70, 0.71)
+    freq = np.where(t < 5e-9, 4.0e9, 4.0e9 + 0.003e9)
+    assert push.step_pushing(t, freq, t, rail, 5e-9, 2e-9, 3e-9) == pytest.approx(0.3)
+    falling = np.where(t < 5e-9, 4.0e9, 4.0e9 - 0.003e9)
+    assert push.step_pushing(t, falling, t, rail, 5e-9, 2e-9, 3e-9) == pytest.approx(-0.3)
+
+
+def test_step_pushing_refuses_a_rail_that_did_not_step():
+    t = np.linspace(0, 12e-9, 12001)
+    with pytest.raises(ValueError):
+        push.step_pushing(t, np.full_like(t, 4e9), t, np.full_like(t, 0.7), 5e-9, 2e-9, 3e-9)
+
+
+# MISMATCH AND SUMMARY
+
+NETLIST = """.subckt ring vr vss
+Na a b vr vss pmos_slvt nfin=2 l=20n   $ note
+Nb a b vss vss nmos_slvt nfin=2 l=20n
+.ends ring
+.subckt bias en vdd vss
+Nc x en vss vss nmos_lvt nfin=1 l=20n
+.ends bias
+"""
+
+
+def test_with_mismatch_marks_only_the_named_blocks_and_repeats():
+    first, count = push.with_mismatch(NETLIST, 7)
+    again, _ = push.with_mismatch(NETLIST, 7)
+    other, _ = push.with_mismatch(NETLIST, 8)
+    assert count == 2
+    assert first == again != other
+    lines = first.splitlines()
+    assert "delvtrand=" in lines[1] and "$" not in lines[1]
+    assert "delvtrand=" in lines[2]
+    assert "delvtrand=" not in lines[5]
+
+
+def test_with_mismatch_draws_the_stated_sigma():
+    text = ".subckt ring a\n" + "\n".join(f"N{k} a a 0 0 nmos_lvt nfin=1 l=20n" for k in range(4000)) + "\n.ends\n"
+    marked, _ = push.with_mismatch(text, 3)
+    values = [float(line.split("delvtrand=")[1]) for line in marked.splitlines() if "delvtrand=" in line]
+    assert np.std(values) == pytest.approx(push.SIGMA, rel=0.05)
+
+
+def test_with_mismatch_refuses_a_netlist_without_the_blocks():
+    with pytest.raises(ValueError):
+        push.with_mismatch(".subckt bias a\nN1 a a 0 0 nmos_lvt nfin=1 l=20n\n.ends\n", 1)
+
+
+def seed_result(step, sine, code, cal_fail=0):
+    return {"step_ghz_v": step, "sine_ghz_v": sine, "sine_i_ghz_v": sine, "sine_q_ghz_v": 0.1 * sine,
+            "untrimmed_ghz_v": 3.0, "gds_gm_m0": 1.05, "m0_vsd_inject_v": 0.2, "code": code,
+            "cal_fail": cal_fail}
+
+
+def test_summary_takes_the_worst_by_magnitude_in_either_order():
+    results = [seed_result(0.2, 0.3, 9), seed_result(-0.6, 0.1, 12, cal_fail=1)]
+    for ordered in (results, results[::-1]):
+        figures = push.summary(ordered)
+        assert figures["step_ghz_v"] == 0.6
+        assert figures["step_signed_ghz_v"] == -0.6
+        assert figures["sine_ghz_v"] == 0.3
+        assert figures["code"] == 12
+        assert figures["cal_fail"] == 1
+
+
+def test_summary_refuses_no_seeds():
+    with pytest.raises(ValueError):
+        push.summary([])
