@@ -27,10 +27,10 @@ FORM = 2
 RING_SPAN = 4e-9
 RING_WINDOW = (2e-9, 4e-9)
 RING_STEP = "4p"
-SETTLE_CYCLES = 120
+SETTLE_CYCLES = 100
 SETTLE_STEP = "4p"  # 5 ps aborts at reference edges
 START_PHASE = -0.25  # fb a quarter reference period late
-FREE_STOP = 13e-9  # long enough for two regular fb edges after the rails rise
+FREE_STOP = 9.5e-9  # two regular fb edges after the rails rise
 SILENT = 1e-6  # a reference start beyond the free run
 WHOLE_CYCLES = 30.5  # 30 reference edges after release
 WHOLE_STEP = "4p"
@@ -38,6 +38,7 @@ LEAD = 40e-12  # fb starts this far ahead of its settled place
 LAST = 20
 LOCK_TOLERANCE = 50e-12
 SIGN_CYCLES = 5
+SMALLEST_ERROR = 10e-12
 
 RING_CELLS = ["ring", "replica", "bias", "outbuf"]
 SETTLE_CELLS = ["pfd", "cp", "lf", "bias"]
@@ -111,26 +112,26 @@ def mean_power(t, current, vdd, start, stop):
     return float(vdd * area / (stop - start))
 
 
-def correction_is_right(offsets, vctrl_at_edges, settled, cycles):
-    """True when the loop pulls the fb offset back toward its settled value.
+def correction_is_right(offsets, vctrl_before, settled, cycles, smallest):
+    """True when the first cycles move vctrl against their mean phase error.
 
     offsets are fb-minus-reference per reference edge (positive when fb lags) and
-    vctrl_at_edges the control voltage at the same edges. A lagging fb must raise
-    vctrl over the first cycles, and the error must be smaller at the end.
+    vctrl_before the control voltage half a period before each edge, while the pump
+    is idle. A lagging fb must raise vctrl, a leading one lower it.
     """
     offsets = np.asarray(offsets, dtype=float)
-    vctrl = np.asarray(vctrl_at_edges, dtype=float)
-    if offsets.size != vctrl.size or offsets.size <= 2 * cycles:
+    vctrl = np.asarray(vctrl_before, dtype=float)
+    if offsets.size != vctrl.size or offsets.size <= cycles:
         raise ValueError("too few edges for the correction check")
-    error = offsets - settled
-    if error[0] == 0:
-        raise ValueError("the run starts with no phase error to correct")
+    error = np.mean(offsets[:cycles]) - settled
+    if abs(error) < smallest:
+        raise ValueError(f"mean phase error {error} over the first cycles is too small to judge")
     moved = vctrl[cycles] - vctrl[0]
-    return bool(moved * error[0] > 0 and abs(np.mean(error[-cycles:])) < abs(error[0]))
+    return bool(moved * error > 0)
 
 
 def release_time(fb_edges, lag, fref):
-    """First reference edge of the whole-loop run: lag after the last free-running fb edge.
+    """First reference edge of the whole-loop run: lag after the first of the last two fb edges.
 
     The reference must follow an fb edge: an fb edge left unpaired before the first
     reference edge is then absorbed, where a lone early reference edge would leave
@@ -144,7 +145,7 @@ def release_time(fb_edges, lag, fref):
         raise ValueError(f"free-running fb period {period} is far from the reference period")
     if lag <= 0:
         raise ValueError(f"the reference must follow fb, lag {lag}")
-    return float(feedback[-1] + lag)
+    return float(feedback[-2] + lag)
 
 
 # RUNS
@@ -325,8 +326,8 @@ def main():
     offsets = measure.edge_offsets(ref, fb, 1 / FREF)
     counts = counts_per_period(fb[fb > release], edges(second, "clk_div", level))
     right_count = bool(np.all(counts == NDIV))
-    vctrl_at_edges = np.interp(ref, t, second["vctrl"])
-    right_sign = correction_is_right(offsets, vctrl_at_edges, settled_phase, SIGN_CYCLES)
+    vctrl_before = np.interp(ref - 0.5 / FREF, t, second["vctrl"])
+    right_sign = correction_is_right(offsets, vctrl_before, settled_phase, SIGN_CYCLES, SMALLEST_ERROR)
     held = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
     log(
         f"whole loop: {counts.size} fb periods of {sorted(set(counts.tolist()))} ring cycles, "

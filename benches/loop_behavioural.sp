@@ -1,14 +1,16 @@
 loop_behavioural: pump, filter and phase detector on transistors around a behavioural oscillator
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
-.param fref=250meg cycles=200 tref=1n step=5p
+.param fref=250meg cycles=100 tref=1n step=4p
 .param ndiv=16 f0=4g kvco=4.8g vmid={vdd/2} vstart=0.35 phase_start=-0.25
 .option method=trap klu
 
 * SUPPLY
-Vsupply supply 0 {vdd}
+* The rails rise from zero, because the operating point at full supply does not
+* converge at every corner.
+Vsupply supply 0 pwl(0 0 100p {vdd})
 Rsupply supply vddo {2*rscale}
 Cdecap vddo 0 {100p*cscale}
-Vlogic logic 0 {vdd}
+Vlogic logic 0 pwl(0 0 100p {vdd})
 
 * REFERENCE
 * A pulse source breaks the time step at its corners, which the buffer's input
@@ -19,15 +21,19 @@ Rref ref_source ref_pad 50
 Xref_buffer 0 logic ref_pad ref BUFx2_ASAP7_75t_R
 
 * CONTROLS
-Ven en 0 {vdd}
-Vhigh high 0 {vdd}
+* The detector powers up in any state. Two reference edges and then one fb edge
+* leave it idle from every state, so fb starts after the second reference edge
+* and the pump holds until that fb edge has passed.
+Vhold hold 0 pwl(0 0 100p {vdd} {tref+1.5/fref} {vdd} {tref+1.5/fref+25p} 0)
+Ven en 0 pwl(0 0 100p {vdd})
+Vhigh high 0 pwl(0 0 100p {vdd})
 Vlow low 0 0
 
 * BIAS, DETECTOR, PUMP AND FILTER
 * pump code 4, 70 uA
 Xbias en ibias_cp ibias_rep ibias_inj ibias_buf vddo 0 bias
 Xpfd ref fb up upb dn dnb vddo 0 pfd
-Xcp up upb dn dnb low low high low low ibias_cp vctrl vddo 0 cp
+Xcp up upb dn dnb hold low high low low ibias_cp vctrl vddo 0 cp
 Xlf vctrl 0 lf
 
 * unused bias branches see their own receivers
@@ -40,7 +46,7 @@ Ninj_load ibias_inj ibias_inj 0 0 nmos_lvt nfin=2 l=40n          $ injector diod
 * and fb is high for the first sixteenth of each divided cycle, as the divider's output.
 Bfrequency 0 phase I = (f0 + kvco*(v(vctrl) - vmid))/ndiv - fref
 Cphase phase 0 1
-Bfb fb 0 V = {vdd}*0.5*(1 + tanh(287*(cos(2*pi*((time - tref)*fref + v(phase) - 1/32)) - cos(pi/16))))
+Bfb fb 0 V = {vdd}*0.5*(1 + tanh(287*(cos(2*pi*((time - tref)*fref + v(phase) - 1/32)) - cos(pi/16))))*u(time - tref - 0.5/fref)
 
 * WIRE LOAD
 Cw1 fb 0 {cwire}
@@ -51,9 +57,8 @@ Cw5 dnb 0 {cwire}
 Cw6 vctrl 0 {cwire}
 Cw7 ibias_cp 0 {cwire}
 
-* both detector flip-flops start reset, so the first edges pair up
+* START
 .ic v(vctrl)={vstart} v(xlf.nz)={vstart} v(phase)={phase_start}
-.ic v(xpfd.bup)={vdd} v(xpfd.bdn)={vdd}
 .tran 1p {cycles/fref} 0 {step}
 .save v(ref) v(fb) v(vctrl) v(xlf.nz) v(phase) i(vsupply)
 

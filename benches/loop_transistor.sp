@@ -1,6 +1,6 @@
 loop_transistor: whole loop on transistors from preset codes and control voltage
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
-.param fref=250meg stop=40n release=20n tref=10n vstart=0.35 nzstart=0.35 step=4p
+.param fref=250meg stop=130n release=7n tref=5n vstart=0.35 nzstart=0.35 step=4p
 .param band_bit4=1 band_bit3=0 band_bit2=0 band_bit1=0 band_bit0=0
 .option method=trap klu
 

@@ -66,6 +66,10 @@ def cycle_figures(wave, level, period):
     ref_edges = ref_edges[(ref_edges - period / 4 >= time[0]) & (ref_edges + 3 * period / 4 <= time[-1])]
     if ref_edges.size == 0:
         raise ValueError("no whole reference cycle in the record")
+
+    # start-up edges before the first whole cycle have no partner
+    first, last = ref_edges[0] - period / 4, ref_edges[-1] + 3 * period / 4
+    fb_edges = fb_edges[(fb_edges >= first) & (fb_edges <= last)]
     phase = measure.edge_offsets(ref_edges, fb_edges, period)
     up_on = -wave["up_switch"]  # the up switch is a PMOS, on while its gate is low
     up, dn = [], []

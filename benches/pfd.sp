@@ -3,6 +3,9 @@ pfd: phase detector into the pump's input gates, feedback phase swept cycle by c
 .param fref=250meg tref=1n cycles=5 offset=0 step=0 maxstep=2p
 .option method=trap xmu=0.45
 
+* Trap with xmu a little under one half damps the ringing of the kit buffers'
+* extracted RC, on which plain trap cuts its step to nothing.
+
 * SUPPLY
 Vsupply supply 0 {vdd}
 Rsupply supply vddo {2*rscale}
@@ -10,8 +13,8 @@ Cdecap vddo 0 {100p*cscale}
 Vlogic logic 0 {vdd}
 
 * REFERENCE AND FEEDBACK
-* Smooth sources, 10 to 90 percent in 25 ps: pulse corners break the time step where
-* the buffers' input parasitics cannot follow with trap integration.
+* Smooth sources with 25 ps edges (10 to 90 percent), because the corners of a
+* pulse source stall the solver on the buffers' extracted input network.
 * Feedback lags by offset at the first edge and by step more at each later one.
 .param ffb={1/(1/fref + step)}
 Bref ref_source 0 V = {vdd}*0.5*(1 + tanh(56*sin(2*pi*fref*(time - tref))))*u(time - tref + 0.25/fref)
@@ -61,7 +64,8 @@ Cw6 dn_stack 0 {cwire}
 Cw7 dnb_switch 0 {cwire}
 Cw8 dnb_stack 0 {cwire}
 
-* both flip-flops start reset, with the reference and feedback low
+* START
+* both flip-flops reset, with the reference and feedback low
 .nodeset v(xpfd.aup)={vdd} v(xpfd.bup)={vdd} v(xpfd.qup)=0
 .nodeset v(xpfd.adn)={vdd} v(xpfd.bdn)={vdd} v(xpfd.qdn)=0
 .nodeset v(xpfd.nand)={vdd} v(xpfd.rst)=0

@@ -153,21 +153,27 @@ def common_range(ranges):
 
 
 def match_percent(difference, up, down, low, high, step=GRID_STEP):
-    """Largest |Iup - Idn| over their mean on a grid from low to high, in percent.
+    """Largest |Iup - Idn| over their mean from low to high in percent, and the share of that range the data reach.
 
-    difference holds Iup - Idn measured with both currents on; up and down give the mean.
+    difference holds Iup - Idn measured with both currents on; up and down give the
+    mean. A staircase that stalls leaves part of the range unmeasured, which the share
+    reports, so a partial figure is never read as a whole one.
     """
     if high <= low:
         raise ValueError(f"empty range {low}..{high}")
-    grid = np.arange(low, high + 0.5 * step, step)
-    for name, (volts, _) in (("difference", difference), ("up", up), ("down", down)):
-        if volts[0] > low or volts[-1] < high:
-            raise ValueError(f"the {name} curve covers {volts[0]:.3f}..{volts[-1]:.3f} V, not {low:.3f}..{high:.3f}")
+    grid = np.linspace(low, high, int(np.ceil((high - low) / step)) + 1)
+    reached = np.ones(grid.size, dtype=bool)
+    for volts, _ in (difference, up, down):
+        reached &= (grid >= volts[0]) & (grid <= volts[-1])
+    if np.count_nonzero(reached) < 2:
+        raise ValueError(f"the currents were not measured between {low:.3f} and {high:.3f} V")
+    share = 100.0 * np.count_nonzero(reached) / grid.size
+    grid = grid[reached]
     gap = np.interp(grid, *difference)
     mean = 0.5 * (np.interp(grid, *up) + np.interp(grid, *down))
     if np.any(mean <= 0):
         raise ValueError("mean current is not positive across the range")
-    return float(100.0 * np.max(np.abs(gap) / mean))
+    return float(100.0 * np.max(np.abs(gap) / mean)), float(share)
 
 
 def window_mean(time, values, start, stop):
@@ -248,7 +254,11 @@ def hold_moves(time, vctrl, start, step_time, window):
 
 
 def summarise(results, vdd):
-    """Figures of the bench: currents and ratio from the nominal run, the rest the worst of all runs."""
+    """Figures of the bench: currents and code ratio from the nominal run, the rest the worst of all runs.
+
+    The code ratio is taken without mismatch only, since a seed can leave code 0 too
+    weak to reach vdd/2 within its ramp.
+    """
     if "nominal" not in results:
         raise ValueError("the nominal run is missing")
     nominal = results["nominal"]
@@ -259,6 +269,7 @@ def summarise(results, vdd):
         "icp_dn_ua": nominal["down"] * 1e6,
         "icp_code_ratio": nominal["ratio"],
         "match_pct": max(run["match"] for run in runs),
+        "match_range_pct": min(run["share"] for run in runs),
         "compliance_low_v": low,
         "compliance_high_v": high,
         "compliance_headroom_v": vdd - high,
@@ -274,7 +285,7 @@ def summarise(results, vdd):
 
 # RUNS
 
-def simulate(corner, schedule, folder, netlist_text):
+def simulate(corner, schedule, folder, netlist_text, ratio):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "blocks.sp"
     netlist.write_text(netlist_text)
@@ -283,10 +294,10 @@ def simulate(corner, schedule, folder, netlist_text):
     deck = spice.compose(DECK.read_text(), local, CELLS, ROOT, folder, params=params, kit_cells=KIT_CELLS)
     spice.run(deck, folder, name="pump")
     data = spice.read_wrdata(folder / "pump.dat", ["vctrl", "current", "vddo"])
-    return analyse(data, schedule, corner["vdd"])
+    return analyse(data, schedule, corner["vdd"], ratio)
 
 
-def analyse(data, schedule, vdd):
+def analyse(data, schedule, vdd, ratio=True):
     time, vctrl, current = data["time"], data["vctrl"], data["current"]
     middle = vdd / 2
     s = schedule
@@ -294,9 +305,10 @@ def analyse(data, schedule, vdd):
     ramps = {
         "up4": (s["t_up4"], s["t_down4"], 1),
         "down4": (s["t_down4"], s["t_sweep"], -1),
-        "up7": (s["t_up7"], s["t_down7"], 1),
-        "up0": (s["t_up0"], s["t_down0"], 1),
     }
+    if ratio:
+        ramps["up7"] = (s["t_up7"], s["t_down7"], 1)
+        ramps["up0"] = (s["t_up0"], s["t_down0"], 1)
     curves = {name: ramp_curve(time, vctrl, current, *spec) for name, spec in ramps.items()}
 
     steps = int(round(s["sweep_steps"]))
@@ -304,21 +316,24 @@ def analyse(data, schedule, vdd):
     up = extend(curves["up4"], curves["down4"], difference, 1)
     down = extend(curves["down4"], curves["up4"], difference, -1)
     low, high = common_range([compliance(*curve, middle, TOLERANCE) for curve in (up, down)])
-    match = match_percent(difference, up, down, MARGIN, vdd - MARGIN)
+    match, share = match_percent(difference, up, down, MARGIN, vdd - MARGIN)
 
     preset = value_at(time, vctrl, s["t_release"] + PRESET_SETTLE) - middle
     droop, step = hold_moves(time, vctrl, s["t_release"] + PRESET_SETTLE, s["t_step"], STEP_WINDOW)
-    return {
+    result = {
         "up": current_at(*up, middle),
         "down": current_at(*down, middle),
-        "ratio": current_at(*curves["up7"], middle) / current_at(*curves["up0"], middle),
         "low": low,
         "high": high,
         "match": match,
+        "share": share,
         "preset": preset,
         "droop": droop,
         "step": step,
     }
+    if ratio:
+        result["ratio"] = current_at(*curves["up7"], middle) / current_at(*curves["up0"], middle)
+    return result
 
 
 def main():
@@ -331,11 +346,15 @@ def main():
     for seed in SEEDS:
         runs[f"seed{seed}"] = with_mismatch(netlist, "cp", seed, SIGMA)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(simulate, corner, schedule, base / name, text) for name, text in runs.items()}
+        futures = {
+            name: pool.submit(simulate, corner, schedule, base / name, text, name == "nominal")
+            for name, text in runs.items()
+        }
         results = {name: future.result() for name, future in futures.items()}
 
     for name, value in summarise(results, corner["vdd"]).items():
         print(f"{name} = {value:.6g}")
+
 
 if __name__ == "__main__":
     try:

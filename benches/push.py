@@ -192,12 +192,12 @@ class Seed:
         f_off2 = self.frequency(data, off + SETTLE, stop)
         return three_window_delta(f_off1, f_on, f_off2)
 
-    def step(self, code, tag):
+    def step(self, code, tag, size=STEP):
         t_step = START + WINDOW
         inject_on = t_step + STEP_SETTLE + WINDOW
         stop = inject_on + SETTLE + WINDOW / 3
         data = self.simulate(f"step{tag}", {
-            "band": self.band, "code": code, "tstep": t_step, "dstep": STEP,
+            "band": self.band, "code": code, "tstep": t_step, "dstep": size,
             "ton": inject_on, "toff": 1.0, "tstop": stop + TAIL})
         t_cycle, f_cycle = self.cycles(data)
         pushing = step_pushing(t_cycle, f_cycle, data["time"], data["v(vddo)"], t_step, STEP_SETTLE, WINDOW)
@@ -219,12 +219,16 @@ class Seed:
     def measure_all(self):
         self.band = band_search(self.band_frequency, BAND_TARGET)
         code, cal_fail, trials = calibrate(self.delta)
-        step, gds_gm, vsd_on, vr = self.step(code, "trimmed")
+        # the calibration lowers the rail, so the rail is stepped both ways
+        rising, gds_gm, vsd_on, vr = self.step(code, "rising")
+        falling, _, _, _ = self.step(code, "falling", -STEP)
+        step = measure.worst([rising, falling])
         untrimmed, _, _, _ = self.step(0, "untrimmed")
         response = self.sine(code)
         return {
             "band": self.band, "code": code, "cal_fail": cal_fail, "trials": trials,
-            "step_ghz_v": step, "untrimmed_ghz_v": untrimmed,
+            "step_ghz_v": step, "step_rising_ghz_v": rising, "step_falling_ghz_v": falling,
+            "untrimmed_ghz_v": untrimmed,
             "sine_ghz_v": abs(response) / 1e9, "sine_i_ghz_v": response.real / 1e9,
             "sine_q_ghz_v": response.imag / 1e9, "gds_gm_m0": gds_gm,
             "m0_vsd_inject_v": vsd_on, "vr_v": vr,
@@ -264,7 +268,7 @@ def main():
     for name, value in summary(results).items():
         print(f"{name} = {value:.6g}")
     for seed, result in zip(SEEDS, results):
-        for name in ("band", "code", "cal_fail", "step_ghz_v", "untrimmed_ghz_v", "sine_ghz_v",
+        for name in ("band", "code", "cal_fail", "step_rising_ghz_v", "step_falling_ghz_v", "untrimmed_ghz_v", "sine_ghz_v",
                      "sine_i_ghz_v", "sine_q_ghz_v", "gds_gm_m0", "m0_vsd_inject_v", "vr_v"):
             print(f"{name}_seed{seed} = {result[name]:.6g}")
         for trial, delta in result["trials"]:

@@ -7,8 +7,8 @@ Nenbn enb en vss vss nmos_lvt nfin=1 l=20n     $ logic only
 * BETA MULTIPLIER
 Nref1 vbn vbn vss vss nmos_lvt nfin=8 l=80n    $ long for supply rejection
 Nref2 nd2 vbn ns vss nmos_lvt nfin=8 l=80n m=4 $ 4:1 against Nref1 sets gm near 1/R
-Ncas2 vbp vbn nd2 vss nmos_slvt nfin=16 l=40n     $ holds Nref2's drain off the rail
-Rref ns vss {3.0k*rscale}                        $ 20 uA a branch
+Ncas2 vbp vbn nd2 vss nmos_slvt nfin=16 l=40n $ holds Nref2's drain off the rail
+Rref ns vss {3.0k*rscale}                      $ 20 uA a branch
 Npmir vbn vbp vdd vdd pmos_lvt nfin=16 l=80n   $ low Vsg for headroom at ss, long for supply rejection
 Npdio vbp vbp vdd vdd pmos_lvt nfin=16 l=80n   $ matches Npmir
 
@@ -35,7 +35,7 @@ Cw1 enb vss {cwire}
 Cw2 vbn vss {cwire}
 Cw3 vbp vss {cwire}
 Cw4 ns vss {cwire}
-Cw7 nd2 vss {cwire}
-Cw5 sx vss {cwire}
-Cw6 nsp vss {cwire}
+Cw5 nd2 vss {cwire}
+Cw6 sx vss {cwire}
+Cw7 nsp vss {cwire}
 .ends bias

@@ -1,10 +1,10 @@
 .subckt cp up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss
 
 * REFERENCE
-* The sink current is the fixed reference and the source follows it through the
-* replica loop, because the NMOS keeps its current closer to the bottom of the range
-* than the PMOS does at the top. Each mirror is split into equal devices, so that
-* the per-device threshold spread averages down as it would with area.
+* The sink is the fixed reference and the source follows it through the replica
+* loop, because the NMOS holds its current nearer the bottom rail than the PMOS does
+* near the top. Mirrors are split into equal devices, so that the per-device
+* threshold spread averages down as it would with area.
 Nbias_diode1 ibias ibias vdd vdd pmos_lvt nfin=2 l=40n             $ 1.25 uA a fin from the 10 uA sink
 Nbias_diode2 ibias ibias vdd vdd pmos_lvt nfin=2 l=40n             $ as Nbias_diode1
 Nbias_diode3 ibias ibias vdd vdd pmos_lvt nfin=2 l=40n             $ as Nbias_diode1
@@ -18,6 +18,7 @@ Ndown_diode1 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ 16 fins to 
 Ndown_diode2 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ as Ndown_diode1
 Ndown_diode3 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ as Ndown_diode1
 Ndown_diode4 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ as Ndown_diode1
+
 * CODE DECODE
 Nicp2_invp icp2b icp2 vdd vdd pmos_lvt nfin=1 l=20n                $ logic only
 Nicp2_invn icp2b icp2 vss vss nmos_lvt nfin=1 l=20n                $ logic only

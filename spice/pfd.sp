@@ -4,34 +4,34 @@
 * aup precharges while ref is low; bup falls on the rising edge of ref
 Nupa1 supa rst vdd vdd pmos_rvt nfin=2 l=20n     $ opens the precharge during reset
 Nupa2 aup ref supa vdd pmos_rvt nfin=2 l=20n     $ precharge, 2 ns to finish
-Nupa3 aup rst vss vss nmos_rvt nfin=2 l=20n      $ reset discharge
-Nupb1 bup aup vdd vdd pmos_rvt nfin=2 l=20n      $ clears the output on reset
+Nupa3 aup rst vss vss nmos_lvt nfin=3 l=20n      $ reset discharge, fast
+Nupb1 bup aup vdd vdd pmos_lvt nfin=3 l=20n      $ clears the output on reset, fast
 Nupb2 bup ref supb vss nmos_rvt nfin=3 l=20n     $ clock edge, stacked
 Nupb3 supb aup vss vss nmos_rvt nfin=3 l=20n     $ matches Nupb2
-Nupq1 qup bup vdd vdd pmos_rvt nfin=2 l=20n      $ feeds the AND and output
-Nupq2 qup bup vss vss nmos_rvt nfin=2 l=20n
+Nupq1 qup bup vdd vdd pmos_lvt nfin=2 l=20n      $ feeds the AND and output
+Nupq2 qup bup vss vss nmos_lvt nfin=2 l=20n      $ fast fall ends the pulse
 Nupk1 bup qup vdd vdd pmos_rvt nfin=1 l=60n      $ weak keeper, loses to either stack
 Nupk2 bup qup vss vss nmos_rvt nfin=1 l=60n      $ weak keeper
 
 * DN FLIP-FLOP
 Ndna1 sdna rst vdd vdd pmos_rvt nfin=2 l=20n     $ as the UP side
-Ndna2 adn fb sdna vdd pmos_rvt nfin=2 l=20n
-Ndna3 adn rst vss vss nmos_rvt nfin=2 l=20n
-Ndnb1 bdn adn vdd vdd pmos_rvt nfin=2 l=20n
-Ndnb2 bdn fb sdnb vss nmos_rvt nfin=3 l=20n
-Ndnb3 sdnb adn vss vss nmos_rvt nfin=3 l=20n
-Ndnq1 qdn bdn vdd vdd pmos_rvt nfin=2 l=20n
-Ndnq2 qdn bdn vss vss nmos_rvt nfin=2 l=20n
-Ndnk1 bdn qdn vdd vdd pmos_rvt nfin=1 l=60n
-Ndnk2 bdn qdn vss vss nmos_rvt nfin=1 l=60n
+Ndna2 adn fb sdna vdd pmos_rvt nfin=2 l=20n      $ as the UP side
+Ndna3 adn rst vss vss nmos_lvt nfin=3 l=20n      $ as the UP side
+Ndnb1 bdn adn vdd vdd pmos_lvt nfin=3 l=20n      $ as the UP side
+Ndnb2 bdn fb sdnb vss nmos_rvt nfin=3 l=20n      $ as the UP side
+Ndnb3 sdnb adn vss vss nmos_rvt nfin=3 l=20n     $ as the UP side
+Ndnq1 qdn bdn vdd vdd pmos_lvt nfin=2 l=20n      $ as the UP side
+Ndnq2 qdn bdn vss vss nmos_lvt nfin=2 l=20n      $ as the UP side
+Ndnk1 bdn qdn vdd vdd pmos_rvt nfin=1 l=60n      $ as the UP side
+Ndnk2 bdn qdn vss vss nmos_rvt nfin=1 l=60n      $ as the UP side
 
 * RESET AND
-Nand1 nand qup vdd vdd pmos_rvt nfin=2 l=20n     $ minimum logic
-Nand2 nand qdn vdd vdd pmos_rvt nfin=2 l=20n
-Nand3 nand qup sand vss nmos_rvt nfin=2 l=20n
-Nand4 sand qdn vss vss nmos_rvt nfin=2 l=20n
-Nand5 both nand vdd vdd pmos_rvt nfin=2 l=20n
-Nand6 both nand vss vss nmos_rvt nfin=2 l=20n
+Nand1 nand qup vdd vdd pmos_lvt nfin=2 l=20n     $ fast, the delay comes after
+Nand2 nand qdn vdd vdd pmos_lvt nfin=2 l=20n     $ fast, the delay comes after
+Nand3 nand qup sand vss nmos_lvt nfin=3 l=20n     $ stacked
+Nand4 sand qdn vss vss nmos_lvt nfin=3 l=20n     $ stacked
+Nand5 both nand vdd vdd pmos_lvt nfin=3 l=20n    $ drives the delay stage
+Nand6 both nand vss vss nmos_lvt nfin=3 l=20n    $ drives the delay stage
 
 * RESET DELAY
 * Both outputs stay high for this delay on every edge, so the pump
@@ -39,36 +39,36 @@ Nand6 both nand vss vss nmos_rvt nfin=2 l=20n
 Ndly1 dly both vdd vdd pmos_rvt nfin=1 l=60n     $ long channel sets the delay
 Ndly2 dly both vss vss nmos_rvt nfin=1 l=60n     $ long channel sets the delay
 Ndly3 rst dly vdd vdd pmos_rvt nfin=2 l=20n      $ drives four gates
-Ndly4 rst dly vss vss nmos_rvt nfin=2 l=20n
+Ndly4 rst dly vss vss nmos_rvt nfin=2 l=20n      $ drives four gates
 
 * UP OUTPUTS
 * The pass gate matches the inverter on the other path, so up and upb cross together.
 Nupo1 mup qup vdd vdd pmos_rvt nfin=2 l=20n      $ inverting path
-Nupo2 mup qup vss vss nmos_rvt nfin=2 l=20n
+Nupo2 mup qup vss vss nmos_rvt nfin=2 l=20n      $ inverting path
 Nupo3 pup vss qup vdd pmos_rvt nfin=2 l=20n      $ pass gate, always on
-Nupo4 pup vdd qup vss nmos_rvt nfin=2 l=20n
-Nupo5 up mup vdd vdd pmos_rvt nfin=4 l=20n       $ pump switch gates
-Nupo6 up mup vss vss nmos_rvt nfin=4 l=20n
-Nupo7 upb pup vdd vdd pmos_rvt nfin=4 l=20n      $ pump switch gates
-Nupo8 upb pup vss vss nmos_rvt nfin=4 l=20n
+Nupo4 pup vdd qup vss nmos_rvt nfin=2 l=20n      $ pass gate, always on
+Nupo5 up mup vdd vdd pmos_rvt nfin=4 l=20n       $ drives the pump's input gates
+Nupo6 up mup vss vss nmos_rvt nfin=4 l=20n       $ drives the pump's input gates
+Nupo7 upb pup vdd vdd pmos_rvt nfin=4 l=20n      $ drives the pump's input gates
+Nupo8 upb pup vss vss nmos_rvt nfin=4 l=20n      $ drives the pump's input gates
 Nupx1 up upb vdd vdd pmos_rvt nfin=1 l=20n       $ weak cross pair aligns the crossing
-Nupx2 up upb vss vss nmos_rvt nfin=1 l=20n
-Nupx3 upb up vdd vdd pmos_rvt nfin=1 l=20n
-Nupx4 upb up vss vss nmos_rvt nfin=1 l=20n
+Nupx2 up upb vss vss nmos_rvt nfin=1 l=20n       $ weak cross pair
+Nupx3 upb up vdd vdd pmos_rvt nfin=1 l=20n       $ weak cross pair
+Nupx4 upb up vss vss nmos_rvt nfin=1 l=20n       $ weak cross pair
 
 * DN OUTPUTS
 Ndno1 mdn qdn vdd vdd pmos_rvt nfin=2 l=20n      $ as the UP side
-Ndno2 mdn qdn vss vss nmos_rvt nfin=2 l=20n
-Ndno3 pdn vss qdn vdd pmos_rvt nfin=2 l=20n
-Ndno4 pdn vdd qdn vss nmos_rvt nfin=2 l=20n
-Ndno5 dn mdn vdd vdd pmos_rvt nfin=4 l=20n
-Ndno6 dn mdn vss vss nmos_rvt nfin=4 l=20n
-Ndno7 dnb pdn vdd vdd pmos_rvt nfin=4 l=20n
-Ndno8 dnb pdn vss vss nmos_rvt nfin=4 l=20n
-Ndnx1 dn dnb vdd vdd pmos_rvt nfin=1 l=20n
-Ndnx2 dn dnb vss vss nmos_rvt nfin=1 l=20n
-Ndnx3 dnb dn vdd vdd pmos_rvt nfin=1 l=20n
-Ndnx4 dnb dn vss vss nmos_rvt nfin=1 l=20n
+Ndno2 mdn qdn vss vss nmos_rvt nfin=2 l=20n      $ as the UP side
+Ndno3 pdn vss qdn vdd pmos_rvt nfin=2 l=20n      $ as the UP side
+Ndno4 pdn vdd qdn vss nmos_rvt nfin=2 l=20n      $ as the UP side
+Ndno5 dn mdn vdd vdd pmos_rvt nfin=4 l=20n       $ as the UP side
+Ndno6 dn mdn vss vss nmos_rvt nfin=4 l=20n       $ as the UP side
+Ndno7 dnb pdn vdd vdd pmos_rvt nfin=4 l=20n      $ as the UP side
+Ndno8 dnb pdn vss vss nmos_rvt nfin=4 l=20n      $ as the UP side
+Ndnx1 dn dnb vdd vdd pmos_rvt nfin=1 l=20n       $ as the UP side
+Ndnx2 dn dnb vss vss nmos_rvt nfin=1 l=20n       $ as the UP side
+Ndnx3 dnb dn vdd vdd pmos_rvt nfin=1 l=20n       $ as the UP side
+Ndnx4 dnb dn vss vss nmos_rvt nfin=1 l=20n       $ as the UP side
 
 * WIRE LOAD
 Cw1 supa vss {cwire}

@@ -19,12 +19,12 @@ Nbn0 bandb0 band0 vss vss nmos_lvt nfin=2 l=20n       $ logic only
 
 * STAGE 1
 * Stage 1 is clocked by en, so the ring rests without a fight when off.
-Npa1 a1 outp hd1 vdd pmos_slvt nfin=320 l=40n        $ drives the node at vr of 0.42 V, twice min length for flicker
+Npa1 a1 outp hd1 vdd pmos_slvt nfin=320 l=40n        $ full swing near 4.7 GHz at ss from vr under 0.4 V; twice min length for flicker
 Nna1 a1 outp ft1 vss nmos_slvt nfin=256 l=40n        $ matched to Npa1 for a mid-rail crossing
 Npb1 b1 outn hd1 vdd pmos_slvt nfin=320 l=40n        $ as Npa1
 Nnb1 b1 outn ft1 vss nmos_slvt nfin=256 l=40n        $ as Nna1
-Nhead hd1 enb vr vdd pmos_slvt nfin=640 l=20n           $ both halves, 20 mV drop at the peak current
-Nfoot ft1 en vss vss nmos_slvt nfin=512 l=20n           $ both halves, full gate drive
+Nhead hd1 enb vr vdd pmos_slvt nfin=640 l=20n           $ both halves, twice the main device
+Nfoot ft1 en vss vss nmos_slvt nfin=512 l=20n           $ both halves, twice the main device
 Nrest1 a1 en vr vdd pmos_lvt nfin=2 l=20n              $ parks the a side high when off
 Nrest2 b1 enb vss vss nmos_lvt nfin=2 l=20n            $ parks the b side low when off
 Npxa1 a1 b1 vr vdd pmos_slvt nfin=106 l=40n          $ a third of the main inverter
@@ -53,81 +53,84 @@ Npxb3 outn outp vr vdd pmos_slvt nfin=106 l=40n          $ a third of the main i
 Nnxb3 outn outp vss vss nmos_slvt nfin=86 l=40n          $ a third of the main inverter
 
 * BAND BANK
-* Caps hang from their switches, so an open bit leaves only a small series junction on the node.
+* Caps hang from their switches, so an open bit leaves only a small series junction
+* on the node.
+* A switch's on-resistance follows its gate, which is the rail, so each unit cap gets
+* 14 fins (5 ps); a slower switch makes the band frequency push with the rail.
 Ca1_4 a1 a1_4 {120f*cscale}
-Nsa1_4 a1_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa1_4 a1_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ 14 fins a unit cap
 Ca1_3 a1 a1_3 {60f*cscale}
-Nsa1_3 a1_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa1_3 a1_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ 14 fins a unit cap
 Ca1_2 a1 a1_2 {30f*cscale}
-Nsa1_2 a1_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa1_2 a1_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ 14 fins a unit cap
 Ca1_1 a1 a1_1 {15f*cscale}
-Nsa1_1 a1_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
-Ca1_0 a1 a1_0 {7.5f*cscale}
-Nsa1_0 a1_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
-Ca1_fixed a1 vss {78f*cscale}
+Nsa1_1 a1_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ 14 fins a unit cap
+Ca1_0 a1 a1_0 {7.5f*cscale}  $ binary weight, 5 % top step
+Nsa1_0 a1_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ 14 fins a unit cap
+Ca1_fixed a1 vss {78f*cscale}  $ sets the top band
 
 Cb1_4 b1 b1_4 {120f*cscale}
-Nsb1_4 b1_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb1_4 b1_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ as a1
 Cb1_3 b1 b1_3 {60f*cscale}
-Nsb1_3 b1_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb1_3 b1_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ as a1
 Cb1_2 b1 b1_2 {30f*cscale}
-Nsb1_2 b1_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb1_2 b1_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ as a1
 Cb1_1 b1 b1_1 {15f*cscale}
-Nsb1_1 b1_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb1_1 b1_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ as a1
 Cb1_0 b1 b1_0 {7.5f*cscale}
-Nsb1_0 b1_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb1_0 b1_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ as a1
 Cb1_fixed b1 vss {78f*cscale}
 
 Ca2_4 a2 a2_4 {120f*cscale}
-Nsa2_4 a2_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa2_4 a2_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ as a1
 Ca2_3 a2 a2_3 {60f*cscale}
-Nsa2_3 a2_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa2_3 a2_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ as a1
 Ca2_2 a2 a2_2 {30f*cscale}
-Nsa2_2 a2_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa2_2 a2_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ as a1
 Ca2_1 a2 a2_1 {15f*cscale}
-Nsa2_1 a2_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa2_1 a2_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ as a1
 Ca2_0 a2 a2_0 {7.5f*cscale}
-Nsa2_0 a2_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsa2_0 a2_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ as a1
 Ca2_fixed a2 vss {78f*cscale}
 
 Cb2_4 b2 b2_4 {120f*cscale}
-Nsb2_4 b2_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb2_4 b2_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ as a1
 Cb2_3 b2 b2_3 {60f*cscale}
-Nsb2_3 b2_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb2_3 b2_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ as a1
 Cb2_2 b2 b2_2 {30f*cscale}
-Nsb2_2 b2_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb2_2 b2_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ as a1
 Cb2_1 b2 b2_1 {15f*cscale}
-Nsb2_1 b2_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb2_1 b2_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ as a1
 Cb2_0 b2 b2_0 {7.5f*cscale}
-Nsb2_0 b2_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsb2_0 b2_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ as a1
 Cb2_fixed b2 vss {78f*cscale}
 
 Coutp_4 outp outp_4 {120f*cscale}
-Nsoutp_4 outp_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutp_4 outp_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ as a1
 Coutp_3 outp outp_3 {60f*cscale}
-Nsoutp_3 outp_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutp_3 outp_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ as a1
 Coutp_2 outp outp_2 {30f*cscale}
-Nsoutp_2 outp_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutp_2 outp_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ as a1
 Coutp_1 outp outp_1 {15f*cscale}
-Nsoutp_1 outp_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutp_1 outp_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ as a1
 Coutp_0 outp outp_0 {7.5f*cscale}
-Nsoutp_0 outp_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutp_0 outp_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ as a1
 Coutp_fixed outp vss {78f*cscale}
 
 Coutn_4 outn outn_4 {120f*cscale}
-Nsoutn_4 outn_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutn_4 outn_4 bandb4 vss vss nmos_lvt nfin=224 l=20n  $ as a1
 Coutn_3 outn outn_3 {60f*cscale}
-Nsoutn_3 outn_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutn_3 outn_3 bandb3 vss vss nmos_lvt nfin=112 l=20n  $ as a1
 Coutn_2 outn outn_2 {30f*cscale}
-Nsoutn_2 outn_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutn_2 outn_2 bandb2 vss vss nmos_lvt nfin=56 l=20n  $ as a1
 Coutn_1 outn outn_1 {15f*cscale}
-Nsoutn_1 outn_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutn_1 outn_1 bandb1 vss vss nmos_lvt nfin=28 l=20n  $ as a1
 Coutn_0 outn outn_0 {7.5f*cscale}
-Nsoutn_0 outn_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ 14 fins a unit cap, 5 ps, so the rail barely moves the cap
+Nsoutn_0 outn_0 bandb0 vss vss nmos_lvt nfin=14 l=20n  $ as a1
 Coutn_fixed outn vss {78f*cscale}
 
 * RAIL
-Cvr vr vss {1.5p*cscale}
+Cvr vr vss {1.5p*cscale}                    $ vr pole above 1 GHz with the ring's 50 ohm
 
 * WIRE LOAD
 Cw1 enb vss {cwire}

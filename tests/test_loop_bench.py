@@ -67,30 +67,30 @@ def test_counts_per_period_refuses_garbled_input():
 def test_correction_sign():
     edges = np.arange(30)
     settling = -40e-12 * np.exp(-edges / 4)
+    falling = 0.35 - 1e-3 * (1 - np.exp(-edges / 4))
     rising = 0.35 + 1e-3 * (1 - np.exp(-edges / 4))
-    # fb leading must lower vctrl
-    assert loop.correction_is_right(settling, 0.7 - rising, 0.0, 5)
-    assert not loop.correction_is_right(settling, rising, 0.0, 5)
-    # fb lagging must raise it
-    assert loop.correction_is_right(-settling, rising, 0.0, 5)
-    # an error that grows is no correction
-    assert not loop.correction_is_right(settling[::-1], 0.7 - rising, 0.0, 5)
-    # the settled offset is the reference point
-    assert loop.correction_is_right(settling + 10e-12, 0.7 - rising, 10e-12, 5)
+    # fb leading must lower vctrl, fb lagging raise it
+    assert loop.correction_is_right(settling, falling, 0.0, 5, 10e-12)
+    assert not loop.correction_is_right(settling, rising, 0.0, 5, 10e-12)
+    assert loop.correction_is_right(-settling, rising, 0.0, 5, 10e-12)
+    assert not loop.correction_is_right(-settling, falling, 0.0, 5, 10e-12)
+    # the error is taken from the settled offset
+    assert loop.correction_is_right(settling + 60e-12, rising, 0.0, 5, 10e-12)
+    assert loop.correction_is_right(settling + 60e-12, falling, 60e-12, 5, 10e-12)
 
 
-def test_correction_refuses_short_or_mismatched_input():
+def test_correction_refuses_short_mismatched_or_errorless_input():
     with pytest.raises(ValueError):
-        loop.correction_is_right(np.ones(8), np.ones(8), 0.0, 5)
+        loop.correction_is_right(np.ones(5), np.ones(5), 0.0, 5, 10e-12)
     with pytest.raises(ValueError):
-        loop.correction_is_right(np.ones(20), np.ones(19), 0.0, 5)
+        loop.correction_is_right(np.ones(20), np.ones(19), 0.0, 5, 10e-12)
     with pytest.raises(ValueError):
-        loop.correction_is_right(np.zeros(20), np.ones(20), 0.0, 5)
+        loop.correction_is_right(np.full(20, 3e-12), np.ones(20), 0.0, 5, 10e-12)
 
 
 def test_release_time_follows_fb():
-    fb = np.array([3.96e-9, 7.96e-9])
-    assert loop.release_time(fb, 40e-12, 250e6) == pytest.approx(8.0e-9)
+    fb = np.array([0.26e-9, 3.96e-9, 7.96e-9])
+    assert loop.release_time(fb, 40e-12, 250e6) == pytest.approx(4.0e-9)
     with pytest.raises(ValueError):
         loop.release_time(fb, -10e-12, 250e6)
     with pytest.raises(ValueError):

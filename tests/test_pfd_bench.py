@@ -94,6 +94,16 @@ def test_cycle_figures_follow_the_phase_sign():
     assert np.minimum(up, dn) == pytest.approx([60e-12] * 3, abs=0.1e-12)
 
 
+def test_cycle_figures_skip_a_start_up_glitch():
+    wave = detector_waves([5e-12, -5e-12])
+    glitch = trapezoid(wave["time"], 2e-12, 3e-12)
+    wave["ref"] = wave["ref"] + glitch
+    wave["fb"] = wave["fb"] + glitch
+    _, phase, up, dn = pfd.cycle_figures(wave, 0.35, PERIOD)
+    assert phase == pytest.approx([5e-12, -5e-12], abs=0.05e-12)
+    assert up - dn == pytest.approx([5e-12, -5e-12], abs=0.1e-12)
+
+
 def test_cycle_figures_refuse_a_record_without_a_whole_cycle():
     wave = detector_waves([0.0])
     keep = wave["time"] < 1.5e-9

@@ -153,21 +153,30 @@ def test_match_percent_of_a_known_slope():
     down = (volts, 70e-6 * (1 + 0.2 * (volts - 0.35)))
     difference = (volts, up[1] - down[1])
     # equal gaps at both ends, the larger ratio at the lower end: 2.8 uA over 68.6 uA
-    assert pump.match_percent(difference, up, down, 0.15, 0.55) == pytest.approx(100 * 2.8 / 68.6, rel=1e-3)
-    assert pump.match_percent(difference, down, up, 0.15, 0.55) == pytest.approx(100 * 2.8 / 68.6, rel=1e-3)
+    expected = 100 * 2.8 / 68.6
+    assert pump.match_percent(difference, up, down, 0.15, 0.55) == pytest.approx((expected, 100.0), rel=1e-3)
+    assert pump.match_percent(difference, down, up, 0.15, 0.55) == pytest.approx((expected, 100.0), rel=1e-3)
     flipped = (volts, -difference[1])
-    assert pump.match_percent(flipped, up, down, 0.15, 0.55) == pytest.approx(100 * 2.8 / 68.6, rel=1e-3)
+    assert pump.match_percent(flipped, up, down, 0.15, 0.55) == pytest.approx((expected, 100.0), rel=1e-3)
 
 
-def test_match_percent_needs_the_whole_range():
-    volts = np.linspace(0.2, 0.7, 11)
+def test_match_percent_reports_a_partial_range():
+    volts = np.linspace(0.0, 0.45, 451)
+    full = np.linspace(0.0, 0.7, 701)
+    whole = (full, np.full_like(full, 70e-6))
+    difference = (volts, 7e-6 * volts / 0.45)
+    match, share = pump.match_percent(difference, whole, whole, 0.15, 0.55)
+    assert match == pytest.approx(10.0, rel=1e-2)
+    assert share == pytest.approx(75.0, abs=0.6)
+
+
+def test_match_percent_refuses_no_overlap_or_empty_range():
+    volts = np.linspace(0.6, 0.7, 11)
     curve = (volts, np.full_like(volts, 70e-6))
     full = np.linspace(0.0, 0.7, 11)
     whole = (full, np.full_like(full, 70e-6))
     with pytest.raises(ValueError):
         pump.match_percent(curve, whole, whole, 0.15, 0.55)
-    with pytest.raises(ValueError):
-        pump.match_percent(whole, curve, whole, 0.15, 0.55)
     with pytest.raises(ValueError):
         pump.match_percent(whole, whole, whole, 0.55, 0.15)
 
@@ -250,19 +259,20 @@ def test_hold_moves_refuses_short_or_outside_windows():
 
 def result(**changes):
     base = {"up": 70e-6, "down": 69e-6, "ratio": 2.7, "low": 0.12, "high": 0.58,
-            "match": 2.0, "preset": 1e-3, "droop": -0.2e-3, "step": 0.05e-3}
+            "match": 2.0, "share": 100.0, "preset": 1e-3, "droop": -0.2e-3, "step": 0.05e-3}
     base.update(changes)
     return base
 
 
 def test_summary_takes_the_worst_run_in_either_order():
     good = result()
-    bad = result(low=0.14, high=0.55, match=4.0, preset=-3e-3, droop=0.4e-3, step=-0.1e-3)
+    bad = result(low=0.14, high=0.55, match=4.0, share=80.0, preset=-3e-3, droop=0.4e-3, step=-0.1e-3)
     for runs in ({"nominal": good, "seed1": bad}, {"seed1": bad, "nominal": good}):
         figures = pump.summarise(runs, 0.7)
         assert figures["icp_up_ua"] == pytest.approx(70.0)
         assert figures["icp_dn_ua"] == pytest.approx(69.0)
         assert figures["match_pct"] == pytest.approx(4.0)
+        assert figures["match_range_pct"] == pytest.approx(80.0)
         assert figures["compliance_low_v"] == pytest.approx(0.14)
         assert figures["compliance_high_v"] == pytest.approx(0.55)
         assert figures["compliance_headroom_v"] == pytest.approx(0.15)
