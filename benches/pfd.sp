@@ -1,5 +1,5 @@
 pfd: phase detector into the pump's input gates, feedback phase swept cycle by cycle
-.param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
+.param cwire=0.15f cwire_rr=0.15f
 .param fref=250meg tref=1n cycles=5 offset=0 step=0 maxstep=2p
 .option method=trap xmu=0.45
 
@@ -15,10 +15,11 @@ Vlogic logic 0 {vdd}
 * REFERENCE AND FEEDBACK
 * Smooth sources with 25 ps edges (10 to 90 percent), because the corners of a
 * pulse source stall the solver on the buffers' extracted input network.
-* Feedback lags by offset at the first edge and by step more at each later one.
+* Both start low and rise first at tref; feedback lags by offset at the first edge
+* and by step more at each later one.
 .param ffb={1/(1/fref + step)}
-Bref ref_source 0 V = {vdd}*0.5*(1 + tanh(56*sin(2*pi*fref*(time - tref))))*u(time - tref + 0.25/fref)
-Bfb fb_source 0 V = {vdd}*0.5*(1 + tanh(56*sin(2*pi*ffb*(time - tref - offset))))*u(time - tref - offset + 0.25/ffb)
+Bref ref_source 0 V = {vdd}*0.5*(1 + tanh(56*sin(2*pi*fref*(time - tref))))
+Bfb fb_source 0 V = {vdd}*0.5*(1 + tanh(56*sin(2*pi*ffb*(time - tref - offset))))
 Rref ref_source ref_pad 50
 Rfb fb_source fb_pad 50
 Xref_buffer 0 logic ref_pad ref BUFx2_ASAP7_75t_R
