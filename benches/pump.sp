@@ -3,7 +3,7 @@ pump: charge pump currents, range, preset and hold on the loop filter
 .param edge=25p supply_step=10m
 
 * SCHEDULE
-* Preset and hold come first: the preset edge stalls the solver less from a settled start.
+* preset from 50 mV and hold, then the ramps
 .param t_preset=10n t_release=4010n t_step=29250n t_restore=39250n
 .param t_start=39300n t_up4=39900n t_down4=40900n t_sweep=41900n
 .param sweep_steps=40 sweep_period=40n sweep_on=16n t_sweep_end=43500n t_reset=44200n
@@ -68,7 +68,8 @@ Xfilter vctrl 0 lf
 
 * Solver aids: without 1 fF on every node (cshunt) and a tight truncation tolerance,
 * ngspice stalls on the BSIM-CMG devices at switching edges (timestep too small).
-.option method=trap reltol=1e-4 trtol=0.1 cshunt=1e-15
+* One mismatch seed at ff needs more operating-point iterations (itl1).
+.option method=trap reltol=1e-4 trtol=0.1 cshunt=1e-15 itl1=1000
 .tran 10p {t_stop} 0 1n
 .control
 run
