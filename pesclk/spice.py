@@ -124,7 +124,8 @@ def compose(deck_text, corner, cells, root, folder, params=None, kit_cells=None)
     """Put models, block subcircuits, kit cells and parameter overrides around a bench deck.
 
     The deck is a plain ngspice deck with a title line and without models or cells.
-    Overrides go last, so they win over the deck's own .param defaults.
+    The corner's supply and passive spread, then the overrides, go last, so they win
+    over the deck's own .param defaults.
     """
     from . import kitcells
 
@@ -135,5 +136,7 @@ def compose(deck_text, corner, cells, root, folder, params=None, kit_cells=None)
     preamble = header_lines(corner) + netlist_lines(corner, cells, root)
     if kit_cells:
         preamble.append(f".include {kitcells.write(folder, kit_cells)}")
-    overrides = [f".param {key}={value}" for key, value in (params or {}).items()]
+    values = {key: corner[key] for key in ("vdd", "rscale", "cscale")}
+    values.update(params or {})
+    overrides = [f".param {key}={value}" for key, value in values.items()]
     return "\n".join([title] + preamble + body + overrides + [".end"]) + "\n"
