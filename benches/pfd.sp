@@ -1,10 +1,10 @@
 pfd: phase detector into the pump's input gates, feedback phase swept cycle by cycle
 .param cwire=0.15f cwire_rr=0.15f
 .param fref=250meg tref=1n cycles=5 offset=0 step=0 maxstep=2p
-.option method=trap xmu=0.45
 
 * Trap with xmu a little under one half damps the ringing of the kit buffers'
 * extracted RC, on which plain trap cuts its step to nothing.
+.option method=trap xmu=0.45
 
 * SUPPLY
 Vsupply supply 0 {vdd}
