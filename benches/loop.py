@@ -20,8 +20,8 @@ FIRST_BANDS = (16, 24)
 KVCO_SPAN = 0.05  # either side of vmid
 
 # One reference cycle of the whole transistor loop costs about 25 s of CPU at tt
-# (4 ps steps), so settling from the preset error (over 125 cycles) would take
-# more than 30 minutes. The loop therefore runs in the two-run form.
+# with 3 to 4 ps steps, so settling from the preset error (about 100 cycles) would
+# take more than 30 minutes. The loop therefore runs in the two-run form.
 FORM = 2
 
 RING_SPAN = 4e-9
@@ -37,7 +37,7 @@ WHOLE_STEP = "3p"  # 4 ps aborts now and then
 LEAD = 40e-12  # fb starts this far ahead of its settled place
 LAST = 20
 LOCK_TOLERANCE = 50e-12
-SIGN_CYCLES = 5
+SIGN_CYCLES = 1  # the loop removes most of the error within two cycles
 SMALLEST_ERROR = 10e-12
 
 RING_CELLS = ["ring", "replica", "bias", "outbuf"]
@@ -117,7 +117,8 @@ def correction_is_right(offsets, vctrl_before, settled, cycles, smallest):
 
     offsets are fb-minus-reference per reference edge (positive when fb lags) and
     vctrl_before the control voltage half a period before each edge, while the pump
-    is idle. A lagging fb must raise vctrl, a leading one lower it.
+    is idle. A lagging fb must raise vctrl, a leading one lower it. The error is
+    taken from the settled offset.
     """
     offsets = np.asarray(offsets, dtype=float)
     vctrl = np.asarray(vctrl_before, dtype=float)

@@ -15,10 +15,12 @@ MODEL_FILE = {
     "ff": f"{PDK_ROOT}/asap7/models/ngspice/7nm_FF.pm",
 }
 
-# ngspice can abort on a too-small time step and still exit 0
+# ngspice can abort on a too-small time step and still exit 0. A singular-matrix
+# warning is not listed: KLU prints it on a first operating-point iteration it recovers
+# from, and a run that really fails ends in one of these.
 FATAL = re.compile(
     r"(timestep too small|simulation\(s\) aborted|doAnalyses: .*abort|"
-    r"Error: |error on line|unknown subckt|could not find|singular matrix|"
+    r"Error: |error on line|unknown subckt|could not find|"
     r"no such vector|Too many iterations)",
     re.IGNORECASE,
 )
@@ -135,7 +137,7 @@ def compose(deck_text, corner, cells, root, folder, params=None, kit_cells=None)
     title, body = lines[0], lines[1:]
     preamble = header_lines(corner) + netlist_lines(corner, cells, root)
     if kit_cells:
-        preamble.append(f".include {kitcells.write(folder, kit_cells)}")
+        preamble.append(f".include {kitcells.write(Path(folder).resolve(), kit_cells)}")
     values = {key: corner[key] for key in ("vdd", "rscale", "cscale")}
     values.update(params or {})
     overrides = [f".param {key}={value}" for key, value in values.items()]

@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each failure met while building the blocks and benches, with its cause and fix. A
+failure that is not fixed says so and stands on signoff/pending.
+
+Bias
+----
+
+- The beta multiplier gave no current. Nref2's drain and source were swapped. Rewired.
+- The replica's G at code 0 came out 0.83 to 0.93 instead of 1.00, because the reference
+  chain moved with the rail (the bias sink's output conductance, about 1% per 10 mV of
+  supply rejection in the bias core, and resistor dividers for vcas and vgf). The ibias
+  pin of the replica is now held at a level referred to vss, diodes replaced the
+  dividers, and the bias core uses 80 nm devices with a cascode on Nref2. What remains is
+  covered by a wider cell range.
+
+Ring and replica
+----------------
+
+- The band bank's switches had 2 fins per unit capacitor (about 35 ps of RC), so the
+  ring alone pushed -0.48 GHz/V on one sign of the rail step and -0.11 on the other. Now
+  14 fins per unit capacitor, and the ring alone pushes about -0.02 GHz/V.
+- The fractional cells lost strength at ss with a fixed gate voltage. Their gate now
+  comes from a low-density rvt NMOS diode, whose voltage falls when hot.
+- Tuning was compressed in the top bands at ss (about 12% to the marks). A larger ring and
+  a larger vctrl share of the tail current (Nb2 from m=7 to m=9) fixed it, at the cost
+  of a Kvco above the plan's 1.2 f/V at tt and ff.
+- The rail response is not odd. The fractional cells run in weak inversion, so a rising
+  and a falling 10 mV step give different pushing (-0.76 and +0.14 GHz/V at tt). The
+  calibration lowers the rail, so the code it picks leaves the error on a rising step.
+  Cells in stronger inversion cut the even term by about 35% but left too little range at
+  ss, and a linear pre-trim resistor from vddo gave no gain. Not fixed: the pushing
+  stretch rows miss.
+
+Charge pump
+-----------
+
+- A source from a plain PMOS mirror lost up to 28% near the top of the control range at
+  ss, and up/down match was about 25% at the range ends. The sink became the fixed
+  reference, and the source follows it through a replica loop.
+- The replica amplifier's load diode sat about 110 mV from its output, a 7 uA error near
+  the top. The loads were sized to the source units' density and both switches tripled.
+- The preset edge stalled the simulator, because clamp current ran through the divider
+  while preset switched. Delayed-preset logic now drives the rail switches and pass gates
+  only when preset and its delayed copy agree.
+- A first cut built each mirror from one device at about 1.25 uA a fin. With 15 mV of
+  threshold mismatch one seed put 69 mV between diode and copy, and the current fell to
+  14%. Splitting the mirrors helped but did not fix it: match under mismatch misses its
+  row (on signoff/pending).
+
+Phase detector
+--------------
+
+- The first all-rvt detector gave 62 ps reset pulses at tt, and 45 ps even without its
+  reset delay. The reset path and the AND moved to lvt, which gives 45 ps with the delay
+  and 26 ps without.
+- The detector with its reset delay removed has an odd number of inversions around the
+  reset loop, and its operating point fails.
+
+Divider and output buffer
+-------------------------
+
+- The TSPC stage toggled twice, because the rising edge of the modulus control coupled
+  the first-stage node up to 0.24 V while the clock was high. The programming device now
+  sits next to that node, with the control at the bottom of the stack.
+- The held TSPC output shared charge with its own stack every half period and sagged
+  from 0.70 to 0.58 V. The clock device now sits next to the output.
+- The dynamic nodes have no unique DC solution, so the whole bench's operating point
+  failed. The bench starts with uic and the rail charged.
+
+Benches and simulation
+----------------------
+
+- A deck's own default of vdd, rscale and cscale came after the corner's values and
+  overrode them, so some ss and ff runs ran at 0.7 V with nominal passives. The deck
+  composer now always puts the corner's values last.
+- ngspice stopped with "timestep too small" at the stop time when the stop time was a
+  whole number of maximum steps. The maximum step is chosen so that it does not divide
+  the run.
+- Plain trap integration on the kit's extracted BUFx2 (its 0.03 ohm resistors) collapsed
+  the time step. The decks use xmu=0.45 and a tight truncation tolerance.
+- A node with no capacitance aborted a run. Every node now carries its wire capacitor.
+- ngspice -b with run in a .control block ran the transient twice. Such blocks end with
+  quit.
