@@ -70,7 +70,7 @@ Xfilter vctrl 0 lf
 * ngspice stalls on the BSIM-CMG devices at switching edges (timestep too small).
 * One mismatch seed at ff needs more operating-point iterations (itl1).
 .option method=trap reltol=1e-4 trtol=0.1 cshunt=1e-15 itl1=1000
-.tran 10p {t_stop} 0 1n
+.tran 10p {t_stop} 0 2n
 .control
 run
 wrdata pump.dat v(vctrl) i(vmeter) v(vddo)

@@ -2,22 +2,46 @@
 
 * REFERENCE
 * The sink is the fixed reference and the source follows it through the replica
-* loop, because the NMOS holds its current nearer the bottom rail than the PMOS does
-* near the top. Mirrors are split into equal devices, so that the per-device
-* threshold spread averages down as it would with area.
-Nbias_diode1 ibias ibias vdd vdd pmos_lvt nfin=2 l=40n             $ 1.25 uA a fin from the 10 uA sink
-Nbias_diode2 ibias ibias vdd vdd pmos_lvt nfin=2 l=40n             $ as Nbias_diode1
-Nbias_diode3 ibias ibias vdd vdd pmos_lvt nfin=2 l=40n             $ as Nbias_diode1
-Nbias_diode4 ibias ibias vdd vdd pmos_lvt nfin=2 l=40n             $ as Nbias_diode1
-Nbias_copy1 down_bias ibias vdd vdd pmos_lvt nfin=3 l=40n          $ five of these give 18.75 uA
-Nbias_copy2 down_bias ibias vdd vdd pmos_lvt nfin=3 l=40n          $ as Nbias_copy1
-Nbias_copy3 down_bias ibias vdd vdd pmos_lvt nfin=3 l=40n          $ as Nbias_copy1
-Nbias_copy4 down_bias ibias vdd vdd pmos_lvt nfin=3 l=40n          $ as Nbias_copy1
-Nbias_copy5 down_bias ibias vdd vdd pmos_lvt nfin=3 l=40n          $ as Nbias_copy1
-Ndown_diode1 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ 16 fins to 7-fin units, with their higher Vds, gives 8.75 uA
-Ndown_diode2 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ as Ndown_diode1
-Ndown_diode3 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ as Ndown_diode1
-Ndown_diode4 down_bias down_bias vss vss nmos_lvt nfin=4 l=40n     $ as Ndown_diode1
+* loop. Every current device is cut into one-fin instances over a shared source
+* resistor. The threshold spread of the instances averages out, and the resistor,
+* which has no spread of its own, takes up most of what remains.
+Rbias_diode vdd bias_diode_source {5k*rscale}
+Nbias_diode1 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ 1.25 uA a fin from the 10 uA sink, 50 mV on the resistor
+Nbias_diode2 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Nbias_diode3 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Nbias_diode4 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Nbias_diode5 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Nbias_diode6 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Nbias_diode7 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Nbias_diode8 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Rbias_copy vdd bias_copy_source {2.857k*rscale}
+Nbias_copy1 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ fourteen give two units, 17.5 uA
+Nbias_copy2 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy3 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy4 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy5 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy6 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy7 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy8 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy9 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy10 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy11 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy12 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy13 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy14 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Rdown_diode down_diode_source vss {2k*rscale}
+Ndown_diode1 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ two units at the unit density
+Ndown_diode2 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode3 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode4 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode5 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode6 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode7 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode8 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode9 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode10 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode11 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode12 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
 
 * CODE DECODE
 Nicp2_invp icp2b icp2 vdd vdd pmos_lvt nfin=1 l=20n                $ logic only
@@ -29,7 +53,7 @@ Nicp0_invn icp0b icp0 vss vss nmos_lvt nfin=1 l=20n                $ logic only
 
 * SOURCE GATES BY CODE
 * Each weighted group takes its gate from the bias line or is parked at its rail,
-* which leaves nothing in series with the output devices.
+* which leaves no switch in series with the output devices.
 Nup2_passn up_bias icp2 up_gate2 vss nmos_lvt nfin=2 l=20n          $ static, low on-resistance only
 Nup2_passp up_bias icp2b up_gate2 vdd pmos_lvt nfin=2 l=20n         $ static, low on-resistance only
 Nup2_park up_gate2 icp2 vdd vdd pmos_lvt nfin=1 l=20n               $ holds the group off
@@ -51,29 +75,148 @@ Ndown0_park down_gate0 icp0b vss vss nmos_lvt nfin=1 l=20n          $ holds the 
 
 * SOURCE UNITS
 * One unit is 8.75 uA. Four are always on and the code adds 4, 2 and 1, so the
-* current is (4 + code)/8 of 70 uA.
-Nup_base1 up_node up_bias vdd vdd pmos_lvt nfin=7 l=40n            $ one unit, 40n for output resistance
-Nup_base2 up_node up_bias vdd vdd pmos_lvt nfin=7 l=40n            $ one unit
-Nup_base3 up_node up_bias vdd vdd pmos_lvt nfin=7 l=40n            $ one unit
-Nup_base4 up_node up_bias vdd vdd pmos_lvt nfin=7 l=40n            $ one unit
-Nup_bit2a up_node up_gate2 vdd vdd pmos_lvt nfin=7 l=40n           $ one unit
-Nup_bit2b up_node up_gate2 vdd vdd pmos_lvt nfin=7 l=40n           $ one unit
-Nup_bit2c up_node up_gate2 vdd vdd pmos_lvt nfin=7 l=40n           $ one unit
-Nup_bit2d up_node up_gate2 vdd vdd pmos_lvt nfin=7 l=40n           $ one unit
-Nup_bit1a up_node up_gate1 vdd vdd pmos_lvt nfin=7 l=40n           $ one unit
-Nup_bit1b up_node up_gate1 vdd vdd pmos_lvt nfin=7 l=40n           $ one unit
-Nup_bit0 up_node up_gate0 vdd vdd pmos_lvt nfin=7 l=40n            $ one unit
-Ndown_base1 down_node down_bias vss vss nmos_lvt nfin=7 l=40n      $ one unit, 40n for output resistance
-Ndown_base2 down_node down_bias vss vss nmos_lvt nfin=7 l=40n      $ one unit
-Ndown_base3 down_node down_bias vss vss nmos_lvt nfin=7 l=40n      $ one unit
-Ndown_base4 down_node down_bias vss vss nmos_lvt nfin=7 l=40n      $ one unit
-Ndown_bit2a down_node down_gate2 vss vss nmos_lvt nfin=7 l=40n     $ one unit
-Ndown_bit2b down_node down_gate2 vss vss nmos_lvt nfin=7 l=40n     $ one unit
-Ndown_bit2c down_node down_gate2 vss vss nmos_lvt nfin=7 l=40n     $ one unit
-Ndown_bit2d down_node down_gate2 vss vss nmos_lvt nfin=7 l=40n     $ one unit
-Ndown_bit1a down_node down_gate1 vss vss nmos_lvt nfin=7 l=40n     $ one unit
-Ndown_bit1b down_node down_gate1 vss vss nmos_lvt nfin=7 l=40n     $ one unit
-Ndown_bit0 down_node down_gate0 vss vss nmos_lvt nfin=7 l=40n      $ one unit
+* current is (4 + code)/8 of 70 uA. A unit is six one-fin devices over 4k, 35 mV,
+* which leaves the devices enough drain voltage at the ends of the range.
+Rup_base vdd up_base_source {1k*rscale}
+Nup_base1 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit, 40n for output resistance
+Nup_base2 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base3 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base4 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base5 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base6 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base7 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base8 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base9 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base10 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base11 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base12 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base13 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base14 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base15 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base16 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base17 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base18 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base19 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base20 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base21 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base22 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base23 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base24 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Rup_bit2 vdd up_bit2_source {1k*rscale}
+Nup_bit21 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit
+Nup_bit22 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit23 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit24 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit25 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit26 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit27 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit28 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit29 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit210 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit211 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit212 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit213 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit214 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit215 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit216 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit217 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit218 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit219 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit220 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit221 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit222 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit223 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit224 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Rup_bit1 vdd up_bit1_source {2k*rscale}
+Nup_bit11 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit
+Nup_bit12 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit13 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit14 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit15 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit16 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit17 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit18 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit19 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit110 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit111 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit112 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Rup_bit0 vdd up_bit0_source {4k*rscale}
+Nup_bit01 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit
+Nup_bit02 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
+Nup_bit03 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
+Nup_bit04 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
+Nup_bit05 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
+Nup_bit06 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
+Rdown_base down_base_source vss {1k*rscale}
+Ndown_base1 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit, 40n for output resistance
+Ndown_base2 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base3 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base4 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base5 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base6 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base7 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base8 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base9 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base10 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base11 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base12 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base13 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base14 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base15 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base16 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base17 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base18 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base19 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base20 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base21 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base22 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base23 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base24 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Rdown_bit2 down_bit2_source vss {1k*rscale}
+Ndown_bit21 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit
+Ndown_bit22 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit23 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit24 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit25 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit26 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit27 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit28 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit29 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit210 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit211 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit212 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit213 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit214 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit215 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit216 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit217 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit218 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit219 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit220 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit221 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit222 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit223 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit224 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Rdown_bit1 down_bit1_source vss {2k*rscale}
+Ndown_bit11 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit
+Ndown_bit12 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit13 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit14 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit15 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit16 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit17 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit18 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit19 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit110 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit111 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit112 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Rdown_bit0 down_bit0_source vss {4k*rscale}
+Ndown_bit01 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit
+Ndown_bit02 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
+Ndown_bit03 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
+Ndown_bit04 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
+Ndown_bit05 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
+Ndown_bit06 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
 
 * STEERING LOGIC
 Nhold_invp holdb hold vdd vdd pmos_lvt nfin=1 l=20n                $ logic only
@@ -108,51 +251,113 @@ Ndown_out down_node down_out_gate vctrl vss nmos_slvt nfin=24 l=20n  $ 15 mV dro
 Ndown_dummy down_node down_dummy_gate dummy vss nmos_slvt nfin=24 l=20n  $ same as Ndown_out
 
 * REPLICA LOOP
-* One unit of each side meets at the replica node through an always-on copy of its
-* switch. Any offset between the two replicas goes straight into the match, so each
-* is split into one-fin devices. The amplifier moves up_bias until that node sits on vctrl, so the source
-* equals the sink at the present control voltage.
-Nreplica_up1 replica_up_node up_bias vdd vdd pmos_lvt nfin=1 l=40n   $ one unit in seven devices
-Nreplica_up2 replica_up_node up_bias vdd vdd pmos_lvt nfin=1 l=40n   $ one unit in seven devices
-Nreplica_up3 replica_up_node up_bias vdd vdd pmos_lvt nfin=1 l=40n   $ one unit in seven devices
-Nreplica_up4 replica_up_node up_bias vdd vdd pmos_lvt nfin=1 l=40n   $ one unit in seven devices
-Nreplica_up5 replica_up_node up_bias vdd vdd pmos_lvt nfin=1 l=40n   $ one unit in seven devices
-Nreplica_up6 replica_up_node up_bias vdd vdd pmos_lvt nfin=1 l=40n   $ one unit in seven devices
-Nreplica_up7 replica_up_node up_bias vdd vdd pmos_lvt nfin=1 l=40n   $ one unit in seven devices
-Nreplica_up_switch replica_up_node vss replica vdd pmos_slvt nfin=4 l=20n  $ an eighth of Nup_out
-Nreplica_down1 replica_down_node down_bias vss vss nmos_lvt nfin=1 l=40n  $ one unit in seven devices
-Nreplica_down2 replica_down_node down_bias vss vss nmos_lvt nfin=1 l=40n  $ one unit in seven devices
-Nreplica_down3 replica_down_node down_bias vss vss nmos_lvt nfin=1 l=40n  $ one unit in seven devices
-Nreplica_down4 replica_down_node down_bias vss vss nmos_lvt nfin=1 l=40n  $ one unit in seven devices
-Nreplica_down5 replica_down_node down_bias vss vss nmos_lvt nfin=1 l=40n  $ one unit in seven devices
-Nreplica_down6 replica_down_node down_bias vss vss nmos_lvt nfin=1 l=40n  $ one unit in seven devices
-Nreplica_down7 replica_down_node down_bias vss vss nmos_lvt nfin=1 l=40n  $ one unit in seven devices
-Nreplica_down_switch replica_down_node vdd replica vss nmos_slvt nfin=3 l=20n  $ an eighth of Ndown_out
-
+* Four units of each side meet at the replica node through an always-on copy of
+* their switch. The amplifier moves up_bias until that node sits on vctrl, so the
+* source equals the sink at the present control voltage. Any spread between replica
+* and output devices goes straight into the match, which is why the replica carries
+* four units rather than one.
+Rreplica_up vdd replica_up_source {1k*rscale}
+Nreplica_up1 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ four units, 24 fins
+Nreplica_up2 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up3 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up4 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up5 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up6 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up7 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up8 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up9 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up10 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up11 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up12 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up13 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up14 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up15 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up16 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up17 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up18 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up19 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up20 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up21 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up22 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up23 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up24 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up_switch replica_up_node vss replica vdd pmos_slvt nfin=16 l=20n  $ half of Nup_out, for half its current
+Rreplica_down replica_down_source vss {1k*rscale}
+Nreplica_down1 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ four units, 24 fins
+Nreplica_down2 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down3 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down4 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down5 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down6 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down7 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down8 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down9 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down10 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down11 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down12 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down13 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down14 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down15 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down16 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down17 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down18 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down19 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down20 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down21 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down22 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down23 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down24 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down_switch replica_down_node vdd replica vss nmos_slvt nfin=12 l=20n  $ half of Ndown_out, for half its current
 * replica amplifier, NMOS pair
-Nloop_ntail loop_ntail down_bias vss vss nmos_lvt nfin=16 l=40n    $ 20 uA
-Nloop_npos loop_nmirror replica loop_ntail vss nmos_slvt nfin=4 l=40n  $ 2.5 uA a fin
-Nloop_nneg up_bias vctrl loop_ntail vss nmos_slvt nfin=4 l=40n     $ matches Nloop_npos
-Nloop_pdiode loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=8 l=40n  $ density of the source units, so it sits at up_bias
-Nloop_pmirror up_bias loop_nmirror vdd vdd pmos_lvt nfin=8 l=40n   $ matches Nloop_pdiode
+* Pairs and loads are cut into small devices. An offset here moves the replica off
+* vctrl, and near the ends of the range the currents are steep in drain voltage.
+Rloop_ntail loop_ntail_source vss {2k*rscale}
+Nloop_ntail loop_ntail down_bias loop_ntail_source vss nmos_lvt nfin=12 l=40n  $ two units, 17.5 uA
+Nloop_npos1 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ 2.2 uA a fin, split for offset
+Nloop_npos2 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_npos1
+Nloop_npos3 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_npos1
+Nloop_npos4 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_npos1
+Nloop_nneg1 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ matches Nloop_npos1
+Nloop_nneg2 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_nneg1
+Nloop_nneg3 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_nneg1
+Nloop_nneg4 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_nneg1
+Nloop_pdiode1 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ density of the source units, so it sits near up_bias
+Nloop_pdiode2 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pdiode1
+Nloop_pdiode3 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pdiode1
+Nloop_pdiode4 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pdiode1
+Nloop_pmirror1 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ matches Nloop_pdiode1
+Nloop_pmirror2 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pmirror1
+Nloop_pmirror3 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pmirror1
+Nloop_pmirror4 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pmirror1
 * replica amplifier, PMOS pair
-Nloop_ptail loop_ptail ibias vdd vdd pmos_lvt nfin=16 l=40n        $ 20 uA
-Nloop_ppos loop_pmirror replica loop_ptail vdd pmos_slvt nfin=4 l=40n  $ 2.5 uA a fin
-Nloop_pneg up_bias vctrl loop_ptail vdd pmos_slvt nfin=4 l=40n     $ matches Nloop_ppos
-Nloop_ndiode loop_pmirror loop_pmirror vss vss nmos_lvt nfin=2 l=40n  $ dense, so it sits near up_bias
-Nloop_nmirror up_bias loop_pmirror vss vss nmos_lvt nfin=2 l=40n   $ matches Nloop_ndiode
+Rloop_ptail vdd loop_ptail_source {2.5k*rscale}
+Nloop_ptail loop_ptail ibias loop_ptail_source vdd pmos_lvt nfin=16 l=40n  $ 20 uA, 50 mV on the resistor
+Nloop_ppos1 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ 2.5 uA a fin, split for offset
+Nloop_ppos2 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_ppos1
+Nloop_ppos3 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_ppos1
+Nloop_ppos4 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_ppos1
+Nloop_pneg1 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ matches Nloop_ppos1
+Nloop_pneg2 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_pneg1
+Nloop_pneg3 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_pneg1
+Nloop_pneg4 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_pneg1
+Nloop_ndiode1 loop_pmirror loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ dense, so it sits near up_bias
+Nloop_ndiode2 loop_pmirror loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ as Nloop_ndiode1
+Nloop_nmirror1 up_bias loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ matches Nloop_ndiode1
+Nloop_nmirror2 up_bias loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ as Nloop_nmirror1
 * dominant pole, returned to vdd so the rail does not move the source gates
 Cloop up_bias vdd {2p*cscale}
 
 * DUMMY BUFFER
 * Two five-transistor amplifiers share the output, the NMOS pair working near the
 * top of the range and the PMOS pair near the bottom.
-Nbuffer_ntail buffer_ntail down_bias vss vss nmos_lvt nfin=64 l=40n    $ 80 uA, to source a whole sink current
+Rbuffer_ntail buffer_ntail_source vss {0.4444k*rscale}
+Nbuffer_ntail buffer_ntail down_bias buffer_ntail_source vss nmos_lvt nfin=54 l=40n  $ nine units, to source a whole sink current
 Nbuffer_npos buffer_nmirror vctrl buffer_ntail vss nmos_slvt nfin=16 l=40n  $ 2.5 uA a fin
 Nbuffer_nneg dummy dummy buffer_ntail vss nmos_slvt nfin=16 l=40n      $ matches Nbuffer_npos
 Nbuffer_pdiode buffer_nmirror buffer_nmirror vdd vdd pmos_lvt nfin=16 l=40n  $ 40 uA load
 Nbuffer_pmirror dummy buffer_nmirror vdd vdd pmos_lvt nfin=16 l=40n    $ matches Nbuffer_pdiode
-Nbuffer_ptail buffer_ptail ibias vdd vdd pmos_lvt nfin=64 l=40n        $ 80 uA, to sink a whole source current
+Rbuffer_ptail vdd buffer_ptail_source {625*rscale}
+Nbuffer_ptail buffer_ptail ibias buffer_ptail_source vdd pmos_lvt nfin=64 l=40n  $ 80 uA, to sink a whole source current
 Nbuffer_ppos buffer_pmirror vctrl buffer_ptail vdd pmos_slvt nfin=16 l=40n  $ 2.5 uA a fin
 Nbuffer_pneg dummy dummy buffer_ptail vdd pmos_slvt nfin=16 l=40n      $ matches Nbuffer_ppos
 Nbuffer_ndiode buffer_pmirror buffer_pmirror vss vss nmos_lvt nfin=16 l=40n  $ 40 uA load
@@ -258,4 +463,21 @@ Cw46 pass_off vss {cwire}
 Cw47 clamp_stack vss {cwire}
 Cw48 clamp_on vss {cwire}
 Cw49 clamp_off vss {cwire}
+Cw50 bias_diode_source vss {cwire}
+Cw51 bias_copy_source vss {cwire}
+Cw52 down_diode_source vss {cwire}
+Cw53 up_base_source vss {cwire}
+Cw54 up_bit2_source vss {cwire}
+Cw55 up_bit1_source vss {cwire}
+Cw56 up_bit0_source vss {cwire}
+Cw57 down_base_source vss {cwire}
+Cw58 down_bit2_source vss {cwire}
+Cw59 down_bit1_source vss {cwire}
+Cw60 down_bit0_source vss {cwire}
+Cw61 replica_up_source vss {cwire}
+Cw62 replica_down_source vss {cwire}
+Cw63 loop_ntail_source vss {cwire}
+Cw64 buffer_ntail_source vss {cwire}
+Cw65 buffer_ptail_source vss {cwire}
+Cw66 loop_ptail_source vss {cwire}
 .ends cp
