@@ -1,4 +1,4 @@
-"""Phase detector: dead zone, reset pulse and output skew over a swept feedback phase."""
+"""Phase detector on the charge pump: dead zone on pumped charge, reset pulse and output skew."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,21 +11,25 @@ sys.path.insert(0, str(ROOT))
 
 from pesclk import measure, spice  # noqa: E402
 
-CELLS = ["pfd"]
+CELLS = ["pfd", "cp", "lf", "bias"]
 KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
 DECK = ROOT / "benches" / "pfd.sp"
-COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "up_switch", "dnb_switch"]
+COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "up_gate", "down_gate", "meter"]
 WORKERS = 2
 
 FREF = 250e6
 PERIOD = 1 / FREF
-TREF = 1e-9  # first reference edge
+TREF = 46e-9  # first reference edge, after the bias and pump have settled
 
-# feedback phase of the first cycle, its change per cycle, and the cycle count
+# feedback phase of the first measured cycle, its change per cycle, and the measured
+# cycle count; one cycle ahead of these settles the pump's nodes and is dropped
 SWEEPS = {
     "fine": (-1e-12, 0.5e-12, 5),
     "wide": (-60e-12, 40e-12, 4),
 }
+BEFORE = 0.25e-9  # charge window opens this long before the reference edge
+AFTER = 1.0e-9  # and closes this long after it
+QUIET = 1.75e-9  # leakage read out to here on both sides, clear of the falling edges
 SMALL = 2e-12  # local gain is read inside this phase error
 LARGE = 15e-12  # large-signal gain is read beyond it
 LOW_GAIN = 0.5  # share of the large-signal gain below which the output is dead
@@ -71,12 +75,51 @@ def cycle_figures(wave, level, period):
     first, last = ref_edges[0] - period / 4, ref_edges[-1] + 3 * period / 4
     fb_edges = fb_edges[(fb_edges >= first) & (fb_edges <= last)]
     phase = measure.edge_offsets(ref_edges, fb_edges, period)
-    up_on = -wave["up_switch"]  # the up switch is a PMOS, on while its gate is low
+    up_on = -wave["up_gate"]  # the up switch is a PMOS, on while its gate is low
     up, dn = [], []
     for start, stop in cycle_windows(ref_edges, period):
         up.append(high_time(time, up_on, -level, start, stop))
-        dn.append(high_time(time, wave["dnb_switch"], level, start, stop))
+        dn.append(high_time(time, wave["down_gate"], level, start, stop))
     return ref_edges, phase, np.array(up), np.array(dn)
+
+
+# CHARGE
+
+def integral(t, i, start, stop):
+    """Integral of the linear interpolant of i from start to stop."""
+    time = np.asarray(t, dtype=float)
+    value = np.asarray(i, dtype=float)
+    if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise ValueError("current record is missing, garbled or of unequal length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start}..{stop} is empty or outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, value)
+    return float(np.sum(np.diff(points) * 0.5 * (samples[1:] + samples[:-1])))
+
+
+def cycle_charges(t, i, ref_edges, before=BEFORE, after=AFTER, quiet=QUIET):
+    """Net charge out of the pump around each reference edge, less the leakage.
+
+    The leakage is read over quiet stretches on both sides of the window and drawn as
+    a straight line through them, so a slow drift of the idle current does not read
+    as phase gain.
+    """
+    if not 0 < before < quiet or not 0 < after < quiet:
+        raise ValueError("the quiet stretches must lie outside the charge window")
+    charges = []
+    for edge in np.asarray(ref_edges, dtype=float):
+        early = integral(t, i, edge - quiet, edge - before) / (quiet - before)
+        late = integral(t, i, edge + after, edge + quiet) / (quiet - after)
+        early_centre = edge - (quiet + before) / 2
+        late_centre = edge + (quiet + after) / 2
+        centre = edge + (after - before) / 2
+        idle = early + (late - early) * (centre - early_centre) / (late_centre - early_centre)
+        charges.append(integral(t, i, edge - before, edge + after) - idle * (before + after))
+    if not charges:
+        raise ValueError("no reference edges")
+    return np.array(charges)
 
 
 # DEAD ZONE
@@ -135,8 +178,8 @@ def zero_cycle(phase, tolerance=ZERO):
 def turn_on_skew(wave, level, start, stop):
     """Turn-on of the up switch minus that of the down switch inside one window."""
     time = wave["time"]
-    up_on = measure.crossings(time, wave["up_switch"], level, "fall")
-    dn_on = measure.crossings(time, wave["dnb_switch"], level, "rise")
+    up_on = measure.crossings(time, wave["up_gate"], level, "fall")
+    dn_on = measure.crossings(time, wave["down_gate"], level, "rise")
     up_on = up_on[(up_on > start) & (up_on < stop)]
     dn_on = dn_on[(dn_on > start) & (dn_on < stop)]
     if up_on.size != 1 or dn_on.size != 1:
@@ -162,10 +205,11 @@ def complement_skew(wave, level, start, stop):
 # RUNS
 
 def run_sweep(corner, name, folder):
-    offset, step, cycles = SWEEPS[name]
+    first, step, measured = SWEEPS[name]
+    cycles = measured + 1
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    params = {"fref": FREF, "tref": TREF, "offset": offset, "step": step, "cycles": cycles}
+    params = {"fref": FREF, "tref": TREF, "offset": first - step, "step": step, "cycles": cycles}
     text = spice.compose(DECK.read_text(), corner, CELLS, ROOT, work, params, KIT_CELLS)
     spice.run(text, work, name="pfd")
     wave = spice.read_wrdata(work / "pfd.dat", COLUMNS)
@@ -183,31 +227,33 @@ def main():
         jobs = {name: pool.submit(run_sweep, corner, name, folder) for name in SWEEPS}
         waves = {name: job.result() for name, job in jobs.items()}
 
-    phase, up, dn = [], [], []
+    phase, charge, cycles = [], [], {}
     for name, wave in waves.items():
-        _, cycle_phase, cycle_up, cycle_dn = cycle_figures(wave, level, PERIOD)
-        if cycle_phase.size != SWEEPS[name][2]:
-            raise ValueError(f"{name}: {cycle_phase.size} cycles, expected {SWEEPS[name][2]}")
-        phase.append(cycle_phase)
-        up.append(cycle_up)
-        dn.append(cycle_dn)
-    phase, up, dn = np.concatenate(phase), np.concatenate(up), np.concatenate(dn)
-    net = up - dn
-    for p, u, d in sorted(zip(phase, up, dn)):
-        print(f"# phase {p * 1e12:8.2f} ps  up {u * 1e12:7.2f} ps  dn {d * 1e12:7.2f} ps", file=sys.stderr)
+        ref_edges, cycle_phase, cycle_up, cycle_dn = cycle_figures(wave, level, PERIOD)
+        expected = SWEEPS[name][2] + 1
+        if cycle_phase.size != expected:
+            raise ValueError(f"{name}: {cycle_phase.size} cycles, expected {expected}")
+        cycle_charge = cycle_charges(wave["time"], wave["meter"], ref_edges)
+        cycles[name] = (ref_edges[1:], cycle_phase[1:], cycle_up[1:], cycle_dn[1:])
+        phase.append(cycle_phase[1:])
+        charge.append(cycle_charge[1:])
+        for p, q, u, d in zip(cycle_phase[1:], cycle_charge[1:], cycle_up[1:], cycle_dn[1:]):
+            print(f"# phase {p * 1e12:8.2f} ps  charge {q * 1e15:8.4f} fC  up {u * 1e12:7.2f} ps  dn {d * 1e12:7.2f} ps",
+                  file=sys.stderr)
+    phase, charge = np.concatenate(phase), np.concatenate(charge)
 
-    zone, gain = dead_zone(phase, net, SMALL, LARGE)
+    zone, gain = dead_zone(phase, charge, SMALL, LARGE)
 
     fine = waves["fine"]
-    ref_edges, fine_phase, fine_up, fine_dn = cycle_figures(fine, level, PERIOD)
+    ref_edges, fine_phase, fine_up, fine_dn = cycles["fine"]
     index = zero_cycle(fine_phase)
     start, stop = cycle_windows(ref_edges, PERIOD)[index]
 
     print(f"dead_zone_ps = {zone * 1e12:.3f}")
+    print(f"charge_gain_ua = {gain * 1e6:.2f}")
     print(f"reset_pulse_ps = {min(fine_up[index], fine_dn[index]) * 1e12:.2f}")
     print(f"up_dn_skew_ps = {turn_on_skew(fine, level, start, stop) * 1e12:.2f}")
     print(f"complement_skew_ps = {complement_skew(fine, level, start, stop) * 1e12:.2f}")
-    print(f"gain = {gain:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,12 @@
 pfd: phase detector on the charge pump and loop filter, feedback phase swept cycle by cycle
 .param cwire=0.15f cwire_rr=0.15f
-.param fref=250meg tref=1n release=0.3n edge=25p cycles=6 offset=0 step=0 maxstep=10p
+.param fref=250meg release=40n tref=46n edge=25p cycles=6 offset=0 step=0 maxstep=2p
 
-.option method=trap reltol=1e-4 itl1=1000
+* Without a little capacitance on every node (cshunt) the solver stalls at the first
+* reference edge on the devices' uncharged internal nodes (trouble with node vddo).
+* 1 fF, as on the pump bench; 0.1 fF still stalls where the reset ends. It loads the
+* detector's nodes well past their wire, which lengthens the reset pulse read here.
+.option method=trap reltol=1e-4 cshunt=1e-15
 
 * SUPPLY
 Vsupply supply 0 {vdd}
@@ -24,8 +28,8 @@ Xfb_buffer 0 logic fb_pad fb BUFx2_ASAP7_75t_R
 Xpfd ref fb up upb dn dnb vddo 0 pfd
 
 * PUMP AND FILTER
-* Code 4 with hold off. Preset holds vctrl at mid-rail through the operating point
-* and lets go before the first edge, since the filter alone has no DC path.
+* Code 4 with hold off. Preset holds vctrl at mid-rail while the bias and the
+* pump's loops settle, and lets go before the first edge.
 * The meter reads the charge into the filter.
 Vhold hold 0 0
 Vpreset preset 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
@@ -44,14 +48,17 @@ Vmeter vctrl_pump vctrl 0
 Xfilter vctrl 0 lf
 
 * START
-* Flip-flops reset with reference and feedback low
-.nodeset v(xpfd.aup)={vdd} v(xpfd.bup)={vdd} v(xpfd.qup)=0
-.nodeset v(xpfd.adn)={vdd} v(xpfd.bdn)={vdd} v(xpfd.qdn)=0
-.nodeset v(xpfd.nand)={vdd}
-.tran 1p {tref+(cycles+0.5)/fref} 0 {maxstep}
+* No operating point: Newton fails on the pump's loops from a cold guess at some
+* corners and not others. The run starts from the state below with every other
+* node at ground, and the bias and pump settle within 40 ns.
+.ic v(vddo)={vdd} v(vctrl)={vdd/2} v(xfilter.nz)={vdd/2}
+.ic v(xpfd.aup)={vdd} v(xpfd.bup)={vdd} v(xpfd.qup)=0
+.ic v(xpfd.adn)={vdd} v(xpfd.bdn)={vdd} v(xpfd.qdn)=0
+.ic v(xpfd.nand)={vdd} v(xpfd.rst)=0
+.tran 1p {tref+(cycles+0.5)/fref} {tref-2/fref} {maxstep} uic
 
 .control
 run
-wrdata pfd.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xpump.up_out_gate) v(xpump.down_out_gate) i(vmeter) v(vctrl)
+wrdata pfd.dat v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xpump.up_out_gate) v(xpump.down_out_gate) i(vmeter)
 .endc
 .end

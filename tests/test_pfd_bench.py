@@ -44,8 +44,8 @@ def detector_waves(phases, reset=60e-12, up_delay=0.0, high=0.7):
         "time": time,
         "ref": ref,
         "fb": fb,
-        "up_switch": high - up_on,
-        "dnb_switch": dn_on,
+        "up_gate": high - up_on,
+        "down_gate": dn_on,
     }
 
 
@@ -118,6 +118,65 @@ def test_cycle_windows_cover_the_pulses():
     assert windows[1] == pytest.approx((4e-9, 8e-9))
     with pytest.raises(ValueError):
         pfd.cycle_windows([], PERIOD)
+
+
+# CHARGE
+
+def pump_current(time, edges, phases, current=70e-6, reset=60e-12, leak=0.0, drift=0.0):
+    """Pump output for ideal UP and DN pulses, with a leakage that may drift."""
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for edge, p in zip(edges, phases):
+        up += np.clip(trapezoid(time, edge, max(edge, edge + p) + reset - edge, high=1), 0, 1)
+        dn += np.clip(trapezoid(time, edge + p, max(edge, edge + p) + reset - edge - p, high=1), 0, 1)
+    return current * (up - 0.97 * dn) + leak + drift * time
+
+
+def test_integral_of_a_known_ramp():
+    time = np.linspace(0, 1e-9, 101)
+    assert pfd.integral(time, 2 * time / 1e-9, 0.25e-9, 0.75e-9) == pytest.approx(0.5e-9, rel=1e-9)
+
+
+def test_integral_refuses_garbled_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        pfd.integral(time, time[:-1], 0, 1e-9)
+    with pytest.raises(ValueError):
+        pfd.integral(time, np.full(11, np.nan), 0, 1e-9)
+    with pytest.raises(ValueError):
+        pfd.integral(time, time, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        pfd.integral([], [], 0, 1e-9)
+
+
+def test_cycle_charges_follow_the_phase():
+    edges = 2e-9 + PERIOD * np.arange(3)
+    phases = [-20e-12, 0.0, 30e-12]
+    time = np.arange(0, 14e-9, STEP)
+    charges = pfd.cycle_charges(time, pump_current(time, edges, phases), edges)
+    # UP is on for the lag plus the reset, DN for the reset; DN is 3 % weaker
+    expected = [70e-6 * (60e-12 - 0.97 * 80e-12), 70e-6 * 0.03 * 60e-12, 70e-6 * (90e-12 - 0.97 * 60e-12)]
+    assert charges == pytest.approx(expected, abs=0.05e-15)
+
+
+def test_cycle_charges_remove_a_drifting_leak():
+    edges = 2e-9 + PERIOD * np.arange(3)
+    phases = [5e-12, -5e-12, 0.0]
+    time = np.arange(0, 14e-9, STEP)
+    clean = pfd.cycle_charges(time, pump_current(time, edges, phases), edges)
+    leaky = pfd.cycle_charges(time, pump_current(time, edges, phases, leak=2e-6, drift=1e-6 / 10e-9), edges)
+    assert leaky == pytest.approx(clean, abs=0.002e-15)
+
+
+def test_cycle_charges_refuse_a_bad_window():
+    time = np.arange(0, 6e-9, STEP)
+    current = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        pfd.cycle_charges(time, current, [1e-9])
+    with pytest.raises(ValueError):
+        pfd.cycle_charges(time, current, [3e-9], before=2e-9, quiet=1e-9)
+    with pytest.raises(ValueError):
+        pfd.cycle_charges(time, current, [])
 
 
 # DEAD ZONE
@@ -202,7 +261,7 @@ def test_turn_on_skew_sign():
 
 def test_turn_on_skew_refuses_a_missing_pulse():
     wave = detector_waves([0.0])
-    wave["dnb_switch"] = np.zeros_like(wave["time"])
+    wave["down_gate"] = np.zeros_like(wave["time"])
     with pytest.raises(ValueError):
         pfd.turn_on_skew(wave, 0.35, 0.0, 4e-9)
 
