@@ -19,25 +19,42 @@ BANDS = 32
 FIRST_BANDS = (16, 24)
 KVCO_SPAN = 0.05  # either side of vmid
 
-# One reference cycle of the whole transistor loop costs about 25 s of CPU at tt
-# with 3 to 4 ps steps, so settling from the preset error (about 100 cycles) would
-# take more than 30 minutes. The loop therefore runs in the two-run form.
+# One reference cycle of the whole transistor loop costs 25 to 30 s of CPU with
+# 3.3 ps steps, and settling from the preset error leaves a tail of some 25 cycles
+# time constant, so the whole loop cannot settle within the run limit. The loop
+# therefore runs in the two-run form.
 FORM = 2
 
 RING_SPAN = 4e-9
 RING_WINDOW = (2e-9, 4e-9)
-RING_STEP = "4p"
-SETTLE_CYCLES = 100
-SETTLE_STEP = "4p"  # 5 ps aborts at reference edges
+SETTLE_CYCLES = 80  # last 20 edges well inside the tolerance
 START_PHASE = -0.25  # fb a quarter reference period late
 FREE_STOP = 9.5e-9  # two regular fb edges after the rails rise
 SILENT = 1e-6  # a reference start beyond the free run
-WHOLE_CYCLES = 30.5  # 30 reference edges after release
-WHOLE_STEP = "3p"  # 4 ps aborts now and then
+WHOLE_CYCLES = 24.5  # 24 reference edges after release
 LEAD = 40e-12  # fb starts this far ahead of its settled place
 LAST = 20
-LOCK_TOLERANCE = 50e-12
 SIGN_CYCLES = 1  # the loop removes most of the error within two cycles
+
+# A run that ends on a whole number of maximum steps aborts on its last,
+# rounding-sized step, so no step divides a run length. The reference buffer and
+# the TSPC divider still abort on a too-small step at some settings, among them
+# 4.7 ps for settling at tt and 3 ps for the whole loop at ff.
+STEPS = {
+    "tt": {"ring": "3.7p", "settle": "2.96p", "whole": "3.3p"},
+    "ss": {"ring": "3.7p", "settle": "4.7p", "whole": "3.3p"},
+    "ff": {"ring": "3.7p", "settle": "2.96p", "whole": "2.2p"},
+}
+RETRY_SCALE = 0.63
+
+# The static phase row allows 30 ps of mean offset; 20 ps more covers the ripple
+# of the last cycles. A slipped ring cycle moves an edge by about 250 ps.
+LOCK_TOLERANCE = 50e-12
+
+# pump gain: code c gives (4 + c)/8 of 70 uA, aimed at 70 uA times 4.8 GHz/V
+ICP_NOMINAL = 70e-6
+ICP_CODES = 8
+KVCO_PLAN = 4.8e9
 SMALLEST_ERROR = 10e-12
 
 RING_CELLS = ["ring", "replica", "bias", "outbuf"]
@@ -53,6 +70,20 @@ def band_bits(band):
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} is outside 0..{BANDS - 1}")
     return {f"band_bit{bit}": (band >> bit) & 1 for bit in range(5)}
+
+
+def icp_code(kvco):
+    """Pump code whose current times kvco lies nearest the planned loop gain."""
+    if not (math.isfinite(kvco) and kvco > 0):
+        raise ValueError(f"ring gain {kvco} Hz/V is not positive")
+    goal = ICP_NOMINAL * KVCO_PLAN
+    return min(range(ICP_CODES), key=lambda code: abs(ICP_NOMINAL * (4 + code) / 8 * kvco - goal))
+
+
+def icp_bits(code):
+    if not 0 <= code < ICP_CODES:
+        raise ValueError(f"pump code {code} is outside 0..{ICP_CODES - 1}")
+    return {f"icp_bit{bit}": (code >> bit) & 1 for bit in range(3)}
 
 
 def predicted_band(first, second, target):
@@ -131,6 +162,16 @@ def correction_is_right(offsets, vctrl_before, settled, cycles, smallest):
     return bool(moved * error > 0)
 
 
+def control_shift(period, fref, ndiv, kvco):
+    """Control step that brings a held fb period to the reference period."""
+    for name, value in (("period", period), ("fref", fref), ("kvco", kvco)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value} is not positive")
+    if abs(period * fref - 1) > 0.05:
+        raise ValueError(f"held fb period {period} is far from the reference period")
+    return ndiv * (fref - 1 / period) / kvco
+
+
 def release_time(fb_edges, lag, fref):
     """First reference edge of the whole-loop run: lag after the first of the last two fb edges.
 
@@ -172,7 +213,7 @@ def run_deck(text, folder, name):
 
 
 def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells):
-    """Compose and run one deck and return its waveforms; halve the step once on a too-small step."""
+    """Compose and run one deck and return its waveforms; shorten the step once on a too-small step."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches" / deck).read_text()
@@ -189,7 +230,7 @@ def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells
         except spice.SimulationError as error:
             if attempt or "Timestep too small" not in str(error):
                 raise
-            settings["step"] = f"{float(settings['step'].rstrip('p')) / 2:g}p"
+            settings["step"] = f"{float(settings['step'].rstrip('p')) * RETRY_SCALE:.2f}p"
             log(f"{name}: step too small, again at {settings['step']}")
     data = spice.read_wrdata(folder / f"{Path(deck).stem}.dat", vectors)
     if data["time"][-1] < stop * (1 - 1e-6):
@@ -199,7 +240,7 @@ def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells
 
 def ring_frequency(corner, folder, band, vtune):
     name = f"ring_b{band}_{vtune * 1000:.0f}mv"
-    params = {"vtune": f"{vtune:.6f}", "span": RING_SPAN, "step": RING_STEP, **band_bits(band)}
+    params = {"vtune": f"{vtune:.6f}", "span": RING_SPAN, "step": steps(corner)["ring"], **band_bits(band)}
     data = simulate(
         "loop_ring.sp", RING_CELLS, corner, Path(folder) / name, "ring", params,
         ["clk_div", "vr"], RING_SPAN, ["INVx4_ASAP7_75t_R"],
@@ -243,10 +284,15 @@ def fit_oscillator(corner, folder):
     }
 
 
-def settle(corner, folder, oscillator):
+def steps(corner):
+    return STEPS[corner["process"]]
+
+
+def settle(corner, folder, oscillator, code):
     params = {
         "cycles": SETTLE_CYCLES,
-        "step": SETTLE_STEP,
+        "step": steps(corner)["settle"],
+        **icp_bits(code),
         "f0": f"{oscillator['f0']:.6e}",
         "kvco": f"{oscillator['kvco']:.6e}",
         "ndiv": NDIV,
@@ -259,15 +305,16 @@ def settle(corner, folder, oscillator):
     )
 
 
-def whole_loop(corner, folder, oscillator, vstart, nzstart, tref, release, stop, name):
+def whole_loop(corner, folder, oscillator, code, vstart, nzstart, tref, release, stop, name):
     params = {
         "stop": f"{stop:.6e}",
         "release": f"{release:.6e}",
         "tref": f"{tref:.6e}",
         "vstart": f"{vstart:.6f}",
         "nzstart": f"{nzstart:.6f}",
-        "step": WHOLE_STEP,
+        "step": steps(corner)["whole"],
         **band_bits(oscillator["band"]),
+        **icp_bits(code),
     }
     return simulate(
         "loop_transistor.sp", ALL_CELLS, corner, Path(folder) / name, name, params,
@@ -303,24 +350,45 @@ def main():
         f"Kvco {oscillator['kvco'] / 1e9:.3f} GHz/V, lock near {oscillator['vlock']:.4f} V"
     )
 
+    code = icp_code(oscillator["kvco"])
+    log(f"pump code {code}, {ICP_NOMINAL * (4 + code) / 8 * 1e6:.2f} uA")
+
     # settling run
-    first = settle(corner, folder, oscillator)
+    first = settle(corner, folder, oscillator, code)
     ref, fb = edges(first, "ref", level), edges(first, "fb", level)
     settled = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
     settled_phase = measure.static_phase(ref, fb, 1 / FREF, LAST)
     vstart, nzstart = float(first["vctrl"][-1]), float(first["nz"][-1])
     log(f"settling run: locked {int(settled)}, static phase {settled_phase * 1e12:.2f} ps, vctrl {vstart:.4f} V")
 
-    # whole loop, free-running start to find the fb edges
+    # whole loop held, twice
+    # The transistor ring at the settled vctrl runs a few tenths of a percent off the
+    # fitted line, which the integral path would take some 100 cycles to absorb. The
+    # first held run measures that error, the second starts from the corrected
+    # control voltage and gives the fb edges the reference is placed on.
     tick = time.time()
-    free = whole_loop(corner, folder, oscillator, vstart, nzstart, SILENT, SILENT, FREE_STOP, "free")
+    free = whole_loop(corner, folder, oscillator, code, vstart, nzstart, SILENT, SILENT, FREE_STOP, "free")
     free_cost = (time.time() - tick) / (FREE_STOP * FREF)
-    tref = release_time(edges(free, "fb", level), LEAD - settled_phase, FREF)
+    free_fb = edges(free, "fb", level)
+    if free_fb.size < 2:
+        raise ValueError(f"{free_fb.size} fb edges in the held run, needs 2")
+    free_error = (free_fb[-1] - free_fb[-2]) * FREF - 1
+    shift = control_shift(free_fb[-1] - free_fb[-2], FREF, NDIV, oscillator["kvco"])
+    vstart, nzstart = vstart + shift, nzstart + shift
+    log(f"held run: fb period {(free_fb[-1] - free_fb[-2]) * 1e12:.1f} ps, start moved {shift * 1e3:+.2f} mV")
+
+    held_again = whole_loop(corner, folder, oscillator, code, vstart, nzstart, SILENT, SILENT, FREE_STOP, "held")
+    held_fb = edges(held_again, "fb", level)
+    tref = release_time(held_fb, LEAD - settled_phase, FREF)
+    held_error = (held_fb[-1] - held_fb[-2]) * FREF - 1
+    log(f"held again: fb period {(held_fb[-1] - held_fb[-2]) * 1e12:.1f} ps")
 
     # whole loop started in lock, fb leading, pump held over the first reference edge
     release = tref + 0.5 / FREF
     whole_stop = tref + WHOLE_CYCLES / FREF
-    second = whole_loop(corner, folder, oscillator, vstart, nzstart, tref, release, whole_stop, "whole")
+    tick = time.time()
+    second = whole_loop(corner, folder, oscillator, code, vstart, nzstart, tref, release, whole_stop, "whole")
+    whole_cost = (time.time() - tick) / (whole_stop * FREF)
     t = second["time"]
     ref, fb = edges(second, "ref", level), edges(second, "fb", level)
     ref, fb = ref[ref > release], fb[fb > release - 0.5 / FREF]
@@ -341,8 +409,12 @@ def main():
     power = mean_power(t, second["supply"], corner["vdd"], *window)
     static_phase = measure.static_phase(ref, fb, 1 / FREF, LAST)
     locked = settled and right_count and right_sign and held
-    cycles = SETTLE_CYCLES + (FREE_STOP + whole_stop) * FREF
-    log(f"CPU {free_cost:.1f} s per reference cycle of the whole loop, {time.time() - started:.0f} s in all")
+    cycles = SETTLE_CYCLES + (2 * FREE_STOP + whole_stop) * FREF
+    drift = vctrl_before[-1] - vctrl_before[-LAST]
+    log(
+        f"CPU {free_cost:.1f} s (held) and {whole_cost:.1f} s (locked) per reference cycle "
+        f"of the whole loop, {time.time() - started:.0f} s in all"
+    )
     (folder / "loop.log").write_text("\n".join(LOG_LINES) + "\n")
 
     print(f"form = {FORM}")
@@ -353,9 +425,15 @@ def main():
     print(f"settle_static_phase_ps = {settled_phase * 1e12:.2f}")
     print(f"cycles = {cycles:.1f}")
     print(f"band = {oscillator['band']}")
+    print(f"icp_code = {code}")
     print(f"kvco_ghz_v = {oscillator['kvco'] / 1e9:.3f}")
     print(f"f_vmid_ghz = {oscillator['f_vmid'] / 1e9:.4f}")
     print(f"vctrl_lock = {vstart:.4f}")
+    print(f"free_fb_error_ppm = {free_error * 1e6:.0f}")
+    print(f"start_shift_mv = {shift * 1e3:.3f}")
+    print(f"held_fb_error_ppm = {held_error * 1e6:.0f}")
+    print(f"vctrl_drift_mv = {drift * 1e3:.3f}")
+    print(f"cpu_per_cycle_s = {whole_cost:.1f}")
 
 
 if __name__ == "__main__":

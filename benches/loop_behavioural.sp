@@ -2,6 +2,7 @@ loop_behavioural: pump, filter and phase detector on transistors around a behavi
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
 .param fref=250meg cycles=100 tref=1n step=4p
 .param ndiv=16 f0=4g kvco=4.8g vmid={vdd/2} vstart=0.35 phase_start=-0.25
+.param icp_bit2=1 icp_bit1=0 icp_bit0=0
 .option method=trap klu
 
 * SUPPLY
@@ -28,12 +29,14 @@ Vhold hold 0 pwl(0 0 100p {vdd} {tref+1.5/fref} {vdd} {tref+1.5/fref+25p} 0)
 Ven en 0 pwl(0 0 100p {vdd})
 Vhigh high 0 pwl(0 0 100p {vdd})
 Vlow low 0 0
+Vicp2 icp2 0 pwl(0 0 100p {vdd*icp_bit2})
+Vicp1 icp1 0 pwl(0 0 100p {vdd*icp_bit1})
+Vicp0 icp0 0 pwl(0 0 100p {vdd*icp_bit0})
 
 * BIAS, DETECTOR, PUMP AND FILTER
-* pump code 4, 70 uA
 Xbias en ibias_cp ibias_rep ibias_inj ibias_buf vddo 0 bias
 Xpfd ref fb up upb dn dnb vddo 0 pfd
-Xcp up upb dn dnb hold low high low low ibias_cp vctrl vddo 0 cp
+Xcp up upb dn dnb hold low icp2 icp1 icp0 ibias_cp vctrl vddo 0 cp
 Xlf vctrl 0 lf
 
 * unused bias branches see their own receivers

@@ -2,6 +2,7 @@ loop_transistor: whole loop on transistors from preset codes and control voltage
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
 .param fref=250meg stop=130n release=7n tref=5n vstart=0.35 nzstart=0.35 step=4p
 .param band_bit4=1 band_bit3=0 band_bit2=0 band_bit1=0 band_bit0=0
+.param icp_bit2=1 icp_bit1=0 icp_bit0=0
 .option method=trap klu
 
 * SUPPLY
@@ -26,6 +27,9 @@ Vhold hold 0 pwl(0 0 100p {vdd} {release} {vdd} {release+25p} 0)
 Ven en 0 pwl(0 0 100p {vdd})
 Vhigh high 0 pwl(0 0 100p {vdd})
 Vlow low 0 0
+Vicp2 icp2 0 pwl(0 0 100p {vdd*icp_bit2})
+Vicp1 icp1 0 pwl(0 0 100p {vdd*icp_bit1})
+Vicp0 icp0 0 pwl(0 0 100p {vdd*icp_bit0})
 Vband4 band4 0 pwl(0 0 100p {vdd*band_bit4})
 Vband3 band3 0 pwl(0 0 100p {vdd*band_bit3})
 Vband2 band2 0 pwl(0 0 100p {vdd*band_bit2})
@@ -33,8 +37,8 @@ Vband1 band1 0 pwl(0 0 100p {vdd*band_bit1})
 Vband0 band0 0 pwl(0 0 100p {vdd*band_bit0})
 
 * CORE
-* trim code 16, pump code 4 (70 uA), divide by 16, injector off
-Xcore ref en hold low high low low band4 band3 band2 band1 band0
+* trim code 16, divide by 16, injector off
+Xcore ref en hold low icp2 icp1 icp0 band4 band3 band2 band1 band0
 + low low low low low low low low low low low low low low low
 + high high high high high high high high high high high high high high high high
 + low low low low low low clkp clkn vddo 0 pesclk_core

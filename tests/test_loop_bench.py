@@ -47,6 +47,32 @@ def test_nearest_band_either_order():
         loop.nearest_band({16: -1.0}, 4e9)
 
 
+# PUMP CODE
+
+def test_icp_code_brings_gain_to_plan():
+    # 70 uA at code 4 times 4.8 GHz/V is the plan
+    assert loop.icp_code(4.8e9) == 4
+    assert loop.icp_code(8.0e9) == 1
+    assert loop.icp_code(9.8e9) == 0
+    assert loop.icp_code(5.9e9) == 3
+    assert loop.icp_code(3.2e9) == 7
+    # a gain twice the plan cannot go below code 0
+    assert loop.icp_code(20e9) == 0
+
+
+def test_icp_code_refuses_bad_gain():
+    for kvco in (0.0, -5e9, float("nan")):
+        with pytest.raises(ValueError):
+            loop.icp_code(kvco)
+
+
+def test_icp_bits_msb_first():
+    assert loop.icp_bits(6) == {"icp_bit2": 1, "icp_bit1": 1, "icp_bit0": 0}
+    assert loop.icp_bits(1) == {"icp_bit2": 0, "icp_bit1": 0, "icp_bit0": 1}
+    with pytest.raises(ValueError):
+        loop.icp_bits(8)
+
+
 # COUNT AND CORRECTION
 
 def test_counts_per_period():
@@ -86,6 +112,24 @@ def test_correction_refuses_short_mismatched_or_errorless_input():
         loop.correction_is_right(np.ones(20), np.ones(19), 0.0, 5, 10e-12)
     with pytest.raises(ValueError):
         loop.correction_is_right(np.full(20, 3e-12), np.ones(20), 0.0, 5, 10e-12)
+
+
+def test_control_shift_sign_and_size():
+    # a held fb period 0.3 percent long: the ring is 12 MHz slow at 4 GHz
+    slow = loop.control_shift(4.012e-9, 250e6, 16, 6e9)
+    assert slow == pytest.approx(16 * (250e6 - 1 / 4.012e-9) / 6e9)
+    assert slow == pytest.approx(2.0e-3, rel=0.01)
+    assert loop.control_shift(3.988e-9, 250e6, 16, 6e9) == pytest.approx(-2.0e-3, rel=0.01)
+    assert loop.control_shift(4.0e-9, 250e6, 16, 6e9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_control_shift_refuses_bad_input():
+    with pytest.raises(ValueError):
+        loop.control_shift(4.0e-9, 250e6, 16, 0.0)
+    with pytest.raises(ValueError):
+        loop.control_shift(float("nan"), 250e6, 16, 6e9)
+    with pytest.raises(ValueError):
+        loop.control_shift(8.0e-9, 250e6, 16, 6e9)
 
 
 def test_release_time_follows_fb():
