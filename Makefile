@@ -13,5 +13,5 @@ signoff:
 
 # LOCK TRANSIENT AT TT
 lock:
-	signoff sim signoff/pesclk.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/pesclk.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) benches/loop.py
+	$(PYTHON) benches/plot_lock.py build/loop/tt doc/lock_tt.png

@@ -55,7 +55,7 @@ def main():
     bottom.set_xlabel("time (ns)")
     for axis in (top, bottom):
         axis.grid(True, lw=0.3)
-    top.set_title(f"pesclk lock, corner {args.folder.name}, schematic", fontsize=9)
+    top.set_title(f"loop bench at {args.folder.name}, two-run form, schematic", fontsize=9)
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.output)

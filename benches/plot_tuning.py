@@ -47,7 +47,7 @@ def main(run_folder, output):
     axes[0].set_ylabel("frequency (GHz)", fontsize=8)
     figure.suptitle("Ring bands, osc bench, schematic (shaded: 3.3 to 4.7 GHz)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=80)
 
 
 if __name__ == "__main__":

@@ -46,8 +46,19 @@ Charge pump
   only when preset and its delayed copy agree.
 - A first cut built each mirror from one device at about 1.25 uA a fin. With 15 mV of
   threshold mismatch one seed put 69 mV between diode and copy, and the current fell to
-  14%. Splitting the mirrors helped but did not fix it: match under mismatch misses its
-  row (on signoff/pending).
+  14%. Splitting the mirrors cut the worst match to 39%.
+- In a second attempt every unit became six one-fin devices over a shared source
+  resistor of 4 kOhm (about 35 mV), which carries no mismatch, and the replica grew to
+  four units. The worst match fell to 10.6% at tt, still over its 5% row (on
+  signoff/pending). A 6.8 kOhm resistor (60 mV) put the sink in triode at 0.15 V and
+  gave 11% even without mismatch, so 35 mV is the compromise. The pump now has 334
+  transistors and costs about twice the simulation time of the first cut.
+- Long (80 nm) loads in the replica amplifier moved its bias points, so the replica sat
+  80 mV off vctrl at the bottom of the range. Reverted to 40 nm loads, split into small
+  devices.
+- Degenerating the PMOS input diode while its tails stayed plain changed the tail
+  currents and broke the replica loop at the range ends. The tails got resistors at the
+  same voltage.
 
 Phase detector
 --------------
@@ -56,7 +67,16 @@ Phase detector
   reset delay. The reset path and the AND moved to lvt, which gives 45 ps with the delay
   and 26 ps without.
 - The detector with its reset delay removed has an odd number of inversions around the
-  reset loop, and its operating point fails.
+  reset loop, and its operating point fails. The bench now starts without an operating
+  point, from a stated state with preset holding vctrl at mid-rail for 40 ns.
+- Without its reset delay the detector still gives 65 ps pulses at tt that fully switch
+  the pump, so the pumped charge shows no dead zone and the planted fault is not caught.
+  Not fixed: the fault stands on signoff/pending.
+- A first dead-zone figure read on-time at copies of the pump's gates, not charge. The
+  bench now loads the detector with the real pump, bias and filter and reads the net
+  charge per reference edge, with the idle leakage read on both sides of the window.
+- At a 10 ps maximum step the charge per cycle scattered by about 0.7 ps of phase, which
+  read as a 0.48 ps dead zone. The bench steps at 2 ps.
 
 Divider and output buffer
 -------------------------
@@ -68,6 +88,30 @@ Divider and output buffer
   from 0.70 to 0.58 V. The clock device now sits next to the output.
 - The dynamic nodes have no unique DC solution, so the whole bench's operating point
   failed. The bench starts with uic and the rail charged.
+
+Closed loop
+-----------
+
+- The behavioural detector of the first settling deck paired the wrong edges, because
+  the XSPICE bridge defaults to 1 ns of delay. Its delays are now set.
+- The detector's operating point left DN set, so fb paired with the next reference edge
+  and the loop slipped a cycle. The settling run gives two reference edges before the
+  first fb edge, and the whole loop always starts with the reference after an fb edge.
+- The whole core's operating point at ss did not converge. The rails ramp from zero in
+  100 ps.
+- Time steps of 4 ps and more abort the whole loop at ff and now and then at tt. Each
+  corner has its own maximum step, chosen so that it does not divide a run, and a retry
+  scales it by 0.63.
+- xmu=0.45 made the settling deck about ten times slower. It was removed from the loop
+  decks.
+- The loop at ss showed a standing phase error. The cause was measured: with the pump
+  held, the whole transistor loop at the settled vctrl runs 0.2 to 0.3% slower than the
+  short ring runs predict, and the integral path could not pull in within the run. A
+  held run now measures the fb period and corrects the starting vctrl. The cause of the
+  offset between the short ring runs and the whole core is not found yet.
+- The measured Kvco is 6 to 10 GHz/V, 1.3 to 2 times the plan's 4.8, so the loop gain
+  was too high with the pump at code 4. The bench picks the pump code from the measured
+  Kvco, as the ICP register allows.
 
 Benches and simulation
 ----------------------
