@@ -192,40 +192,19 @@ def release_time(fb_edges, lag, fref):
 
 # RUNS
 
-def run_deck(text, folder, name):
-    try:
-        return spice.run(text, folder, name)
-    except spice.SimulationError as error:
-        # KLU reports a singular matrix on the first operating-point iteration and
-        # recovers by gmin stepping, so that warning alone does not void a run.
-        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-        rest = "\n".join(
-            line for line in log.splitlines() if not line.startswith("Warning: singular matrix")
-        )
-        if not str(error).endswith("singular matrix"):
-            raise
-        other = spice.FATAL.search(rest)
-        if other:
-            raise spice.SimulationError(f"{Path(folder) / name}.sp: {other.group(0)}") from None
-        if "No. of Data Rows" not in log:
-            raise
-        return log
-
-
 def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells):
     """Compose and run one deck and return its waveforms; shorten the step once on a too-small step."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches" / deck).read_text()
-    settings = {"vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"]}
-    settings.update(params)
+    settings = dict(params)
     for attempt in range(2):
         text = spice.compose(body, corner, cells, ROOT, folder, params=settings, kit_cells=kit_cells)
         if deck == "loop_transistor.sp":
             title, rest = text.split("\n", 1)
             text = f"{title}\n.include {CORE}\n{rest}"
         try:
-            run_deck(text, folder, name)
+            spice.run(text, folder, name)
             break
         except spice.SimulationError as error:
             if attempt or "Timestep too small" not in str(error):

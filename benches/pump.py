@@ -290,8 +290,7 @@ def simulate(corner, schedule, folder, netlist_text, ratio):
     netlist = folder / "blocks.sp"
     netlist.write_text(netlist_text)
     local = dict(corner, netlist=str(netlist))
-    params = {"vdd": corner["vdd"], "rscale": corner["rscale"], "cscale": corner["cscale"]}
-    deck = spice.compose(DECK.read_text(), local, CELLS, ROOT, folder, params=params, kit_cells=KIT_CELLS)
+    deck = spice.compose(DECK.read_text(), local, CELLS, ROOT, folder, kit_cells=KIT_CELLS)
     spice.run(deck, folder, name="pump")
     data = spice.read_wrdata(folder / "pump.dat", ["vctrl", "current", "vddo"])
     return analyse(data, schedule, corner["vdd"], ratio)
