@@ -1,0 +1,204 @@
+// Ring oscillator frequency from band, vctrl, trim code, rail and temperature.
+`timescale 1ps/1fs
+
+module ring;
+  import model_params::*;
+
+  real temps[];      // degC, rising
+  real bands[];      // band codes, rising
+  real volts[];      // V, rising
+  real period[];     // s at trim 16, temp-major, then band, then vctrl
+  real ring_vddo;    // V, mean vddo of the ring runs
+  real trim_codes[];
+  real trim_ratio[];
+  real push_fall[];  // Hz/V
+  real push_rise[];  // Hz/V
+  real vr_tau;       // s
+  real vb0_tau;      // s
+
+  // curve at the present temperature and band, and figures at the present trim code
+  real curve[];
+  real slope[];
+  real ratio_now;
+  real fall_now;
+  real rise_now;
+
+  function automatic void setup();
+    int nt, nb, nv, nq;
+    nt = size("ring_temps");
+    nb = size("ring_bands");
+    nv = size("ring_v");
+    nq = size("trim_codes");
+    if (size("ring_period") != nt * nb * nv)
+      $fatal(1, "model: ring_period needs %0d values", nt * nb * nv);
+    if (nv < 2) $fatal(1, "model: ring_v needs at least two points");
+    if (size("trim_ratio") != nq || size("push_fall") != nq || size("push_rise") != nq)
+      $fatal(1, "model: trim tables need %0d values each", nq);
+    temps = new[nt];
+    bands = new[nb];
+    volts = new[nv];
+    period = new[nt * nb * nv];
+    trim_codes = new[nq];
+    trim_ratio = new[nq];
+    push_fall = new[nq];
+    push_rise = new[nq];
+    for (int k = 0; k < nt; k++) temps[k] = value("ring_temps", k);
+    for (int k = 0; k < nb; k++) bands[k] = value("ring_bands", k);
+    for (int k = 0; k < nv; k++) volts[k] = value("ring_v", k);
+    for (int k = 0; k < nt * nb * nv; k++) period[k] = value("ring_period", k);
+    for (int k = 0; k < nq; k++) begin
+      trim_codes[k] = value("trim_codes", k);
+      trim_ratio[k] = value("trim_ratio", k);
+      push_fall[k] = value("push_fall", k);
+      push_rise[k] = value("push_rise", k);
+    end
+    for (int k = 1; k < nt; k++) if (temps[k] <= temps[k - 1]) $fatal(1, "model: ring_temps must rise");
+    for (int k = 1; k < nb; k++) if (bands[k] <= bands[k - 1]) $fatal(1, "model: ring_bands must rise");
+    for (int k = 1; k < nv; k++) if (volts[k] <= volts[k - 1]) $fatal(1, "model: ring_v must rise");
+    for (int k = 1; k < nq; k++) if (trim_codes[k] <= trim_codes[k - 1]) $fatal(1, "model: trim_codes must rise");
+    ring_vddo = scalar("ring_vddo");
+    vr_tau = 1.0 / (2.0 * 3.14159265358979 * scalar("vr_pole"));
+    vb0_tau = 1.0 / (2.0 * 3.14159265358979 * scalar("vb0_pole"));
+    curve = new[nv];
+    slope = new[nv];
+    prepare(temps[0], 16);
+    prepare_trim(16);
+  endfunction
+
+  // INTERPOLATION WEIGHTS
+  // Linear inside a grid and along its end segment outside, so drift carries on past the table.
+  localparam int TEMPS = 0, BANDS = 1, VOLTS = 2, TRIMS = 3;
+
+  function automatic int grid_size(int grid);
+    case (grid)
+      TEMPS: return temps.size();
+      BANDS: return bands.size();
+      VOLTS: return volts.size();
+      default: return trim_codes.size();
+    endcase
+  endfunction
+
+  function automatic real grid_point(int grid, int k);
+    case (grid)
+      TEMPS: return temps[k];
+      BANDS: return bands[k];
+      VOLTS: return volts[k];
+      default: return trim_codes[k];
+    endcase
+  endfunction
+
+  function automatic int segment(int grid, real x);
+    int k;
+    if (grid_size(grid) < 2) return 0;
+    k = 0;
+    while (k < grid_size(grid) - 2 && x > grid_point(grid, k + 1)) k++;
+    return k;
+  endfunction
+
+  function automatic real weight(int grid, int k, real x);
+    if (grid_size(grid) < 2) return 0.0;
+    return (x - grid_point(grid, k)) / (grid_point(grid, k + 1) - grid_point(grid, k));
+  endfunction
+
+  function automatic real stored(int t, int b, int v);
+    return period[(t * bands.size() + b) * volts.size() + v];
+  endfunction
+
+  // Period curve over vctrl at one temperature and band, with monotone cubic slopes.
+  function automatic void prepare(real temperature, int band);
+    int kt, kb, nv, t1, b1;
+    real wt, wb, a, d0, d1;
+    real delta[];
+    nv = volts.size();
+    kt = segment(TEMPS, temperature);
+    wt = weight(TEMPS, kt, temperature);
+    kb = segment(BANDS, band);
+    wb = weight(BANDS, kb, band);
+    t1 = temps.size() > 1 ? kt + 1 : kt;
+    b1 = bands.size() > 1 ? kb + 1 : kb;
+    for (int v = 0; v < nv; v++) begin
+      a = (1.0 - wb) * stored(kt, kb, v) + wb * stored(kt, b1, v);
+      curve[v] = (1.0 - wt) * a + wt * ((1.0 - wb) * stored(t1, kb, v) + wb * stored(t1, b1, v));
+    end
+
+    delta = new[nv - 1];
+    for (int v = 0; v < nv - 1; v++) delta[v] = (curve[v + 1] - curve[v]) / (volts[v + 1] - volts[v]);
+    slope[0] = delta[0];
+    slope[nv - 1] = delta[nv - 2];
+    for (int v = 1; v < nv - 1; v++) begin
+      d0 = delta[v - 1];
+      d1 = delta[v];
+      slope[v] = (d0 * d1 <= 0.0) ? 0.0 : 2.0 * d0 * d1 / (d0 + d1);
+    end
+  endfunction
+
+  function automatic void prepare_trim(int code);
+    int k;
+    real w;
+    k = segment(TRIMS, code);
+    w = weight(TRIMS, k, code);
+    if (trim_codes.size() < 2) begin
+      ratio_now = trim_ratio[0];
+      fall_now = push_fall[0];
+      rise_now = push_rise[0];
+      return;
+    end
+    ratio_now = trim_ratio[k] + w * (trim_ratio[k + 1] - trim_ratio[k]);
+    fall_now = push_fall[k] + w * (push_fall[k + 1] - push_fall[k]);
+    rise_now = push_rise[k] + w * (push_rise[k + 1] - push_rise[k]);
+  endfunction
+
+  // Period at vctrl x on the prepared curve, its slope left in period_slope
+  real period_slope;
+
+  function automatic real period_at(real x);
+    int k, last;
+    real h, s, h00, h10, h01, h11, p, dp;
+    last = volts.size() - 1;
+    if (x <= volts[0]) begin
+      dp = slope[0];
+      p = curve[0] + dp * (x - volts[0]);
+    end else if (x >= volts[last]) begin
+      dp = slope[last];
+      p = curve[last] + dp * (x - volts[last]);
+    end else begin
+      k = segment(VOLTS, x);
+      h = volts[k + 1] - volts[k];
+      s = (x - volts[k]) / h;
+      h00 = (1.0 + 2.0 * s) * (1.0 - s) * (1.0 - s);
+      h10 = s * (1.0 - s) * (1.0 - s);
+      h01 = s * s * (3.0 - 2.0 * s);
+      h11 = s * s * (s - 1.0);
+      p = h00 * curve[k] + h10 * h * slope[k] + h01 * curve[k + 1] + h11 * h * slope[k + 1];
+      dp = (6.0 * s * s - 6.0 * s) / h * curve[k] + (3.0 * s * s - 4.0 * s + 1.0) * slope[k]
+         + (6.0 * s - 6.0 * s * s) / h * curve[k + 1] + (3.0 * s * s - 2.0 * s) * slope[k + 1];
+    end
+    // a period below a picosecond means the table was left far behind
+    if (p < 1e-12) p = 1e-12;
+    period_slope = dp;
+    return p;
+  endfunction
+
+  // f = ratio(trim) / period(T, band, x) + push(trim, sign of dv) dv, dv = rail behind its poles - ring_vddo
+  real gain_now;    // Hz/V, slope of the last frequency() call
+
+  function automatic real frequency(real x, real rail);
+    real p, dv;
+    p = period_at(x);
+    gain_now = -ratio_now * period_slope / (p * p);
+    dv = rail - ring_vddo;
+    return ratio_now / p + (dv < 0.0 ? fall_now : rise_now) * dv;
+  endfunction
+
+  function automatic real pushing(real rail);
+    return (rail - ring_vddo) < 0.0 ? fall_now : rise_now;
+  endfunction
+
+  // First-order pole driven by an input that moves linearly from u0 to u1 over h
+  function automatic real lag(real y, real u0, real u1, real h, real tau);
+    real s;
+    s = (u1 - u0) / h;
+    return u1 - s * tau + (y - u0 + s * tau) * $exp(-h / tau);
+  endfunction
+
+endmodule

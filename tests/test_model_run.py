@@ -1,0 +1,195 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("model_run", ROOT / "model" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+FREF = 250e6
+PERIOD = 1 / FREF
+EXAMPLE = ROOT / "tests" / "cases" / "model_example.params"
+
+
+# SAMPLED SECOND-ORDER LOOP
+# theta[n] = b0 e[n-1] + c1 theta[n-1] + c2 theta[n-2] driven by a unit step, so that
+# H(z) = b0 z^-1 / (1 - c1 z^-1 - c2 z^-2) is known exactly.
+
+def second_order(poles_radius, poles_angle, cycles=2000):
+    c1 = 2 * poles_radius * math.cos(poles_angle)
+    c2 = -poles_radius**2
+    b0 = 1 - c1 - c2
+    theta = np.zeros(cycles)
+    for n in range(cycles):
+        theta[n] = b0 * (1.0 if n >= 1 else 0.0) + c1 * (theta[n - 1] if n >= 1 else 0.0) \
+            + c2 * (theta[n - 2] if n >= 2 else 0.0)
+    return theta, (b0, c1, c2)
+
+
+def exact_response(coefficients, frequencies):
+    b0, c1, c2 = coefficients
+    z = np.exp(-2j * np.pi * np.asarray(frequencies) / FREF)
+    return np.abs(b0 * z / (1 - c1 * z - c2 * z * z))
+
+
+def test_bandwidth_and_peaking_of_a_known_sampled_loop():
+    theta, coefficients = second_order(0.9, 0.18)
+    grid = run.response_grid(FREF)
+    measured = run.closed_loop(theta * 3e-12, 3e-12, FREF, grid)
+    bandwidth, peaking = run.bandwidth_and_peaking(grid, measured)
+
+    dense = np.logspace(5, math.log10(FREF / 2), 200000)
+    exact = 20 * np.log10(exact_response(coefficients, dense))
+    true_bandwidth = dense[np.argmax(exact <= -3.0103)]
+    assert bandwidth == pytest.approx(true_bandwidth, rel=0.01)
+    assert peaking == pytest.approx(exact.max(), abs=0.02)
+    assert 1.0 < peaking < 4.0
+
+
+def test_bandwidth_scales_with_the_reference():
+    theta, _ = second_order(0.95, 0.05)
+    grid = run.response_grid(FREF)
+    slow, _ = run.bandwidth_and_peaking(grid, run.closed_loop(theta, 1.0, FREF, grid))
+    fast_grid = run.response_grid(2 * FREF)
+    fast, _ = run.bandwidth_and_peaking(fast_grid, run.closed_loop(theta, 1.0, 2 * FREF, fast_grid))
+    assert fast == pytest.approx(2 * slow, rel=0.01)
+
+
+def test_first_order_loop_has_no_peaking():
+    a = 0.8
+    theta = 1 - a ** np.arange(1, 400)
+    grid = run.response_grid(FREF)
+    bandwidth, peaking = run.bandwidth_and_peaking(grid, run.closed_loop(theta, 1.0, FREF, grid))
+    # |H| = (1 - a) / |1 - a z^-1| falls to 1/sqrt(2) where cos(wT) = 1 - (1 - a)^2 / (2 a)
+    expected = FREF / (2 * math.pi) * math.acos(1 - (1 - a) ** 2 / (2 * a))
+    assert bandwidth == pytest.approx(expected, rel=0.01)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+
+
+def test_response_that_never_falls_fails():
+    grid = run.response_grid(FREF)
+    with pytest.raises(run.ModelError):
+        run.bandwidth_and_peaking(grid, np.ones_like(grid))
+    with pytest.raises(run.ModelError):
+        run.closed_loop([0.0, 1.0], 1.0, FREF, grid)
+    with pytest.raises(run.ModelError):
+        run.closed_loop([0.0, float("nan")] * 10, 1.0, FREF, grid)
+
+
+# STEP TRACE
+
+def write_step_trace(path, theta, phi0, lag=2e-12, lead=0):
+    """Reference edges with a phi0 step after edge 20; fb follows the unstepped grid by lag + theta."""
+    lines = []
+    for n in range(20 + len(theta)):
+        grid = 1e-6 + n * PERIOD
+        stepped = n >= 20
+        ref = grid + (phi0 if stepped else 0.0)
+        fb = grid + lag + (theta[n - 20] if stepped else 0.0) - lead
+        lines.append(f"ref {ref * 1e12:.6f} 0.35")
+        lines.append(f"fb {fb * 1e12:.6f}")
+        if n == 19:
+            lines.append(f"step {(grid + 1e-12) * 1e12:.6f} {phi0:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_step_phases_follow_the_fb_edges(tmp_path):
+    phi0 = 4e-12
+    theta = phi0 * (1 - 0.7 ** np.arange(60))
+    write_step_trace(tmp_path / "t", theta, phi0)
+    measured, step = run.step_phases(run.read_trace(tmp_path / "t"), PERIOD)
+    assert step == phi0
+    assert np.allclose(measured[:58], theta[:58], atol=1e-15)
+
+
+def test_step_phases_see_a_wrong_way_response(tmp_path):
+    phi0 = 4e-12
+    theta = -phi0 * (1 - 0.7 ** np.arange(60))
+    write_step_trace(tmp_path / "t", theta, phi0)
+    measured, _ = run.step_phases(run.read_trace(tmp_path / "t"), PERIOD)
+    assert measured[-5] == pytest.approx(-phi0, rel=1e-3)
+
+
+def test_garbled_or_missing_trace_fails(tmp_path):
+    with pytest.raises(run.ModelError):
+        run.read_trace(tmp_path / "none")
+    (tmp_path / "bad").write_text("ref 1000.0 0.35\nfb 1000.0\nref 5000.0\n")
+    with pytest.raises(run.ModelError):
+        run.read_trace(tmp_path / "bad")
+    (tmp_path / "short").write_text("ref 1000.0 0.35\nfb 1001.0\n")
+    with pytest.raises(run.ModelError):
+        run.read_trace(tmp_path / "short")
+    write_step_trace(tmp_path / "nostep", np.zeros(60), 4e-12)
+    text = "\n".join(line for line in (tmp_path / "nostep").read_text().splitlines() if not line.startswith("step"))
+    (tmp_path / "nostep").write_text(text + "\n")
+    with pytest.raises(run.ModelError):
+        run.step_phases(run.read_trace(tmp_path / "nostep"), PERIOD)
+
+
+# WORST OF THE RAMPS
+
+def ramp(low, high, lol=0, lost=0):
+    return {"ramp_vctrl_min": low, "ramp_vctrl_max": high, "ramp_lol": lol, "ramp_lock_lost": lost}
+
+
+def test_ramp_margin_picks_the_worst_in_either_order():
+    near_bottom = ("a", ramp(0.21, 0.40))   # 60 mV above 0.15 V
+    near_top = ("b", ramp(0.30, 0.52))      # 30 mV below 0.55 V
+    for runs in ([near_bottom, near_top], [near_top, near_bottom]):
+        margin, name = run.ramp_margin(runs, 0.7)
+        assert margin == pytest.approx(30.0)
+        assert name == "b"
+
+
+def test_ramp_flags_pick_the_most_in_either_order():
+    quiet = ("a", ramp(0.3, 0.4, lol=0, lost=0))
+    noisy = ("b", ramp(0.3, 0.4, lol=2, lost=1))
+    for runs in ([quiet, noisy], [noisy, quiet]):
+        assert run.ramp_flags(runs) == (2, "b")
+
+
+def test_ramp_without_figures_fails():
+    with pytest.raises(run.ModelError):
+        run.ramp_margin([], 0.7)
+    with pytest.raises(run.ModelError):
+        run.ramp_margin([("a", {"ramp_vctrl_min": 0.3})], 0.7)
+    with pytest.raises(run.ModelError):
+        run.ramp_flags([("a", {"ramp_lol": 0})])
+
+
+# OUTPUT AND PARAMETERS
+
+def test_output_parsing():
+    text = "locked = 1\ncold_start_us = 157.2\nassert_failures = 0\n- x.sv:60: Verilog $finish\n"
+    assert run.parse_output(text, "t") == {"locked": 1.0, "cold_start_us": 157.2, "assert_failures": 0.0}
+    with pytest.raises(run.ModelError):
+        run.parse_output("locked = 1\n", "t")
+    with pytest.raises(run.ModelError):
+        run.parse_output("locked = 1\nassert_failures = 2\n", "t")
+    with pytest.raises(run.ModelError):
+        run.parse_output("locked = 1\nsomething odd\nassert_failures = 0\n", "t")
+    with pytest.raises(run.ModelError):
+        run.parse_output("locked = yes\nassert_failures = 0\n", "t")
+
+
+def test_example_parameters_load_and_garbled_ones_fail(tmp_path):
+    params = run.read_params(EXAMPLE)
+    assert params["fref"] == [250e6]
+    assert len(params["ring_period"]) == 45
+    (tmp_path / "short").write_text("# test\nvdd 1 0.7\npump_v 3 0.1 0.2\n")
+    with pytest.raises(run.ModelError):
+        run.read_params(tmp_path / "short")
+    (tmp_path / "word").write_text("vdd one 0.7\n")
+    with pytest.raises(run.ModelError):
+        run.read_params(tmp_path / "word")
+
+
+def test_linear_loop_of_the_example_is_near_the_plan():
+    params = run.read_params(EXAMPLE)
+    bandwidth, peaking = run.linear_loop(params, 70e-6, 4.8e9, 16)
+    assert 8e6 < bandwidth < 13e6
+    assert 0.5 < peaking < 2.0
