@@ -324,6 +324,9 @@ def ramp_flags(runs):
     return worst
 
 
+BW_RANGE_MHZ = (5.0, 20.0)  # the loop bandwidth row
+
+
 def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
     """Loop, cold-start, ramp and standby figures of the model at every ratio, worst kept."""
     folder = Path(folder).resolve()
@@ -369,11 +372,13 @@ def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
         result[f"linear_bw_mhz_n{n}"] = linear_bw / 1e6
         result[f"linear_peaking_db_n{n}"] = linear_peak
         cold.append((run_figures["cold_start_us"], n))
-        if n == 16:
-            result["bw_mhz"] = bandwidth / 1e6
-            result["peaking_db"] = peaking
-    if "bw_mhz" not in result:
-        raise ModelError("the ratios run leave out N = 16, where bandwidth and peaking are taken")
+
+    # The loop gain does not depend on N in the plan, but the lock point does, so the
+    # ratio whose bandwidth lies nearest an end of its range and the highest peaking stand.
+    result["bw_mhz"], bw_n = min(((result[f"bw_mhz_n{n}"], n) for n in step_results),
+                                 key=lambda item: min(item[0] / BW_RANGE_MHZ[0], BW_RANGE_MHZ[1] / item[0]))
+    result["peaking_db"], peak_n = max((result[f"peaking_db_n{n}"], n) for n in step_results)
+    log(f"model: bandwidth taken at N = {bw_n}, peaking at N = {peak_n}")
 
     # the same start in Icarus and in Verilator, from the lock point at N = 16
     lock16 = step_results[16][0]
