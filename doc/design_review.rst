@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed twice before design work, by reviewers who had only the
 requirements and the plan. The first review (R1 to R11) changed the plan. The second (S1
-to S4) came later and was worked through against the blocks as built. Each finding is
-kept with the test or run that covers it, or with the note that its part is not built
-yet. A finding whose part is not built stands on signoff/pending.
+to S4) came later and was worked through against the blocks as built. The third (V1 to
+V5) read the first closed loop on transistors. Each finding is kept with the test or
+run that covers it, or with the note that its part is not built yet. A finding whose
+part is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +24,17 @@ yet. A finding whose part is not built stands on signoff/pending.
      - breaks the design
      - Loss of lock is armed only in the locked state, and leaving that state clears
        lock without raising it. Calibration runs before the first lock.
-     - not built yet (logic bench); rule in doc/logic.rst
+     - logic bench cases cold_n14, cold_n16, cold_n18 and div_lock_14_16 at every
+       parameter set (no lol raised); model bench cold_start_us
    * - R2
      - The trim moves the tail current at a fixed vctrl, but the band was searched before
        calibration, so at ss vctrl ends 20 to 60 mV past its mark during the ramp.
      - misses ramp rows
      - Band search again at the final trim. Tuning of at least 15% to either mark, drift
        at most 8%, centring within half a step.
-     - osc bench prints tune_low_pct and tune_high_pct at each corner; ramp rows not
-       built yet (model)
+     - osc bench prints tune_low_pct and tune_high_pct at each corner; model bench
+       ramp_margin_mv and ramp_lol at tt, ss and ff, from both ends, worst of N = 14, 16
+       and 18
    * - R3
      - At ss the tail M0 kept about 80 mV of Vsd, so 1 + gds0/gm0 rose above the top
        code and calibration ended at 31 with cal_fail.
@@ -63,7 +66,8 @@ yet. A finding whose part is not built stands on signoff/pending.
        optimum.
      - degrades pushing margin
      - Calibration counts with the divider at 8.
-     - not built yet (logic bench); the divider bench counts ratio 8
+     - logic bench cold-start cases check the trim code against the optimum of the
+       fitted pushing; the divider bench counts ratio 8
    * - R8
      - The preset through the pump's buffer carried its offset, about 21 mV at 15 mV a
        device.
@@ -75,13 +79,14 @@ yet. A finding whose part is not built stands on signoff/pending.
        optimum lay between 0 and 1.
      - false failure flag
      - Count code 0 once more, and set cal_fail only if G is still too large there.
-     - push bench search (benches/push.py); logic bench not built yet
+     - push bench search (benches/push.py); logic bench case cal_zero
    * - R10
      - The loop table left out the vr pole, the vb0 pole and the divider latency, so the
        ff bandwidth reached 21 MHz.
      - misses loop_bandwidth at ff
      - vr pole above 1 GHz, loop re-centred, model carries both poles and the latency.
-     - osc bench prints vr_pole_ghz; bandwidth rows not built yet (model)
+     - osc bench prints vr_pole_ghz; model bench bw_mhz and peaking_db at tt, ss and
+       ff, with both poles and the latency in the model
    * - R11
      - Port slips: the bias block's vmid had no receiver, the pump had no vmid input, and
        outbuf's ibias was only in the diagram.
@@ -97,7 +102,8 @@ yet. A finding whose part is not built stands on signoff/pending.
      - Preset with the injector off, then release preset and keep hold through the three
        windows of each step.
      - pump bench hold_droop_mv and the vctrl move on a 10 mV rail step under hold; the
-       sequence is not built yet (logic bench), rule in doc/logic.rst
+       model asserts that preset and the injector are never on together, in every
+       logic bench case
    * - S2
      - At ss with N = 18, acquisition with UP on most of the time can take the ring to
        5.5 GHz, past a divider that counts only to 1.1 times band 31 at vmid. The
@@ -106,19 +112,54 @@ yet. A finding whose part is not built stands on signoff/pending.
      - The divider and outbuf must count right at band 31 with vctrl at the highest level
        the pump reaches, at every corner. Acquisition gets a timeout that presets and
        retries.
-     - divider bench div_margin row at every corner; the timeout is not built yet
-       (logic), rule in doc/logic.rst
+     - divider bench div_margin row at every corner; logic bench case runaway
    * - S3
      - A DIV write from 14 to 16 or 18 reacquires at the old band, 14 or 29% off
        centre, so the loop locks near a mark or never.
      - loses lock over temperature
      - Every accepted DIV change runs the band search first, and a change made in standby
        searches on exit.
-     - not built yet (logic bench cases 14 to 16 and 14 to 18); rule in doc/logic.rst
+     - logic bench cases div_lock_14_16, div_lock_14_18, div_standby_14_16 and
+       div_standby_14_18
    * - S4
      - A steady frequency error below 1/256 reads 255 or 256 in every window, so lock is
        set while the output slips a period every 333 cycles.
      - false lock
      - A signed running sum of count errors over consecutive windows refuses lock or
        raises loss of lock at two.
-     - not built yet (logic bench case with a steady 0.3% error); rule in doc/logic.rst
+     - logic bench case false_lock
+   * - V1
+     - CI took 54 to 81 minutes, the loop bench 35 to 60 of them a corner and its
+       settling run 33 minutes at tt. The pump's 334 one-fin devices were half the
+       loop's devices, and the benches' own pools started up to ten ngspice runs beside
+       signoff's eight jobs.
+     - blocks every later landing
+     - Pump devices merged with the same mismatch statistics, the settling run's step
+       grows between edges, each bench caps its workers at two.
+     - README bench times and the whole .ci/run time from the fresh-clone CI run
+   * - V2
+     - The PFD fault does not bite, since 65 ps pulses without the reset delay still
+       switch the pump fully.
+     - a fault that cannot fail
+     - The PFD fault stays as a listed miss. The output buffer's clkn pull-up at the
+       divider driver's size is added as a second circuit slip, and the pump mirror at
+       four times its size moves the model's bandwidth.
+     - faults outbuf_clkn_driver (outbuf bench) and pump_mirror_4x (model bench)
+   * - V3
+     - pushing_step at ss is 0.95 GHz/V against 1.0. The code step is coarse against one
+       count, and the rail response is even while the calibration nulls the falling
+       step only.
+     - threatens pushing at ss in the doubled-wire view
+     - Not worked yet; it belongs with the doubled-wire view.
+     - push bench at three corners; the stretch rows stand on signoff/pending
+   * - V4
+     - The loop and its benches ran N = 16 and the band nearest 4 GHz only.
+     - could hide ramp and cold-start misses
+     - Cold start, ramp margin and ramp loss of lock are the worst of N = 14, 16 and 18,
+       and so are bandwidth and peaking.
+     - model bench at tt, ss and ff
+   * - V5
+     - pump_match is 10.6 to 13.0% against 5%, pump_compliance_low 0.20 V against 0.15 V.
+     - degrades margin
+     - A third attempt is not made yet.
+     - pump bench; static phase and spur rows at every corner

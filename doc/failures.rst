@@ -89,6 +89,14 @@ Divider and output buffer
 - The dynamic nodes have no unique DC solution, so the whole bench's operating point
   failed. The bench starts with uic and the rail charged.
 
+- The model's fit found that at ff and -20 C, with vctrl at 0.15 and 0.20 V, clk_div
+  stays flat in bands 0, 16 and 31 while the ring still runs with vr about 0.32 V: the
+  output buffer's level shifter does not switch on that swing. The osc bench reads the
+  ring without its buffer, so it could not show this. The fit reads the ring on outp
+  minus outn and counts such windows. Not fixed: it stands on signoff/pending. A loop
+  that fell there would see no fb edges, and the detector would then pump vctrl up
+  again. That recovery has not been simulated.
+
 Closed loop
 -----------
 
@@ -104,11 +112,28 @@ Closed loop
   scales it by 0.63.
 - xmu=0.45 made the settling deck about ten times slower. It was removed from the loop
   decks.
-- The loop at ss showed a standing phase error. The cause was measured: with the pump
-  held, the whole transistor loop at the settled vctrl runs 0.2 to 0.3% slower than the
-  short ring runs predict, and the integral path could not pull in within the run. A
-  held run now measures the fb period and corrects the starting vctrl. The cause of the
-  offset between the short ring runs and the whole core is not found yet.
+- The loop at ss showed a standing phase error. With the pump held, the whole
+  transistor loop at the settled vctrl ran 0.2 to 0.3% slower than the short ring runs
+  predicted (0.21% at tt and 0.42% at ss, band 28), and the integral path could not pull
+  in within the run. A held run measures the fb period and corrects the starting vctrl.
+- The cause of that offset was traced with copies of the ring and whole-loop decks,
+  changed one place at a time. It is two start-up effects and no steady difference:
+
+  - The short ring runs started from their operating point, where an open band
+    capacitor's bottom plate sits near ground. Once the ring swings the plate goes
+    about 0.2 V below ground, its off switch conducts on every low swing, and the ring
+    runs fast while the plates charge over tens of nanoseconds: +0.08% at tt and +0.23%
+    at ss in the 2 to 4 ns window. With the rails ramped from zero in 100 ps, as in the
+    whole-loop deck, the ring reads its settled frequency within 0.01% from 2 ns (tt)
+    and 4 ns (ss). The model's ring runs now start that way.
+  - While the rails rise, the pump's output switches pull about 9 fC off vctrl, a dip
+    of 7.6 mV that recovers through the filter in about 2.6 ns. Over the held run's fb
+    period vctrl is still 0.8 mV (tt) to 1.2 mV (ss) low, which accounts for -0.18% and
+    -0.19%.
+
+  What stays is the rail drop of the current that the pump, detector and divider draw
+  through the 2 ohm feed, +0.03% at tt and -0.02% at ss with the pushing at trim code
+  16. The model carries it as i_core.
 - The measured Kvco is 6 to 10 GHz/V, 1.3 to 2 times the plan's 4.8, so the loop gain
   was too high with the pump at code 4. The bench picks the pump code from the measured
   Kvco, as the ICP register allows.

@@ -113,7 +113,9 @@ module pesclk_model (
       lock_before = lock;
       lol_before = lol;
     end else begin
-      if ($isunknown({en, hold, preset, icp, band, therm, p, ext, inject_en, lock, lol, cal_fail, cfg_err}))
+      // Icarus 13 gives $isunknown a wrong answer on this concatenation, so the
+      // reduction XOR, which is X exactly when a bit is X or Z, stands in.
+      if ((^{en, hold, preset, icp, band, therm, p, ext, inject_en, lock, lol, cal_fail, cfg_err}) === 1'bx)
         fail("a controller output is unknown");
       if (analog.vctrl_out < 0.0 || analog.vctrl_out > analog.vddo_out)
         fail($sformatf("vctrl %.4f V outside the rails", analog.vctrl_out));
