@@ -35,6 +35,17 @@ RUNAWAY_DIVIDER = 1.1
 CAL_FAIL_LEAST = 1e9         # Hz/V, falling-step pushing left at the best code
 CAL_ZERO_OPTIMUM = 0.4       # trim code where pushing crosses zero
 
+# STANDBY FALLBACK CASE
+# The fitted ring hardly moves with temperature at vmid, so a 60 degC move in standby
+# relocks from the kept band. The derived ring is 1.55 times slower after a move up and
+# 1.55 times faster after a move down. That puts N fref outside what the kept band reaches
+# with vctrl anywhere between the rails, and still inside the band range of every set.
+# The tables are resampled at the set's temperature and the move either side, because
+# the model interpolates linearly between grid temperatures.
+FALLBACK_MOVE = 60.0         # degC, up from a set below FALLBACK_TURN, else down
+FALLBACK_TURN = 45.0         # degC
+FALLBACK_FACTOR = 1.55       # ring period ratio over one move up
+
 
 class LogicBenchError(RuntimeError):
     pass
@@ -174,11 +185,41 @@ def derive_runaway(params):
     return derived
 
 
+def fallback_move(temperature):
+    """Temperature step of the standby cases, away from the nearer end of the range."""
+    return FALLBACK_MOVE if temperature < FALLBACK_TURN else -FALLBACK_MOVE
+
+
+def derive_fallback(params):
+    """Ring tables at temp and temp -/+ FALLBACK_MOVE, the period times FALLBACK_FACTOR per move up."""
+    need(params, "temp", "ring_temps", "ring_bands", "ring_v", "ring_period")
+    temps, periods = params["ring_temps"], params["ring_period"]
+    per_temperature = len(params["ring_bands"]) * len(params["ring_v"])
+    if len(periods) != len(temps) * per_temperature:
+        raise ValueError("ring_period does not match its grids")
+    temperature = params["temp"][0]
+    grid = [temperature - FALLBACK_MOVE, temperature, temperature + FALLBACK_MOVE]
+    resampled = []
+    for new_temperature in grid:
+        scale = FALLBACK_FACTOR ** ((new_temperature - temperature) / FALLBACK_MOVE)
+        for k in range(per_temperature):
+            column = periods[k::per_temperature]
+            resampled.append(scale * interpolate(temps, column, new_temperature))
+    if min(resampled) <= 0.0:
+        raise ValueError("ring period is not positive")
+    derived = {name: list(values) for name, values in params.items()}
+    derived["ring_temps"] = grid
+    derived["ring_period"] = resampled
+    return derived
+
+
 DERIVATIONS = {
     "cal_fail": (derive_cal_fail, "push_fall raised so that no code nulls it"),
     "cal_zero": (derive_cal_zero, f"push_fall crossing zero at code {CAL_ZERO_OPTIMUM}"),
     "runaway": (derive_runaway, f"ring scaled to put band 31 at vmid {RUNAWAY_BAND31} x {RUNAWAY_N} fref, "
                                 f"div_fmax {RUNAWAY_DIVIDER} times that"),
+    "fallback": (derive_fallback, f"ring period {FALLBACK_FACTOR} times longer {FALLBACK_MOVE:.0f} degC up, "
+                                  f"so that the kept band misses N fref after a move in standby"),
 }
 
 
@@ -208,6 +249,7 @@ def case_list(corners=SETS):
         add("false_lock", case="false_lock")
         add("runaway", "runaway", case="runaway", ndiv=RUNAWAY_N)
         add("standby_temp", case="standby_temp")
+        add("standby_fallback", "fallback", case="standby_fallback")
         add("reset_cal", case="reset_cal")
         add("bad_div", case="bad_div")
         add(ICARUS_CASE, case=ICARUS_CASE)

@@ -11,6 +11,8 @@ module logic_tb;
   localparam int    RELOCK_LIMIT = 20000;   // reference cycles after a DIV write or standby exit
   localparam int    HOLD_CYCLES  = 2500;    // reference cycles watched in lock
   localparam int    ACQ_TIMEOUT  = 5000;    // reference cycles, the controller's acquisition timeout
+  localparam int    STANDBY_RELOCK = 5000;  // reference cycles, acquisition from the kept codes after standby
+  localparam int    RELOCK_PRESET = 512;
   localparam int    BIAS_WAIT    = 500;
   localparam int    SEARCH_LEAST = 2816;    // reference cycles of the shortest band search
   localparam real   MARK_INSET   = 0.20;    // V, tuning marks from either rail
@@ -195,12 +197,16 @@ module logic_tb;
     return result;
   endfunction
 
-  function automatic real freq_at_vmid(input int band_code, input int trim_code, input real temperature);
+  function automatic real freq_at(input int band_code, input int trim_code, input real temperature,
+                                   input real vctrl);
     real ratio, push;
     ratio = linear(trim_codes, trim_ratio, trim_code);
     push = linear(trim_codes, push_fall, trim_code);
-    return ratio / ring_period(temperature, band_code, vddo_run / 2.0)
-           + push * (vddo_run - scalar("ring_vddo"));
+    return ratio / ring_period(temperature, band_code, vctrl) + push * (vddo_run - scalar("ring_vddo"));
+  endfunction
+
+  function automatic real freq_at_vmid(input int band_code, input int trim_code, input real temperature);
+    return freq_at(band_code, trim_code, temperature, vddo_run / 2.0);
   endfunction
 
   function automatic int best_band(input int ndiv, input int trim_code, input real temperature);
@@ -542,6 +548,71 @@ module logic_tb;
     check_no_lol("standby across a temperature move");
   endtask
 
+  // standby across a temperature move that the kept band cannot follow
+  task automatic case_standby_fallback();
+    int band_before, trim_before, icp_before, nearest, exit_at, acquired, timeout_seen;
+    real temp_move, reach_low, reach_high, target;
+    string seen;
+    start_up(ndiv);
+    wait_lock(released, LOCK_LIMIT, took);
+    check(took >= 0, "first lock");
+    hold_lock(1000, ndiv, "before standby");
+    band_before = int'(model.band);
+    trim_before = model.analog.trim;
+    icp_before = int'(model.icp);
+    write_reg(CTRL, 8'h03);
+    wait_cycles(1000);
+    check(lock === 1'b0 && model.en === 1'b0, "in standby, lock cleared");
+
+    // the parameter set must put N fref out of the kept band's reach, and not out of the range
+    temp_move = model.temperature < 45.0 ? 60.0 : -60.0;
+    model.temperature = model.temperature + temp_move;
+    target = ndiv * fref;
+    reach_low = freq_at(band_before, trim_before, model.temperature, 0.0);
+    reach_high = freq_at(band_before, trim_before, model.temperature, vdd);
+    nearest = best_band(ndiv, trim_before, model.temperature);
+    $display("kept band %0d at %.0f degC spans %.4f to %.4f GHz with vctrl from 0 to %.2f V, N fref %.4f GHz, nearest band at vmid now %0d, from the tables (model)",
+             band_before, model.temperature, reach_low / 1e9, reach_high / 1e9, vdd, target / 1e9, nearest);
+    check((reach_low - target) * (reach_high - target) > 0.0,
+          "N fref out of the kept band's reach between the rails after the move");
+    check(nearest > 0 && nearest < 31 && (nearest - band_before >= 2 || band_before - nearest >= 2),
+          "another band inside the range is nearest at vmid after the move");
+    wait_cycles(2000);
+
+    clear_seen();
+    write_reg(CTRL, 8'h01);
+    exit_at = cycle;
+    while (!acquiring && cycle - exit_at < BIAS_WAIT + RELOCK_PRESET + 100) @(negedge refclk);
+    acquired = cycle;
+    check(acquiring === 1'b1 && preset_longest >= BIAS_WAIT + RELOCK_PRESET - 4,
+          "bias wait and preset on exit, then acquisition");
+    check(int'(model.band) == band_before, "acquisition starts from the kept band");
+    while (preset_rises == 0 && lock !== 1'b1 && cycle - acquired < 2 * STANDBY_RELOCK) @(negedge refclk);
+    timeout_seen = cycle - acquired;
+    if (lock === 1'b1) seen = "lock";
+    else if (preset_rises > 0) seen = "preset again";
+    else seen = "neither lock nor preset";
+    $display("%s after %0d cycles of acquisition from the kept codes (model)", seen, timeout_seen);
+    check(lock_rises == 0 && lock !== 1'b1, "no lock from the kept codes");
+    check(timeout_seen >= STANDBY_RELOCK - 4 && timeout_seen <= STANDBY_RELOCK + 4,
+          $sformatf("the fallback search starts %0d cycles after the preset is released", STANDBY_RELOCK));
+
+    preset_longest = 0;
+    wait_lock(exit_at, RELOCK_LIMIT, took);
+    read_reg(BAND, data);
+    $display("temperature moved by %.0f to %.0f degC, preset held %0d cycles in the search, band %0d to %0d, relock %0d cycles after exit (model)",
+             temp_move, model.temperature, preset_longest, band_before, data, took);
+    check(preset_longest >= SEARCH_LEAST, "a band search ran");
+    check(int'(data) != band_before, "the band moved");
+    check(model.analog.trim == trim_before && int'(model.icp) == icp_before, "trim and pump codes kept");
+    check(took >= 0, "lock after the fallback search");
+    if (took >= 0) begin
+      check_codes(ndiv, "after the fallback search");
+      hold_lock(HOLD_CYCLES, ndiv, "after the fallback search");
+    end
+    check_no_lol("standby fallback");
+  endtask
+
   // reset asserted in the on window of the first calibration step
   task automatic case_reset_cal();
     start_up(ndiv);
@@ -634,6 +705,7 @@ module logic_tb;
     else if (case_name == "false_lock") case_false_lock();
     else if (case_name == "runaway") case_runaway();
     else if (case_name == "standby_temp") case_standby_temp();
+    else if (case_name == "standby_fallback") case_standby_fallback();
     else if (case_name == "reset_cal") case_reset_cal();
     else if (case_name == "bad_div") case_bad_div();
     else if (case_name == "band_search") case_band_search();

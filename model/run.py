@@ -1,5 +1,6 @@
 """Build the real-number model, run its scenarios and reduce the traces to loop figures."""
 
+import importlib.util
 import math
 import os
 import re
@@ -41,6 +42,12 @@ ICARUS_TOLERANCE = 0.1e-12  # s, both run the same arithmetic
 # pump code aimed at the loop gain of the plan, as the loop bench picks it
 ICP_NOMINAL = 70e-6
 KVCO_PLAN = 4.8e9
+
+
+# the logic bench's derived set whose ring the kept band cannot follow over a move in standby
+FALLBACK_DERIVATION = "fallback"
+FALLBACK_KEYS = {"standby_move_relock_us": "standby_fallback_relock_us",
+                 "standby_move_fallback": "standby_fallback_ran"}
 
 
 class ModelError(RuntimeError):
@@ -94,6 +101,44 @@ def pump_current(params, vctrl, code):
     up = np.interp(vctrl, grid, params["pump_up"])
     down = np.interp(vctrl, grid, params["pump_dn"])
     return float(0.5 * (up + down) * params["pump_code_scale"][code])
+
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("bench_logic", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fallback_set(params_file, folder):
+    """The fitted set with the logic bench's fallback derivation, written into folder.
+
+    Returns the file, the description of the derivation and the start and end temperatures of the move.
+    """
+    logic = logic_bench()
+    params_file = Path(params_file)
+    try:
+        params = logic.parse_params(params_file.read_text())
+        derive, about = logic.DERIVATIONS[FALLBACK_DERIVATION]
+        derived = derive(params)
+    except (ValueError, OSError) as error:
+        raise ModelError(f"{params_file}: no fallback set, {error}") from None
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{params_file.stem}_{FALLBACK_DERIVATION}.params"
+    path.write_text(logic.format_params(derived, f"model/run.py from {params_file.name}: {about}"))
+    start = params["temp"][0]
+    return path, about, start, start + logic.fallback_move(start)
+
+
+def fallback_figures(standby_figures):
+    """The move's figures of a standby run on the fallback set, under their own names."""
+    result = {}
+    for key, name in FALLBACK_KEYS.items():
+        if key not in standby_figures:
+            raise ModelError(f"the standby run on the fallback set gave no {key}")
+        result[name] = standby_figures[key]
+    return result
 
 
 # BUILD AND RUN
@@ -343,6 +388,7 @@ def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
         icp = icp_for(params, kvco)
         log(f"model: pump code {icp} for Kvco {kvco / 1e9:.3f} GHz/V at the lock point")
     result = {"icp_code": icp}
+    fallback_file, fallback_about, fallback_start, fallback_stop = fallback_set(params_file, folder / "standby_fallback")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         steps = {n: pool.submit(_step_case, binary, params_file, folder, n, icp) for n in ndivs}
@@ -350,9 +396,13 @@ def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
                  for n in ndivs for a, b in (RAMP_ENDS, RAMP_ENDS[::-1])]
         standby = pool.submit(run, binary, params_file, folder / "standby", "standby", ndiv=16, icp=icp,
                               temp_start=RAMP_ENDS[0], temp_stop=RAMP_ENDS[1], standby_cycles=STANDBY_CYCLES)
+        fallback = pool.submit(run, binary, fallback_file, folder / "standby_fallback", "standby",
+                               name="standby_fallback", ndiv=16, icp=icp, temp_start=fallback_start,
+                               temp_stop=fallback_stop, standby_cycles=STANDBY_CYCLES)
         step_results = {n: future.result() for n, future in steps.items()}
         ramp_runs = [future.result() for future in ramps]
         standby_figures = standby.result()
+        fallback_run = fallback.result()
 
     # loop response
     grid = response_grid(fref)
@@ -414,6 +464,13 @@ def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
         if key not in standby_figures:
             raise ModelError(f"the standby run gave no {key}")
         result[key] = standby_figures[key]
+    log(f"model standby on the fitted set, {RAMP_ENDS[0]:.0f} to {RAMP_ENDS[1]:.0f} degC in the second standby: "
+        f"relock {result['standby_move_relock_us']:.2f} us, fallback search ran {result['standby_move_fallback']:.0f}, "
+        f"band {result['standby_move_band_before']:.0f} to {result['standby_move_band_after']:.0f}")
+    result.update(fallback_figures(fallback_run))
+    log(f"model standby_fallback on the fitted set derived as in the logic bench ({fallback_about}), {fallback_start:.0f} to "
+        f"{fallback_stop:.0f} degC in the second standby: relock {result['standby_fallback_relock_us']:.2f} us, "
+        f"fallback search ran {result['standby_fallback_ran']:.0f}")
     return result
 
 

@@ -226,17 +226,55 @@ def test_runaway_scales_the_ring_and_divider():
     assert ratios[0] == pytest.approx((1 / 150e-12) / (1.06 * 18 * 250e6))
 
 
+def test_fallback_tables_at_the_move_and_slower_up():
+    params = logic.parse_params(SMALL_SET)
+    derived = logic.derive_fallback(params)
+    assert derived["ring_temps"] == [-35.0, 25.0, 85.0]
+    assert len(derived["ring_period"]) == 12
+    # rows at the set's own temperature are kept
+    assert derived["ring_period"][4:8] == params["ring_period"][0:4]
+    # band 0, 0.2 V: 400 ps at 25 degC and 800 ps at 125 degC
+    assert derived["ring_period"][8] == pytest.approx((400e-12 + 0.6 * 400e-12) * 1.55)
+    assert derived["ring_period"][0] == pytest.approx((400e-12 - 0.6 * 400e-12) / 1.55)
+    hot = logic.ring_frequency(dict(derived, temp=[85.0]), 31, 0.35)
+    assert hot == pytest.approx(1 / (240e-12 * 1.55))
+    cold = logic.ring_frequency(dict(derived, temp=[-35.0]), 31, 0.35)
+    assert cold == pytest.approx(1.55 / 60e-12)
+    assert logic.ring_frequency(derived, 31, 0.35) == pytest.approx(logic.ring_frequency(params, 31, 0.35))
+
+
+def test_fallback_move_goes_away_from_the_nearer_end():
+    assert logic.fallback_move(25.0) == pytest.approx(60.0)
+    assert logic.fallback_move(-20.0) == pytest.approx(60.0)
+    assert logic.fallback_move(110.0) == pytest.approx(-60.0)
+
+
+def test_fallback_refuses_a_bad_ring_table():
+    params = logic.parse_params(SMALL_SET)
+    with pytest.raises(ValueError):
+        logic.derive_fallback(dict(params, ring_period=params["ring_period"][:-1]))
+    # 100 ps at 25 degC and 400 ps at 125 degC runs below zero at -35 degC
+    steep = dict(params, ring_period=[100e-12] * 4 + [400e-12] * 4)
+    with pytest.raises(ValueError):
+        logic.derive_fallback(steep)
+    del params["temp"]
+    with pytest.raises(ValueError):
+        logic.derive_fallback(params)
+
+
 def test_derivations_refuse_a_missing_table():
     params = logic.parse_params(SMALL_SET)
     del params["push_rise"]
     for derive, _ in logic.DERIVATIONS.values():
-        if derive is logic.derive_runaway:
+        if derive in (logic.derive_runaway, logic.derive_fallback):
             continue
         with pytest.raises(ValueError):
             derive(params)
     del params["ring_period"]
     with pytest.raises(ValueError):
         logic.derive_runaway(params)
+    with pytest.raises(ValueError):
+        logic.derive_fallback(params)
 
 
 # CASES
@@ -249,7 +287,9 @@ def test_case_list_covers_every_set():
         mine = [case for case in cases if case.corner == corner]
         assert {case.plusargs["case"] for case in mine} == {
             "cold", "cal_fail", "cal_zero", "div_lock", "div_standby", "false_lock", "runaway",
-            "standby_temp", "reset_cal", "bad_div", "band_search"}
+            "standby_temp", "standby_fallback", "reset_cal", "bad_div", "band_search"}
         assert sorted(case.plusargs["ndiv"] for case in mine if case.plusargs["case"] == "cold") == [14, 16, 18]
+        fallback = [case for case in mine if case.plusargs["case"] == "standby_fallback"]
+        assert [case.derivation for case in fallback] == ["fallback"]
     for case in cases:
         assert case.derivation is None or case.derivation in logic.DERIVATIONS

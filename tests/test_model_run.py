@@ -193,3 +193,48 @@ def test_linear_loop_of_the_example_is_near_the_plan():
     bandwidth, peaking = run.linear_loop(params, 70e-6, 4.8e9, 16)
     assert 8e6 < bandwidth < 13e6
     assert 0.5 < peaking < 2.0
+
+
+# STANDBY FALLBACK SET
+
+def test_fallback_set_is_written_with_its_generator(tmp_path):
+    path, about, start, stop = run.fallback_set(EXAMPLE, tmp_path)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# model/run.py from model_example.params: ")
+    assert about in lines[0]
+    derived = run.read_params(path)
+    original = run.read_params(EXAMPLE)
+    assert derived["ring_temps"] == [-35.0, 25.0, 85.0]
+    assert (start, stop) == (25.0, 85.0)
+    # the rows at 25 degC are kept, and the ring is slower 60 degC up
+    rows = len(original["ring_bands"]) * len(original["ring_v"])
+    assert derived["ring_period"][rows:2 * rows] == pytest.approx(original["ring_period"][rows:2 * rows])
+    hot = np.array(derived["ring_period"][2 * rows:])
+    at_25 = np.array(original["ring_period"][rows:2 * rows])
+    assert np.all(hot > 1.4 * at_25)
+    assert derived["push_fall"] == original["push_fall"]
+
+
+def test_fallback_set_moves_down_from_a_hot_set(tmp_path):
+    hot = tmp_path / "hot.params"
+    hot.write_text(EXAMPLE.read_text().replace("\ntemp 1 25\n", "\ntemp 1 110\n"))
+    _, _, start, stop = run.fallback_set(hot, tmp_path / "out")
+    assert (start, stop) == (110.0, 50.0)
+    assert run.read_params(tmp_path / "out" / "hot_fallback.params")["ring_temps"] == [50.0, 110.0, 170.0]
+
+
+def test_fallback_set_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(run.ModelError):
+        run.fallback_set(tmp_path / "none.params", tmp_path)
+    (tmp_path / "bad.params").write_text("temp 1 25\nring_temps 2 25\n")
+    with pytest.raises(run.ModelError):
+        run.fallback_set(tmp_path / "bad.params", tmp_path)
+
+
+def test_fallback_figures_are_renamed_and_required():
+    figures = {"standby_move_relock_us": 40.96, "standby_move_fallback": 1.0, "standby_relock_us": 8.2}
+    assert run.fallback_figures(figures) == {"standby_fallback_relock_us": 40.96, "standby_fallback_ran": 1.0}
+    assert run.fallback_figures(dict(figures, standby_move_fallback=0.0))["standby_fallback_ran"] == 0.0
+    for missing in ("standby_move_relock_us", "standby_move_fallback"):
+        with pytest.raises(run.ModelError):
+            run.fallback_figures({key: value for key, value in figures.items() if key != missing})
