@@ -19,15 +19,15 @@ BANDS = 32
 FIRST_BANDS = (16, 24)
 KVCO_SPAN = 0.05  # either side of vmid
 
-# One reference cycle of the whole transistor loop costs 25 to 30 s of CPU with
-# 3.3 ps steps, and settling from the preset error leaves a tail of some 25 cycles
+# One reference cycle of the whole transistor loop costs 18 to 22 s of CPU at tt
+# with 3.3 ps steps, and settling from the preset error leaves a tail of some 25 cycles
 # time constant, so the whole loop cannot settle within the run limit. The loop
 # therefore runs in the two-run form.
 FORM = 2
 
 RING_SPAN = 4e-9
 RING_WINDOW = (2e-9, 4e-9)
-SETTLE_CYCLES = 80  # last 20 edges well inside the tolerance
+SETTLE_CYCLES = 80  # the last 20 edges are inside the tolerance from 74 cycles on at tt
 START_PHASE = -0.25  # fb a quarter reference period late
 FREE_STOP = 9.5e-9  # two regular fb edges after the rails rise
 SILENT = 1e-6  # a reference start beyond the free run
@@ -39,11 +39,13 @@ SIGN_CYCLES = 1  # the loop removes most of the error within two cycles
 # A run that ends on a whole number of maximum steps aborts on its last,
 # rounding-sized step, so no step divides a run length. The reference buffer and
 # the TSPC divider still abort on a too-small step at some settings, among them
-# 4.7 ps for settling at tt and 3 ps for the whole loop at ff.
+# 3 ps for the whole loop at ff. Settling runs with a small chgtol, under which the
+# truncation error shortens the step at the edges, so its maximum step can be
+# longer than the whole loop's. It still aborts at 9.7 ps at tt and 7.7 ps at ff.
 STEPS = {
-    "tt": {"ring": "3.7p", "settle": "2.96p", "whole": "3.3p"},
-    "ss": {"ring": "3.7p", "settle": "4.7p", "whole": "3.3p"},
-    "ff": {"ring": "3.7p", "settle": "2.96p", "whole": "2.2p"},
+    "tt": {"ring": "3.7p", "settle": "7.7p", "whole": "3.3p"},
+    "ss": {"ring": "3.7p", "settle": "7.7p", "whole": "3.3p"},
+    "ff": {"ring": "3.7p", "settle": "4.85p", "whole": "2.2p"},
 }
 RETRY_SCALE = 0.63
 
@@ -229,7 +231,12 @@ def ring_frequency(corner, folder, band, vtune):
 
 
 def fit_oscillator(corner, folder):
-    """Band nearest the target at vmid, its gain and the line through the lock point."""
+    """Band nearest the target at vmid, its gain and the line through the lock point.
+
+    The settling run and the whole loop read only the keys given here: band,
+    f_vmid and f0 in Hz, kvco in Hz/V and vlock in V. Any other fit of the ring that
+    gives them can take this one's place through main().
+    """
     vmid = corner["vdd"] / 2
     at_vmid = {}
 
@@ -315,7 +322,7 @@ def log(text):
     print(text, file=sys.stderr)
 
 
-def main():
+def main(fit=fit_oscillator):
     corner = spice.corner_from_env()
     folder = Path(corner["dir"] or ROOT / "build" / "loop" / corner["name"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -323,7 +330,7 @@ def main():
     log(f"corner {corner['name']}, form {FORM}: settling on the behavioural oscillator, then the whole loop")
     started = time.time()
 
-    oscillator = fit_oscillator(corner, folder)
+    oscillator = fit(corner, folder)
     log(
         f"band {oscillator['band']}, f(vmid) {oscillator['f_vmid'] / 1e9:.4f} GHz, "
         f"Kvco {oscillator['kvco'] / 1e9:.3f} GHz/V, lock near {oscillator['vlock']:.4f} V"

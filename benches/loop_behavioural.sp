@@ -3,7 +3,11 @@ loop_behavioural: pump, filter and phase detector on transistors around a behavi
 .param fref=250meg cycles=100 tref=1n step=4p
 .param ndiv=16 f0=4g kvco=4.8g vmid={vdd/2} vstart=0.35 phase_start=-0.25
 .param icp_bit2=1 icp_bit1=0 icp_bit0=0
-.option method=trap klu
+* The kit cells' parasitic capacitors hold far less charge than the default
+* chgtol, so without a smaller one the truncation error hardly limits the step, and
+* a long step lands inside an edge and stalls the solver. With it the step shortens
+* at the edges and the maximum step can be more than twice the whole loop's.
+.option method=trap klu chgtol=1e-18
 
 * SUPPLY
 * The rails rise from zero, because the operating point at full supply does not

@@ -27,7 +27,7 @@ PROBE_AMPLITUDE = 60e-6
 PROBE_FREQUENCY = 300e6
 PROBE_PERIODS = 3
 KVCO_TARGET = 4e9
-WORKERS = 3               # one thread each
+WORKERS = 2               # one thread each, beside signoff's own jobs
 
 
 # BAND FIGURES

@@ -16,7 +16,7 @@ CELLS = ["cp", "lf", "bias"]
 KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
 DECK = ROOT / "benches" / "pump.sp"
 SEEDS = (1, 2, 3)
-SIGMA = 0.015  # threshold offset per device
+SIGMA = 0.015  # threshold offset of one fin
 WORKERS = 2
 
 EDGE_IGNORE = 10e-9  # switching transient at the start of each ramp
@@ -56,7 +56,11 @@ def deck_parameters(text):
 
 
 def with_mismatch(netlist, cell, seed, sigma):
-    """The netlist with a drawn delvtrand on every device of one subcircuit."""
+    """The netlist with a drawn delvtrand on every device of one subcircuit.
+
+    sigma holds for one fin, so an n-fin device draws sigma/sqrt(n), as n one-fin
+    devices in parallel would on average.
+    """
     rng = np.random.default_rng(seed)
     lines = netlist.splitlines()
     inside, devices = False, 0
@@ -74,13 +78,23 @@ def with_mismatch(netlist, cell, seed, sigma):
             last = index
             while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
                 last += 1
+            fins = device_fins(lines[index:last + 1])
             code, mark, comment = lines[last].partition("$")
-            offset = rng.normal(0.0, sigma)
+            offset = rng.normal(0.0, sigma / np.sqrt(fins))
             lines[last] = f"{code.rstrip()} delvtrand={offset:.6g}" + (f" {mark}{comment}" if mark else "")
             devices += 1
     if devices == 0:
         raise ValueError(f"no devices of {cell} found in the netlist")
     return "\n".join(lines) + "\n"
+
+
+def device_fins(lines):
+    """The nfin of one device from its physical lines; a device without a whole positive count is refused."""
+    words = " ".join(line.partition("$")[0].lstrip("+") for line in lines).split()
+    counts = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+    if len(counts) != 1 or not counts[0].isdigit() or int(counts[0]) < 1:
+        raise ValueError(f"device {words[0] if words else '?'} has no single whole nfin")
+    return int(counts[0])
 
 
 def block_netlist(corner):

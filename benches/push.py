@@ -18,6 +18,7 @@ MISMATCHED = ("ring", "replica", "inject")
 COLUMNS = ["v(outp)", "v(vr)", "v(vddo)", "@n.xrep.n0[gm]", "@n.xrep.n0[gds]"]
 SEEDS = (1, 2, 3)
 SIGMA = 0.015             # V, threshold offset per device
+WORKERS = 2               # one thread each, beside signoff's own jobs
 BITS = 5
 TOP_CODE = 2 ** BITS - 1
 START_CODE = 16           # trim code before calibration
@@ -262,7 +263,7 @@ def main():
     deck = (ROOT / "benches" / "push.sp").read_text()
     seeds = [Seed(deck, corner, folder, seed) for seed in SEEDS]
 
-    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda seed: seed.measure_all(), seeds))
 
     for name, value in summary(results).items():

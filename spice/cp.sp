@@ -2,46 +2,14 @@
 
 * REFERENCE
 * The sink is the fixed reference and the source follows it through the replica
-* loop. Every current device is cut into one-fin instances over a shared source
-* resistor. The threshold spread of the instances averages out, and the resistor,
-* which has no spread of its own, takes up most of what remains.
+* loop. Every current device sits on its own source resistor, which has no spread
+* of its own and takes up most of the device's threshold spread.
 Rbias_diode vdd bias_diode_source {5k*rscale}
-Nbias_diode1 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ 1.25 uA a fin from the 10 uA sink, 50 mV on the resistor
-Nbias_diode2 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
-Nbias_diode3 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
-Nbias_diode4 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
-Nbias_diode5 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
-Nbias_diode6 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
-Nbias_diode7 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
-Nbias_diode8 ibias ibias bias_diode_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_diode1
+Nbias_diode ibias ibias bias_diode_source vdd pmos_lvt nfin=8 l=40n  $ 1.25 uA a fin from the 10 uA sink, 50 mV on the resistor
 Rbias_copy vdd bias_copy_source {2.857k*rscale}
-Nbias_copy1 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ fourteen give two units, 17.5 uA
-Nbias_copy2 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy3 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy4 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy5 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy6 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy7 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy8 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy9 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy10 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy11 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy12 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy13 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
-Nbias_copy14 down_bias ibias bias_copy_source vdd pmos_lvt nfin=1 l=40n  $ as Nbias_copy1
+Nbias_copy down_bias ibias bias_copy_source vdd pmos_lvt nfin=14 l=40n  $ fourteen fins give two units, 17.5 uA
 Rdown_diode down_diode_source vss {2k*rscale}
-Ndown_diode1 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ two units at the unit density
-Ndown_diode2 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode3 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode4 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode5 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode6 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode7 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode8 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode9 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode10 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode11 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
-Ndown_diode12 down_bias down_bias down_diode_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_diode1
+Ndown_diode down_bias down_bias down_diode_source vss nmos_lvt nfin=12 l=40n  $ two units at the unit density
 
 * CODE DECODE
 Nicp2_invp icp2b icp2 vdd vdd pmos_lvt nfin=1 l=20n                $ logic only
@@ -75,148 +43,24 @@ Ndown0_park down_gate0 icp0b vss vss nmos_lvt nfin=1 l=20n          $ holds the 
 
 * SOURCE UNITS
 * One unit is 8.75 uA. Four are always on and the code adds 4, 2 and 1, so the
-* current is (4 + code)/8 of 70 uA. A unit is six one-fin devices over 4k, 35 mV,
-* which leaves the devices enough drain voltage at the ends of the range.
+* current is (4 + code)/8 of 70 uA. A unit is six fins over 4k, 35 mV, which
+* leaves the devices enough drain voltage at the ends of the range.
 Rup_base vdd up_base_source {1k*rscale}
-Nup_base1 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit, 40n for output resistance
-Nup_base2 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base3 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base4 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base5 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base6 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base7 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base8 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base9 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base10 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base11 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base12 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base13 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base14 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base15 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base16 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base17 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base18 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base19 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base20 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base21 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base22 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base23 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
-Nup_base24 up_node up_bias up_base_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_base1
+Nup_base up_node up_bias up_base_source vdd pmos_lvt nfin=24 l=40n  $ four units of six fins, 40n for output resistance
 Rup_bit2 vdd up_bit2_source {1k*rscale}
-Nup_bit21 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit
-Nup_bit22 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit23 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit24 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit25 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit26 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit27 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit28 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit29 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit210 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit211 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit212 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit213 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit214 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit215 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit216 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit217 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit218 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit219 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit220 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit221 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit222 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit223 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
-Nup_bit224 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit21
+Nup_bit2 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=24 l=40n  $ four units
 Rup_bit1 vdd up_bit1_source {2k*rscale}
-Nup_bit11 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit
-Nup_bit12 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit13 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit14 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit15 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit16 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit17 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit18 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit19 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit110 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit111 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
-Nup_bit112 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit11
+Nup_bit1 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=12 l=40n  $ two units
 Rup_bit0 vdd up_bit0_source {4k*rscale}
-Nup_bit01 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ six fins a unit
-Nup_bit02 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
-Nup_bit03 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
-Nup_bit04 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
-Nup_bit05 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
-Nup_bit06 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=1 l=40n  $ as Nup_bit01
+Nup_bit0 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=6 l=40n  $ one unit
 Rdown_base down_base_source vss {1k*rscale}
-Ndown_base1 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit, 40n for output resistance
-Ndown_base2 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base3 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base4 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base5 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base6 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base7 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base8 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base9 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base10 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base11 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base12 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base13 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base14 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base15 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base16 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base17 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base18 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base19 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base20 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base21 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base22 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base23 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
-Ndown_base24 down_node down_bias down_base_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_base1
+Ndown_base down_node down_bias down_base_source vss nmos_lvt nfin=24 l=40n  $ four units of six fins, 40n for output resistance
 Rdown_bit2 down_bit2_source vss {1k*rscale}
-Ndown_bit21 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit
-Ndown_bit22 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit23 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit24 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit25 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit26 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit27 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit28 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit29 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit210 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit211 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit212 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit213 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit214 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit215 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit216 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit217 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit218 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit219 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit220 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit221 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit222 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit223 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
-Ndown_bit224 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit21
+Ndown_bit2 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=24 l=40n  $ four units
 Rdown_bit1 down_bit1_source vss {2k*rscale}
-Ndown_bit11 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit
-Ndown_bit12 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit13 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit14 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit15 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit16 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit17 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit18 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit19 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit110 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit111 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
-Ndown_bit112 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit11
+Ndown_bit1 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=12 l=40n  $ two units
 Rdown_bit0 down_bit0_source vss {4k*rscale}
-Ndown_bit01 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ six fins a unit
-Ndown_bit02 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
-Ndown_bit03 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
-Ndown_bit04 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
-Ndown_bit05 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
-Ndown_bit06 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=1 l=40n  $ as Ndown_bit01
+Ndown_bit0 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=6 l=40n  $ one unit
 
 * STEERING LOGIC
 Nhold_invp holdb hold vdd vdd pmos_lvt nfin=1 l=20n                $ logic only
@@ -257,93 +101,27 @@ Ndown_dummy down_node down_dummy_gate dummy vss nmos_slvt nfin=24 l=20n  $ same 
 * and output devices goes straight into the match, which is why the replica carries
 * four units rather than one.
 Rreplica_up vdd replica_up_source {1k*rscale}
-Nreplica_up1 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ four units, 24 fins
-Nreplica_up2 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up3 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up4 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up5 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up6 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up7 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up8 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up9 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up10 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up11 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up12 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up13 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up14 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up15 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up16 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up17 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up18 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up19 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up20 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up21 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up22 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up23 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
-Nreplica_up24 replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=1 l=40n  $ as Nreplica_up1
+Nreplica_up replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=24 l=40n  $ four units
 Nreplica_up_switch replica_up_node vss replica vdd pmos_slvt nfin=16 l=20n  $ half of Nup_out, for half its current
 Rreplica_down replica_down_source vss {1k*rscale}
-Nreplica_down1 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ four units, 24 fins
-Nreplica_down2 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down3 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down4 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down5 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down6 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down7 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down8 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down9 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down10 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down11 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down12 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down13 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down14 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down15 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down16 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down17 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down18 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down19 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down20 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down21 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down22 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down23 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
-Nreplica_down24 replica_down_node down_bias replica_down_source vss nmos_lvt nfin=1 l=40n  $ as Nreplica_down1
+Nreplica_down replica_down_node down_bias replica_down_source vss nmos_lvt nfin=24 l=40n  $ four units
 Nreplica_down_switch replica_down_node vdd replica vss nmos_slvt nfin=12 l=20n  $ half of Ndown_out, for half its current
 * replica amplifier, NMOS pair
-* Pairs and loads are cut into small devices. An offset here moves the replica off
-* vctrl, and near the ends of the range the currents are steep in drain voltage.
+* Pairs and loads are wide for a small offset. An offset here moves the replica
+* off vctrl, and near the ends of the range the currents are steep in drain voltage.
 Rloop_ntail loop_ntail_source vss {2k*rscale}
 Nloop_ntail loop_ntail down_bias loop_ntail_source vss nmos_lvt nfin=12 l=40n  $ two units, 17.5 uA
-Nloop_npos1 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ 2.2 uA a fin, split for offset
-Nloop_npos2 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_npos1
-Nloop_npos3 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_npos1
-Nloop_npos4 loop_nmirror replica loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_npos1
-Nloop_nneg1 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ matches Nloop_npos1
-Nloop_nneg2 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_nneg1
-Nloop_nneg3 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_nneg1
-Nloop_nneg4 up_bias vctrl loop_ntail vss nmos_slvt nfin=1 l=40n  $ as Nloop_nneg1
-Nloop_pdiode1 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ density of the source units, so it sits near up_bias
-Nloop_pdiode2 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pdiode1
-Nloop_pdiode3 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pdiode1
-Nloop_pdiode4 loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pdiode1
-Nloop_pmirror1 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ matches Nloop_pdiode1
-Nloop_pmirror2 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pmirror1
-Nloop_pmirror3 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pmirror1
-Nloop_pmirror4 up_bias loop_nmirror vdd vdd pmos_lvt nfin=2 l=40n  $ as Nloop_pmirror1
+Nloop_npos loop_nmirror replica loop_ntail vss nmos_slvt nfin=4 l=40n  $ 2.2 uA a fin, wide for offset
+Nloop_nneg up_bias vctrl loop_ntail vss nmos_slvt nfin=4 l=40n  $ matches Nloop_npos
+Nloop_pdiode loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=8 l=40n  $ density of the source units, so it sits near up_bias
+Nloop_pmirror up_bias loop_nmirror vdd vdd pmos_lvt nfin=8 l=40n  $ matches Nloop_pdiode
 * replica amplifier, PMOS pair
 Rloop_ptail vdd loop_ptail_source {2.5k*rscale}
 Nloop_ptail loop_ptail ibias loop_ptail_source vdd pmos_lvt nfin=16 l=40n  $ 20 uA, 50 mV on the resistor
-Nloop_ppos1 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ 2.5 uA a fin, split for offset
-Nloop_ppos2 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_ppos1
-Nloop_ppos3 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_ppos1
-Nloop_ppos4 loop_pmirror replica loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_ppos1
-Nloop_pneg1 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ matches Nloop_ppos1
-Nloop_pneg2 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_pneg1
-Nloop_pneg3 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_pneg1
-Nloop_pneg4 up_bias vctrl loop_ptail vdd pmos_slvt nfin=1 l=40n  $ as Nloop_pneg1
-Nloop_ndiode1 loop_pmirror loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ dense, so it sits near up_bias
-Nloop_ndiode2 loop_pmirror loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ as Nloop_ndiode1
-Nloop_nmirror1 up_bias loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ matches Nloop_ndiode1
-Nloop_nmirror2 up_bias loop_pmirror vss vss nmos_lvt nfin=1 l=40n  $ as Nloop_nmirror1
+Nloop_ppos loop_pmirror replica loop_ptail vdd pmos_slvt nfin=4 l=40n  $ 2.5 uA a fin, wide for offset
+Nloop_pneg up_bias vctrl loop_ptail vdd pmos_slvt nfin=4 l=40n  $ matches Nloop_ppos
+Nloop_ndiode loop_pmirror loop_pmirror vss vss nmos_lvt nfin=2 l=40n  $ dense, so it sits near up_bias
+Nloop_nmirror up_bias loop_pmirror vss vss nmos_lvt nfin=2 l=40n  $ matches Nloop_ndiode
 * dominant pole, returned to vdd so the rail does not move the source gates
 Cloop up_bias vdd {2p*cscale}
 

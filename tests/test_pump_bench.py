@@ -63,9 +63,35 @@ def test_mismatch_is_seeded_with_the_stated_sigma():
     again = pump.with_mismatch(NETLIST, "cp", seed=7, sigma=0.015)
     other = pump.with_mismatch(NETLIST, "cp", seed=8, sigma=0.015)
     assert first == again and first != other
-    expected = np.random.default_rng(7).normal(0.0, 0.015, 2)
-    drawn = [float(word.split("=")[1]) for word in first.split() if word.startswith("delvtrand=")]
-    assert drawn == pytest.approx(expected, rel=1e-5)
+    expected = np.random.default_rng(7).normal(0.0, 1.0, 2) * 0.015 / np.sqrt([2, 3])
+    assert drawn_offsets(first) == pytest.approx(expected, rel=1e-5)
+
+
+def drawn_offsets(text):
+    return [float(word.split("=")[1]) for word in text.split() if word.startswith("delvtrand=")]
+
+
+def one_device(fins):
+    return f".subckt cp a b\nNa a b b b nmos_lvt nfin={fins} l=40n\n.ends cp\n"
+
+
+def test_mismatch_shrinks_with_the_root_of_the_fins():
+    single = drawn_offsets(pump.with_mismatch(one_device(1), "cp", seed=3, sigma=0.015))
+    four = drawn_offsets(pump.with_mismatch(one_device(4), "cp", seed=3, sigma=0.015))
+    sixteen = drawn_offsets(pump.with_mismatch(one_device(16), "cp", seed=3, sigma=0.015))
+    assert four[0] == pytest.approx(single[0] / 2, rel=1e-5)
+    assert sixteen[0] == pytest.approx(single[0] / 4, rel=1e-5)
+
+
+@pytest.mark.parametrize("fins", ["0", "two", "2.5", "-1"])
+def test_mismatch_refuses_a_garbled_fin_count(fins):
+    with pytest.raises(ValueError):
+        pump.with_mismatch(one_device(fins), "cp", seed=1, sigma=0.015)
+
+
+def test_mismatch_refuses_a_device_without_fins():
+    with pytest.raises(ValueError):
+        pump.with_mismatch(".subckt cp a b\nNa a b b b nmos_lvt l=40n\n.ends cp\n", "cp", seed=1, sigma=0.015)
 
 
 def test_mismatch_refuses_a_missing_cell():
