@@ -1,5 +1,6 @@
 """Closed loop at one corner: band and gain from ring runs, settling, then the whole loop on transistors."""
 
+import importlib.util
 import math
 import sys
 import time
@@ -16,7 +17,6 @@ FREF = 250e6
 NDIV = 16
 TARGET = NDIV * FREF
 BANDS = 32
-FIRST_BANDS = (16, 24)
 KVCO_SPAN = 0.05  # either side of vmid
 
 # One reference cycle of the whole transistor loop costs 18 to 22 s of CPU at tt
@@ -25,8 +25,10 @@ KVCO_SPAN = 0.05  # either side of vmid
 # therefore runs in the two-run form.
 FORM = 2
 
-RING_SPAN = 4e-9
-RING_WINDOW = (2e-9, 4e-9)
+# The ring runs ramp their rails from zero like the whole loop, and read within 0.01%
+# of the settled ring from 2 ns on at tt and 4 ns on at ss.
+RING_SPAN = 6e-9
+RING_WINDOW = (4e-9, 6e-9)
 SETTLE_CYCLES = 80  # the last 20 edges are inside the tolerance from 74 cycles on at tt
 START_PHASE = -0.25  # fb a quarter reference period late
 FREE_STOP = 9.5e-9  # two regular fb edges after the rails rise
@@ -53,11 +55,10 @@ RETRY_SCALE = 0.63
 # of the last cycles. A slipped ring cycle moves an edge by about 250 ps.
 LOCK_TOLERANCE = 50e-12
 
-# pump gain: code c gives (4 + c)/8 of 70 uA, aimed at 70 uA times 4.8 GHz/V
-ICP_NOMINAL = 70e-6
 ICP_CODES = 8
-KVCO_PLAN = 4.8e9
 SMALLEST_ERROR = 10e-12
+MODEL_CYCLES = 24  # of the model's step response, as many as the whole loop's
+SETTLED_EDGES = 10  # the last edges of either response give its settled offset
 
 RING_CELLS = ["ring", "replica", "bias", "outbuf"]
 SETTLE_CELLS = ["pfd", "cp", "lf", "bias"]
@@ -74,47 +75,10 @@ def band_bits(band):
     return {f"band_bit{bit}": (band >> bit) & 1 for bit in range(5)}
 
 
-def icp_code(kvco):
-    """Pump code whose current times kvco lies nearest the planned loop gain."""
-    if not (math.isfinite(kvco) and kvco > 0):
-        raise ValueError(f"ring gain {kvco} Hz/V is not positive")
-    goal = ICP_NOMINAL * KVCO_PLAN
-    return min(range(ICP_CODES), key=lambda code: abs(ICP_NOMINAL * (4 + code) / 8 * kvco - goal))
-
-
 def icp_bits(code):
     if not 0 <= code < ICP_CODES:
         raise ValueError(f"pump code {code} is outside 0..{ICP_CODES - 1}")
     return {f"icp_bit{bit}": (code >> bit) & 1 for bit in range(3)}
-
-
-def predicted_band(first, second, target):
-    """Band whose f(vmid) should be nearest target, taking the period as linear in the code.
-
-    first and second are (band, frequency) pairs; the band capacitors are binary
-    weighted, so the period falls by a fixed step for each code.
-    """
-    (band_a, f_a), (band_b, f_b) = first, second
-    if band_a == band_b:
-        raise ValueError("two different bands are needed")
-    for value in (f_a, f_b, target):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"frequency {value} is not positive")
-    slope = (1 / f_b - 1 / f_a) / (band_b - band_a)
-    if slope >= 0:
-        raise ValueError("frequency does not rise with the band code")
-    band = band_a + (1 / target - 1 / f_a) / slope
-    return int(min(BANDS - 1, max(0, round(band))))
-
-
-def nearest_band(frequencies, target):
-    """The band of a {band: frequency} map whose frequency lies nearest target."""
-    if not frequencies:
-        raise ValueError("no band was measured")
-    for band, value in frequencies.items():
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"band {band} has frequency {value}")
-    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
 
 
 def counts_per_period(fb_edges, clock_edges):
@@ -130,19 +94,23 @@ def counts_per_period(fb_edges, clock_edges):
     return np.diff(np.searchsorted(clock, feedback))
 
 
-def mean_power(t, current, vdd, start, stop):
-    """Mean power drawn from a source of voltage vdd whose branch current is given (SPICE sign)."""
+def window_mean(t, values, start, stop):
+    """Time average of a waveform over start..stop, trapezoidal, ends interpolated."""
     time_axis = np.asarray(t, dtype=float)
-    drawn = -np.asarray(current, dtype=float)
-    if time_axis.size != drawn.size or time_axis.size < 2:
-        raise ValueError("time and current differ in length or are too short")
+    samples = np.asarray(values, dtype=float)
+    if time_axis.size != samples.size or time_axis.size < 2:
+        raise ValueError("time and values differ in length or are too short")
     if not (time_axis[0] <= start < stop <= time_axis[-1]):
         raise ValueError(f"window {start}..{stop} is outside the record")
     inside = (time_axis > start) & (time_axis < stop)
     points = np.concatenate([[start], time_axis[inside], [stop]])
-    samples = np.interp(points, time_axis, drawn)
-    area = np.sum(np.diff(points) * 0.5 * (samples[1:] + samples[:-1]))
-    return float(vdd * area / (stop - start))
+    levels = np.interp(points, time_axis, samples)
+    return float(np.sum(np.diff(points) * 0.5 * (levels[1:] + levels[:-1])) / (stop - start))
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean power drawn from a source of voltage vdd whose branch current is given (SPICE sign)."""
+    return vdd * window_mean(t, -np.asarray(current, dtype=float), start, stop)
 
 
 def correction_is_right(offsets, vctrl_before, settled, cycles, smallest):
@@ -172,6 +140,40 @@ def control_shift(period, fref, ndiv, kvco):
     if abs(period * fref - 1) > 0.05:
         raise ValueError(f"held fb period {period} is far from the reference period")
     return ndiv * (fref - 1 / period) / kvco
+
+
+def held_dip(t, vctrl, start, stop, vstart):
+    """Mean of vctrl less its start value over a held window.
+
+    The rails rise from zero at the start of every whole-loop run, and the pump's
+    switches pull vctrl down by several millivolts, which recovers through the filter
+    over a few nanoseconds. A held fb period read during that recovery is slow by the
+    oscillator gain times this mean, which the start correction must not carry.
+    """
+    return window_mean(t, vctrl, start, stop) - vstart
+
+
+def step_error_pct(transistor, model, settled):
+    """Largest difference of two phase-step responses, in percent of the transistors' step.
+
+    Each response is taken from its own settled offset, the mean of its last `settled`
+    edges, so the comparison is of the response to the step and not of the static
+    phase, which the detector's and pump's small mismatches set.
+    """
+    first = np.asarray(transistor, dtype=float)
+    second = np.asarray(model, dtype=float)
+    if first.size != second.size:
+        raise ValueError(f"{first.size} transistor offsets against {second.size} of the model")
+    if not 0 < settled < first.size:
+        raise ValueError(f"{settled} settled edges of {first.size}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("an offset is not finite")
+    response = first - np.mean(first[-settled:])
+    predicted = second - np.mean(second[-settled:])
+    step = response[0]
+    if abs(step) < SMALLEST_ERROR:
+        raise ValueError(f"step {step} is too small to compare against")
+    return float(100 * np.max(np.abs(response - predicted)) / abs(step))
 
 
 def release_time(fb_edges, lag, fref):
@@ -219,9 +221,10 @@ def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells
     return data
 
 
-def ring_frequency(corner, folder, band, vtune):
-    name = f"ring_b{band}_{vtune * 1000:.0f}mv"
-    params = {"vtune": f"{vtune:.6f}", "span": RING_SPAN, "step": steps(corner)["ring"], **band_bits(band)}
+def ring_frequency(corner, folder, band, trim, vtune):
+    name = f"ring_b{band}_t{trim}_{vtune * 1000:.0f}mv"
+    params = {"vtune": f"{vtune:.6f}", "span": RING_SPAN, "step": steps(corner)["ring"], "trim": trim,
+              **band_bits(band)}
     data = simulate(
         "loop_ring.sp", RING_CELLS, corner, Path(folder) / name, "ring", params,
         ["clk_div", "vr"], RING_SPAN, ["INVx4_ASAP7_75t_R"],
@@ -230,40 +233,24 @@ def ring_frequency(corner, folder, band, vtune):
     return measure.frequency(data["time"], data["clk_div"], level, *RING_WINDOW)
 
 
-def fit_oscillator(corner, folder):
-    """Band nearest the target at vmid, its gain and the line through the lock point.
+def oscillator_at(corner, folder, band, trim):
+    """Gain of the ring at one band and trim code, and the line through its lock point.
 
-    The settling run and the whole loop read only the keys given here: band,
-    f_vmid and f0 in Hz, kvco in Hz/V and vlock in V. Any other fit of the ring that
-    gives them can take this one's place through main().
+    The settling run and the whole loop read band, f_vmid and f0 in Hz, kvco in
+    Hz/V and vlock in V.
     """
     vmid = corner["vdd"] / 2
-    at_vmid = {}
-
-    def measure_bands(bands):
-        bands = [band for band in bands if band not in at_vmid]
-        for band in bands:
-            at_vmid[band] = value = ring_frequency(corner, folder, band, vmid)
-            log(f"band {band}: {value / 1e9:.4f} GHz at vmid")
-
-    measure_bands(FIRST_BANDS)
-    guess = predicted_band(*[(band, at_vmid[band]) for band in FIRST_BANDS], TARGET)
-    measure_bands([b for b in (guess - 1, guess, guess + 1) if 0 <= b < BANDS])
-    band = nearest_band(at_vmid, TARGET)
-    if band in (guess - 1, guess + 1) and 0 < band < BANDS - 1:
-        measure_bands([band - 1, band + 1])
-        band = nearest_band(at_vmid, TARGET)
-
-    low = ring_frequency(corner, folder, band, vmid - KVCO_SPAN)
-    high = ring_frequency(corner, folder, band, vmid + KVCO_SPAN)
+    at_vmid = ring_frequency(corner, folder, band, trim, vmid)
+    low = ring_frequency(corner, folder, band, trim, vmid - KVCO_SPAN)
+    high = ring_frequency(corner, folder, band, trim, vmid + KVCO_SPAN)
     kvco = (high - low) / (2 * KVCO_SPAN)
     if not kvco > 0:
         raise ValueError(f"ring gain {kvco} Hz/V is not positive")
-    lock = vmid + (TARGET - at_vmid[band]) / kvco
-    at_lock = ring_frequency(corner, folder, band, lock)
+    lock = vmid + (TARGET - at_vmid) / kvco
+    at_lock = ring_frequency(corner, folder, band, trim, lock)
     return {
         "band": band,
-        "f_vmid": at_vmid[band],
+        "f_vmid": at_vmid,
         "kvco": kvco,
         "vlock": lock,
         "f0": at_lock + kvco * (vmid - lock),
@@ -291,8 +278,9 @@ def settle(corner, folder, oscillator, code):
     )
 
 
-def whole_loop(corner, folder, oscillator, code, vstart, nzstart, tref, release, stop, name):
+def whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, tref, release, stop, name):
     params = {
+        "trim": trim,
         "stop": f"{stop:.6e}",
         "release": f"{release:.6e}",
         "tref": f"{tref:.6e}",
@@ -304,12 +292,36 @@ def whole_loop(corner, folder, oscillator, code, vstart, nzstart, tref, release,
     }
     return simulate(
         "loop_transistor.sp", ALL_CELLS, corner, Path(folder) / name, name, params,
-        ["ref", "fb", "vctrl", "clk_div", "up", "dn", "supply"], stop, LOADS,
+        ["ref", "fb", "vctrl", "clk_div", "up", "dn", "supply", "nz"], stop, LOADS,
     )
 
 
 def edges(data, name, level):
     return measure.crossings(data["time"], data[name], level, "rise")
+
+
+# MODEL
+
+def load_model(name):
+    """A module of model/, which is no package, since benches/model.py shares its name."""
+    spec = importlib.util.spec_from_file_location(f"model_{name}", ROOT / "model" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def model_choice(run, params_path, params, folder):
+    """Band, trim and pump codes that the controller picks in the model from a cold start at N = 16."""
+    binary = run.build(Path(folder) / "build")
+    first = run.run(binary, params_path, Path(folder) / "icp", "coldstart", ndiv=NDIV, icp=4)
+    if first.get("locked") != 1:
+        raise ValueError("the model does not lock from a cold start at the reset pump code")
+    code = run.icp_for(params, first["kvco_hz_v"])
+    cold = run.run(binary, params_path, Path(folder) / "cold", "coldstart", ndiv=NDIV, icp=code)
+    if cold.get("locked") != 1:
+        raise ValueError(f"the model does not lock from a cold start at pump code {code}")
+    return {"band": int(cold["band"]), "trim": int(cold["trim"]), "icp": code,
+            "cold_start_us": cold["cold_start_us"], "kvco": first["kvco_hz_v"]}
 
 
 # REPORT
@@ -322,7 +334,7 @@ def log(text):
     print(text, file=sys.stderr)
 
 
-def main(fit=fit_oscillator):
+def main():
     corner = spice.corner_from_env()
     folder = Path(corner["dir"] or ROOT / "build" / "loop" / corner["name"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -330,14 +342,21 @@ def main(fit=fit_oscillator):
     log(f"corner {corner['name']}, form {FORM}: settling on the behavioural oscillator, then the whole loop")
     started = time.time()
 
-    oscillator = fit(corner, folder)
+    # model fitted at the corner picks the codes
+    fit, run = load_model("fit"), load_model("run")
+    params_path, params = fit.fit(corner, folder / "fit", log)
+    choice = model_choice(run, params_path, params, folder / "model")
     log(
-        f"band {oscillator['band']}, f(vmid) {oscillator['f_vmid'] / 1e9:.4f} GHz, "
+        f"model: band {choice['band']}, trim {choice['trim']}, pump code {choice['icp']} "
+        f"from a cold start at N = {NDIV} in {choice['cold_start_us']:.1f} us"
+    )
+    code, trim = choice["icp"], choice["trim"]
+
+    oscillator = oscillator_at(corner, folder, choice["band"], trim)
+    log(
+        f"ring runs at band {oscillator['band']}, trim {trim}: f(vmid) {oscillator['f_vmid'] / 1e9:.4f} GHz, "
         f"Kvco {oscillator['kvco'] / 1e9:.3f} GHz/V, lock near {oscillator['vlock']:.4f} V"
     )
-
-    code = icp_code(oscillator["kvco"])
-    log(f"pump code {code}, {ICP_NOMINAL * (4 + code) / 8 * 1e6:.2f} uA")
 
     # settling run
     first = settle(corner, folder, oscillator, code)
@@ -348,24 +367,30 @@ def main(fit=fit_oscillator):
     log(f"settling run: locked {int(settled)}, static phase {settled_phase * 1e12:.2f} ps, vctrl {vstart:.4f} V")
 
     # whole loop held, twice
-    # The transistor ring at the settled vctrl runs a few tenths of a percent off the
-    # fitted line, which the integral path would take some 100 cycles to absorb. The
-    # first held run measures that error, the second starts from the corrected
-    # control voltage and gives the fb edges the reference is placed on.
+    # The transistor ring at the settled vctrl runs off the fitted line, which the
+    # integral path would take some 100 cycles to absorb. The first held run measures
+    # that error, taking off the dip that the rails' rise leaves on vctrl, and the
+    # second starts from the corrected control voltage and gives the fb edges the
+    # reference is placed on.
     tick = time.time()
-    free = whole_loop(corner, folder, oscillator, code, vstart, nzstart, SILENT, SILENT, FREE_STOP, "free")
+    free = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, FREE_STOP, "free")
     free_cost = (time.time() - tick) / (FREE_STOP * FREF)
     free_fb = edges(free, "fb", level)
     if free_fb.size < 2:
         raise ValueError(f"{free_fb.size} fb edges in the held run, needs 2")
     free_error = (free_fb[-1] - free_fb[-2]) * FREF - 1
-    shift = control_shift(free_fb[-1] - free_fb[-2], FREF, NDIV, oscillator["kvco"])
+    dip = held_dip(free["time"], free["vctrl"], free_fb[-2], free_fb[-1], vstart)
+    shift = control_shift(free_fb[-1] - free_fb[-2], FREF, NDIV, oscillator["kvco"]) + dip
     vstart, nzstart = vstart + shift, nzstart + shift
-    log(f"held run: fb period {(free_fb[-1] - free_fb[-2]) * 1e12:.1f} ps, start moved {shift * 1e3:+.2f} mV")
+    log(
+        f"held run: fb period {(free_fb[-1] - free_fb[-2]) * 1e12:.1f} ps, vctrl {dip * 1e3:+.2f} mV off its start "
+        f"over it, start moved {shift * 1e3:+.2f} mV"
+    )
 
-    held_again = whole_loop(corner, folder, oscillator, code, vstart, nzstart, SILENT, SILENT, FREE_STOP, "held")
+    held_again = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, FREE_STOP, "held")
     held_fb = edges(held_again, "fb", level)
-    tref = release_time(held_fb, LEAD - settled_phase, FREF)
+    lag = LEAD - settled_phase
+    tref = release_time(held_fb, lag, FREF)
     held_error = (held_fb[-1] - held_fb[-2]) * FREF - 1
     log(f"held again: fb period {(held_fb[-1] - held_fb[-2]) * 1e12:.1f} ps")
 
@@ -373,7 +398,7 @@ def main(fit=fit_oscillator):
     release = tref + 0.5 / FREF
     whole_stop = tref + WHOLE_CYCLES / FREF
     tick = time.time()
-    second = whole_loop(corner, folder, oscillator, code, vstart, nzstart, tref, release, whole_stop, "whole")
+    second = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, tref, release, whole_stop, "whole")
     whole_cost = (time.time() - tick) / (whole_stop * FREF)
     t = second["time"]
     ref, fb = edges(second, "ref", level), edges(second, "fb", level)
@@ -388,6 +413,23 @@ def main(fit=fit_oscillator):
         f"whole loop: {counts.size} fb periods of {sorted(set(counts.tolist()))} ring cycles, "
         f"first offset {offsets[0] * 1e12:.2f} ps, last {offsets[-1] * 1e12:.2f} ps, "
         f"correction right {int(right_sign)}, held {int(held)}"
+    )
+
+    # model from the whole loop's start
+    # The model starts a reference period before the fb edge that the reference
+    # follows, from the transistors' vctrl and filter state there.
+    edge = float(held_fb[-2])
+    begin = edge - 1 / FREF
+    model_offsets = run.step_response(
+        params_path, folder / "agreement", band=oscillator["band"], icp=code, trim=trim, ndiv=NDIV,
+        vctrl=float(np.interp(begin, t, second["vctrl"])), nz=float(np.interp(begin, t, second["nz"])),
+        lead_s=lag, cycles=offsets.size + 1,
+    )
+    model_offsets = model_offsets[:offsets.size]
+    agreement = step_error_pct(offsets, model_offsets, SETTLED_EDGES)
+    log(
+        "model against transistors, offsets in ps: "
+        + ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(offsets, model_offsets))
     )
 
     window = (ref[-LAST - 1], ref[-1])
@@ -408,14 +450,17 @@ def main(fit=fit_oscillator):
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"static_phase_ps = {static_phase * 1e12:.2f}")
+    print(f"step_error_pct = {agreement:.2f}")
     print(f"settle_static_phase_ps = {settled_phase * 1e12:.2f}")
     print(f"cycles = {cycles:.1f}")
     print(f"band = {oscillator['band']}")
+    print(f"trim = {trim}")
     print(f"icp_code = {code}")
     print(f"kvco_ghz_v = {oscillator['kvco'] / 1e9:.3f}")
     print(f"f_vmid_ghz = {oscillator['f_vmid'] / 1e9:.4f}")
     print(f"vctrl_lock = {vstart:.4f}")
     print(f"free_fb_error_ppm = {free_error * 1e6:.0f}")
+    print(f"held_dip_mv = {dip * 1e3:.3f}")
     print(f"start_shift_mv = {shift * 1e3:.3f}")
     print(f"held_fb_error_ppm = {held_error * 1e6:.0f}")
     print(f"vctrl_drift_mv = {drift * 1e3:.3f}")
@@ -425,6 +470,6 @@ def main(fit=fit_oscillator):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, OSError) as error:
+    except (spice.SimulationError, ValueError, OSError, RuntimeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -18,54 +18,6 @@ def test_band_bits_msb_first():
         loop.band_bits(32)
 
 
-def test_predicted_band_on_linear_period():
-    # period 300 ps at code 0, falling 4 ps a code
-    def frequency(code):
-        return 1 / (300e-12 - 4e-12 * code)
-
-    target = frequency(13)
-    assert loop.predicted_band((16, frequency(16)), (24, frequency(24)), target) == 13
-    assert loop.predicted_band((24, frequency(24)), (16, frequency(16)), target) == 13
-
-
-def test_predicted_band_refuses_falling_frequency_and_bad_input():
-    with pytest.raises(ValueError):
-        loop.predicted_band((16, 5e9), (24, 4e9), 4e9)
-    with pytest.raises(ValueError):
-        loop.predicted_band((16, 4e9), (16, 4e9), 4e9)
-    with pytest.raises(ValueError):
-        loop.predicted_band((16, float("nan")), (24, 5e9), 4e9)
-
-
-def test_nearest_band_either_order():
-    assert loop.nearest_band({15: 3.81e9, 16: 3.97e9, 17: 4.10e9}, 4e9) == 16
-    assert loop.nearest_band({17: 4.02e9, 16: 3.97e9}, 4e9) == 17
-    assert loop.nearest_band({16: 3.97e9, 17: 4.02e9}, 4e9) == 17
-    with pytest.raises(ValueError):
-        loop.nearest_band({}, 4e9)
-    with pytest.raises(ValueError):
-        loop.nearest_band({16: -1.0}, 4e9)
-
-
-# PUMP CODE
-
-def test_icp_code_brings_gain_to_plan():
-    # 70 uA at code 4 times 4.8 GHz/V is the plan
-    assert loop.icp_code(4.8e9) == 4
-    assert loop.icp_code(8.0e9) == 1
-    assert loop.icp_code(9.8e9) == 0
-    assert loop.icp_code(5.9e9) == 3
-    assert loop.icp_code(3.2e9) == 7
-    # a gain twice the plan cannot go below code 0
-    assert loop.icp_code(20e9) == 0
-
-
-def test_icp_code_refuses_bad_gain():
-    for kvco in (0.0, -5e9, float("nan")):
-        with pytest.raises(ValueError):
-            loop.icp_code(kvco)
-
-
 def test_icp_bits_msb_first():
     assert loop.icp_bits(6) == {"icp_bit2": 1, "icp_bit1": 1, "icp_bit0": 0}
     assert loop.icp_bits(1) == {"icp_bit2": 0, "icp_bit1": 0, "icp_bit0": 1}
@@ -159,3 +111,45 @@ def test_mean_power_refuses_bad_window():
         loop.mean_power(t, np.ones(11), 0.7, 0, 2e-9)
     with pytest.raises(ValueError):
         loop.mean_power(t, np.ones(10), 0.7, 0, 1e-9)
+
+
+def test_held_dip_of_a_recovering_control():
+    t = np.linspace(0, 10e-9, 1001)
+    vctrl = 0.35 - 8e-3 * np.exp(-t / 2.6e-9)
+    mean = np.mean(-8e-3 * np.exp(-t[(t >= 4e-9) & (t <= 8e-9)] / 2.6e-9))
+    assert loop.held_dip(t, vctrl, 4e-9, 8e-9, 0.35) == pytest.approx(mean, rel=1e-3)
+    assert loop.held_dip(t, vctrl, 4e-9, 8e-9, 0.35) < 0
+    assert loop.held_dip(t, 0.36 + 0 * t, 4e-9, 8e-9, 0.35) == pytest.approx(0.01)
+
+
+def test_held_dip_refuses_bad_window():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        loop.held_dip(t, np.ones(10), 1e-9, 2e-9, 0.35)
+    with pytest.raises(ValueError):
+        loop.held_dip(t, np.ones(11), 8e-9, 12e-9, 0.35)
+
+
+def test_step_error_of_a_scaled_response():
+    cycles = np.arange(24)
+    transistor = -40e-12 * np.exp(-cycles / 3) - 19e-12
+    assert loop.step_error_pct(transistor, transistor + 7e-12, 10) == pytest.approx(0, abs=1e-9)
+    model = -40e-12 * 0.8 * np.exp(-cycles / 3) - 5e-12
+    error = loop.step_error_pct(transistor, model, 10)
+    assert error == pytest.approx(20, rel=0.01)
+    assert loop.step_error_pct(model, transistor, 10) == pytest.approx(25, rel=0.01)
+
+
+def test_step_error_refuses_garbled_input():
+    good = -40e-12 * np.exp(-np.arange(24) / 3)
+    with pytest.raises(ValueError):
+        loop.step_error_pct(good, good[:-1], 10)
+    with pytest.raises(ValueError):
+        loop.step_error_pct(good, good, 24)
+    with pytest.raises(ValueError):
+        loop.step_error_pct(np.zeros(24), good, 10)
+    bad = good.copy()
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        loop.step_error_pct(good, bad, 10)
+
