@@ -416,14 +416,17 @@ def main():
     )
 
     # model from the whole loop's start
-    # The model starts a reference period before the fb edge that the reference
-    # follows, from the transistors' vctrl and filter state there.
-    edge = float(held_fb[-2])
+    # The model starts a reference period before the fb edge that the first reference
+    # edge follows, from the transistors' vctrl and filter state there, with the lead
+    # that the transistors show.
+    all_ref, all_fb = edges(second, "ref", level), edges(second, "fb", level)
+    first_ref = all_ref[all_ref > tref - 0.25 / FREF][0]
+    edge = all_fb[all_fb < first_ref][-1]
     begin = edge - 1 / FREF
     model_offsets = run.step_response(
         params_path, folder / "agreement", band=oscillator["band"], icp=code, trim=trim, ndiv=NDIV,
         vctrl=float(np.interp(begin, t, second["vctrl"])), nz=float(np.interp(begin, t, second["nz"])),
-        lead_s=lag, cycles=offsets.size + 1,
+        lead_s=float(first_ref - edge), cycles=offsets.size + 1,
     )
     model_offsets = model_offsets[:offsets.size]
     agreement = step_error_pct(offsets, model_offsets, SETTLED_EDGES)

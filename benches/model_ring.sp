@@ -1,10 +1,10 @@
-model_ring: ring frequency over five segments of control voltage, band, trim code and rail level
+model_ring: ring frequency over seven segments of control voltage, band, trim code and rail level
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
-.param t1=2n t2=3.5n t3=5n t4=6.5n tstop=8n step=3.7p edge=10p
-.param vc1=0.35 vc2=0.35 vc3=0.35 vc4=0.35 vc5=0.35
-.param band1=16 band2=16 band3=16 band4=16 band5=16
-.param code1=16 code2=16 code3=16 code4=16 code5=16
-.param rail1=0.7 rail2=0.7 rail3=0.7 rail4=0.7 rail5=0.7
+.param t1=2n t2=3.5n t3=5n t4=6.5n t5=8n t6=9.5n tstop=11n step=3.7p edge=10p
+.param vc1=0.35 vc2=0.35 vc3=0.35 vc4=0.35 vc5=0.35 vc6=0.35 vc7=0.35
+.param band1=16 band2=16 band3=16 band4=16 band5=16 band6=16 band7=16
+.param code1=16 code2=16 code3=16 code4=16 code5=16 code6=16 code7=16
+.param rail1=0.7 rail2=0.7 rail3=0.7 rail4=0.7 rail5=0.7 rail6=0.7 rail7=0.7
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 .option method=trap klu
 
@@ -15,7 +15,9 @@ model_ring: ring frequency over five segments of control voltage, band, trim cod
 Vsupply supply 0 PWL(0 0 100p {rail1} {t1} {rail1} {t1+edge} {rail2}
 + {t2} {rail2} {t2+edge} {rail3}
 + {t3} {rail3} {t3+edge} {rail4}
-+ {t4} {rail4} {t4+edge} {rail5})
++ {t4} {rail4} {t4+edge} {rail5}
++ {t5} {rail5} {t5+edge} {rail6}
++ {t6} {rail6} {t6+edge} {rail7})
 Rsupply supply vddo {2*rscale}
 Cdecap vddo 0 {100p*cscale}
 Vlogic logic 0 PWL(0 0 100p {vdd})
@@ -24,30 +26,42 @@ Vlogic logic 0 PWL(0 0 100p {vdd})
 Vctrl vctrl 0 PWL(0 {vc1} {t1} {vc1} {t1+edge} {vc2}
 + {t2} {vc2} {t2+edge} {vc3}
 + {t3} {vc3} {t3+edge} {vc4}
-+ {t4} {vc4} {t4+edge} {vc5})
++ {t4} {vc4} {t4+edge} {vc5}
++ {t5} {vc5} {t5+edge} {vc6}
++ {t6} {vc6} {t6+edge} {vc7})
 Ven en 0 PWL(0 0 100p {vdd})
 
 * BAND BITS
 Vband4 bit4 0 PWL(0 {vdd*bit(band1,16)} {t1} {vdd*bit(band1,16)} {t1+edge} {vdd*bit(band2,16)}
 + {t2} {vdd*bit(band2,16)} {t2+edge} {vdd*bit(band3,16)}
 + {t3} {vdd*bit(band3,16)} {t3+edge} {vdd*bit(band4,16)}
-+ {t4} {vdd*bit(band4,16)} {t4+edge} {vdd*bit(band5,16)})
++ {t4} {vdd*bit(band4,16)} {t4+edge} {vdd*bit(band5,16)}
++ {t5} {vdd*bit(band5,16)} {t5+edge} {vdd*bit(band6,16)}
++ {t6} {vdd*bit(band6,16)} {t6+edge} {vdd*bit(band7,16)})
 Vband3 bit3 0 PWL(0 {vdd*bit(band1,8)} {t1} {vdd*bit(band1,8)} {t1+edge} {vdd*bit(band2,8)}
 + {t2} {vdd*bit(band2,8)} {t2+edge} {vdd*bit(band3,8)}
 + {t3} {vdd*bit(band3,8)} {t3+edge} {vdd*bit(band4,8)}
-+ {t4} {vdd*bit(band4,8)} {t4+edge} {vdd*bit(band5,8)})
++ {t4} {vdd*bit(band4,8)} {t4+edge} {vdd*bit(band5,8)}
++ {t5} {vdd*bit(band5,8)} {t5+edge} {vdd*bit(band6,8)}
++ {t6} {vdd*bit(band6,8)} {t6+edge} {vdd*bit(band7,8)})
 Vband2 bit2 0 PWL(0 {vdd*bit(band1,4)} {t1} {vdd*bit(band1,4)} {t1+edge} {vdd*bit(band2,4)}
 + {t2} {vdd*bit(band2,4)} {t2+edge} {vdd*bit(band3,4)}
 + {t3} {vdd*bit(band3,4)} {t3+edge} {vdd*bit(band4,4)}
-+ {t4} {vdd*bit(band4,4)} {t4+edge} {vdd*bit(band5,4)})
++ {t4} {vdd*bit(band4,4)} {t4+edge} {vdd*bit(band5,4)}
++ {t5} {vdd*bit(band5,4)} {t5+edge} {vdd*bit(band6,4)}
++ {t6} {vdd*bit(band6,4)} {t6+edge} {vdd*bit(band7,4)})
 Vband1 bit1 0 PWL(0 {vdd*bit(band1,2)} {t1} {vdd*bit(band1,2)} {t1+edge} {vdd*bit(band2,2)}
 + {t2} {vdd*bit(band2,2)} {t2+edge} {vdd*bit(band3,2)}
 + {t3} {vdd*bit(band3,2)} {t3+edge} {vdd*bit(band4,2)}
-+ {t4} {vdd*bit(band4,2)} {t4+edge} {vdd*bit(band5,2)})
++ {t4} {vdd*bit(band4,2)} {t4+edge} {vdd*bit(band5,2)}
++ {t5} {vdd*bit(band5,2)} {t5+edge} {vdd*bit(band6,2)}
++ {t6} {vdd*bit(band6,2)} {t6+edge} {vdd*bit(band7,2)})
 Vband0 bit0 0 PWL(0 {vdd*bit(band1,1)} {t1} {vdd*bit(band1,1)} {t1+edge} {vdd*bit(band2,1)}
 + {t2} {vdd*bit(band2,1)} {t2+edge} {vdd*bit(band3,1)}
 + {t3} {vdd*bit(band3,1)} {t3+edge} {vdd*bit(band4,1)}
-+ {t4} {vdd*bit(band4,1)} {t4+edge} {vdd*bit(band5,1)})
++ {t4} {vdd*bit(band4,1)} {t4+edge} {vdd*bit(band5,1)}
++ {t5} {vdd*bit(band5,1)} {t5+edge} {vdd*bit(band6,1)}
++ {t6} {vdd*bit(band6,1)} {t6+edge} {vdd*bit(band7,1)})
 
 * TRIM CODE
 * therm[k] is high while the code is above k. A code step ramps the lines one after
@@ -55,7 +69,9 @@ Vband0 bit0 0 PWL(0 {vdd*bit(band1,1)} {t1} {vdd*bit(band1,1)} {t1+edge} {vdd*bi
 Vcode code 0 PWL(0 {code1} {t1} {code1} {t1+4*edge} {code2}
 + {t2} {code2} {t2+4*edge} {code3}
 + {t3} {code3} {t3+4*edge} {code4}
-+ {t4} {code4} {t4+4*edge} {code5})
++ {t4} {code4} {t4+4*edge} {code5}
++ {t5} {code5} {t5+4*edge} {code6}
++ {t6} {code6} {t6+4*edge} {code7})
 Btherm30 therm30 0 V = {vdd}*max(0, min(1, v(code) - 30))
 Btherm29 therm29 0 V = {vdd}*max(0, min(1, v(code) - 29))
 Btherm28 therm28 0 V = {vdd}*max(0, min(1, v(code) - 28))

@@ -22,6 +22,10 @@ FREF = 250e6
 RANGE_ENDS = (-20.0, 110.0)  # degC, the specified temperature range
 END = 0.15  # control range ends, from either rail
 MARK = 0.20  # tuning marks
+# The loop locks near vmid, where its gain must be right, and the table's
+# interpolation only follows the curve's bend there with points either side.
+NEAR = 0.05
+SEGMENTS = 7  # of one ring run, as benches/model_ring.sp takes them
 TABLE_BANDS = (0, 16, 31)
 CHECK_BANDS = (4, 8, 12, 20, 24)
 TRIM_CODES = (0, 8, 16, 24, 31)
@@ -277,6 +281,35 @@ def icp_code(params, ndiv=16, code=MID_CODE):
     return min(range(PUMP_CODES), key=lambda c: abs(current * scale[c] * kvco - goal))
 
 
+def band_table(temps, volts, bands, periods, checked, vmid_index, temperature):
+    """Ring table widened to the checked bands.
+
+    periods is the measured table over temps, bands and volts (temp-major). A checked
+    band, measured at vmid and the corner temperature only, gets the period that the
+    table interpolates linearly in band, times the ratio of its measured period to the
+    interpolated one there. The bank's period is slightly bowed in the band code, so a
+    three-band table alone is off by a few tenths of a percent in between.
+    """
+    nt, nb, nv = len(temps), len(bands), len(volts)
+    grid = np.asarray(periods, dtype=float)
+    if grid.size != nt * nb * nv:
+        raise ValueError(f"{grid.size} periods for a {nt} x {nb} x {nv} table")
+    if temperature not in temps:
+        raise ValueError(f"temperature {temperature} is not in the table")
+    grid = grid.reshape(nt, nb, nv)
+    home = list(temps).index(temperature)
+    rows = {band: grid[:, index, :] for index, band in enumerate(bands)}
+    for band, period in checked.items():
+        if band in rows:
+            raise ValueError(f"band {band} is already in the table")
+        if not (min(bands) < band < max(bands)) or not period > 0:
+            raise ValueError(f"checked band {band} with period {period} cannot widen the table")
+        interpolated = np.array([[np.interp(band, bands, grid[t, :, k]) for k in range(nv)] for t in range(nt)])
+        rows[band] = interpolated * (period / interpolated[home, vmid_index])
+    widened = sorted(rows)
+    return widened, [float(rows[band][t, k]) for t in range(nt) for band in widened for k in range(nv)]
+
+
 def band_interpolation_error(params, temperature, vctrl, measured):
     """Worst relative error of the table's period against measured {band: period}, with its sign."""
     curve_error = []
@@ -518,24 +551,24 @@ def safe_stop(stop, step):
 
 
 def schedule_params(segments, step=RING_STEP, stop_tail=10e-12):
-    """Deck parameters and measurement windows for up to five segments.
+    """Deck parameters and measurement windows for up to SEGMENTS segments.
 
     Each segment is a dict of vctrl, band, code and rail with its settle and window
     times. Missing segments repeat the last one after the run has ended.
     """
-    if not 1 <= len(segments) <= 5:
-        raise ValueError("a run has one to five segments")
+    if not 1 <= len(segments) <= SEGMENTS:
+        raise ValueError(f"a run has one to {SEGMENTS} segments")
     params, windows, now = {}, [], 0.0
     for index, segment in enumerate(segments, start=1):
         now += segment["settle"] + segment["window"]
         windows.append((now - segment["window"], now))
-        if index < 5:
+        if index < SEGMENTS:
             params[f"t{index}"] = now
     stop = safe_stop(now + stop_tail, step)
-    for index in range(len(segments) + 1, 5):
+    for index in range(len(segments) + 1, SEGMENTS):
         params[f"t{index}"] = stop + (index - len(segments)) * 1e-9
     params["tstop"] = stop
-    for index in range(1, 6):
+    for index in range(1, SEGMENTS + 1):
         segment = segments[min(index, len(segments)) - 1]
         params[f"vc{index}"] = segment["vctrl"]
         params[f"band{index}"] = segment["band"]
@@ -545,7 +578,7 @@ def schedule_params(segments, step=RING_STEP, stop_tail=10e-12):
 
 
 def tuning_points(vdd):
-    return [END, MARK, vdd / 2, vdd - MARK, vdd - END]
+    return [END, MARK, vdd / 2 - NEAR, vdd / 2, vdd / 2 + NEAR, vdd - MARK, vdd - END]
 
 
 def ring_segments(process, vdd, band):
@@ -782,11 +815,14 @@ def fit(corner, folder, log=None, figures=None):
     periods = [1 / rows[(t, band)][0][k] for t in temperatures for band in TABLE_BANDS for k in range(len(volts))]
     ring_rails = [rail for row in rows.values() for rail in row[1]]
     ring_vddo = float(np.mean(ring_rails))
+    raw = {"ring_temps": temperatures, "ring_bands": list(TABLE_BANDS), "ring_v": volts, "ring_period": periods}
+    bands, widened = band_table(temperatures, volts, TABLE_BANDS, periods,
+                                {band: 1 / f for band, f in checked.items()}, volts.index(vdd / 2), temp)
     table = {
         "ring_temps": temperatures,
-        "ring_bands": list(TABLE_BANDS),
+        "ring_bands": bands,
         "ring_v": volts,
-        "ring_period": periods,
+        "ring_period": widened,
         "ring_vddo": [ring_vddo],
     }
     provisional = dict(table, vdd=[vdd], temp=[temp], fref=[FREF], trim_codes=[MID_CODE], trim_ratio=[1.0])
@@ -861,8 +897,8 @@ def fit(corner, folder, log=None, figures=None):
     # LOG
     cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime)
-    check_error = band_interpolation_error(params, temp, vmid, {band: 1 / f for band, f in checked.items()})
-    mid = [1 / rows[(temp, band)][0][2] for band in TABLE_BANDS]
+    check_error = band_interpolation_error(raw, temp, vmid, {band: 1 / f for band, f in checked.items()})
+    mid = [1 / rows[(temp, band)][0][volts.index(vdd / 2)] for band in TABLE_BANDS]
     straight = linearity_error(list(TABLE_BANDS) + list(CHECK_BANDS), mid + [1 / f for f in checked.values()])
     table_push = ring_frequency(params, temp, push_band, vmid)[0]
     log(f"ring table at {', '.join(f'{t:g}' for t in temperatures)} C, bands {TABLE_BANDS}, vctrl "
@@ -873,7 +909,7 @@ def fit(corner, folder, log=None, figures=None):
             log(f"  {t:g} C band {band}: {values} GHz")
     log(f"ring_vddo {ring_vddo:.5f} V (windows from {min(ring_rails):.5f} to {max(ring_rails):.5f} V)")
     log(f"bands {CHECK_BANDS} at vmid: {', '.join(f'{f / 1e9:.4f}' for f in checked.values())} GHz; "
-        f"table interpolation error {100 * check_error:+.3f}%, "
+        f"three-band table off by {100 * check_error:+.3f}% there before they widen it, "
         f"period off the straight line from band 0 to 31 by {100 * straight:+.3f}%")
     log(f"pushing band {push_band}: {nominal[MID_CODE] / 1e9:.4f} GHz at vmid and trim {MID_CODE}, "
         f"table {table_push / 1e9:.4f} GHz")

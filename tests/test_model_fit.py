@@ -341,11 +341,11 @@ def test_element_value_refuses_missing_or_garbled_values():
 def test_schedule_windows_end_each_segment_and_the_run():
     segments = fit.ring_segments("tt", VDD, 16)
     params, windows = fit.schedule_params(segments)
-    assert len(windows) == 5
-    for index in range(1, 5):
+    assert len(windows) == fit.SEGMENTS == 7
+    for index in range(1, fit.SEGMENTS):
         assert windows[index - 1][1] == pytest.approx(params[f"t{index}"])
     assert params["tstop"] >= windows[-1][1]
-    assert [params[f"vc{k}"] for k in range(1, 6)] == pytest.approx(fit.tuning_points(VDD))
+    assert [params[f"vc{k}"] for k in range(1, 8)] == pytest.approx(fit.tuning_points(VDD))
     step_count = params["tstop"] / fit.RING_STEP
     assert 0.3 <= step_count % 1 <= 0.7
 
@@ -355,7 +355,7 @@ def test_short_schedule_parks_its_unused_segments_after_the_run():
     assert len(windows) == 3
     assert windows[2][1] == pytest.approx(params["t3"])
     assert params["t3"] <= params["tstop"] < params["t4"]
-    assert [params[f"rail{k}"] for k in range(1, 6)] == pytest.approx([0.69, 0.70, 0.71, 0.71, 0.71])
+    assert [params[f"rail{k}"] for k in range(1, 8)] == pytest.approx([0.69, 0.70, 0.71, 0.71, 0.71, 0.71, 0.71])
     with pytest.raises(ValueError):
         fit.schedule_params(fit.ring_segments("tt", VDD, 0) * 2)
 
@@ -399,3 +399,29 @@ def test_buffer_follows_a_clock_at_the_ring_rate_only():
     assert not fit.buffer_follows(t, np.zeros(t.size), 0.35, (0.2e-9, 1.8e-9), 4e9)
     half = 0.35 + 0.35 * np.sign(np.sin(2 * math.pi * 2e9 * t))
     assert not fit.buffer_follows(t, half, 0.35, (0.2e-9, 1.8e-9), 4e9)
+
+
+def test_band_table_takes_a_checked_band_exactly_at_vmid():
+    temps, volts, bands = [-20.0, 25.0], [0.15, 0.35, 0.55], [0, 16, 31]
+    periods = [base * shape * (1 + 0.001 * t) for t in temps for base in (400e-12, 250e-12, 150e-12)
+               for shape in (1.4, 1.0, 0.8)]
+    widened, table = fit.band_table(temps, volts, bands, periods, {8: 330e-12}, 1, 25.0)
+    assert widened == [0, 8, 16, 31]
+    grid = np.asarray(table).reshape(2, 4, 3)
+    assert grid[1, 1, 1] == pytest.approx(330e-12)
+    assert grid[1, 1, 0] / grid[1, 1, 1] == pytest.approx(1.4)
+    assert grid[0, 1, 1] == pytest.approx(330e-12 * (1 - 0.020) / (1 + 0.025), rel=1e-9)
+    assert grid[1, 2, 1] == pytest.approx(250e-12 * 1.025)
+
+
+def test_band_table_refuses_garbled_input():
+    temps, volts, bands = [25.0], [0.15, 0.35], [0, 31]
+    periods = [400e-12, 300e-12, 200e-12, 150e-12]
+    with pytest.raises(ValueError):
+        fit.band_table(temps, volts, bands, periods[:-1], {8: 330e-12}, 1, 25.0)
+    with pytest.raises(ValueError):
+        fit.band_table(temps, volts, bands, periods, {31: 150e-12}, 1, 25.0)
+    with pytest.raises(ValueError):
+        fit.band_table(temps, volts, bands, periods, {8: -1.0}, 1, 25.0)
+    with pytest.raises(ValueError):
+        fit.band_table(temps, volts, bands, periods, {8: 330e-12}, 1, 110.0)
