@@ -81,32 +81,6 @@ def counts_right(input_rises, output_rises, ratio, source_period, periods):
 
 # FREQUENCY SEARCH
 
-def search_top(passes, low, high, refinements):
-    """Highest frequency that passes, by halving the ratio between a passing low and a failing high.
-
-    Returns that frequency and whether high failed; when high passes it is returned unbounded.
-    """
-    low = measure._scalar("low", low, positive=True)
-    high = measure._scalar("high", high, positive=True)
-    refinements = measure._count("refinements", refinements)
-    if high <= low:
-        raise ValueError(f"high {high:g} is not above low {low:g}")
-    if not passes(low):
-        raise ValueError(f"fails at the low end {low:g}")
-    if passes(high):
-        return high, False
-
-    for _ in range(refinements):
-        middle = math.sqrt(low * high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    return low, True
-
-
-# SIMULATION
-
 def time_step(stop, step):
     """The step shortened until it divides the run length by no whole number.
 
@@ -274,7 +248,7 @@ def main():
         return len(results) == len(RATIOS) and all(ok for ok, _ in results.values())
 
     if errors == 0:
-        fmax, bounded = search_top(passes, BASE_FREQUENCY, SWEEP_TOP, REFINEMENTS)
+        fmax, bounded = measure.search_top(passes, BASE_FREQUENCY, SWEEP_TOP, REFINEMENTS)
         if not bounded:
             print(f"note: still counting at the top of the sweep, {SWEEP_TOP / 1e9:g} GHz", file=sys.stderr)
         figures["div_fmax_ghz"] = fmax / 1e9

@@ -29,7 +29,7 @@ FORM = 2
 # of the settled ring from 2 ns on at tt and 4 ns on at ss.
 RING_SPAN = 6e-9
 RING_WINDOW = (4e-9, 6e-9)
-SETTLE_CYCLES = 80  # the last 20 edges are inside the tolerance from 74 cycles on at tt
+SETTLE_CYCLES = 120  # at the lowest pump code the tail of a quarter-period step still runs 50 ps at 80 cycles
 START_PHASE = -0.25  # fb a quarter reference period late
 FREE_STOP = 9.5e-9  # two regular fb edges after the rails rise
 SILENT = 1e-6  # a reference start beyond the free run

@@ -17,7 +17,7 @@ from pesclk import measure, spice  # noqa: E402
 
 FREF = 250e6
 SETTLE_VECTORS = ["ref", "fb", "vctrl", "nz", "phase", "supply"]
-WHOLE_VECTORS = ["ref", "fb", "vctrl", "clk_div", "up", "dn", "supply"]
+WHOLE_VECTORS = ["ref", "fb", "vctrl", "clk_div", "up", "dn", "supply", "nz"]
 
 
 def main():

@@ -60,6 +60,15 @@ Charge pump
   currents and broke the replica loop at the range ends. The tails got resistors at the
   same voltage.
 
+- The pump's 334 one-fin instances made it half the loop's devices. Each group of
+  parallel fins over a shared source resistor is now one device of as many fins, which
+  is the same circuit without mismatch. The pump bench draws 15 mV/sqrt(n) on an n-fin
+  device, as for n independent fins. Devices that were single multi-fin instances
+  before drew 15 mV whatever their fins, so the worst-seed figures moved with the new
+  draws: pump_match went from 10.6 to 11.9% at tt, and pump_compliance_high at ss
+  (0.154 to 0.138 V) and pump_preset at ss (5.5 to 4.4 mV) now pass. The pump bench
+  fell from 917 to 378 s of CPU at tt.
+
 Phase detector
 --------------
 
@@ -137,6 +146,36 @@ Closed loop
 - The measured Kvco is 6 to 10 GHz/V, 1.3 to 2 times the plan's 4.8, so the loop gain
   was too high with the pump at code 4. The bench picks the pump code from the measured
   Kvco, as the ICP register allows.
+- With the codes that the controller picks in the model, the pump runs at code 0 at tt
+  (the model's gain at its lock point is 8.7 GHz/V). The settling run's quarter-period
+  step then still showed 50 ps of error after 80 reference cycles, and lock at tt was
+  missed. The settling run now takes 120 cycles. A run of that settling deck alone at tt
+  then held its last 20 edges inside the 50 ps tolerance, with a static phase of -8.8 ps.
+
+Model
+-----
+
+- The first fit measured the ring in three bands (0, 16, 31) and took the period as
+  linear in the band code. The bank's period is bowed by 0.3 to 0.5% between them, so
+  the model ran 0.2% off in band 18 at tt. The table now takes the five checked bands
+  too, each measured at vmid and carried over the table's vctrl and temperature shape.
+- With five vctrl points (the range ends, the marks and vmid) the interpolated curve
+  missed the slope at the lock point by 10 to 20%, and the model's phase-step response
+  carried a frequency error. Two more points at vmid +-50 mV fixed the early response:
+  at tt the first four edges after a 40 ps step agree with the whole transistor loop
+  within 5 ps.
+- The whole transistor loop settles at about +7 ps of static phase at tt, where the
+  settling run, with the same detector and pump around the behavioural oscillator,
+  settles at -27.6 ps. With the same pump code and in-situ Kvco (7.9 GHz/V against 7.6
+  from the ring runs), its first corrections also pump about 1.3 times the charge of
+  Icp times the phase error. The cause is not found. The model's agreement is judged on
+  the response to the step, each trajectory taken from its own settled offset.
+- Model agreement, first attempt: 18.8% at tt, 48.5% at ss and 47.0% at ff against 20%.
+  At ss the transistor loop removes the 40 ps step about twice as fast as the model and
+  overshoots, as at tt before the fixes above. At ff the loop locks in band 0 at trim 5,
+  at the table's lowest band and -20 C, and the model's ring there runs about 0.5% slow,
+  so its response is dominated by the frequency error. Not fixed: the row stands on
+  signoff/pending.
 
 Benches and simulation
 ----------------------

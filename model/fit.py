@@ -451,24 +451,6 @@ def divider_counts(input_rises, output_rises, ratio, periods):
     return bool(np.all(counts == ratio))
 
 
-def search_top(passes, low, high, refinements):
-    """Highest passing frequency between a passing low and high by halving their ratio.
-
-    Returns the frequency and whether a failing frequency bounds it from above.
-    """
-    if not 0 < low < high:
-        raise ValueError(f"search bounds {low}, {high} are not rising and positive")
-    if passes(high):
-        return high, False
-    for _ in range(refinements):
-        middle = math.sqrt(low * high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    return low, True
-
-
 def ratio_bits(ratio):
     if 8 <= ratio <= 15:
         code, ext = ratio - 8, 1
@@ -767,7 +749,7 @@ class Fit:
         def passes(frequency):
             return self.divider(frequency, DIVIDER_SEARCH_RATIO, 2, DIVIDER_SEARCH_STEP)[0]
 
-        top, bounded = search_top(passes, BAND_TARGET, DIVIDER_HEADROOM * fastest, DIVIDER_REFINEMENTS)
+        top, bounded = measure.search_top(passes, BAND_TARGET, DIVIDER_HEADROOM * fastest, DIVIDER_REFINEMENTS)
         return top, bounded, current
 
 

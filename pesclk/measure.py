@@ -320,3 +320,32 @@ def worst(values, key=abs):
         if best_key is None or rank > best_key:
             best, best_key = item, rank
     return best
+
+
+# SEARCHES
+
+def search_top(passes, low, high, refinements):
+    """Highest frequency that passes, by halving the ratio between a passing low and a failing high.
+
+    Returns that frequency and whether high failed; when high passes it is returned unbounded.
+    """
+    low = _scalar("low", low, positive=True)
+    high = _scalar("high", high, positive=True)
+    refinements = _count("refinements", refinements)
+    if high <= low:
+        raise ValueError(f"high {high:g} is not above low {low:g}")
+    if not passes(low):
+        raise ValueError(f"fails at the low end {low:g}")
+    if passes(high):
+        return high, False
+
+    for _ in range(refinements):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low, True
+
+
+# SIMULATION

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pesclk import measure
+
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
@@ -155,27 +157,27 @@ def test_counts_right_refuses_garbled_edges():
 
 def test_search_top_finds_edge():
     edge = 7.3e9
-    top, bounded = divider.search_top(lambda f: f < edge, 4e9, 24e9, 5)
+    top, bounded = measure.search_top(lambda f: f < edge, 4e9, 24e9, 5)
     assert bounded
     assert edge / 6 ** (1 / 32) <= top < edge
 
 
 def test_search_top_edge_near_low_end():
     edge = 4.2e9
-    top, bounded = divider.search_top(lambda f: f < edge, 4e9, 24e9, 5)
+    top, bounded = measure.search_top(lambda f: f < edge, 4e9, 24e9, 5)
     assert bounded
     assert 4e9 <= top < edge
 
 
 def test_search_top_unbounded():
-    top, bounded = divider.search_top(lambda f: True, 4e9, 24e9, 5)
+    top, bounded = measure.search_top(lambda f: True, 4e9, 24e9, 5)
     assert not bounded
     assert top == 24e9
 
 
 def test_search_top_tries_few_points():
     tried = []
-    divider.search_top(lambda f: tried.append(f) or f < 9e9, 4e9, 24e9, 5)
+    measure.search_top(lambda f: tried.append(f) or f < 9e9, 4e9, 24e9, 5)
     assert len(tried) == 7
 
 
@@ -185,12 +187,12 @@ def test_search_top_tries_few_points():
 )
 def test_search_top_refuses(low, high, refinements):
     with pytest.raises(ValueError):
-        divider.search_top(lambda f: True, low, high, refinements)
+        measure.search_top(lambda f: True, low, high, refinements)
 
 
 def test_search_top_fails_at_low_end():
     with pytest.raises(ValueError):
-        divider.search_top(lambda f: f < 3e9, 4e9, 24e9, 5)
+        measure.search_top(lambda f: f < 3e9, 4e9, 24e9, 5)
 
 
 # OUTPUT BUFFER FIGURES
