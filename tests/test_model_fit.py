@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pesclk import measure
+
 SPEC = importlib.util.spec_from_file_location("model_fit", Path(__file__).resolve().parents[1] / "model" / "fit.py")
 fit = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(fit)
@@ -289,12 +291,12 @@ def test_divider_counts_right_and_wrong():
 
 
 def test_search_top_finds_the_threshold_from_either_side():
-    top, bounded = fit.search_top(lambda f: f <= 11e9, 4e9, 16e9, 6)
+    top, bounded = measure.search_top(lambda f: f <= 11e9, 4e9, 16e9, 6)
     assert bounded and 10.5e9 < top <= 11e9
-    top, bounded = fit.search_top(lambda f: f <= 20e9, 4e9, 16e9, 6)
+    top, bounded = measure.search_top(lambda f: f <= 20e9, 4e9, 16e9, 6)
     assert not bounded and top == 16e9
     with pytest.raises(ValueError):
-        fit.search_top(lambda f: True, 16e9, 4e9, 3)
+        measure.search_top(lambda f: True, 16e9, 4e9, 3)
 
 
 def test_ratio_bits():
