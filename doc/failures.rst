@@ -170,7 +170,9 @@ Model
   from the ring runs), its first corrections also pump about 1.3 times the charge of
   Icp times the phase error. The cause is not found. The model's agreement is judged on
   the response to the step, each trajectory taken from its own settled offset.
-- Model agreement, first attempt: 18.8% at tt, 48.5% at ss and 47.0% at ff against 20%.
+- Model agreement, first attempt: 24.0% at tt, 57.3% at ss and 50.7% at ff against 20%
+  in the CI run (18.8, 48.5 and 47.0% in loop runs with an 80-cycle settling run just
+  before it).
   At ss the transistor loop removes the 40 ps step about twice as fast as the model and
   overshoots, as at tt before the fixes above. At ff the loop locks in band 0 at trim 5,
   at the table's lowest band and -20 C, and the model's ring there runs about 0.5% slow,

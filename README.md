@@ -19,33 +19,45 @@ calibration picks the code at which the frequency stops following it.
                   +------------- fb <------------ divider <---------------------------+
  bias --> ibias to cp, replica, inject, outbuf           inject --> 5 mA sink on vddo
  vddo: 0.7 V rail behind 2 ohm, 100 pF decap
+ pesclk_ctrl (reference domain): sequencer, band search, replica calibration, lock
+ detector, standby, registers; counts fb through a Gray counter and two flip-flops
 ```
 
 ## Results
 
-Every figure below is from the schematic (the blocks' SPICE netlists with 0.15 fF on
-every local net), measured by the project's own benches in the `signoff run
-signoff/pesclk.toml` of `bash .ci/run` in a fresh clone on 2026-12-20. Nothing here is
-from an extracted layout or the doubled-wire-load view, and the model does not exist
-yet. The logic's power is not included, since the logic is not built.
+Every figure below comes from the `signoff run signoff/pesclk.toml` of `bash .ci/run` in
+a fresh clone on 2026-12-20, which took 42 minutes 25 seconds on the 8-core machine and
+ended SIGNOFF OPEN with every miss on signoff/pending. Rows marked schematic come from
+the blocks' SPICE netlists with 0.15 fF on every local net. Rows marked model come from
+the real-number model, fitted at the corner to short schematic runs of the blocks by
+the same bench. Nothing here is from the doubled-wire-load view, which is not built yet.
 
-| row | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.84 | 1.41 | 2.31 | osc |
-| band_high: highest band at the top of the control range | at least 4.7 GHz | 7.98 | 5.60 | 10.74 | osc |
-| band_overlap: least overlap of adjacent bands | at least 1 step | 8.7 | 5.1 | 13.7 | osc |
-| pushing_step after trim, worst of three seeds | at most 1.0 GHz/V | 0.76 | 0.95 | 0.51 | push |
-| pushing_sine after trim, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.32 | 0.44 | 0.24 | push |
-| pushing untrimmed (code 0), printed beside it | | 3.76 | 5.23 | 2.98 | push |
-| pushing stretch | at most 0.4 GHz/V | missed (0.76) | missed (0.95) | missed (0.51) | push |
-| lock_typical and lock_corners, whole transistor loop started in lock (two-run form) | locked | 1 | 1 | 1 | loop |
-| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -48.0 | -50.9 | -52.4 | loop |
-| power, analog blocks in lock from the rail, injector off | at most 20 mW at tt | 3.17 | (2.38) | (4.07) | loop |
-| static_phase_error (stretch), reference to fb in lock | at most 30 ps | -19.4 | -12.4 | -7.8 | loop |
-| loop_bandwidth, loop_peaking, jitter, cold_start, ramp rows, model_agreement | | not built (model) | | | |
-| logic and flow rows | | not built | | | |
+| row | limit | tt | ss | ff | from | bench |
+|---|---|---|---|---|---|---|
+| band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.84 | 1.41 | 2.31 | schematic | osc |
+| band_high: highest band at the top of the control range | at least 4.7 GHz | 7.98 | 5.60 | 10.74 | schematic | osc |
+| band_overlap: least overlap of adjacent bands | at least 1 step | 8.7 | 5.1 | 13.7 | schematic | osc |
+| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 9.26 | 12.01 | 11.63 | model | model |
+| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.25 | 0.84 | 1.63 | model | model |
+| jitter | at most 4 ps | not built | | | | |
+| pushing_step after trim, worst of three seeds | at most 1.0 GHz/V | 0.76 | 0.95 | 0.51 | schematic | push |
+| pushing_sine after trim, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.32 | 0.44 | 0.24 | schematic | push |
+| pushing untrimmed (code 0), printed beside it | | 3.76 | 5.23 | 2.98 | schematic | push |
+| pushing stretch | at most 0.4 GHz/V | missed (0.76) | missed (0.95) | missed (0.51) | schematic | push |
+| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -64.7 | -82.4 | -57.7 | schematic | loop |
+| ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 185 | 166 | 132 | model | model |
+| ramp_loss_of_lock | 0 | 0 | 0 | 0 | model | model |
+| cold_start, reset release to lock, worst of N = 14, 16, 18 | at most 250 us | 157.2 | 157.2 | 157.2 | model | model |
+| power, analog blocks in lock from the rail, injector off | at most 20 mW at tt | 3.12 | (2.27) | (4.21) | schematic | loop |
+| static_phase_error (stretch) | at most 30 ps | 5.6 | 5.8 | 7.9 | schematic | loop |
+| model_agreement, response to a 40 ps phase step | at most 20% | missed (24.0) | missed (57.3) | missed (50.7) | model against schematic | loop |
+| lock_typical and lock_corners, two-run form | locked | 1 | 1 | 1 | schematic | loop |
+| logic_bench, failed checks of 50 cases | 0 | 0 | | | RTL and model | logic |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
+| flow rows | | not built | | | | |
 
-The project's own rows, at the same run:
+The logic's power is not in the power row yet, since the controller has not been
+through the flow. The project's own rows, at the same run:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -58,24 +70,67 @@ The project's own rows, at the same run:
 | push_tail_headroom, tail Vsd with the injector on | at least 0.15 V | 0.28 | 0.28 | 0.31 | push |
 | push_calibration, cal_fail flags (code picked) | 0 | 0 (10) | 0 (20) | 0 (5) | push |
 | pfd_dead_zone, on pumped charge | at most 1 ps | 0.000 | 0.000 | 0.000 | pfd |
-| pfd_charge_gain | 50 to 100 uA | 71.4 | 68.1 | 80.7 | pfd |
+| pfd_charge_gain | 50 to 100 uA | 71.4 | 68.2 | 80.7 | pfd |
 | pfd_reset_pulse | 20 to 80 ps | 123 (missed) | 175 (missed) | 90 (missed) | pfd |
-| pump_current_up and _down at vmid | 50 to 100 uA | 71.2, 71.3 | 67.7, 67.9 | 80.8, 79.7 | pump |
-| pump_code_ratio, code 7 over code 0 | 2.5 to 3.0 | 2.73 | 2.71 | 2.75 | pump |
-| pump_match, worst of nominal and three seeds | at most 5% | 10.6 (missed) | 8.9 (missed) | 13.0 (missed) | pump |
-| pump_compliance_low | at most 0.15 V | 0.202 (missed) | 0.239 (missed) | 0.166 (missed) | pump |
-| pump_compliance_high, headroom below the rail | at most 0.15 V | 0.133 | 0.154 (missed) | 0.119 | pump |
-| pump_preset, error from vdd/2 | at most 5 mV | 3.5 | 5.5 (missed) | 2.2 | pump |
-| pump_hold_droop over 25 us | at most 1 mV | 0.001 | 0.021 | 0.008 | pump |
-| pump_hold_rail_step, vctrl move on a 10 mV rail step under hold | at most 0.2 mV | 0.0004 | 0.0018 | 0.0004 | pump |
+| pump_current_up and _down at vmid | 50 to 100 uA | 71.2, 71.3 | 67.8, 67.9 | 80.8, 81.2 | pump |
+| pump_code_ratio, code 7 over code 0 | 2.5 to 3.0 | 2.73 | 2.71 | 2.74 | pump |
+| pump_match, worst of nominal and three seeds | at most 5% | 11.9 (missed) | 11.7 (missed) | 13.7 (missed) | pump |
+| pump_compliance_low | at most 0.15 V | 0.167 (missed) | 0.213 (missed) | 0.138 | pump |
+| pump_compliance_high, headroom below the rail | at most 0.15 V | 0.117 | 0.138 | 0.105 | pump |
+| pump_preset, error from vdd/2 | at most 5 mV | 2.5 | 4.4 | 1.4 | pump |
+| pump_hold_droop over 25 us | at most 1 mV | 0.001 | 0.021 | 0.007 | pump |
+| pump_hold_rail_step, vctrl move on a 10 mV rail step under hold | at most 0.2 mV | 0.0003 | 0.0018 | 0.0004 | pump |
 | divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 | 0 | 0 | divider |
-| divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 2.21 | 2.75 | 1.42 | divider |
+| divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.94 | 2.75 | 1.42 | divider |
 | outbuf_duty, deviation from 50% | at most 5% | 0.41 | 0.95 | 0.17 | outbuf |
 
-Other figures of the same run: 1 + gds0/gm0 of the tail 1.044, 1.062 and 1.031 (worst
-seed), the 20 MHz response's in-phase and quadrature parts -0.29/+0.12, -0.43/+0.13 and
--0.22/+0.09 GHz/V, and Kvco in the band nearest 4 GHz 6.3, 5.0 and 7.5 GHz/V, at tt, ss
-and ff. Tuning curves of every band at the three corners are in doc/tuning.png.
+The pump rows moved from the last landing because the pump's merged devices draw their
+mismatch per fin (doc/failures.rst, Charge pump). Other figures of the same run: 1 +
+gds0/gm0 of the tail 1.044, 1.062 and 1.031 (worst seed, schematic), and the band, trim
+and pump codes that the controller picks in the model at N = 16: band 18, trim 11, code
+0 at tt, band 29, trim 22, code 2 at ss, and band 0, trim 5, code 0 at ff. Tuning curves
+of every band at the three corners are in doc/tuning.png.
+
+Standby in the model, from the same run: relock from the kept codes takes 8.2 us at
+every corner, also after a move across the whole temperature range in standby, since
+the kept band still reaches N times 250 MHz. The fallback band search is shown on a
+parameter set whose ring moves 1.55 times per 60 C, where the kept band can no longer
+lock: the controller times out after 20 us, searches again and locks 41.0 us after the
+exit (model bench, and the logic bench's standby_fallback case at tt, ss and ff).
+
+## Controller
+
+pesclk_ctrl (rtl/, synthesisable SystemVerilog, one module a file) runs on the
+reference. After reset it waits 2 us for the bias, searches the band with vctrl preset
+to vdd/2, calibrates the replica with the divider at 8, searches the band again at the
+final trim code and lets the loop acquire. A lock detector over 256-cycle windows
+raises lock after four windows within one count and a signed running sum of the count
+errors under two, and raises loss of lock only in the locked state. Standby for DRAM
+self-refresh keeps band, trim and pump codes and relocks from them, with a full band
+search when no lock follows within 20 us. doc/logic.rst has the states, the register
+map and the timing of each step. The RTL is clean under `verilator --lint-only -Wall`
+and compiles in Icarus (`make lint`).
+
+## Model
+
+The real-number model (model/) wraps the real controller in SystemVerilog models of
+the analog blocks: the detector and pump with their fitted current tables, the filter
+solved exactly between events, the ring from a table of band, vctrl and temperature
+with the trim's shift and the pushing at each code, the rail behind 2 ohm with the
+injector, and the divider with its latency and its top frequency. It runs in Verilator
+and, for a short case, in Icarus, with assertions on the invariants (vctrl inside the
+rails, codes in range, no loss of lock outside the locked state, never the preset with
+the injector, the pump held whenever the preset is on). The pump must be held while
+the preset pair sets vctrl, since the detector runs during the band search, so hold and
+preset are asserted together by design.
+
+The model bench fits the blocks at its corner from about 20 short ngspice runs
+(model/fit.py), then runs the model: bandwidth and peaking from the response to a
+reference phase step, cold start, and the 10 C/ms ramps from either end of -20 to
+110 C with the band chosen at the start, each the worst of N = 14, 16 and 18. The loop
+bench runs the same fit, takes the band, trim and pump codes that the controller picks
+in the model from a cold start at N = 16, runs the whole transistor loop at those codes,
+and compares the model's response to the same 40 ps phase step with the transistors'.
 
 ## Sign-off
 
@@ -87,13 +142,14 @@ own for what signoff checks.
 
 ## Set-up and tests
 
-On a fresh machine of the project's kind (ngspice 45, the ASAP7 kit under $PDK_ROOT and
-`signoff` on the path):
+On a fresh machine of the project's kind (ngspice 45, Verilator 5, Icarus Verilog 13,
+the ASAP7 kit under $PDK_ROOT and `signoff` on the path):
 
 | command | what it does |
 |---|---|
 | `make lock` | runs the closed loop at tt and draws the lock transient, doc/lock_tt.png |
-| `make check` | the test command: runs the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make lint` | Verilator's -Wall lint and an Icarus elaboration of the controller |
+| `make check` | the test command: lint, the unit tests of the measurement and fit code, then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | what CI runs: installs the Python packages, runs `make check` and prints signoff/pending |
 
 Python 3.11 with numpy, matplotlib and pytest (requirements.txt) drives the benches.
@@ -107,7 +163,7 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 | block | ports | design |
 |---|---|---|
 | pfd | ref fb up upb dn dnb vdd vss | tristate, two dynamic resettable flip-flops, an AND and a reset delay of about 19 ps (45 ps pulses at tt) |
-| cp | up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss | current steering, 70 uA at code 4, scaled (4 + code)/8; dummy node held at vctrl by a rail-to-rail buffer; hold parks both currents; preset through a switched pair of 10 kOhm resistors |
+| cp | up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss | current steering, 70 uA at code 4, scaled (4 + code)/8; degenerated source and sink units, the source following the sink through a replica loop; dummy node held at vctrl by a rail-to-rail buffer; hold parks both currents; preset through a switched pair of 10 kOhm resistors |
 | lf | vctrl vss | 2.2 kOhm in series with 52 pF, 1.2 pF shunt |
 | ring | vr band4..band0 en outp outn vdd vss | three pseudo-differential stages with cross-coupled pairs on the virtual rail vr, 5-bit binary capacitor bank on each output, 2 pF on vr |
 | replica | vctrl therm30..therm0 ibias vb0 vr vddo vss | diode PMOS over a cascode and the vctrl device, 2:1 tail mirror, 31 switched fractional cells, vb0 decoupled to vddo |
@@ -118,52 +174,64 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 
 ## Benches
 
-| bench | blocks | what it measures | wall time at tt |
+| bench | blocks | what it measures | wall time (tt, ss, ff) |
 |---|---|---|---|
-| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 3 min 9 s |
-| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, 1 + gds0/gm0 of the tail | 7 min 34 s |
-| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 12 min 25 s |
-| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 6 min 25 s |
-| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency against the ring at band 31 and the top of vctrl | 16 min 9 s |
-| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 28 s |
-| loop | all nine | band and Kvco from short ring runs, settling, the whole transistor loop started in lock: lock, spur, power, static phase | about 60 min |
+| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 4:22, 4:17, 4:40 |
+| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, 1 + gds0/gm0 of the tail | 10:54, 10:23, 10:04 |
+| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 4:22, 5:23, 5:24 |
+| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 2:41, 2:35, 2:22 |
+| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency against the ring at band 31 and the top of vctrl | 10:48, 10:19, 9:38 |
+| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0:24, 0:34, 0:37 |
+| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 8:14, 8:30, 9:32 |
+| loop | all nine | the same fits and the controller's codes in the model, settling, the whole transistor loop started in lock, and the model's response against it | 25:33, 25:12, 28:33 |
+| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 1:20, once |
 
-The wall times were taken at tt on a machine running four to ten other simulations,
-each ngspice run on one thread. Every bench reads the corner that signoff gives it, and
-the pump and push benches loop over three fixed mismatch seeds (15 mV sigma of threshold
-on every device) inside one run.
+The wall times come from the CI run above, with signoff's eight jobs side by side and
+each bench running at most two ngspice processes, each on one thread. The whole `bash
+.ci/run` took 42 minutes 25 seconds, faults included. The pump and push benches loop
+over three fixed mismatch seeds (15 mV sigma of threshold on each fin, 15 mV/sqrt(n) on
+an n-fin device) inside one run.
+
+The faults of signoff/pesclk.toml, each a patch applied to a copy: the pump's output
+mirror at four times its size (caught by loop_bandwidth in the model bench: 46, 32 and
+63 MHz at tt, ss and ff), the clkn driver's pull-up at the divider driver's size (caught
+by outbuf_duty: 11.4, 19.0 and 7.7%), and the calibration's decision sign inverted
+(caught by logic_bench: 62 failed checks). These figures are from the fault runs of the
+same CI run. The phase detector without its reset delay is not caught and stands on
+signoff/pending.
 
 ## Closed loop
 
-One reference cycle of the whole transistor loop costs 44 s of CPU at tt with 3.3 ps
-steps (53 s at ss, measured in the CI run; about 25 s with the first cut of the pump,
-which had half the transistors). Settling from a preset phase error takes 100 cycles or more, well over
-30 minutes a corner, so the loop bench uses the specification's two-run form and prints
-form = 2:
+One reference cycle of the whole transistor loop costs 19 to 30 s of CPU (23 s at tt,
+held and locked, in the CI run), after the pump's one-fin devices were merged.
+Settling from a preset phase error takes well over 100 cycles, more than 30 minutes a
+corner, so the loop bench uses the specification's two-run form and prints form = 2:
 
-- short ring runs at the corner find the band whose f(vmid) is nearest 4.0 GHz (N = 16)
-  and measure Kvco there, and the pump code is chosen so that Icp times Kvco is nearest
-  the plan's 70 uA times 4.8 GHz/V;
+- the model bench's fit runs at the corner, and the controller in the model picks the
+  band, trim and pump codes from a cold start at N = 16;
+- short ring runs at that band and trim, with the rails ramped from zero as in the
+  whole loop, give Kvco and the line through the lock point;
 - the settling run closes the loop with transistor pfd, cp, lf and bias around a
-  behavioural oscillator and divider fitted to those ring runs, for 80 reference cycles
-  from fb a quarter period late;
+  behavioural oscillator and divider fitted to those ring runs, for 120 reference
+  cycles from fb a quarter period late, with the step allowed to grow between edges;
 - two short held runs of the whole transistor loop measure its fb period and correct the
-  starting vctrl;
+  starting vctrl, less the dip that the rails' rise leaves on vctrl;
 - the whole transistor loop then runs 24 reference cycles from the settled state with fb
   40 ps early, and must show 16 ring cycles in every fb period, a first correction of the
   right sign, and the last 20 edges within 50 ps. The spur, power and static phase come
-  from those last 20 cycles.
+  from those last 20 cycles;
+- the model starts from the transistors' vctrl, filter state and lead, and its phase
+  error over the same edges is compared with the transistors', each taken from its own
+  settled offset.
 
 doc/lock_tt.png shows the lock transient at tt from the same CI run: the settling run
-on the behavioural oscillator, then the whole transistor loop. At tt the whole bench
-took about an hour of wall time on the loaded CI machine, of which the settling run
-was 33 minutes.
+on the behavioural oscillator, then the whole transistor loop.
 
 ## Not done yet
 
-The control logic, the real-number model with its fits and noise budget, the OpenROAD
-flow of the logic and the doubled-wire-load view are not built. signoff/pending lists
-every row, part and fault that is not met or not built, with its reason, and CI prints
-it. The rules that the logic must follow, including the cases of the second design
-review, are in doc/logic.rst. doc/design_review.rst keeps the review findings with the
-run that covers each, and doc/failures.rst the design failures met so far.
+The jitter estimate and its noise budget, the OpenROAD flow of the controller, the
+doubled-wire-load view and the corner crossings are not built. The model's agreement
+with the transistors misses at every corner (24, 57 and 51% against 20% in the CI run).
+signoff/pending lists every row, part and fault that is not met or not built, with its
+reason, and CI prints it. doc/design_review.rst keeps the review findings with the run
+that covers each, and doc/failures.rst the design failures met so far.
