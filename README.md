@@ -84,7 +84,7 @@ through the flow. The project's own rows, at the same run:
 | divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.94 | 2.75 | 1.42 | divider |
 | outbuf_duty, deviation from 50% | at most 5% | 0.41 | 0.95 | 0.17 | outbuf |
 
-The pump rows moved from the last landing because the pump's merged devices draw their
+The pump rows moved because the pump's merged devices now draw their
 mismatch per fin (doc/failures.rst, Charge pump). Other figures of the same run: 1 +
 gds0/gm0 of the tail 1.044, 1.062 and 1.031 (worst seed, schematic), and the band, trim
 and pump codes that the controller picks in the model at N = 16: band 18, trim 11, code
