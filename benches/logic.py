@@ -11,6 +11,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pesclk.modelfiles import load  # noqa: E402
+
+# the model's own reader of parameter files
+parse_params = load("run").parse_params
+
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
 TOP = "logic_tb"
 SETS = ("tt", "ss", "ff")
@@ -56,37 +63,6 @@ def log(text):
 
 
 # PARAMETER FILES
-
-def parse_params(text):
-    """Parameter file text to {name: [values]}, in file order."""
-    if not isinstance(text, str):
-        raise ValueError("parameter text is missing")
-    tokens = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and not words[0].startswith("#"):
-            tokens.extend(words)
-    params = {}
-    position = 0
-    while position < len(tokens):
-        name = tokens[position]
-        if name in params:
-            raise ValueError(f"parameter {name} given twice")
-        if position + 1 >= len(tokens) or not COUNT.fullmatch(tokens[position + 1]):
-            raise ValueError(f"parameter {name} has no count")
-        count = int(tokens[position + 1])
-        values = tokens[position + 2:position + 2 + count]
-        if count < 1 or len(values) != count:
-            raise ValueError(f"parameter {name} needs {count} values, has {len(values)}")
-        try:
-            params[name] = [float(value) for value in values]
-        except ValueError:
-            raise ValueError(f"parameter {name} has a value that is not a number") from None
-        position += 2 + count
-    if not params:
-        raise ValueError("no parameters")
-    return params
-
 
 def format_params(params, generator_line):
     lines = [f"# {generator_line}"]

@@ -1,6 +1,5 @@
 """Closed loop at one corner: band and gain from ring runs, settling, then the whole loop on transistors."""
 
-import importlib.util
 import math
 import sys
 import time
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pesclk import measure, spice  # noqa: E402
+from pesclk.modelfiles import load  # noqa: E402
 
 FREF = 250e6
 NDIV = 16
@@ -57,7 +57,6 @@ LOCK_TOLERANCE = 50e-12
 
 ICP_CODES = 8
 SMALLEST_ERROR = 10e-12
-MODEL_CYCLES = 24  # of the model's step response, as many as the whole loop's
 SETTLED_EDGES = 10  # the last edges of either response give its settled offset
 
 RING_CELLS = ["ring", "replica", "bias", "outbuf"]
@@ -302,14 +301,6 @@ def edges(data, name, level):
 
 # MODEL
 
-def load_model(name):
-    """A module of model/, which is no package, since benches/model.py shares its name."""
-    spec = importlib.util.spec_from_file_location(f"model_{name}", ROOT / "model" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def model_choice(run, params_path, params, folder):
     """Band, trim and pump codes that the controller picks in the model from a cold start at N = 16."""
     binary = run.build(Path(folder) / "build")
@@ -321,7 +312,7 @@ def model_choice(run, params_path, params, folder):
     if cold.get("locked") != 1:
         raise ValueError(f"the model does not lock from a cold start at pump code {code}")
     return {"band": int(cold["band"]), "trim": int(cold["trim"]), "icp": code,
-            "cold_start_us": cold["cold_start_us"], "kvco": first["kvco_hz_v"]}
+            "cold_start_us": cold["cold_start_us"]}
 
 
 # REPORT
@@ -343,7 +334,7 @@ def main():
     started = time.time()
 
     # model fitted at the corner picks the codes
-    fit, run = load_model("fit"), load_model("run")
+    fit, run = load("fit"), load("run")
     params_path, params = fit.fit(corner, folder / "fit", log)
     choice = model_choice(run, params_path, params, folder / "model")
     log(
@@ -389,8 +380,7 @@ def main():
 
     held_again = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, FREE_STOP, "held")
     held_fb = edges(held_again, "fb", level)
-    lag = LEAD - settled_phase
-    tref = release_time(held_fb, lag, FREF)
+    tref = release_time(held_fb, LEAD - settled_phase, FREF)
     held_error = (held_fb[-1] - held_fb[-2]) * FREF - 1
     log(f"held again: fb period {(held_fb[-1] - held_fb[-2]) * 1e12:.1f} ps")
 
@@ -401,8 +391,8 @@ def main():
     second = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, tref, release, whole_stop, "whole")
     whole_cost = (time.time() - tick) / (whole_stop * FREF)
     t = second["time"]
-    ref, fb = edges(second, "ref", level), edges(second, "fb", level)
-    ref, fb = ref[ref > release], fb[fb > release - 0.5 / FREF]
+    all_ref, all_fb = edges(second, "ref", level), edges(second, "fb", level)
+    ref, fb = all_ref[all_ref > release], all_fb[all_fb > release - 0.5 / FREF]
     offsets = measure.edge_offsets(ref, fb, 1 / FREF)
     counts = counts_per_period(fb[fb > release], edges(second, "clk_div", level))
     right_count = bool(np.all(counts == NDIV))
@@ -419,7 +409,6 @@ def main():
     # The model starts a reference period before the fb edge that the first reference
     # edge follows, from the transistors' vctrl and filter state there, with the lead
     # that the transistors show.
-    all_ref, all_fb = edges(second, "ref", level), edges(second, "fb", level)
     first_ref = all_ref[all_ref > tref - 0.25 / FREF][0]
     edge = all_fb[all_fb < first_ref][-1]
     begin = edge - 1 / FREF

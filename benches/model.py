@@ -1,6 +1,5 @@
 """Loop figures of the real-number model, with its blocks fitted at the corner from ngspice runs."""
 
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -9,15 +8,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pesclk import spice  # noqa: E402
+from pesclk.modelfiles import load  # noqa: E402
 
 REQUIRED = ("bw_mhz", "peaking_db", "cold_start_us", "ramp_margin_mv", "ramp_lol")
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"model_{name}", ROOT / "model" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def log(text):

@@ -60,30 +60,43 @@ def log(text):
 
 # PARAMETERS
 
-def read_params(path):
-    """The parameter file as {name: [values]}; a short or garbled line fails."""
-    text = Path(path).read_text()
-
-    # values may run on over the next lines, so they are gathered as one stream
-    stream = []
+def parse_params(text):
+    """Parameter file text to {name: [values]}, in file order."""
+    if not isinstance(text, str):
+        raise ValueError("parameter text is missing")
+    tokens = []
     for line in text.splitlines():
         words = line.split()
         if words and not words[0].startswith("#"):
-            stream.extend(words)
-    result = {}
+            tokens.extend(words)
+    params = {}
     position = 0
-    while position < len(stream):
-        name = stream[position]
-        try:
-            count = int(stream[position + 1])
-            values = [float(word) for word in stream[position + 2:position + 2 + count]]
-        except (IndexError, ValueError):
-            raise ModelError(f"{path}: parameter {name} is garbled") from None
+    while position < len(tokens):
+        name = tokens[position]
+        if name in params:
+            raise ValueError(f"parameter {name} given twice")
+        if position + 1 >= len(tokens) or not re.fullmatch(r"\d+", tokens[position + 1]):
+            raise ValueError(f"parameter {name} has no count")
+        count = int(tokens[position + 1])
+        values = tokens[position + 2:position + 2 + count]
         if count < 1 or len(values) != count:
-            raise ModelError(f"{path}: parameter {name} needs {count} values, has {len(values)}")
-        result[name] = values
+            raise ValueError(f"parameter {name} needs {count} values, has {len(values)}")
+        try:
+            params[name] = [float(value) for value in values]
+        except ValueError:
+            raise ValueError(f"parameter {name} has a value that is not a number") from None
         position += 2 + count
-    return result
+    if not params:
+        raise ValueError("no parameters")
+    return params
+
+
+def read_params(path):
+    """The parameter file as {name: [values]}; a short or garbled line fails."""
+    try:
+        return parse_params(Path(path).read_text())
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
 
 
 def icp_for(params, kvco):
@@ -118,7 +131,7 @@ def fallback_set(params_file, folder):
     logic = logic_bench()
     params_file = Path(params_file)
     try:
-        params = logic.parse_params(params_file.read_text())
+        params = parse_params(params_file.read_text())
         derive, about = logic.DERIVATIONS[FALLBACK_DERIVATION]
         derived = derive(params)
     except (ValueError, OSError) as error:
