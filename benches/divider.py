@@ -103,6 +103,7 @@ def ring_built(corner):
 class Bench:
     def __init__(self):
         self.corner = spice.corner_from_env()
+        print(f"wire_rr_ff = {self.corner['cwire_rr'] * 1e15:.3g}")
         self.folder = Path(self.corner["dir"] or ROOT / "build" / "divider" / self.corner["name"])
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = (ROOT / "benches" / "divider.sp").read_text()

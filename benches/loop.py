@@ -327,6 +327,7 @@ def log(text):
 
 def main():
     corner = spice.corner_from_env()
+    print(f"wire_rr_ff = {corner['cwire_rr'] * 1e15:.3g}")
     folder = Path(corner["dir"] or ROOT / "build" / "loop" / corner["name"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     level = corner["vdd"] / 2

@@ -38,6 +38,7 @@ def fit_figures(fit, params):
 
 def main():
     corner = spice.corner_from_env()
+    print(f"wire_rr_ff = {corner['cwire_rr'] * 1e15:.3g}")
     folder = Path(corner["dir"] or ROOT / "build" / "model" / corner["name"]).resolve()
     fit = load("fit")
     log(f"model bench at corner {corner['name']}: figures named fit_* come from the schematic runs of the "

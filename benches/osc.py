@@ -182,6 +182,7 @@ def probe_pole(data, stop):
 
 def main():
     corner = spice.corner_from_env()
+    print(f"wire_rr_ff = {corner['cwire_rr'] * 1e15:.3g}")
     folder = Path(corner["dir"] or ROOT / "build" / "osc" / corner["name"])
     deck = (ROOT / "benches" / "osc.sp").read_text()
 

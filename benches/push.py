@@ -259,6 +259,7 @@ def summary(results):
 
 def main():
     corner = spice.corner_from_env()
+    print(f"wire_rr_ff = {corner['cwire_rr'] * 1e15:.3g}")
     folder = Path(corner["dir"] or ROOT / "build" / "push" / corner["name"])
     deck = (ROOT / "benches" / "push.sp").read_text()
     seeds = [Seed(deck, corner, folder, seed) for seed in SEEDS]

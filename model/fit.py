@@ -834,7 +834,7 @@ def fit(corner, folder, log=None, figures=None):
     trim_ratio = [nominal[code] / nominal[MID_CODE] for code in TRIM_CODES]
 
     # FILTER, RAIL AND PRESET
-    scales = {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": CWIRE, "cwire_rr": CWIRE}
+    scales = {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": CWIRE, "cwire_rr": corner["cwire_rr"]}
     netlist = netlist_text(corner, ["lf", "cp"])
     r_filter = element_value(netlist, "lf", "R1", scales)
     c1 = element_value(netlist, "lf", "C1", scales) + element_value(netlist, "lf", "Cw1", scales)

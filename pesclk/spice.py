@@ -28,8 +28,32 @@ MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 MEASURE_FAILED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*failed", re.IGNORECASE)
 
 
+# The signed view doubles the 0.15 fF wire load on every ring and replica net; the
+# configuration sets it, and single loads give the schematic view for the margin table.
+WIRE_RR = {"doubled": "0.3f", "schematic": "0.15f"}
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def wire_rr_farad(text):
+    """Wire load of the ring and replica nets as given (0.3f, 3e-16), in farad."""
+    match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?[0-9]+)?)\s*(f?)\s*", str(text), re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"wire load {text!r} is not a capacitance")
+    value = float(match.group(1)) * (1e-15 if match.group(2) else 1.0)
+    if not 1e-17 <= value <= 1e-14:
+        raise SimulationError(f"wire load {text!r} is outside 0.01 to 10 fF")
+    return value
+
+
+def view_name(cwire_rr):
+    """doubled or schematic, from the ring and replica wire load in farad."""
+    for name, text in WIRE_RR.items():
+        if abs(wire_rr_farad(text) - cwire_rr) < 1e-19:
+            return name
+    raise SimulationError(f"wire load of {cwire_rr * 1e15:g} fF is neither view")
 
 
 def corner_from_env():
@@ -45,6 +69,7 @@ def corner_from_env():
         "header": os.environ.get("SIGNOFF_HEADER"),
         "netlist": os.environ.get("SIGNOFF_NETLIST"),
         "dir": os.environ.get("SIGNOFF_DIR"),
+        "cwire_rr": wire_rr_farad(os.environ.get("PESCLK_CWIRE_RR", WIRE_RR["doubled"])),
     }
 
 
@@ -139,6 +164,7 @@ def compose(deck_text, corner, cells, root, folder, params=None, kit_cells=None)
     if kit_cells:
         preamble.append(f".include {kitcells.write(Path(folder).resolve(), kit_cells)}")
     values = {key: corner[key] for key in ("vdd", "rscale", "cscale")}
+    values["cwire_rr"] = f"{corner.get('cwire_rr', wire_rr_farad(WIRE_RR['doubled'])):.6g}"
     values.update(params or {})
     overrides = [f".param {key}={value}" for key, value in values.items()]
     return "\n".join([title] + preamble + body + overrides + [".end"]) + "\n"

@@ -133,12 +133,12 @@ Coutn_fixed outn vss {78f*cscale}
 Cvr vr vss {1.5p*cscale}                    $ vr pole above 1 GHz with the ring's 50 ohm
 
 * WIRE LOAD
-Cw1 enb vss {cwire}
-Cw2 bandb0 vss {cwire}
-Cw3 bandb1 vss {cwire}
-Cw4 bandb2 vss {cwire}
-Cw5 bandb3 vss {cwire}
-Cw6 bandb4 vss {cwire}
+Cw1 enb vss {cwire_rr}
+Cw2 bandb0 vss {cwire_rr}
+Cw3 bandb1 vss {cwire_rr}
+Cw4 bandb2 vss {cwire_rr}
+Cw5 bandb3 vss {cwire_rr}
+Cw6 bandb4 vss {cwire_rr}
 Cw7 vr vss {cwire_rr}
 Cw8 hd1 vss {cwire_rr}
 Cw9 ft1 vss {cwire_rr}
