@@ -30,6 +30,7 @@ def main():
     settle = spice.read_wrdata(args.folder / "settle" / "loop_behavioural.dat", SETTLE_VECTORS)
     whole = spice.read_wrdata(args.folder / "whole" / "loop_transistor.dat", WHOLE_VECTORS)
     level = args.vdd / 2
+    view = spice.VIEW_TITLE[spice.deck_view((args.folder / "whole" / "whole.sp").read_text())]
 
     # the behavioural phase is the fb lead in reference cycles
     settle_time = settle["time"]
@@ -55,7 +56,7 @@ def main():
     bottom.set_xlabel("time (ns)")
     for axis in (top, bottom):
         axis.grid(True, lw=0.3)
-    top.set_title(f"loop bench at {args.folder.name}, two-run form, schematic", fontsize=9)
+    top.set_title(f"loop bench at {args.folder.name}, two-run form, {view}", fontsize=9)
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.output)

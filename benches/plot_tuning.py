@@ -6,6 +6,9 @@ from pathlib import Path
 
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from pesclk import spice  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -36,8 +39,11 @@ def main(run_folder, output):
         raise SystemExit(f"{run_folder}: no osc run found")
     figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.2), sharey=True)
     axes = [axes] if len(corners) == 1 else list(axes)
+    views = set()
     for axis, corner in zip(axes, corners):
-        bands = read_bands((Path(run_folder) / corner / "command.log").read_text())
+        text = (Path(run_folder) / corner / "command.log").read_text()
+        views.add(spice.printed_view(text))
+        bands = read_bands(text)
         for band, levels in bands.items():
             axis.plot([0, 1, 2], levels, color="tab:blue" if band % 2 else "tab:orange", linewidth=0.8)
         axis.axhspan(3.3, 4.7, color="0.9", zorder=0)
@@ -45,7 +51,10 @@ def main(run_folder, output):
         axis.set_title(f"{corner}", fontsize=9)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("frequency (GHz)", fontsize=8)
-    figure.suptitle("Ring bands, osc bench, schematic (shaded: 3.3 to 4.7 GHz)", fontsize=9)
+    if len(views) != 1:
+        raise SystemExit(f"{run_folder}: the corners ran in different views")
+    view = spice.VIEW_TITLE[views.pop()]
+    figure.suptitle(f"Ring bands, osc bench, {view} (shaded: 3.3 to 4.7 GHz)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -56,6 +56,27 @@ def view_name(cwire_rr):
     raise SimulationError(f"wire load of {cwire_rr * 1e15:g} fF is neither view")
 
 
+def printed_view(log_text):
+    """View of a bench run from its printed wire_rr_ff line; a run must print exactly one."""
+    values = [float(m.group(1)) for line in log_text.splitlines()
+              if (m := re.match(r"^\s*wire_rr_ff\s*=\s*([-+0-9.eE]+)\s*$", line))]
+    if len(values) != 1:
+        raise SimulationError(f"{len(values)} wire_rr_ff lines where one is due")
+    return view_name(values[0] * 1e-15)
+
+
+def deck_view(deck_text):
+    """View of a composed deck from its last cwire_rr parameter."""
+    values = [value for line in deck_text.splitlines() if line.lower().startswith(".param")
+              for value in re.findall(r"\bcwire_rr\s*=\s*([^\s]+)", line, re.IGNORECASE)]
+    if not values:
+        raise SimulationError("the deck sets no cwire_rr")
+    return view_name(wire_rr_farad(values[-1]))
+
+
+VIEW_TITLE = {"doubled": "doubled-wire view", "schematic": "schematic"}
+
+
 def corner_from_env():
     """Corner settings as signoff passes them, with tt as the default while designing."""
     return {

@@ -40,3 +40,19 @@ def test_environment_sets_the_view(monkeypatch):
     assert spice.view_name(spice.corner_from_env()["cwire_rr"]) == "doubled"
     monkeypatch.setenv("PESCLK_CWIRE_RR", "0.15f")
     assert spice.view_name(spice.corner_from_env()["cwire_rr"]) == "schematic"
+
+
+def test_printed_view_needs_one_line():
+    assert spice.printed_view("fmin_ghz = 1.8\nwire_rr_ff = 0.3\n") == "doubled"
+    assert spice.printed_view("wire_rr_ff = 0.15") == "schematic"
+    with pytest.raises(spice.SimulationError):
+        spice.printed_view("fmin_ghz = 1.8")
+    with pytest.raises(spice.SimulationError):
+        spice.printed_view("wire_rr_ff = 0.3\nwire_rr_ff = 0.15")
+
+
+def test_deck_view_takes_the_last_parameter():
+    deck = "title\n.param cwire=0.15f cwire_rr=0.15f\n.param cwire_rr=0.15f\n.param cwire_rr=3e-16\n.end\n"
+    assert spice.deck_view(deck) == "doubled"
+    with pytest.raises(spice.SimulationError):
+        spice.deck_view("title\n.end\n")
