@@ -23,3 +23,22 @@ signoff:
 lock:
 	$(PYTHON) benches/loop.py
 	$(PYTHON) benches/plot_lock.py build/loop/tt doc/lock_tt.png
+
+.PHONY: margins crossings
+
+# MARGIN TABLE
+# The schematic view is a whole sign-off run again with single wire loads. It may end
+# OPEN, while FAIL, ERROR or a crash fails the target once the table has been tried.
+margins:
+	@status=0; table=0; \
+	signoff run signoff/pesclk.toml -D cwire_rr=0.15f --out build/margins/schematic || status=$$?; \
+	$(PYTHON) benches/margins.py || table=$$?; \
+	if [ $$status -ne 0 ]; then \
+		echo "margins: signoff run of the schematic view exited $$status, see build/margins/schematic" >&2; \
+		exit $$status; \
+	fi; \
+	exit $$table
+
+# CROSSINGS, OUTSIDE CI
+crossings:
+	$(PYTHON) benches/crossings.py

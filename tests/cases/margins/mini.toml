@@ -1,0 +1,1 @@
+include = ["limits.toml", "bench.toml"]
