@@ -73,6 +73,26 @@ def calibrate(delta_at, bits=BITS):
     return code, cal_fail, trials
 
 
+def code_step(codes, deltas, rail_steps):
+    """Slope of the trials' pushing against code in GHz/V a code, from each trial's own rail step.
+
+    The slope is negative when a higher code raises G, as it must.
+    """
+    codes = np.asarray(codes, dtype=float)
+    deltas = np.asarray(deltas, dtype=float)
+    rail_steps = np.asarray(rail_steps, dtype=float)
+    if not codes.shape == deltas.shape == rail_steps.shape or codes.ndim != 1:
+        raise ValueError("codes, deltas and rail steps must be equal-length lists")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(deltas)) and np.all(np.isfinite(rail_steps))):
+        raise ValueError("a trial holds a non-finite value")
+    if np.unique(codes).size < 2:
+        raise ValueError("the trials cover fewer than two codes")
+    if np.any(np.abs(rail_steps) < 1e-4):
+        raise ValueError(f"the injector moved the rail by less than 0.1 mV in a trial: {rail_steps}")
+    pushing = deltas / rail_steps
+    return float(np.polyfit(codes, pushing, 1)[0]) / 1e9
+
+
 def band_search(frequency_at, target, bits=BITS):
     """Highest band whose frequency does not pass target, by successive approximation."""
     band = 0
@@ -148,6 +168,7 @@ class Seed:
         self.corner = dict(corner, netlist=str(netlist))
         self.vdd = corner["vdd"]
         self.runs = 0
+        self.rail_steps = []
 
     def simulate(self, name, params):
         params = {key: f"{value:.6g}" if isinstance(value, float) else str(value) for key, value in params.items()}
@@ -191,6 +212,9 @@ class Seed:
         f_off1 = self.frequency(data, START, on)
         f_on = self.frequency(data, on + SETTLE, off)
         f_off2 = self.frequency(data, off + SETTLE, stop)
+        self.rail_steps.append(three_window_delta(
+            self.mean(data, "v(vddo)", START, on), self.mean(data, "v(vddo)", on + SETTLE, off),
+            self.mean(data, "v(vddo)", off + SETTLE, stop)))
         return three_window_delta(f_off1, f_on, f_off2)
 
     def step(self, code, tag, size=STEP):
@@ -219,7 +243,11 @@ class Seed:
 
     def measure_all(self):
         self.band = band_search(self.band_frequency, BAND_TARGET)
+        self.rail_steps = []
         code, cal_fail, trials = calibrate(self.delta)
+        if len(self.rail_steps) != len(trials):
+            raise ValueError(f"{len(self.rail_steps)} rail steps for {len(trials)} calibration trials")
+        slope = code_step([trial for trial, _ in trials], [delta for _, delta in trials], self.rail_steps)
         # the calibration lowers the rail, so the rail is stepped both ways
         rising, gds_gm, vsd_on, vr = self.step(code, "rising")
         falling, _, _, _ = self.step(code, "falling", -STEP)
@@ -233,6 +261,7 @@ class Seed:
             "sine_ghz_v": abs(response) / 1e9, "sine_i_ghz_v": response.real / 1e9,
             "sine_q_ghz_v": response.imag / 1e9, "gds_gm_m0": gds_gm,
             "m0_vsd_inject_v": vsd_on, "vr_v": vr,
+            "code_slope_ghz_v": slope, "inject_step_v": float(np.mean(self.rail_steps)),
         }
 
 
@@ -251,6 +280,7 @@ def summary(results):
     figures["untrimmed_ghz_v"] = abs(figures["untrimmed_ghz_v"])
     figures["gds_gm_m0"] = max(result["gds_gm_m0"] for result in results)
     figures["m0_vsd_inject_v"] = min(result["m0_vsd_inject_v"] for result in results)
+    figures["code_step_ghz_v"] = max(abs(result["code_slope_ghz_v"]) for result in results)
     worst_seed = max(results, key=lambda result: abs(result["step_ghz_v"]))
     figures["code"] = worst_seed["code"]
     figures["cal_fail"] = max(result["cal_fail"] for result in results)
@@ -271,7 +301,8 @@ def main():
         print(f"{name} = {value:.6g}")
     for seed, result in zip(SEEDS, results):
         for name in ("band", "code", "cal_fail", "step_rising_ghz_v", "step_falling_ghz_v", "untrimmed_ghz_v", "sine_ghz_v",
-                     "sine_i_ghz_v", "sine_q_ghz_v", "gds_gm_m0", "m0_vsd_inject_v", "vr_v"):
+                     "sine_i_ghz_v", "sine_q_ghz_v", "gds_gm_m0", "m0_vsd_inject_v", "vr_v", "code_slope_ghz_v",
+                     "inject_step_v"):
             print(f"{name}_seed{seed} = {result[name]:.6g}")
         for trial, delta in result["trials"]:
             print(f"trial_seed{seed}_code{trial:02d}_delta_mhz = {delta / 1e6:.6g}")

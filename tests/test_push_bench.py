@@ -74,6 +74,42 @@ def test_calibrate_passes_at_zero_when_g_is_short_there():
     assert len(trials) == 6
 
 
+# CODE STEP
+
+def test_code_step_of_a_known_slope():
+    codes = [16, 8, 12, 10, 11]
+    rail = [-0.0098, -0.0101, -0.0099, -0.0100, -0.0102]
+    deltas = [r * (3.0e9 - 0.3e9 * c) for c, r in zip(codes, rail)]
+    assert push.code_step(codes, deltas, rail) == pytest.approx(-0.3)
+
+
+def test_code_step_sign_follows_the_pushing():
+    codes = [16, 24, 20, 18, 17]
+    rail = [-0.01] * 5
+    rising = [r * (0.15e9 * c - 2.0e9) for c, r in zip(codes, rail)]
+    assert push.code_step(codes, rising, rail) == pytest.approx(0.15)
+    upward = [-r for r in rail]
+    assert push.code_step(codes, rising, upward) == pytest.approx(-0.15)
+
+
+def test_code_step_reads_the_rail_step_of_each_trial():
+    codes = [0, 16]
+    deltas = [-30e6, -30e6]
+    assert push.code_step(codes, deltas, [-0.010, -0.020]) == pytest.approx(-1.5 / 16)
+
+
+@pytest.mark.parametrize("codes, deltas, rail", [
+    ([8, 8], [-1e6, 1e6], [-0.01, -0.01]),
+    ([8, 4], [-1e6], [-0.01, -0.01]),
+    ([8, 4], [-1e6, float("nan")], [-0.01, -0.01]),
+    ([8, 4], [-1e6, 1e6], [-0.01, 0.0]),
+    ([], [], []),
+])
+def test_code_step_refuses_garbled_trials(codes, deltas, rail):
+    with pytest.raises(ValueError):
+        push.code_step(codes, deltas, rail)
+
+
 def test_band_search_finds_the_highest_band_under_target():
     bands = 2.4e9 * 1.035 ** np.arange(32)
     band = push.band_search(lambda code: bands[code], 4.0e9)
@@ -158,10 +194,10 @@ def test_with_mismatch_refuses_a_netlist_without_the_blocks():
         push.with_mismatch(".subckt bias a\nN1 a a 0 0 nmos_lvt nfin=1 l=20n\n.ends\n", 1)
 
 
-def seed_result(step, sine, code, cal_fail=0):
+def seed_result(step, sine, code, cal_fail=0, slope=-0.3):
     return {"step_ghz_v": step, "sine_ghz_v": sine, "sine_i_ghz_v": sine, "sine_q_ghz_v": 0.1 * sine,
             "untrimmed_ghz_v": 3.0, "gds_gm_m0": 1.05, "m0_vsd_inject_v": 0.2, "code": code,
-            "cal_fail": cal_fail}
+            "cal_fail": cal_fail, "code_slope_ghz_v": slope}
 
 
 def test_summary_takes_the_worst_by_magnitude_in_either_order():
@@ -173,6 +209,12 @@ def test_summary_takes_the_worst_by_magnitude_in_either_order():
         assert figures["sine_ghz_v"] == 0.3
         assert figures["code"] == 12
         assert figures["cal_fail"] == 1
+
+
+def test_summary_code_step_is_the_largest_in_either_order():
+    results = [seed_result(0.2, 0.3, 9, slope=-0.12), seed_result(0.1, 0.1, 12, slope=-0.31)]
+    for ordered in (results, results[::-1]):
+        assert push.summary(ordered)["code_step_ghz_v"] == pytest.approx(0.31)
 
 
 def test_summary_refuses_no_seeds():
