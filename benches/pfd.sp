@@ -2,11 +2,11 @@ pfd: phase detector on the charge pump and loop filter, feedback phase swept cyc
 .param cwire=0.15f cwire_rr=0.15f
 .param fref=250meg release=40n tref=46n edge=25p cycles=6 offset=0 step=0 maxstep=2p
 
-* Without a little capacitance on every node (cshunt) the solver stalls at the first
-* reference edge on the devices' uncharged internal nodes (trouble with node vddo).
-* 1 fF, as on the pump bench; 0.1 fF still stalls where the reset ends. It loads the
-* detector's nodes well past their wire, which lengthens the reset pulse read here.
-.option method=trap reltol=1e-4 cshunt=1e-15
+* The current tolerance is 100 pA, not the default 1 pA. At 1 pA Newton needs about
+* ten iterations a step on the leakage-level currents of idle nodes while the bias and
+* pump settle, and the time step collapses about 4 ns into the run. At tt the figures
+* read the same at 10 pA and 1 nA. No capacitance is added to any node.
+.option method=trap reltol=1e-4 abstol=1e-10
 
 * SUPPLY
 Vsupply supply 0 {vdd}

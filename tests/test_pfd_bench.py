@@ -287,3 +287,15 @@ def test_complement_skew_refuses_a_stuck_output():
     waves = {"time": time, "up": pulse, "upb": np.full_like(time, 0.7), "dn": pulse, "dnb": 0.7 - pulse}
     with pytest.raises(ValueError):
         pfd.complement_skew(waves, 0.35, 0, 0.9e-9)
+
+
+# DECK
+
+def test_deck_loads_the_detector_with_its_wire_alone():
+    lines = [line.split() for line in pfd.DECK.read_text().lower().splitlines() if line.strip()]
+    options = [words for words in lines if words[0].startswith(".option")]
+    assert options
+    assert not any(word.startswith("cshunt") for words in options for word in words)
+    detector = {"ref", "fb", "up", "upb", "dn", "dnb"}
+    capacitors = [words for words in lines if words[0].startswith("c")]
+    assert not any(detector & set(words[1:3]) for words in capacitors)
