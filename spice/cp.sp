@@ -8,8 +8,8 @@ Rbias_diode vdd bias_diode_source {5k*rscale}
 Nbias_diode ibias ibias bias_diode_source vdd pmos_lvt nfin=8 l=40n  $ 1.25 uA a fin from the 10 uA sink, 50 mV on the resistor
 Rbias_copy vdd bias_copy_source {2.857k*rscale}
 Nbias_copy down_bias ibias bias_copy_source vdd pmos_lvt nfin=14 l=40n  $ fourteen fins give two units, 17.5 uA
-Rdown_diode down_diode_source vss {2k*rscale}
-Ndown_diode down_bias down_bias down_diode_source vss nmos_lvt nfin=12 l=40n  $ two units at the unit density
+Rdown_diode down_diode_source vss {2.5k*rscale}
+Ndown_diode down_bias down_bias down_diode_source vss nmos_lvt nfin=192 l=40n  $ two sink units
 
 * CODE DECODE
 Nicp2_invp icp2b icp2 vdd vdd pmos_lvt nfin=1 l=20n                $ logic only
@@ -43,24 +43,27 @@ Ndown0_park down_gate0 icp0b vss vss nmos_lvt nfin=1 l=20n          $ holds the 
 
 * SOURCE UNITS
 * One unit is 8.75 uA. Four are always on and the code adds 4, 2 and 1, so the
-* current is (4 + code)/8 of 70 uA. A unit is six fins over 4k, 35 mV, which
-* leaves the devices enough drain voltage at the ends of the range.
-Rup_base vdd up_base_source {1k*rscale}
-Nup_base up_node up_bias up_base_source vdd pmos_lvt nfin=24 l=40n  $ four units of six fins, 40n for output resistance
-Rup_bit2 vdd up_bit2_source {1k*rscale}
-Nup_bit2 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=24 l=40n  $ four units
-Rup_bit1 vdd up_bit1_source {2k*rscale}
-Nup_bit1 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=12 l=40n  $ two units
-Rup_bit0 vdd up_bit0_source {4k*rscale}
-Nup_bit0 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=6 l=40n  $ one unit
-Rdown_base down_base_source vss {1k*rscale}
-Ndown_base down_node down_bias down_base_source vss nmos_lvt nfin=24 l=40n  $ four units of six fins, 40n for output resistance
-Rdown_bit2 down_bit2_source vss {1k*rscale}
-Ndown_bit2 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=24 l=40n  $ four units
-Rdown_bit1 down_bit1_source vss {2k*rscale}
-Ndown_bit1 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=12 l=40n  $ two units
-Rdown_bit0 down_bit0_source vss {4k*rscale}
-Ndown_bit0 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=6 l=40n  $ one unit
+* current is (4 + code)/8 of 70 uA. A source unit is 48 fins over 8k (70 mV) and a
+* sink unit 96 fins over 5k (44 mV). The many fins keep the current density low,
+* where the devices need little drain voltage, and bring the threshold spread of
+* a unit down to about 2 mV. The sink keeps the smaller resistor because it must
+* stay within 10% at 0.15 V at ss, where rscale puts about 53 mV on it.
+Rup_base vdd up_base_source {2k*rscale}
+Nup_base up_node up_bias up_base_source vdd pmos_lvt nfin=192 l=40n  $ four units
+Rup_bit2 vdd up_bit2_source {2k*rscale}
+Nup_bit2 up_node up_gate2 up_bit2_source vdd pmos_lvt nfin=192 l=40n  $ four units
+Rup_bit1 vdd up_bit1_source {4k*rscale}
+Nup_bit1 up_node up_gate1 up_bit1_source vdd pmos_lvt nfin=96 l=40n  $ two units
+Rup_bit0 vdd up_bit0_source {8k*rscale}
+Nup_bit0 up_node up_gate0 up_bit0_source vdd pmos_lvt nfin=48 l=40n  $ one unit
+Rdown_base down_base_source vss {1.25k*rscale}
+Ndown_base down_node down_bias down_base_source vss nmos_lvt nfin=384 l=40n  $ four units
+Rdown_bit2 down_bit2_source vss {1.25k*rscale}
+Ndown_bit2 down_node down_gate2 down_bit2_source vss nmos_lvt nfin=384 l=40n  $ four units
+Rdown_bit1 down_bit1_source vss {2.5k*rscale}
+Ndown_bit1 down_node down_gate1 down_bit1_source vss nmos_lvt nfin=192 l=40n  $ two units
+Rdown_bit0 down_bit0_source vss {5k*rscale}
+Ndown_bit0 down_node down_gate0 down_bit0_source vss nmos_lvt nfin=96 l=40n  $ one unit
 
 * STEERING LOGIC
 Nhold_invp holdb hold vdd vdd pmos_lvt nfin=1 l=20n                $ logic only
@@ -95,41 +98,48 @@ Ndown_out down_node down_out_gate vctrl vss nmos_slvt nfin=24 l=20n  $ 15 mV dro
 Ndown_dummy down_node down_dummy_gate dummy vss nmos_slvt nfin=24 l=20n  $ same as Ndown_out
 
 * REPLICA LOOP
-* Four units of each side meet at the replica node through an always-on copy of
+* Eight units of each side meet at the replica node through an always-on copy of
 * their switch. The amplifier moves up_bias until that node sits on vctrl, so the
 * source equals the sink at the present control voltage. Any spread between replica
 * and output devices goes straight into the match, which is why the replica carries
-* four units rather than one.
+* as many units as the output at code 4.
 Rreplica_up vdd replica_up_source {1k*rscale}
-Nreplica_up replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=24 l=40n  $ four units
-Nreplica_up_switch replica_up_node vss replica vdd pmos_slvt nfin=16 l=20n  $ half of Nup_out, for half its current
-Rreplica_down replica_down_source vss {1k*rscale}
-Nreplica_down replica_down_node down_bias replica_down_source vss nmos_lvt nfin=24 l=40n  $ four units
-Nreplica_down_switch replica_down_node vdd replica vss nmos_slvt nfin=12 l=20n  $ half of Ndown_out, for half its current
+Nreplica_up replica_up_node up_bias replica_up_source vdd pmos_lvt nfin=384 l=40n  $ eight units
+Nreplica_up_switch replica_up_node vss replica vdd pmos_slvt nfin=32 l=20n  $ same as Nup_out
+Rreplica_down replica_down_source vss {0.625k*rscale}
+Nreplica_down replica_down_node down_bias replica_down_source vss nmos_lvt nfin=768 l=40n  $ eight units
+Nreplica_down_switch replica_down_node vdd replica vss nmos_slvt nfin=24 l=20n  $ same as Ndown_out
 * replica amplifier, NMOS pair
 * Pairs and loads are wide for a small offset. An offset here moves the replica
 * off vctrl, and near the ends of the range the currents are steep in drain voltage.
-Rloop_ntail loop_ntail_source vss {2k*rscale}
-Nloop_ntail loop_ntail down_bias loop_ntail_source vss nmos_lvt nfin=12 l=40n  $ two units, 17.5 uA
-Nloop_npos loop_nmirror replica loop_ntail vss nmos_slvt nfin=4 l=40n  $ 2.2 uA a fin, wide for offset
-Nloop_nneg up_bias vctrl loop_ntail vss nmos_slvt nfin=4 l=40n  $ matches Nloop_npos
-Nloop_pdiode loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=8 l=40n  $ density of the source units, so it sits near up_bias
-Nloop_pmirror up_bias loop_nmirror vdd vdd pmos_lvt nfin=8 l=40n  $ matches Nloop_pdiode
+Rloop_ntail loop_ntail_source vss {2.5k*rscale}
+Nloop_ntail loop_ntail down_bias loop_ntail_source vss nmos_lvt nfin=192 l=40n  $ two units, 17.5 uA
+Nloop_npos loop_nmirror replica loop_ntail vss nmos_slvt nfin=64 l=40n  $ 2.7 mV of spread on the pair
+Nloop_nneg up_bias vctrl loop_ntail vss nmos_slvt nfin=64 l=40n  $ matches Nloop_npos
+Nloop_pdiode loop_nmirror loop_nmirror vdd vdd pmos_lvt nfin=16 l=80n  $ long, so its own spread counts little at the input
+Nloop_pmirror up_bias loop_nmirror vdd vdd pmos_lvt nfin=16 l=80n  $ matches Nloop_pdiode
 * replica amplifier, PMOS pair
 Rloop_ptail vdd loop_ptail_source {2.5k*rscale}
 Nloop_ptail loop_ptail ibias loop_ptail_source vdd pmos_lvt nfin=16 l=40n  $ 20 uA, 50 mV on the resistor
-Nloop_ppos loop_pmirror replica loop_ptail vdd pmos_slvt nfin=4 l=40n  $ 2.5 uA a fin, wide for offset
-Nloop_pneg up_bias vctrl loop_ptail vdd pmos_slvt nfin=4 l=40n  $ matches Nloop_ppos
-Nloop_ndiode loop_pmirror loop_pmirror vss vss nmos_lvt nfin=2 l=40n  $ dense, so it sits near up_bias
-Nloop_nmirror up_bias loop_pmirror vss vss nmos_lvt nfin=2 l=40n  $ matches Nloop_ndiode
+Nloop_ppos loop_pmirror replica loop_ptail vdd pmos_slvt nfin=64 l=40n  $ 2.7 mV of spread on the pair
+Nloop_pneg up_bias vctrl loop_ptail vdd pmos_slvt nfin=64 l=40n  $ matches Nloop_ppos
+* The NMOS load's diode must sit near up_bias, or the mirror's drain voltages differ
+* and the PMOS pair takes an offset. With 40n loads the replica sat 31 mV above
+* vctrl at 0.14 V at ss, and with 160n loads it stays within about 10 mV from 0.13 V up.
+Nloop_ndiode loop_pmirror loop_pmirror vss vss nmos_lvt nfin=4 l=160n  $ long, so it sits near up_bias
+Nloop_nmirror up_bias loop_pmirror vss vss nmos_lvt nfin=4 l=160n  $ matches Nloop_ndiode
 * dominant pole, returned to vdd so the rail does not move the source gates
-Cloop up_bias vdd {2p*cscale}
+* The filter resistor lifts vctrl past the source's range for as long as up runs
+* alone, and the loop must recover within the next both-on interval. With 2 pF
+* the pump bench read 10.9% of match at tt, against 4.7% at 0.5 pF, from the top
+* steps of its staircase.
+Cloop up_bias vdd {0.5p*cscale}
 
 * DUMMY BUFFER
 * Two five-transistor amplifiers share the output, the NMOS pair working near the
 * top of the range and the PMOS pair near the bottom.
-Rbuffer_ntail buffer_ntail_source vss {0.4444k*rscale}
-Nbuffer_ntail buffer_ntail down_bias buffer_ntail_source vss nmos_lvt nfin=54 l=40n  $ nine units, to source a whole sink current
+Rbuffer_ntail buffer_ntail_source vss {0.5556k*rscale}
+Nbuffer_ntail buffer_ntail down_bias buffer_ntail_source vss nmos_lvt nfin=864 l=40n  $ nine units, to source a whole sink current
 Nbuffer_npos buffer_nmirror vctrl buffer_ntail vss nmos_slvt nfin=16 l=40n  $ 2.5 uA a fin
 Nbuffer_nneg dummy dummy buffer_ntail vss nmos_slvt nfin=16 l=40n      $ matches Nbuffer_npos
 Nbuffer_pdiode buffer_nmirror buffer_nmirror vdd vdd pmos_lvt nfin=16 l=40n  $ 40 uA load
