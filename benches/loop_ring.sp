@@ -2,7 +2,9 @@ loop_ring: ring frequency at one band and control voltage, as the loop runs it
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
 .param vtune=0.35 span=6n step=4p trim=16
 .param band_bit4=1 band_bit3=0 band_bit2=0 band_bit1=0 band_bit0=0
-.option method=trap klu
+* KLU needs 1 TOhm from every node to ground (rshunt) to get past the rails' rise
+* since the replica's cells sit on source resistors; it draws under 1 pA a node.
+.option method=trap klu rshunt=1e12
 
 * SUPPLY
 * The rails rise from zero, as in the whole loop. Started from its operating point, an

@@ -3,7 +3,9 @@ loop_transistor: whole loop on transistors from preset codes and control voltage
 .param fref=250meg stop=130n release=7n tref=5n vstart=0.35 nzstart=0.35 step=4p
 .param band_bit4=1 band_bit3=0 band_bit2=0 band_bit1=0 band_bit0=0
 .param icp_bit2=1 icp_bit1=0 icp_bit0=0 trim=16
-.option method=trap klu
+* KLU needs 1 TOhm from every node to ground (rshunt) to get past the rails' rise
+* since the replica's cells sit on source resistors; it draws under 1 pA a node.
+.option method=trap klu rshunt=1e12
 
 * SUPPLY
 * The rails rise from zero, because the operating point of the whole loop at

@@ -6,7 +6,9 @@ model_ring: ring frequency over seven segments of control voltage, band, trim co
 .param code1=16 code2=16 code3=16 code4=16 code5=16 code6=16 code7=16
 .param rail1=0.7 rail2=0.7 rail3=0.7 rail4=0.7 rail5=0.7 rail6=0.7 rail7=0.7
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
-.option method=trap klu
+* KLU needs 1 TOhm from every node to ground (rshunt) to get past the rails' rise
+* since the replica's cells sit on source resistors; it draws under 1 pA a node.
+.option method=trap klu rshunt=1e12
 
 * SUPPLY
 * The rails rise from zero. Started from its operating point, an open band capacitor

@@ -17,7 +17,7 @@ CELLS = ["ring", "replica", "inject", "bias"]
 MISMATCHED = ("ring", "replica", "inject")
 COLUMNS = ["v(outp)", "v(vr)", "v(vddo)", "@n.xrep.n0[gm]", "@n.xrep.n0[gds]"]
 SEEDS = (1, 2, 3)
-SIGMA = 0.015             # V, threshold offset per device
+SIGMA = 0.015             # V, threshold offset of one fin
 WORKERS = 2               # one thread each, beside signoff's own jobs
 BITS = 5
 TOP_CODE = 2 ** BITS - 1
@@ -26,7 +26,12 @@ BAND_TARGET = 4.0e9
 
 START = 2.5e-9            # start-up before the first window
 WINDOW = 3.0e-9           # counting window
-SETTLE = 1.0e-9           # after the injector switches
+SETTLE = 1.0e-9           # before the sine window
+# The injector's sink gate charges from its 10 uA diode and the rail takes about 3 ns
+# to reach its step; the controller's windows are microseconds long, so the bench waits
+# that out before counting.
+INJECT_SETTLE = 3.5e-9    # after the injector switches
+STEP_START = 5.0e-9       # start-up before the window ahead of a rail step
 STEP_SETTLE = 2.0e-9      # after the rail step
 STEP = 0.010              # V on the rail source
 RIPPLE = 0.005            # V amplitude, 10 mVpp
@@ -132,8 +137,24 @@ def block_text(corner):
     return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
 
 
+def device_fins(code):
+    """nfin times m of one device line; a device without a single whole nfin is refused."""
+    words = code.split()
+    fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+    copies = [word.split("=", 1)[1] for word in words if word.lower().startswith("m=")]
+    if len(fins) != 1 or not fins[0].isdigit() or int(fins[0]) < 1:
+        raise ValueError(f"device {words[0] if words else '?'} has no single whole nfin")
+    if len(copies) > 1 or (copies and (not copies[0].isdigit() or int(copies[0]) < 1)):
+        raise ValueError(f"device {words[0]} has a bad m")
+    return int(fins[0]) * (int(copies[0]) if copies else 1)
+
+
 def with_mismatch(text, seed, sigma=SIGMA, blocks=MISMATCHED):
-    """Block netlist with a delvtrand drawn for every device of the named blocks, in netlist order."""
+    """Block netlist with a delvtrand drawn for every device of the named blocks, in netlist order.
+
+    sigma holds for one fin, so a device of n fins in all draws sigma/sqrt(n), as on the
+    pump bench.
+    """
     rng = np.random.default_rng(seed)
     out, inside, count = [], None, 0
     for line in text.splitlines():
@@ -147,7 +168,7 @@ def with_mismatch(text, seed, sigma=SIGMA, blocks=MISMATCHED):
             code = line.split("$")[0].rstrip()
             if "delvtrand" in code.lower():
                 raise ValueError(f"device already carries a delvtrand: {line}")
-            line = f"{code} delvtrand={rng.normal(0.0, sigma):.6f}"
+            line = f"{code} delvtrand={rng.normal(0.0, sigma / math.sqrt(device_fins(code))):.6g}"
             count += 1
         out.append(line)
     if count == 0:
@@ -205,31 +226,32 @@ class Seed:
 
     def delta(self, code):
         on = START + WINDOW
-        off = on + SETTLE + WINDOW
-        stop = off + SETTLE + WINDOW
+        off = on + INJECT_SETTLE + WINDOW
+        stop = off + INJECT_SETTLE + WINDOW
         data = self.simulate(f"trim{code:02d}_{self.runs}", {
             "band": self.band, "code": code, "ton": on, "toff": off, "tstop": stop + TAIL})
         f_off1 = self.frequency(data, START, on)
-        f_on = self.frequency(data, on + SETTLE, off)
-        f_off2 = self.frequency(data, off + SETTLE, stop)
+        f_on = self.frequency(data, on + INJECT_SETTLE, off)
+        f_off2 = self.frequency(data, off + INJECT_SETTLE, stop)
         self.rail_steps.append(three_window_delta(
-            self.mean(data, "v(vddo)", START, on), self.mean(data, "v(vddo)", on + SETTLE, off),
-            self.mean(data, "v(vddo)", off + SETTLE, stop)))
+            self.mean(data, "v(vddo)", START, on), self.mean(data, "v(vddo)", on + INJECT_SETTLE, off),
+            self.mean(data, "v(vddo)", off + INJECT_SETTLE, stop)))
         return three_window_delta(f_off1, f_on, f_off2)
 
     def step(self, code, tag, size=STEP):
-        t_step = START + WINDOW
+        t_step = STEP_START + WINDOW
         inject_on = t_step + STEP_SETTLE + WINDOW
-        stop = inject_on + SETTLE + WINDOW / 3
+        stop = inject_on + INJECT_SETTLE + WINDOW / 3
         data = self.simulate(f"step{tag}", {
             "band": self.band, "code": code, "tstep": t_step, "dstep": size,
             "ton": inject_on, "toff": 1.0, "tstop": stop + TAIL})
         t_cycle, f_cycle = self.cycles(data)
         pushing = step_pushing(t_cycle, f_cycle, data["time"], data["v(vddo)"], t_step, STEP_SETTLE, WINDOW)
-        gm = self.mean(data, "@n.xrep.n0[gm]", START, t_step)
-        gds = self.mean(data, "@n.xrep.n0[gds]", START, t_step)
-        vsd_on = self.mean(data, "v(vddo)", inject_on + SETTLE, stop) - self.mean(data, "v(vr)", inject_on + SETTLE, stop)
-        vr = self.mean(data, "v(vr)", START, t_step)
+        gm = self.mean(data, "@n.xrep.n0[gm]", STEP_START, t_step)
+        gds = self.mean(data, "@n.xrep.n0[gds]", STEP_START, t_step)
+        vsd_on = (self.mean(data, "v(vddo)", inject_on + INJECT_SETTLE, stop)
+                  - self.mean(data, "v(vr)", inject_on + INJECT_SETTLE, stop))
+        vr = self.mean(data, "v(vr)", STEP_START, t_step)
         return pushing, 1 + gds / gm, vsd_on, vr
 
     def sine(self, code):

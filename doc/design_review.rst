@@ -150,8 +150,13 @@ part is not built stands on signoff/pending.
        count, and the rail response is even while the calibration nulls the falling
        step only.
      - threatens pushing at ss in the doubled-wire view
-     - Not worked yet; it belongs with the doubled-wire view.
-     - push bench at three corners; the stretch rows stand on signoff/pending
+     - Each fractional cell sits on a 2 kOhm source resistor, so its current follows
+       the rail nearly linearly. The push bench counts after the injector's rail has
+       settled, reads the step against a settled window and draws mismatch per fin.
+       Pushing is the worse of a rising and a falling step.
+     - push bench at tt, ss and ff in the doubled-wire view (step figures per sign and
+       the code step printed); push bench at the crossings (doc/margins.rst); the
+       stretch rows stand on signoff/pending
    * - V4
      - The loop and its benches ran N = 16 and the band nearest 4 GHz only.
      - could hide ramp and cold-start misses
@@ -161,5 +166,9 @@ part is not built stands on signoff/pending.
    * - V5
      - pump_match is 10.6 to 13.0% against 5%, pump_compliance_low 0.20 V against 0.15 V.
      - degrades margin
-     - A third attempt is not made yet.
-     - pump bench; static phase and spur rows at every corner
+     - Third attempt: units of 48 (source) and 96 (sink) fins at low density, an
+       eight-unit replica, wide amplifier pairs and a smaller replica-loop capacitor.
+       Match and low compliance now pass at tt, ss and ff. At ss and -20 C the replica
+       loop still fails at the bottom of the range.
+     - pump bench at tt, ss and ff and at the crossings (doc/margins.rst); static phase
+       and spur rows of the loop bench at every corner

@@ -30,8 +30,39 @@ Ring and replica
   and a falling 10 mV step give different pushing (-0.76 and +0.14 GHz/V at tt). The
   calibration lowers the rail, so the code it picks leaves the error on a rising step.
   Cells in stronger inversion cut the even term by about 35% but left too little range at
-  ss, and a linear pre-trim resistor from vddo gave no gain. Not fixed: the pushing
-  stretch rows miss.
+  ss, and a linear pre-trim resistor from vddo gave no gain.
+- In the doubled-wire view the push bench read 1.30 GHz/V at ss, past the 1.0 limit,
+  with the design unchanged. Three faults of the bench itself were behind most of it:
+
+  * the calibration counted 1 ns after the injector switched, but the sink's gate
+    charges from its 10 uA diode and the rail takes about 3 ns to settle, so the
+    delta read 7 to 8.7 mV of a 10.6 mV step and the search picked a code that did
+    not null the settled falling step;
+  * the window ahead of a rail step started 2.5 ns after the ring did, while the
+    frequency still drifted by about 1 MHz/ns, which read as pushing of the same
+    sign on both steps;
+  * every device line drew 15 mV whatever its size, so the 208-fin fixed share and the
+    1000-fin tail drew the offset of one fin. The bench now draws per fin, as the pump
+    bench does.
+
+  With the bench mended, the committed design read 0.40 GHz/V at tt and 0.78 at ss.
+- Attempts on the design, in the doubled-wire view:
+
+  * a better rail rejection of the bias block (cascoded beta-multiplier mirror), run on
+    the push bench before its mending, left the untrimmed pushing at ss unchanged
+    (5.43 against 5.41 GHz/V) and took seed 3 to code 31 with cal_fail, so the bias
+    stays as it was;
+  * lvt and slvt cells in strong inversion, in DC sweeps, lost the temperature tracking
+    of their gate level (ss at 110 C would need code 41) or drew 1 mA at code 31;
+  * on the mended push bench over three seeds, a 2 kOhm source resistor on each cell
+    (24 fins, about 23 uA at tt, gm*R near 0.9) makes the cell's current nearly
+    linear in the rail. Pushing is 0.30, 0.55 and 0.19 GHz/V at tt, ss and ff, and
+    0.81 at ss and -20 C. A 1 kOhm resistor on 14 fins gave 0.48, 0.56 and 0.27 (0.98
+    at ss and -20 C). This is the design now.
+
+  The code step is 0.40 to 0.61 GHz/V a code, coarser than one calibration count
+  (about 0.1 GHz/V). The stretch row of 0.4 GHz/V still misses at ss, where the even
+  part of the response and the step leave 0.55.
 
 Charge pump
 -----------
@@ -68,6 +99,25 @@ Charge pump
   draws: pump_match went from 10.6 to 11.9% at tt, and pump_compliance_high at ss
   (0.154 to 0.138 V) and pump_preset at ss (5.5 to 4.4 mV) now pass. The pump bench
   fell from 917 to 378 s of CPU at tt.
+- Third match attempt. A unit's six fins at about 1.5 uA a fin left it a 6 mV
+  threshold spread against a small overdrive. Each step below was measured on the pump
+  bench or a DC sweep of the same netlist, worst seed at tt:
+
+  * 24-fin units over 35 mV gave 8.4% (DC), and 6.4% with 70 mV on the resistor.
+  * 48-fin units with an eight-unit replica gave 4.6% in DC but 10.9% on the bench.
+    The replica loop's 2 pF recovered slowly after the up-only steps at the top of the
+    staircase. With 0.5 pF it read 4.7%.
+  * A 96-fin sink at 44 mV, 64-fin amplifier pairs and 4-fin 160 nm loads in the PMOS
+    amplifier (the 40 nm loads put the replica 31 mV above vctrl at 0.14 V at ss) gave
+    3.5, 3.6 and 4.7% at tt, ss and ff. pump_compliance_low is 0.107, 0.133 and
+    0.096 V. This is the design now.
+  * A 96-fin source over 6k moved up_bias off the loads' balance and gave 6.3% at ss.
+
+  At ss and -20 C the replica loop fails at the bottom of the range, because the long
+  NMOS loads raise their diode voltage and the wide PMOS pair runs out of drain
+  voltage when cold (21.4% match, 0.192 V compliance). The old pump missed there too
+  (15.7%, 0.180 V). A mirror with both drains held equal, or a folded amplifier, would
+  remove the dependence on the load voltage. Both are still to be tried.
 
 Phase detector
 --------------
@@ -86,6 +136,13 @@ Phase detector
   charge per reference edge, with the idle leakage read on both sides of the window.
 - At a 10 ps maximum step the charge per cycle scattered by about 0.7 ps of phase, which
   read as a 0.48 ps dead zone. The bench steps at 2 ps.
+- The bench put 1 fF on every node (cshunt) to get past what looked like a stall at the
+  first reference edge. This lengthened the reset pulse to 123 ps at tt against the
+  design's 45 ps. The stall came about 4 ns into the run, while bias and pump settle,
+  from Newton's ten or more iterations a step on leakage-level currents at the
+  default 1 pA current tolerance. At 100 pA the bench runs without any added
+  capacitance at about two iterations a step, and at tt its figures read the same at
+  10 pA and 1 nA.
 
 Divider and output buffer
 -------------------------

@@ -23,68 +23,101 @@ Cvb0 vb0 vddo {1p*cscale}
 
 * FRACTIONAL CELLS
 * Each cell's gate sits at a level referred to vss, so its current rises with the
-* rail and is taken from Nb0. Code 31 moves G by about a third.
-Nf30 x30 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+* rail and is taken from Nb0. Code 31 moves G by about a third. A cell without its
+* source resistor runs in weak inversion, where a rising rail step moves its current
+* more than a falling one, and the calibration nulls the falling step only.
+Rf30 vddo s30 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf30 x30 vgf s30 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns30 x30 therm30 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf29 x29 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf29 vddo s29 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf29 x29 vgf s29 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns29 x29 therm29 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf28 x28 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf28 vddo s28 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf28 x28 vgf s28 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns28 x28 therm28 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf27 x27 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf27 vddo s27 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf27 x27 vgf s27 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns27 x27 therm27 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf26 x26 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf26 vddo s26 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf26 x26 vgf s26 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns26 x26 therm26 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf25 x25 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf25 vddo s25 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf25 x25 vgf s25 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns25 x25 therm25 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf24 x24 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf24 vddo s24 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf24 x24 vgf s24 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns24 x24 therm24 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf23 x23 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf23 vddo s23 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf23 x23 vgf s23 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns23 x23 therm23 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf22 x22 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf22 vddo s22 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf22 x22 vgf s22 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns22 x22 therm22 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf21 x21 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf21 vddo s21 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf21 x21 vgf s21 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns21 x21 therm21 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf20 x20 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf20 vddo s20 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf20 x20 vgf s20 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns20 x20 therm20 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf19 x19 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf19 vddo s19 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf19 x19 vgf s19 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns19 x19 therm19 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf18 x18 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf18 vddo s18 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf18 x18 vgf s18 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns18 x18 therm18 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf17 x17 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf17 vddo s17 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf17 x17 vgf s17 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns17 x17 therm17 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf16 x16 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf16 vddo s16 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf16 x16 vgf s16 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns16 x16 therm16 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf15 x15 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf15 vddo s15 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf15 x15 vgf s15 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns15 x15 therm15 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf14 x14 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf14 vddo s14 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf14 x14 vgf s14 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns14 x14 therm14 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf13 x13 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf13 vddo s13 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf13 x13 vgf s13 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns13 x13 therm13 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf12 x12 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf12 vddo s12 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf12 x12 vgf s12 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns12 x12 therm12 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf11 x11 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf11 vddo s11 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf11 x11 vgf s11 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns11 x11 therm11 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf10 x10 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf10 vddo s10 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf10 x10 vgf s10 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns10 x10 therm10 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf9 x9 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf9 vddo s9 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf9 x9 vgf s9 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns9 x9 therm9 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf8 x8 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf8 vddo s8 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf8 x8 vgf s8 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns8 x8 therm8 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf7 x7 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf7 vddo s7 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf7 x7 vgf s7 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns7 x7 therm7 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf6 x6 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf6 vddo s6 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf6 x6 vgf s6 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns6 x6 therm6 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf5 x5 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf5 vddo s5 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf5 x5 vgf s5 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns5 x5 therm5 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf4 x4 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf4 vddo s4 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf4 x4 vgf s4 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns4 x4 therm4 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf3 x3 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf3 vddo s3 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf3 x3 vgf s3 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns3 x3 therm3 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf2 x2 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf2 vddo s2 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf2 x2 vgf s2 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns2 x2 therm2 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf1 x1 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf1 vddo s1 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf1 x1 vgf s1 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns1 x1 therm1 nc vss nmos_lvt nfin=4 l=20n      $ switch
-Nf0 x0 vgf vddo vddo pmos_rvt nfin=7 l=40n        $ unit gm, about 12 uA
+Rf0 vddo s0 {2k*rscale}                $ degeneration, evens the rising and falling steps
+Nf0 x0 vgf s0 vddo pmos_rvt nfin=24 l=40n        $ about 23 uA at tt, gm*R near 0.9
 Ns0 x0 therm0 nc vss nmos_lvt nfin=4 l=20n      $ switch
 
 * WIRE LOAD
@@ -126,4 +159,36 @@ Cw35 x3 vss {cwire_rr}
 Cw36 x2 vss {cwire_rr}
 Cw37 x1 vss {cwire_rr}
 Cw38 x0 vss {cwire_rr}
+* cell sources
+Cws30 s30 vss {cwire_rr}
+Cws29 s29 vss {cwire_rr}
+Cws28 s28 vss {cwire_rr}
+Cws27 s27 vss {cwire_rr}
+Cws26 s26 vss {cwire_rr}
+Cws25 s25 vss {cwire_rr}
+Cws24 s24 vss {cwire_rr}
+Cws23 s23 vss {cwire_rr}
+Cws22 s22 vss {cwire_rr}
+Cws21 s21 vss {cwire_rr}
+Cws20 s20 vss {cwire_rr}
+Cws19 s19 vss {cwire_rr}
+Cws18 s18 vss {cwire_rr}
+Cws17 s17 vss {cwire_rr}
+Cws16 s16 vss {cwire_rr}
+Cws15 s15 vss {cwire_rr}
+Cws14 s14 vss {cwire_rr}
+Cws13 s13 vss {cwire_rr}
+Cws12 s12 vss {cwire_rr}
+Cws11 s11 vss {cwire_rr}
+Cws10 s10 vss {cwire_rr}
+Cws9 s9 vss {cwire_rr}
+Cws8 s8 vss {cwire_rr}
+Cws7 s7 vss {cwire_rr}
+Cws6 s6 vss {cwire_rr}
+Cws5 s5 vss {cwire_rr}
+Cws4 s4 vss {cwire_rr}
+Cws3 s3 vss {cwire_rr}
+Cws2 s2 vss {cwire_rr}
+Cws1 s1 vss {cwire_rr}
+Cws0 s0 vss {cwire_rr}
 .ends replica

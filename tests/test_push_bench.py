@@ -189,6 +189,34 @@ def test_with_mismatch_draws_the_stated_sigma():
     assert np.std(values) == pytest.approx(push.SIGMA, rel=0.05)
 
 
+def test_with_mismatch_scales_with_the_fins_of_a_device():
+    text = ".subckt ring a\n" + "\n".join(f"N{k} a a 0 0 nmos_lvt nfin=4 l=20n m=4" for k in range(4000)) + "\n.ends\n"
+    marked, _ = push.with_mismatch(text, 3)
+    values = [float(line.split("delvtrand=")[1]) for line in marked.splitlines() if "delvtrand=" in line]
+    assert np.std(values) == pytest.approx(push.SIGMA / 4, rel=0.05)
+
+
+@pytest.mark.parametrize("line, fins", [
+    ("N0 vr vb0 vddo vddo pmos_slvt nfin=1000 l=40n", 1000),
+    ("Nb3 nc fixd vss vss nmos_lvt nfin=2 l=40n m=104", 208),
+    ("Nx a b c d nmos_lvt l=20n m=3 nfin=5", 15),
+])
+def test_device_fins_counts_fins_and_copies(line, fins):
+    assert push.device_fins(line) == fins
+
+
+@pytest.mark.parametrize("line", [
+    "N1 a b c d nmos_lvt l=20n",
+    "N1 a b c d nmos_lvt nfin=2.5 l=20n",
+    "N1 a b c d nmos_lvt nfin=2 nfin=3 l=20n",
+    "N1 a b c d nmos_lvt nfin=2 m=0",
+    "N1 a b c d nmos_lvt nfin=2 m=x",
+])
+def test_device_fins_refuses_a_garbled_device(line):
+    with pytest.raises(ValueError):
+        push.device_fins(line)
+
+
 def test_with_mismatch_refuses_a_netlist_without_the_blocks():
     with pytest.raises(ValueError):
         push.with_mismatch(".subckt bias a\nN1 a a 0 0 nmos_lvt nfin=1 l=20n\n.ends\n", 1)
