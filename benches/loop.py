@@ -131,6 +131,20 @@ def correction_is_right(offsets, vctrl_before, settled, cycles, smallest):
     return bool(moved * error > 0)
 
 
+def pump_share(times, t_whole, v_whole, t_held, v_held):
+    """vctrl of the live run less that of the held run at the given times.
+
+    Both runs start from the same state and the held one never pumps, so the difference
+    is what the pump has done, without the recovery from the rails' rise.
+    """
+    times = np.asarray(times, dtype=float)
+    for name, axis in (("whole", t_whole), ("held", t_held)):
+        axis = np.asarray(axis, dtype=float)
+        if axis.size < 2 or times.size == 0 or times.min() < axis[0] or times.max() > axis[-1]:
+            raise ValueError(f"times outside the {name} run")
+    return np.interp(times, t_whole, v_whole) - np.interp(times, t_held, v_held)
+
+
 def control_shift(period, fref, ndiv, kvco):
     """Control step that brings a held fb period to the reference period."""
     for name, value in (("period", period), ("fref", fref), ("kvco", kvco)):
@@ -379,8 +393,12 @@ def main():
         f"over it, start moved {shift * 1e3:+.2f} mV"
     )
 
-    held_again = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, FREE_STOP, "held")
+    # this run goes on past the first live edges of the whole run, whose vctrl it is
+    # taken from
+    held_stop = FREE_STOP + (SIGN_CYCLES + 1) / FREF
+    held_again = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, held_stop, "held")
     held_fb = edges(held_again, "fb", level)
+    held_fb = held_fb[held_fb < FREE_STOP]
     tref = release_time(held_fb, LEAD - settled_phase, FREF)
     held_error = (held_fb[-1] - held_fb[-2]) * FREF - 1
     log(f"held again: fb period {(held_fb[-1] - held_fb[-2]) * 1e12:.1f} ps")
@@ -397,8 +415,12 @@ def main():
     offsets = measure.edge_offsets(ref, fb, 1 / FREF)
     counts = counts_per_period(fb[fb > release], edges(second, "clk_div", level))
     right_count = bool(np.all(counts == NDIV))
-    vctrl_before = np.interp(ref - 0.5 / FREF, t, second["vctrl"])
-    right_sign = correction_is_right(offsets, vctrl_before, settled_phase, SIGN_CYCLES, SMALLEST_ERROR)
+    # The pump moves vctrl by about 0.1 mV in a cycle, while the dip that the rails'
+    # rise leaves is still recovering by millivolts, so the held run's vctrl is taken off.
+    moments = ref[:SIGN_CYCLES + 1] - 0.5 / FREF
+    vctrl_before = pump_share(moments, t, second["vctrl"], held_again["time"], held_again["vctrl"])
+    right_sign = correction_is_right(offsets[:SIGN_CYCLES + 1], vctrl_before, settled_phase, SIGN_CYCLES,
+                                     SMALLEST_ERROR)
     held = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
     log(
         f"whole loop: {counts.size} fb periods of {sorted(set(counts.tolist()))} ring cycles, "

@@ -153,3 +153,23 @@ def test_step_error_refuses_garbled_input():
     with pytest.raises(ValueError):
         loop.step_error_pct(good, bad, 10)
 
+
+
+def test_pump_share_takes_off_the_held_recovery():
+    t = np.linspace(0.0, 10e-9, 101)
+    recovery = 0.35 - 2e-3 * np.exp(-t / 3e-9)
+    pumped = recovery - 1e-4 * (t > 5e-9)
+    share = loop.pump_share([4e-9, 6e-9], t, pumped, t, recovery)
+    assert share == pytest.approx([0.0, -1e-4], abs=1e-9)
+    assert loop.correction_is_right([-40e-12, -30e-12], share, 0.0, 1, 10e-12)
+    assert not loop.correction_is_right([40e-12, 30e-12], share, 0.0, 1, 10e-12)
+
+
+def test_pump_share_refuses_times_outside_either_run():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError):
+        loop.pump_share([11e-9], t, t, t, t)
+    with pytest.raises(ValueError):
+        loop.pump_share([5e-9], t, t, t[:5], t[:5])
+    with pytest.raises(ValueError):
+        loop.pump_share([], t, t, t, t)

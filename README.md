@@ -150,6 +150,8 @@ the ASAP7 kit under $PDK_ROOT and `signoff` on the path):
 | `make lock` | runs the closed loop at tt and draws the lock transient, doc/lock_tt.png |
 | `make lint` | Verilator's -Wall lint and an Icarus elaboration of the controller |
 | `make check` | the test command: lint, the unit tests of the measurement and fit code, then `signoff run` on every configuration in signoff/ |
+| `make margins` | the whole sign-off again in the schematic view (`-D cwire_rr=0.15f`), then doc/margins.rst from both views and the crossings |
+| `make crossings` | each block's shortest bench at the four crossings, outside CI (build/crossings/summary.csv) |
 | `bash .ci/run` | what CI runs: installs the Python packages, runs `make check` and prints signoff/pending |
 
 Python 3.11 with numpy, matplotlib and pytest (requirements.txt) drives the benches.
@@ -163,10 +165,10 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 | block | ports | design |
 |---|---|---|
 | pfd | ref fb up upb dn dnb vdd vss | tristate, two dynamic resettable flip-flops, an AND and a reset delay of about 19 ps (45 ps pulses at tt) |
-| cp | up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss | current steering, 70 uA at code 4, scaled (4 + code)/8; degenerated source and sink units, the source following the sink through a replica loop; dummy node held at vctrl by a rail-to-rail buffer; hold parks both currents; preset through a switched pair of 10 kOhm resistors |
+| cp | up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss | current steering, 70 uA at code 4, scaled (4 + code)/8; degenerated low-density source and sink units (48 and 96 fins a unit), the source following the sink through a replica loop; dummy node held at vctrl by a rail-to-rail buffer; hold parks both currents; preset through a switched pair of 10 kOhm resistors |
 | lf | vctrl vss | 2.2 kOhm in series with 52 pF, 1.2 pF shunt |
 | ring | vr band4..band0 en outp outn vdd vss | three pseudo-differential stages with cross-coupled pairs on the virtual rail vr, 5-bit binary capacitor bank on each output, 2 pF on vr |
-| replica | vctrl therm30..therm0 ibias vb0 vr vddo vss | diode PMOS over a cascode and the vctrl device, 2:1 tail mirror, 31 switched fractional cells, vb0 decoupled to vddo |
+| replica | vctrl therm30..therm0 ibias vb0 vr vddo vss | diode PMOS over a cascode and the vctrl device, 2:1 tail mirror, 31 switched fractional cells each on a 2 kOhm source resistor, vb0 decoupled to vddo |
 | inject | en ibias vddo vss | switched NMOS sink, 5 mA |
 | divider | in en p3 p2 p1 p0 ext out vdd vss | four TSPC 2/3 cells, ratio 16 + p, or 8 + p2..p0 with ext high |
 | bias | en ibias_cp ibias_rep ibias_inj ibias_buf vdd vss | constant-gm beta multiplier with start-up, 10 uA a branch |
