@@ -417,10 +417,10 @@ def main():
     right_count = bool(np.all(counts == NDIV))
     # The pump moves vctrl by about 0.1 mV in a cycle, while the dip that the rails'
     # rise leaves is still recovering by millivolts, so the held run's vctrl is taken off.
+    vctrl_before = np.interp(ref - 0.5 / FREF, t, second["vctrl"])
     moments = ref[:SIGN_CYCLES + 1] - 0.5 / FREF
-    vctrl_before = pump_share(moments, t, second["vctrl"], held_again["time"], held_again["vctrl"])
-    right_sign = correction_is_right(offsets[:SIGN_CYCLES + 1], vctrl_before, settled_phase, SIGN_CYCLES,
-                                     SMALLEST_ERROR)
+    pumped = pump_share(moments, t, second["vctrl"], held_again["time"], held_again["vctrl"])
+    right_sign = correction_is_right(offsets[:SIGN_CYCLES + 1], pumped, settled_phase, SIGN_CYCLES, SMALLEST_ERROR)
     held = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
     log(
         f"whole loop: {counts.size} fb periods of {sorted(set(counts.tolist()))} ring cycles, "
