@@ -203,6 +203,15 @@ Closed loop
 - The measured Kvco is 6 to 10 GHz/V, 1.3 to 2 times the plan's 4.8, so the loop gain
   was too high with the pump at code 4. The bench picks the pump code from the measured
   Kvco, as the ICP register allows.
+- With the new pump the whole loop at ss locked but failed its first-correction check.
+  The check read vctrl's move over the first cycle, which carries the recovery from
+  the rails' rise (a dip of about 2 mV) against the pump's 0.05 mV for 63 ps of phase
+  error. The held run now goes on past the first live edges, and its vctrl is taken off
+  before the sign is read.
+- The KLU solver stopped on a too-small step during the rails' rise in every ring run of
+  the model fit once the replica's cells sat on source resistors. A 1 TOhm shunt from
+  every node to ground (rshunt, under 1 pA a node) lets KLU through, as on the divider
+  decks, and the ring runs take 27 s against 35 s with the sparse solver.
 - With the codes that the controller picks in the model, the pump runs at code 0 at tt
   (the model's gain at its lock point is 8.7 GHz/V). The settling run's quarter-period
   step then still showed 50 ps of error after 80 reference cycles, and lock at tt was

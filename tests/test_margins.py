@@ -286,3 +286,48 @@ def test_garbled_crossing_values_fail(case, tmp_path):
     write_run(tmp_path / "slow_cold" / "outbuf", 0, "outbuf_duty,ss temp=-20.0,half,%,schematic\n")
     with pytest.raises(crossings.margins.MarginError, match="not a number"):
         crossings.bench_lines(rows, tmp_path, "slow_cold", "outbuf")
+
+
+# RERUN OF ONE BENCH
+
+def write_rerun(folder, lines, view="0.15"):
+    (folder / "spec" / "pfd" / "tt").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    (folder / "spec" / "pfd" / "tt" / "command.log").write_text(f"wire_rr_ff = {view}\ncharge_gain_ua = 60\n")
+
+
+def test_rerun_takes_the_place_of_its_bench_rows_only(case):
+    _, rows = config(case)
+    schematic = margins.read_values(case / "schematic" / "spec" / "values.csv", rows)
+    write_rerun(case / "rerun", ["pfd_charge_gain,tt,60,uA,schematic", "pfd_charge_gain,ss,90,uA,schematic"])
+    rerun = margins.rerun_facts("pfd", case / "rerun", rows)
+    merged = margins.with_reruns(schematic, [rerun], rows)
+    assert merged["pfd_charge_gain", "tt"] == 60 and merged["pfd_charge_gain", "ss"] == 90
+    assert ("pfd_charge_gain", "ff") not in merged
+    assert merged["outbuf_duty", "tt"] == schematic["outbuf_duty", "tt"]
+    assert rerun["views"] == {"schematic"}
+
+
+def test_rerun_refuses_rows_of_another_bench(case):
+    _, rows = config(case)
+    write_rerun(case / "rerun", ["pfd_charge_gain,tt,60,uA,schematic", "outbuf_duty,tt,0.4,%,schematic"])
+    with pytest.raises(margins.MarginError, match="other benches"):
+        margins.rerun_facts("pfd", case / "rerun", rows)
+
+
+def test_rerun_in_the_other_view_fails_the_document(case, tmp_path):
+    write_rerun(case / "rerun", ["pfd_charge_gain,tt,60,uA,schematic"], view="0.3")
+    status = margins.main(arguments(case, tmp_path / "margins.rst") + ["--rerun", "pfd=rerun"])
+    assert status == 1 and not (tmp_path / "margins.rst").exists()
+
+
+def test_rerun_is_named_in_the_document(case, tmp_path):
+    write_rerun(case / "rerun", [f"pfd_charge_gain,{corner},60,uA,schematic" for corner in ("tt", "ss", "ff")])
+    assert margins.main(arguments(case, tmp_path / "margins.rst") + ["--rerun", "pfd=rerun"]) == 0
+    text = (tmp_path / "margins.rst").read_text()
+    assert "the pfd bench run again alone" in text
+
+
+@pytest.mark.parametrize("entry", ["pfd", "=rerun", "pfd="])
+def test_rerun_option_must_name_bench_and_folder(case, tmp_path, entry):
+    assert margins.main(arguments(case, tmp_path / "margins.rst") + ["--rerun", entry]) == 1
