@@ -335,8 +335,28 @@ class Line:
         return status(self.row, self.doubled)
 
 
-def margin_lines(corners, rows, doubled, schematic, reasons):
-    """One line per row and corner; a figure missing where one is due, and not pending, is an error."""
+def unmeasured_rows(texts, rows):
+    """Rows that a run could not measure, with signoff's words: those it says gave no value,
+    and every other row of a bench whose command it says exited."""
+    found = {name: text for name, text in texts.items() if "gave no value" in text}
+    stopped = {}
+    for text in found.values():
+        match = re.search(r"the command of bench (\w+) exited", text)
+        if match:
+            stopped.setdefault(match.group(1), text)
+    for row in rows:
+        if row.bench in stopped and row.name not in found:
+            found[row.name] = stopped[row.bench]
+    return found
+
+
+def margin_lines(corners, rows, doubled, schematic, reasons, unmeasured=None):
+    """One line per row and corner; a figure missing where one is due, and not pending, is an error.
+
+    unmeasured gives, for each view, what signoff's report of that run says of the rows
+    that it could not measure; such a row stands without its figure and with those words.
+    """
+    unmeasured = unmeasured or {}
     lines, absent = [], []
     for values, view in ((doubled, "doubled-wire"), (schematic, "schematic")):
         wanted = {(row.name, corner) for row in rows for corner in corners if row.applies(corner)}
@@ -353,6 +373,8 @@ def margin_lines(corners, rows, doubled, schematic, reasons):
                     if value is not None:
                         continue
                     reason = pending_reason(reasons, row.name)
+                    if reason is None and row.name in unmeasured.get(view, {}):
+                        reason = f"not measured in the {view} run: {unmeasured[view][row.name]}"
                     if reason is None:
                         raise MarginError(f"row {row.name} has no figure at {corner} in the {view} run, "
                                           "and the pending list does not give it")
@@ -566,7 +588,9 @@ def main(argv=None):
             check_view(reruns[-1], "schematic")
             reruns[-1]["folder"] = folder
         schematic = with_reruns(schematic, reruns, rows)
-        lines, absent = margin_lines(corners, rows, doubled, schematic, reasons)
+        unmeasured = {view: unmeasured_rows(signoff_texts(place(folder)), rows)
+                      for view, folder in (("doubled-wire", args.doubled), ("schematic", args.schematic))}
+        lines, absent = margin_lines(corners, rows, doubled, schematic, reasons, unmeasured)
         crossings = {"path": args.crossings, "entries": read_summary(place(args.crossings)),
                      "date": file_date(place(args.crossings)), "view": configured_view(args.config, root)}
         words = {"doubled-wire": signoff_texts(place(args.doubled)),

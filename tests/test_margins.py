@@ -331,3 +331,22 @@ def test_rerun_is_named_in_the_document(case, tmp_path):
 @pytest.mark.parametrize("entry", ["pfd", "=rerun", "pfd="])
 def test_rerun_option_must_name_bench_and_folder(case, tmp_path, entry):
     assert margins.main(arguments(case, tmp_path / "margins.rst") + ["--rerun", entry]) == 1
+
+
+def test_a_row_that_signoff_could_not_measure_stands_with_its_words():
+    row = Row("power", "loop.power_mw", maximum=20, unit="mW", corners=("tt",))
+    lines, absent = margins.margin_lines(["tt", "ss", "ff"], [row], {("power", "tt"): 3.0}, {}, {},
+                                         {"schematic": {"power": "1 of 1 runs gave no value: loop exited with 1"}})
+    assert absent == [("power", "schematic", "tt",
+                       "not measured in the schematic run: 1 of 1 runs gave no value: loop exited with 1")]
+    with pytest.raises(margins.MarginError):
+        margins.margin_lines(["tt", "ss", "ff"], [row], {("power", "tt"): 3.0}, {}, {}, {})
+
+
+def test_rows_of_a_bench_that_stopped_share_its_words():
+    rows = [Row("spur", "loop.spur_dbc", maximum=-35, unit="dBc"), Row("phase", "loop.static_phase_ps", maximum=30),
+            Row("gain", "pfd.charge_gain_ua", minimum=50)]
+    texts = {"spur": "3 of 3 runs gave no value: at tt, the command of bench loop exited with 1: IndexError",
+             "gain": "71 uA (at least 50)"}
+    found = margins.unmeasured_rows(texts, rows)
+    assert set(found) == {"spur", "phase"} and found["phase"] == texts["spur"]

@@ -25,78 +25,84 @@ calibration picks the code at which the frequency stops following it.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/pesclk.toml` of `bash .ci/run` in
-a fresh clone on 2026-12-20, which took 42 minutes 25 seconds on the 8-core machine and
-ended SIGNOFF OPEN with every miss on signoff/pending. Rows marked schematic come from
-the blocks' SPICE netlists with 0.15 fF on every local net. Rows marked model come from
-the real-number model, fitted at the corner to short schematic runs of the blocks by
-the same bench. Nothing here is from the doubled-wire-load view, which is not built yet.
+The doubled-wire view signs. Every ring and replica net, and the core's vr, vb0, outp
+and outn, carries 0.3 fF of wire, while every other local net keeps 0.15 fF. Each
+figure below is the doubled-wire view, with the schematic view (single wire loads) in
+parentheses. The doubled-wire figures come from the `signoff run signoff/pesclk.toml`
+of `bash .ci/run` in a fresh clone on 2026-12-20, which took 47 minutes 9 seconds on
+the 8-core machine and ended SIGNOFF OPEN with every miss on signoff/pending. The
+schematic figures come from `make margins` on the same day. Its loop bench stopped on a
+fault of the bench, since mended, and doc/margins.rst takes the loop's schematic
+figures from a run of that bench alone. Rows marked model come from the real-number
+model, fitted at the corner to short runs of the blocks by the same bench.
+doc/margins.rst gives every row with its margin in both views, and the crossings.
 
 | row | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
-| band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.84 | 1.41 | 2.31 | schematic | osc |
-| band_high: highest band at the top of the control range | at least 4.7 GHz | 7.98 | 5.60 | 10.74 | schematic | osc |
-| band_overlap: least overlap of adjacent bands | at least 1 step | 8.7 | 5.1 | 13.7 | schematic | osc |
-| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 9.26 | 12.01 | 11.63 | model | model |
-| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.25 | 0.84 | 1.63 | model | model |
+| band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.62 (1.62) | 1.23 (1.23) | 2.02 (2.02) | doubled-wire view (schematic) | osc |
+| band_high: highest band at the top of the control range | at least 4.7 GHz | 7.74 (7.79) | 5.39 (5.42) | 10.5 (10.5) | doubled-wire view (schematic) | osc |
+| band_overlap: least overlap of adjacent bands | at least 1 step | 10.5 (10.2) | 6.61 (6.46) | 16.0 (15.5) | doubled-wire view (schematic) | osc |
+| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 11.2 (11.3) | 13.4 (12.2) | 13.9 (13.9) | model, fitted in each view | model |
+| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.17 (1.17) | 0.82 (0.81) | 1.50 (1.51) | model, fitted in each view | model |
 | jitter | at most 4 ps | not built | | | | |
-| pushing_step after trim, worst of three seeds | at most 1.0 GHz/V | 0.76 | 0.95 | 0.51 | schematic | push |
-| pushing_sine after trim, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.32 | 0.44 | 0.24 | schematic | push |
-| pushing untrimmed (code 0), printed beside it | | 3.76 | 5.23 | 2.98 | schematic | push |
-| pushing stretch | at most 0.4 GHz/V | missed (0.76) | missed (0.95) | missed (0.51) | schematic | push |
-| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -64.7 | -82.4 | -57.7 | schematic | loop |
-| ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 185 | 166 | 132 | model | model |
-| ramp_loss_of_lock | 0 | 0 | 0 | 0 | model | model |
-| cold_start, reset release to lock, worst of N = 14, 16, 18 | at most 250 us | 157.2 | 157.2 | 157.2 | model | model |
-| power, analog blocks in lock from the rail, injector off | at most 20 mW at tt | 3.12 | (2.27) | (4.21) | schematic | loop |
-| static_phase_error (stretch) | at most 30 ps | 5.6 | 5.8 | 7.9 | schematic | loop |
-| model_agreement, response to a 40 ps phase step | at most 20% | missed (24.0) | missed (57.3) | missed (50.7) | model against schematic | loop |
-| lock_typical and lock_corners, two-run form | locked | 1 | 1 | 1 | schematic | loop |
+| pushing_step, worse of a rising and a falling step, worst of three seeds | at most 1.0 GHz/V | 0.30 (0.30) | 0.55 (0.54) | 0.19 (0.19) | doubled-wire view (schematic) | push |
+| pushing_sine, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.16 (0.16) | 0.31 (0.30) | 0.14 (0.13) | doubled-wire view (schematic) | push |
+| pushing untrimmed (code 0), printed beside it | | 3.72 (3.73) | 5.63 (5.44) | 2.80 (2.81) | doubled-wire view (schematic) | push |
+| pushing stretch | at most 0.4 GHz/V | 0.30 | 0.55, missed | 0.19 | doubled-wire view (schematic) | push |
+| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -73.1 | -61.3 | -54.6 | doubled-wire view | loop |
+| ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 185 (184) | 161 (165) | 158 (158) | model, fitted in each view | model |
+| ramp_loss_of_lock | 0 | 0 (0) | 0 (0) | 0 (0) | model, fitted in each view | model |
+| cold_start, reset release to lock, worst of N = 14, 16, 18 | at most 250 us | 157.2 (157.2) | 157.2 (157.2) | 157.2 (157.2) | model, fitted in each view | model |
+| power, analog blocks in lock from the rail, injector off | at most 20 mW at tt | 3.08 | | | doubled-wire view | loop |
+| static_phase_error (stretch) | at most 30 ps | 2.8 | -4.8 | 9.8 | doubled-wire view | loop |
+| model_agreement, response to a 40 ps phase step | at most 20% | 45.9, missed | 70.2, missed | 80.4, missed | model against the doubled-wire view | loop |
+| lock_typical and lock_corners, two-run form | locked | 1 | 1 | 1 | doubled-wire view | loop |
 | logic_bench, failed checks of 50 cases | 0 | 0 | | | RTL and model | logic |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | not built | | | | |
 
-The logic's power is not in the power row yet, since the controller has not been
-through the flow. The project's own rows, at the same run:
+The loop rows show the doubled-wire view only; their schematic figures are in
+doc/margins.rst. The logic's power is not in the power row yet, since the controller
+has not been through the flow. The project's own rows, at the same runs:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| osc_tune_low, least fall to the lower mark | at least 15% | 24.4 | 16.3 | 34.0 | osc |
-| osc_tune_high, least rise to the upper mark | at least 15% | 21.0 | 15.3 | 23.3 | osc |
-| osc_band_step_min | at least 2% | 1.95 (missed) | 2.05 | 1.80 (missed) | osc |
-| osc_band_step_max | at most 5% | 4.65 | 5.20 (missed) | 3.89 | osc |
-| osc_vr_pole | at least 1 GHz | 1.88 | 1.14 | 3.06 | osc |
-| osc_ring_power, ring and tail | at most 2 mW at tt | 1.74 | | | osc |
-| push_tail_headroom, tail Vsd with the injector on | at least 0.15 V | 0.28 | 0.28 | 0.31 | push |
-| push_calibration, cal_fail flags (code picked) | 0 | 0 (10) | 0 (20) | 0 (5) | push |
+| osc_tune_low, least fall to the lower mark | at least 15% | 28.4 (28.3) | 20.2 (20.1) | 38.5 (38.5) | osc |
+| osc_tune_high, least rise to the upper mark | at least 15% | 24.6 (24.6) | 19.2 (19.2) | 26.5 (26.5) | osc |
+| osc_band_step_min | at least 2% | missed 1.93 (1.97) | 2.02 (2.06) | missed 1.77 (1.81) | osc |
+| osc_band_step_max | at most 5% | 4.59 (4.71) | missed 5.16 (5.27) | 3.87 (3.93) | osc |
+| osc_vr_pole | at least 1 GHz | 1.80 (1.77) | 1.07 (1.07) | 2.99 (3.00) | osc |
+| osc_ring_power, ring and tail | at most 2 mW at tt | 1.58 (1.58) | | | osc |
+| push_tail_headroom, tail Vsd with the injector on | at least 0.15 V | 0.29 (0.29) | 0.29 (0.29) | 0.32 (0.32) | push |
+| push_calibration, cal_fail flags | 0 | 0 (0) | 0 (0) | 0 (0) | push |
 | pfd_dead_zone, on pumped charge | at most 1 ps | 0.000 | 0.000 | 0.000 | pfd |
-| pfd_charge_gain | 50 to 100 uA | 71.4 | 68.2 | 80.7 | pfd |
-| pfd_reset_pulse | 20 to 80 ps | 123 (missed) | 175 (missed) | 90 (missed) | pfd |
-| pump_current_up and _down at vmid | 50 to 100 uA | 71.2, 71.3 | 67.8, 67.9 | 80.8, 81.2 | pump |
-| pump_code_ratio, code 7 over code 0 | 2.5 to 3.0 | 2.73 | 2.71 | 2.74 | pump |
-| pump_match, worst of nominal and three seeds | at most 5% | 11.9 (missed) | 11.7 (missed) | 13.7 (missed) | pump |
-| pump_compliance_low | at most 0.15 V | 0.167 (missed) | 0.213 (missed) | 0.138 | pump |
-| pump_compliance_high, headroom below the rail | at most 0.15 V | 0.117 | 0.138 | 0.105 | pump |
-| pump_preset, error from vdd/2 | at most 5 mV | 2.5 | 4.4 | 1.4 | pump |
-| pump_hold_droop over 25 us | at most 1 mV | 0.001 | 0.021 | 0.007 | pump |
-| pump_hold_rail_step, vctrl move on a 10 mV rail step under hold | at most 0.2 mV | 0.0003 | 0.0018 | 0.0004 | pump |
-| divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 | 0 | 0 | divider |
-| divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.94 | 2.75 | 1.42 | divider |
+| pfd_charge_gain | 50 to 100 uA | 72.5 | 71.0 | 80.6 | pfd |
+| pfd_reset_pulse, with the pump, bias and filter as its loads | 20 to 80 ps | 45.6 | 61.1 | 36.1 | pfd |
+| pump_current_up and _down at vmid | 50 to 100 uA | 73.0, 73.0 | 70.9, 70.7 | 82.4, 81.8 | pump |
+| pump_code_ratio, code 7 over code 0 | 2.5 to 3.0 | 2.75 | 2.71 | 2.75 | pump |
+| pump_match, worst of nominal and three seeds | at most 5% | 3.54 | 3.58 | 4.75 | pump |
+| pump_compliance_low | at most 0.15 V | 0.107 | 0.133 | 0.096 | pump |
+| pump_compliance_high, headroom below the rail | at most 0.15 V | 0.108 | 0.125 | 0.099 | pump |
+| pump_preset, error from vdd/2 | at most 5 mV | 2.6 | 4.5 | 1.5 | pump |
+| pump_hold_droop over 25 us | at most 1 mV | 0.002 | 0.027 | 0.005 | pump |
+| pump_hold_rail_step, vctrl move on a 10 mV rail step under hold | at most 0.2 mV | 0.0006 | 0.0015 | 0.0007 | pump |
+| divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 (0) | 0 (0) | 0 (0) | divider |
+| divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.95 (1.94) | 2.76 (2.75) | 1.43 (1.42) | divider |
 | outbuf_duty, deviation from 50% | at most 5% | 0.41 | 0.95 | 0.17 | outbuf |
 
-The pump rows moved because the pump's merged devices now draw their
-mismatch per fin (doc/failures.rst, Charge pump). Other figures of the same run: 1 +
-gds0/gm0 of the tail 1.044, 1.062 and 1.031 (worst seed, schematic), and the band, trim
-and pump codes that the controller picks in the model at N = 16: band 18, trim 11, code
-0 at tt, band 29, trim 22, code 2 at ss, and band 0, trim 5, code 0 at ff. Tuning curves
-of every band at the three corners are in doc/tuning.png.
+The pfd, pump and outbuf benches hold no ring or replica net, so one figure serves both
+views. Other figures of the same CI run: the code step of the replica is 0.51, 0.40 and
+0.61 GHz/V a code at tt, ss and ff (push bench, worst seed), and the band, trim and
+pump codes that the controller picks in the model at N = 16 are band 19, trim 9, code 0
+at tt, band 29, trim 16, code 1 at ss, and band 1, trim 5, code 0 at ff. Tuning curves
+of every band at the three corners, in the doubled-wire view, are in doc/tuning.png.
 
-Standby in the model, from the same run: relock from the kept codes takes 8.2 us at
-every corner, also after a move across the whole temperature range in standby, since
-the kept band still reaches N times 250 MHz. The fallback band search is shown on a
-parameter set whose ring moves 1.55 times per 60 C, where the kept band can no longer
-lock: the controller times out after 20 us, searches again and locks 41.0 us after the
-exit (model bench, and the logic bench's standby_fallback case at tt, ss and ff).
+Standby in the model: relock from the kept codes takes 8.2 us at every corner, also
+after a move across the whole temperature range in standby, since the kept band still
+reaches N times 250 MHz. The fallback band search is shown on a parameter set whose
+ring moves 1.55 times per 60 C, where the kept band can no longer lock: the controller
+times out after 20 us, searches again and locks 41.0 us after the exit (model bench of
+the same CI run, and the logic bench's standby_fallback case at tt, ss and ff).
 
 ## Controller
 
@@ -178,28 +184,31 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 
 | bench | blocks | what it measures | wall time (tt, ss, ff) |
 |---|---|---|---|
-| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 4:22, 4:17, 4:40 |
-| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, 1 + gds0/gm0 of the tail | 10:54, 10:23, 10:04 |
-| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 4:22, 5:23, 5:24 |
-| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 2:41, 2:35, 2:22 |
-| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency against the ring at band 31 and the top of vctrl | 10:48, 10:19, 9:38 |
-| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0:24, 0:34, 0:37 |
-| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 8:14, 8:30, 9:32 |
-| loop | all nine | the same fits and the controller's codes in the model, settling, the whole transistor loop started in lock, and the model's response against it | 25:33, 25:12, 28:33 |
-| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 1:20, once |
+| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 4:55, 4:47, 5:25 |
+| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 15:28, 14:37, 15:36 |
+| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 4:35, 5:26, 6:45 |
+| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 4:02, 4:00, 2:42 |
+| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency against the ring at band 31 and the top of vctrl | 11:28, 11:02, 9:54 |
+| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0:33, 0:41, 0:28 |
+| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 8:47, 9:13, 10:56 |
+| loop | all nine | the same fits and the controller's codes in the model, settling, the whole transistor loop started in lock, and the model's response against it | 29:44, 29:42, 22:21 |
+| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 1:26, once |
 
 The wall times come from the CI run above, with signoff's eight jobs side by side and
 each bench running at most two ngspice processes, each on one thread. The whole `bash
-.ci/run` took 42 minutes 25 seconds, faults included. The pump and push benches loop
-over three fixed mismatch seeds (15 mV sigma of threshold on each fin, 15 mV/sqrt(n) on
-an n-fin device) inside one run.
+.ci/run` took 47 minutes 9 seconds, faults included, over the 45 minutes that the
+project aims for. Crossing runs and a rerun of the loop bench at nice 19 were started
+beside it and took idle cores only, and the push bench now waits out the injector's
+rail (15 minutes a corner against 10 before). The pump and push benches loop over three
+fixed mismatch seeds (15 mV sigma of threshold on one fin, 15 mV/sqrt(n) on a device of
+n fins in all) inside one run.
 
 The faults of signoff/pesclk.toml, each a patch applied to a copy: the pump's output
-mirror at four times its size (caught by loop_bandwidth in the model bench: 46, 32 and
-63 MHz at tt, ss and ff), the clkn driver's pull-up at the divider driver's size (caught
-by outbuf_duty: 11.4, 19.0 and 7.7%), and the calibration's decision sign inverted
-(caught by logic_bench: 62 failed checks). These figures are from the fault runs of the
-same CI run. The phase detector without its reset delay is not caught and stands on
+mirror at four times its size (caught by loop_bandwidth in the model bench: 44.9 to
+77.9 MHz), the clkn driver's pull-up at the divider driver's size (caught by
+outbuf_duty: 7.7 to 19.0%), and the calibration's decision sign inverted (caught by
+logic_bench: 62 failed checks). These figures are from the fault runs of the same CI
+run. The phase detector without its reset delay is not caught and stands on
 signoff/pending.
 
 ## Closed loop
@@ -231,9 +240,11 @@ on the behavioural oscillator, then the whole transistor loop.
 
 ## Not done yet
 
-The jitter estimate and its noise budget, the OpenROAD flow of the controller, the
-doubled-wire-load view and the corner crossings are not built. The model's agreement
-with the transistors misses at every corner (24, 57 and 51% against 20% in the CI run).
+The jitter estimate and its noise budget and the OpenROAD flow of the controller are
+not built. The model's agreement with the transistors misses at every corner (45.9, 70.2
+and 80.4% against 20% in the CI run). At the crossings the pump misses its match and
+low compliance when slow and cold, and its current when fast and hot at low supply or
+with the passives low (doc/margins.rst).
 signoff/pending lists every row, part and fault that is not met or not built, with its
 reason, and CI prints it. doc/design_review.rst keeps the review findings with the run
 that covers each, and doc/failures.rst the design failures met so far.
