@@ -163,6 +163,25 @@ Divider and output buffer
   that fell there would see no fb edges, and the detector would then pump vctrl up
   again. That recovery has not been simulated.
 
+Crossings
+---------
+
+The blocks' shortest benches ran at the four crossings (make crossings, doc/margins.rst).
+What failed there, and is not mended yet:
+
+- The pump's currents follow 1/R of the bias resistor, so with the passives 20% low they
+  reach 103 uA at code 4 against 100, and 108 uA at ff, 0.665 V and 110 C. The same
+  current sets pfd_charge_gain to 102 uA with the passives low. A bias resistor of
+  lower spread, or a code table that the controller trims, would hold the current.
+- With the passives low at ss the pump's match is 15.6%, its low compliance 0.194 V and
+  its preset 6.0 mV, as at ss and -20 C (21.4%, 0.192 V), where the replica loop runs
+  out of drain voltage at the bottom of the range.
+- At ss and -20 C band 0 at vctrl 0.15 V runs near 1 GHz, and the osc bench's 1.5 ns
+  window holds under two of its cycles, so the bench stops. The window is too short for
+  that case; the ring still runs.
+- Two runs first ran out of signoff's 30 minutes because they were started at low
+  priority beside the CI run. They were run again alone.
+
 Closed loop
 -----------
 
@@ -208,6 +227,10 @@ Closed loop
   the rails' rise (a dip of about 2 mV) against the pump's 0.05 mV for 63 ps of phase
   error. The held run now goes on past the first live edges, and its vctrl is taken off
   before the sign is read.
+- The first version of that change kept vctrl only at the two edges it judged, and the
+  drift figure that reads vctrl 20 edges back stopped the bench. This happened in the
+  schematic run of make margins, so its loop rows have no schematic figure in
+  doc/margins.rst. Mended before the CI run.
 - The KLU solver stopped on a too-small step during the rails' rise in every ring run of
   the model fit once the replica's cells sat on source resistors. A 1 TOhm shunt from
   every node to ground (rshunt, under 1 pA a node) lets KLU through, as on the divider

@@ -32,8 +32,8 @@ parentheses. The doubled-wire figures come from the `signoff run signoff/pesclk.
 of `bash .ci/run` in a fresh clone on 2026-12-20, which took 47 minutes 9 seconds on
 the 8-core machine and ended SIGNOFF OPEN with every miss on signoff/pending. The
 schematic figures come from `make margins` on the same day. Its loop bench stopped on a
-fault of the bench, since mended, and doc/margins.rst takes the loop's schematic
-figures from a run of that bench alone. Rows marked model come from the real-number
+fault of the bench that was mended before the CI run, so the loop rows have no
+schematic figure this time (doc/failures.rst, Closed loop). Rows marked model come from the real-number
 model, fitted at the corner to short runs of the blocks by the same bench.
 doc/margins.rst gives every row with its margin in both views, and the crossings.
 
@@ -61,8 +61,7 @@ doc/margins.rst gives every row with its margin in both views, and the crossings
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
 | flow rows | | not built | | | | |
 
-The loop rows show the doubled-wire view only; their schematic figures are in
-doc/margins.rst. The logic's power is not in the power row yet, since the controller
+The loop rows show the doubled-wire view only. The logic's power is not in the power row yet, since the controller
 has not been through the flow. The project's own rows, at the same runs:
 
 | row | limit | tt | ss | ff | bench |
@@ -197,9 +196,9 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 The wall times come from the CI run above, with signoff's eight jobs side by side and
 each bench running at most two ngspice processes, each on one thread. The whole `bash
 .ci/run` took 47 minutes 9 seconds, faults included, over the 45 minutes that the
-project aims for. Crossing runs and a rerun of the loop bench at nice 19 were started
-beside it and took idle cores only, and the push bench now waits out the injector's
-rail (15 minutes a corner against 10 before). The pump and push benches loop over three
+project aims for. Crossing runs and a rerun of the loop bench ran beside it at nice 19,
+so this is not the time of an idle machine, and the push bench now waits out the
+injector's rail (15 minutes a corner against 10 before). The pump and push benches loop over three
 fixed mismatch seeds (15 mV sigma of threshold on one fin, 15 mV/sqrt(n) on a device of
 n fins in all) inside one run.
 
