@@ -169,16 +169,20 @@ Crossings
 The blocks' shortest benches ran at the four crossings (make crossings, doc/margins.rst).
 What failed there, and is not mended yet:
 
-- The pump's currents follow 1/R of the bias resistor, so with the passives 20% low they
-  reach 103 uA at code 4 against 100, and 108 uA at ff, 0.665 V and 110 C. The same
-  current sets pfd_charge_gain to 102 uA with the passives low. A bias resistor of
-  lower spread, or a code table that the controller trims, would hold the current.
+- The pump's currents follow 1/R of the bias resistor, so with the passives 20% low at
+  ss they reach 103 uA at code 4 against 100, 108 uA at ff, 0.665 V and 110 C, and with
+  the passives 20% high at ff they fall to 48.7 uA against 50 (match 6.7%). The same
+  current sets pfd_charge_gain to 102, 106 and 48 uA there. A bias resistor of lower
+  spread, or a code table that the controller trims, would hold the current.
+- With the passives low at ss the ring tunes only 13.7% and 13.3% to the marks against
+  15%. The cause is not traced yet.
 - With the passives low at ss the pump's match is 15.6%, its low compliance 0.194 V and
   its preset 6.0 mV, as at ss and -20 C (21.4%, 0.192 V), where the replica loop runs
   out of drain voltage at the bottom of the range.
-- At ss and -20 C band 0 at vctrl 0.15 V runs near 1 GHz, and the osc bench's 1.5 ns
-  window holds under two of its cycles, so the bench stops. The window is too short for
-  that case; the ring still runs.
+- At ss and -20 C band 0 at vctrl 0.15 V runs near 1 GHz, and with the passives high at
+  ff band 0 at the lower mark runs with vr at 0.26 V. The osc bench's 1.5 ns windows hold
+  under two of their cycles, so the bench stops in both cases. The windows are too short
+  for them; the ring still runs.
 - Two runs first ran out of signoff's 30 minutes because they were started at low
   priority beside the CI run. They were run again alone.
 
