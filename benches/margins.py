@@ -198,6 +198,18 @@ def read_values(path, rows):
     return values
 
 
+def printed_views(logs):
+    """Views named by the wire_rr_ff lines of the given bench logs."""
+    views = set()
+    for log in sorted(logs):
+        for match in re.finditer(r"^\s*wire_rr_ff\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M):
+            try:
+                views.add(spice.view_name(float(match.group(1)) * 1e-15))
+            except spice.SimulationError as error:
+                raise MarginError(f"{log}: {error}") from error
+    return views
+
+
 def run_facts(folder):
     """Date, verdict and printed wire-load view of a signoff run folder."""
     folder = Path(folder)
@@ -213,13 +225,7 @@ def run_facts(folder):
         verdict = json.loads(report.read_text())["verdict"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise MarginError(f"{report} gives no verdict: {error}") from error
-    views = set()
-    for log in sorted(folder.glob("spec/*/*/command.log")):
-        for match in re.finditer(r"^\s*wire_rr_ff\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M):
-            try:
-                views.add(spice.view_name(float(match.group(1)) * 1e-15))
-            except spice.SimulationError as error:
-                raise MarginError(f"{log}: {error}") from error
+    views = printed_views(folder.glob("spec/*/*/command.log"))
     return {"folder": folder, "date": file_date(values), "verdict": verdict, "views": views}
 
 
@@ -234,13 +240,7 @@ def rerun_facts(bench, folder, rows):
         raise MarginError(f"{values} holds rows of other benches than {bench}: {', '.join(strays)}")
     if not figures:
         raise MarginError(f"{values} holds no figure of bench {bench}")
-    views = set()
-    for log in sorted(folder.glob(f"spec/{bench}/*/command.log")):
-        for match in re.finditer(r"^\s*wire_rr_ff\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M):
-            try:
-                views.add(spice.view_name(float(match.group(1)) * 1e-15))
-            except spice.SimulationError as error:
-                raise MarginError(f"{log}: {error}") from error
+    views = printed_views(folder.glob(f"spec/{bench}/*/command.log"))
     return {"bench": bench, "folder": folder, "date": file_date(values), "views": views, "figures": figures}
 
 
