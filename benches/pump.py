@@ -78,7 +78,7 @@ def with_mismatch(netlist, cell, seed, sigma):
             last = index
             while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
                 last += 1
-            fins = device_fins(lines[index:last + 1])
+            fins = spice.device_fins(lines[index:last + 1])
             code, mark, comment = lines[last].partition("$")
             offset = rng.normal(0.0, sigma / np.sqrt(fins))
             lines[last] = f"{code.rstrip()} delvtrand={offset:.6g}" + (f" {mark}{comment}" if mark else "")
@@ -86,15 +86,6 @@ def with_mismatch(netlist, cell, seed, sigma):
     if devices == 0:
         raise ValueError(f"no devices of {cell} found in the netlist")
     return "\n".join(lines) + "\n"
-
-
-def device_fins(lines):
-    """The nfin of one device from its physical lines; a device without a whole positive count is refused."""
-    words = " ".join(line.partition("$")[0].lstrip("+") for line in lines).split()
-    counts = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
-    if len(counts) != 1 or not counts[0].isdigit() or int(counts[0]) < 1:
-        raise ValueError(f"device {words[0] if words else '?'} has no single whole nfin")
-    return int(counts[0])
 
 
 def block_netlist(corner):

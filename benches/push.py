@@ -137,18 +137,6 @@ def block_text(corner):
     return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
 
 
-def device_fins(code):
-    """nfin times m of one device line; a device without a single whole nfin is refused."""
-    words = code.split()
-    fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
-    copies = [word.split("=", 1)[1] for word in words if word.lower().startswith("m=")]
-    if len(fins) != 1 or not fins[0].isdigit() or int(fins[0]) < 1:
-        raise ValueError(f"device {words[0] if words else '?'} has no single whole nfin")
-    if len(copies) > 1 or (copies and (not copies[0].isdigit() or int(copies[0]) < 1)):
-        raise ValueError(f"device {words[0]} has a bad m")
-    return int(fins[0]) * (int(copies[0]) if copies else 1)
-
-
 def with_mismatch(text, seed, sigma=SIGMA, blocks=MISMATCHED):
     """Block netlist with a delvtrand drawn for every device of the named blocks, in netlist order.
 
@@ -168,7 +156,7 @@ def with_mismatch(text, seed, sigma=SIGMA, blocks=MISMATCHED):
             code = line.split("$")[0].rstrip()
             if "delvtrand" in code.lower():
                 raise ValueError(f"device already carries a delvtrand: {line}")
-            line = f"{code} delvtrand={rng.normal(0.0, sigma / math.sqrt(device_fins(code))):.6g}"
+            line = f"{code} delvtrand={rng.normal(0.0, sigma / math.sqrt(spice.device_fins(code))):.6g}"
             count += 1
         out.append(line)
     if count == 0:

@@ -77,6 +77,23 @@ def deck_view(deck_text):
 VIEW_TITLE = {"doubled": "doubled-wire view", "schematic": "schematic"}
 
 
+def device_fins(lines):
+    """Fins of one device in all (nfin times m) from its physical lines.
+
+    A device without a single whole positive nfin, or with a bad m, is refused.
+    """
+    if isinstance(lines, str):
+        lines = lines.splitlines()
+    words = " ".join(line.partition("$")[0].lstrip("+") for line in lines).split()
+    fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+    copies = [word.split("=", 1)[1] for word in words if word.lower().startswith("m=")]
+    if len(fins) != 1 or not fins[0].isdigit() or int(fins[0]) < 1:
+        raise ValueError(f"device {words[0] if words else '?'} has no single whole nfin")
+    if len(copies) > 1 or (copies and (not copies[0].isdigit() or int(copies[0]) < 1)):
+        raise ValueError(f"device {words[0]} has a bad m")
+    return int(fins[0]) * (int(copies[0]) if copies else 1)
+
+
 def corner_from_env():
     """Corner settings as signoff passes them, with tt as the default while designing."""
     return {

@@ -202,7 +202,7 @@ def test_with_mismatch_scales_with_the_fins_of_a_device():
     ("Nx a b c d nmos_lvt l=20n m=3 nfin=5", 15),
 ])
 def test_device_fins_counts_fins_and_copies(line, fins):
-    assert push.device_fins(line) == fins
+    assert push.spice.device_fins(line) == fins
 
 
 @pytest.mark.parametrize("line", [
@@ -214,7 +214,7 @@ def test_device_fins_counts_fins_and_copies(line, fins):
 ])
 def test_device_fins_refuses_a_garbled_device(line):
     with pytest.raises(ValueError):
-        push.device_fins(line)
+        push.spice.device_fins(line)
 
 
 def test_with_mismatch_refuses_a_netlist_without_the_blocks():
