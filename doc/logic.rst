@@ -356,13 +356,21 @@ reference clock (gray_sync1 and gray_sync2) bring the Gray value across. We conv
 binary and take its difference from the value of the cycle before, modulo 256. The
 windows of the band search, calibration and lock detector add up these differences.
 
-The divider at 8 runs fb at up to about 700 MHz, under three edges a reference cycle,
-far inside the 255 that an 8-bit difference holds. One bit of the Gray value
+The divider at 8 runs fb at up to 1.31 GHz (band 31 at the top of the control range at
+ff, 10.5 GHz in the osc bench), under six edges a reference cycle, far inside the 255
+that an 8-bit difference holds. One bit of the Gray value
 changes at each edge, so a value caught while changing is off by one count at most. That
 count is not lost, because the next difference takes it back. Back-to-back windows
 therefore add up to the true count within one, and the lock detector's tolerance of one
 count covers the crossing. The synchroniser flip-flops are the only paths out of the fb
 domain, and their names are kept for the timing constraints of the flow.
+
+The flow (flow/run.sh) times fb at that fastest rate, 762 ps, and the reference at
+4000 ps. Each Gray bit is held to one fb period on its way to gray_sync1 by a maximum
+delay that leaves out the clock latency, so a skew between the bits can never show two
+of them changing in one sample. Hold from fb to the reference clock is false, and so is
+every path from the reference clock into the counter, whose reset is released through
+its own synchroniser.
 
 Simulation
 ----------

@@ -1,0 +1,168 @@
+from pathlib import Path
+
+import pytest
+
+from pesclk import flow
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# SLACK
+
+def test_slack_known_answer_in_ns():
+    setup, hold = flow.slacks_ns(case("slow_slack.rpt"))
+    assert setup == pytest.approx(0.230048, rel=1e-6)
+    assert hold == pytest.approx(0.042338, rel=1e-6)
+
+
+def test_slack_takes_its_unit():
+    text = case("slow_slack.rpt").replace("9.999999960041972e-13", "1e-09")
+    assert flow.slacks_ns(text) == pytest.approx((230.048, 42.338))
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_worst_slack_of_both_corners(order):
+    slacks = {corner: flow.slacks_ns(case(f"{corner}_slack.rpt")) for corner in order}
+    assert flow.worst(setup for setup, _ in slacks.values()) == pytest.approx(0.230048)
+    assert flow.worst(hold for _, hold in slacks.values()) == pytest.approx(-0.00325)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "worst slack max 1.0\nworst slack min 1.0\n",
+        "time_unit_s 1e-12\nworst slack max 1.0\n",
+        "time_unit_s 1e-12\nworst slack min 1.0\n",
+        "time_unit_s 1e-12\nworst slack max INF\nworst slack min 1.0\n",
+        "time_unit_s 1e-12\nworst slack max 1.0\nworst slack max 2.0\nworst slack min 1.0\n",
+        "time_unit_s 1e-12\nworst slack max 1.0.0\nworst slack min 1.0\n",
+        "time_unit_s\nworst slack max 1.0\nworst slack min 1.0\n",
+        "time_unit_s 0\nworst slack max 1.0\nworst slack min 1.0\n",
+    ],
+)
+def test_slack_garbled(text):
+    with pytest.raises(flow.FlowError):
+        flow.slacks_ns(text)
+
+
+def test_worst_of_nothing():
+    with pytest.raises(flow.FlowError):
+        flow.worst([])
+
+
+# VIOLATIONS
+
+def test_route_violations_last_count():
+    assert flow.route_violations(case("route.log"), case("route_drc.rpt")) == 2
+
+
+def test_route_violations_clean_with_empty_report():
+    log = case("route.log").replace("= 2.", "= 0.")
+    assert flow.route_violations(log, "") == 0
+
+
+@pytest.mark.parametrize(
+    "log, report",
+    [
+        ("", ""),
+        ("Total wire length = 5000 um.\n", ""),
+        ("[INFO DRT-0199]   Number of violations = many.\n", ""),
+        ("[INFO DRT-0199]   Number of violations = 3.\n", None),
+    ],
+)
+def test_route_violations_garbled(log, report):
+    report = case("route_drc.rpt") if report is None else report
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(log, report)
+
+
+def test_electrical_and_antenna_counts():
+    assert flow.electrical(case("checks.rpt")) == {
+        "max_slew_violations": 2, "max_capacitance_violations": 0, "max_fanout_violations": 5}
+    assert flow.antenna(case("antenna.rpt")) == 1
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "max_slew_violations 0\nmax_capacitance_violations 0\n",
+        "max_slew_violations 0\nmax_capacitance_violations 0\nmax_fanout_violations -1\n",
+        "max_slew_violations 0\nmax_capacitance_violations 0\nmax_fanout_violations 1.5\n",
+        "max_slew_violations 0\nmax_capacitance_violations 0 1\nmax_fanout_violations 0\n",
+    ],
+)
+def test_electrical_garbled(text):
+    with pytest.raises(flow.FlowError):
+        flow.electrical(text)
+
+
+# DERATE, AREA AND POWER
+
+def test_derate_read_back():
+    assert flow.derate_pct(case("applied.sdc")) == pytest.approx(5.0)
+
+
+def test_derate_reports_the_weaker_side():
+    text = case("applied.sdc").replace("-late 1.0500", "-late 1.0200")
+    assert flow.derate_pct(text) == pytest.approx(2.0)
+    text = case("applied.sdc").replace("-early 0.9500", "-early 0.9700")
+    assert flow.derate_pct(text) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("drop", ["set_timing_derate -early 0.9500\n", "set_timing_derate -late 1.0500\n"])
+def test_derate_missing(drop):
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct(case("applied.sdc").replace(drop, ""))
+
+
+def test_area_known_answer():
+    sizes = flow.area(case("area.rpt"))
+    assert sizes["standard_cells"] == 2310
+    assert sizes["core_area_um2"] == pytest.approx(664.848)
+
+
+def test_area_core_larger_than_die():
+    with pytest.raises(flow.FlowError):
+        flow.area(case("area.rpt").replace("die_area_um2 900.840196", "die_area_um2 600"))
+
+
+def test_power_known_answer_in_mw():
+    assert flow.power_mw(case("power.rpt")) == pytest.approx(0.175)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("Power (Watts)", "Power (mW)"),
+        ("1.75e-04 100.0%", "n/a 100.0%"),
+        ("Total                  1.16e-04", "Sum                    1.16e-04"),
+    ],
+)
+def test_power_garbled(old, new):
+    with pytest.raises(flow.FlowError):
+        flow.power_mw(case("power.rpt").replace(old, new))
+
+
+# RUN FOLDERS
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.logic_power_mw(tmp_path)
+
+
+def test_empty_report_fails(tmp_path):
+    (tmp_path / "empty.rpt").write_text("\n")
+    with pytest.raises(flow.FlowError):
+        flow.read(tmp_path / "empty.rpt")
+
+
+def test_logic_power_from_run_folder(tmp_path):
+    flow.analysis(tmp_path).mkdir()
+    (flow.analysis(tmp_path) / "typical_power.rpt").write_text(case("power.rpt"))
+    assert flow.logic_power_mw(tmp_path) == pytest.approx(0.175)
