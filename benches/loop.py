@@ -3,6 +3,7 @@
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import flow, measure, spice  # noqa: E402
 from pesclk.modelfiles import load  # noqa: E402
 
 FREF = 250e6
@@ -64,6 +65,8 @@ SETTLE_CELLS = ["pfd", "cp", "lf", "bias"]
 ALL_CELLS = ["pfd", "cp", "lf", "ring", "replica", "inject", "divider", "bias", "outbuf"]
 CORE = ROOT / "spice" / "pesclk_core.sp"
 LOADS = ["BUFx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+RING_WORKERS = 2
+LOGIC_POWER_CORNERS = ("tt",)  # the power row's corner
 
 
 # MEASUREMENTS
@@ -189,6 +192,25 @@ def step_error_pct(transistor, model, settled):
     return float(100 * np.max(np.abs(response - predicted)) / abs(step))
 
 
+def tuning_errors(fit, params, temperature, band, trim, points, lock):
+    """Fitted table against the ring runs: frequency error at the lock point and gain error, in percent.
+
+    points holds the ring runs as vctrl: Hz, the lock point among them; the gain is the
+    secant from the lowest to the highest run.
+    """
+    if len(points) < 3 or lock not in points:
+        raise ValueError("the ring runs need both ends of the gain span and the lock point")
+    low, high = min(points), max(points)
+    if not low < lock < high:
+        raise ValueError(f"lock point {lock} lies outside the gain span {low}..{high}")
+    if any(not points[v] > 0 for v in points):
+        raise ValueError("a ring run has no positive frequency")
+    table = {v: fit.table_frequency(params, temperature, band, v, trim)[0] for v in (low, lock, high)}
+    frequency_error = table[lock] / points[lock] - 1
+    gain_error = (table[high] - table[low]) / (points[high] - points[low]) - 1
+    return 100 * frequency_error, 100 * gain_error
+
+
 def release_time(fb_edges, lag, fref):
     """First reference edge of the whole-loop run: lag after the first of the last two fb edges.
 
@@ -250,12 +272,13 @@ def oscillator_at(corner, folder, band, trim):
     """Gain of the ring at one band and trim code, and the line through its lock point.
 
     The settling run and the whole loop read band, f_vmid and f0 in Hz, kvco in
-    Hz/V and vlock in V.
+    Hz/V and vlock in V. points holds every ring run as vctrl: Hz.
     """
     vmid = corner["vdd"] / 2
-    at_vmid = ring_frequency(corner, folder, band, trim, vmid)
-    low = ring_frequency(corner, folder, band, trim, vmid - KVCO_SPAN)
-    high = ring_frequency(corner, folder, band, trim, vmid + KVCO_SPAN)
+    controls = (vmid, vmid - KVCO_SPAN, vmid + KVCO_SPAN)
+    with ThreadPoolExecutor(max_workers=RING_WORKERS) as pool:
+        jobs = [pool.submit(ring_frequency, corner, folder, band, trim, vtune) for vtune in controls]
+        at_vmid, low, high = (job.result() for job in jobs)
     kvco = (high - low) / (2 * KVCO_SPAN)
     if not kvco > 0:
         raise ValueError(f"ring gain {kvco} Hz/V is not positive")
@@ -267,6 +290,7 @@ def oscillator_at(corner, folder, band, trim):
         "kvco": kvco,
         "vlock": lock,
         "f0": at_lock + kvco * (vmid - lock),
+        "points": {controls[1]: low, lock: at_lock, vmid: at_vmid, controls[2]: high},
     }
 
 
@@ -344,6 +368,24 @@ def main():
     print(f"wire_rr_ff = {corner['cwire_rr'] * 1e15:.3g}")
     folder = Path(corner["dir"] or ROOT / "build" / "loop" / corner["name"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+
+    # The controller's flow runs beside the loop, where the power row is judged.
+    logic_run = flow.start(folder / "flow") if corner["name"] in LOGIC_POWER_CORNERS else None
+    try:
+        whole(corner, folder, logic_run)
+    finally:
+        if logic_run is not None:
+            flow.stop(logic_run)
+
+
+def logic_power(folder, logic_run):
+    code = logic_run.wait()
+    if code != 0:
+        raise RuntimeError(f"the controller's flow exited {code}, see {folder / 'flow' / 'bench.log'}")
+    return flow.logic_power_mw(folder / "flow") * 1e-3
+
+
+def whole(corner, folder, logic_run):
     level = corner["vdd"] / 2
     log(f"corner {corner['name']}, form {FORM}: settling on the behavioural oscillator, then the whole loop")
     started = time.time()
@@ -362,6 +404,26 @@ def main():
     log(
         f"ring runs at band {oscillator['band']}, trim {trim}: f(vmid) {oscillator['f_vmid'] / 1e9:.4f} GHz, "
         f"Kvco {oscillator['kvco'] / 1e9:.3f} GHz/V, lock near {oscillator['vlock']:.4f} V"
+    )
+
+    # lock curve of the model
+    # The fitted table carries the trim code as a frequency ratio read at vmid and
+    # interpolates between its bands, so at the loop's band and trim it can run a few
+    # tenths of a percent off at the lock point, 10 to 35 ps of drift a reference cycle
+    # against the 40 ps step. The model of the comparison takes the ring runs above as
+    # its curve there, and the table's own error is printed beside it.
+    tuning_error, gain_error = tuning_errors(fit, params, params["temp"][0], oscillator["band"], trim,
+                                            oscillator["points"], oscillator["vlock"])
+    lock_params = fit.with_lock_curve(params, oscillator["band"], trim, oscillator["points"])
+    lock_path = params_path.with_name(f"{params_path.stem}_lock.params")
+    lock_path.write_text(fit.format_params(lock_params, corner["name"], (
+        f"# generated by benches/loop.py from {params_path.name} and the ring runs at band "
+        f"{oscillator['band']}, trim {trim}")))
+    log(
+        f"fitted table at band {oscillator['band']}, trim {trim}: {tuning_error:+.3f}% off the ring run at "
+        f"the lock point, gain {gain_error:+.1f}% off over vmid +-{KVCO_SPAN * 1e3:.0f} mV; "
+        "the model's ring takes the ring runs as its curve there: "
+        + ", ".join(f"{v:.4f} V x{r:.5f}" for v, r in zip(lock_params["lock_v"], lock_params["lock_ratio"]))
     )
 
     # settling run
@@ -435,16 +497,27 @@ def main():
     first_ref = all_ref[all_ref > tref - 0.25 / FREF][0]
     edge = all_fb[all_fb < first_ref][-1]
     begin = edge - 1 / FREF
-    model_offsets = run.step_response(
-        params_path, folder / "agreement", band=oscillator["band"], icp=code, trim=trim, ndiv=NDIV,
+    start = dict(
+        band=oscillator["band"], icp=code, trim=trim, ndiv=NDIV,
         vctrl=float(np.interp(begin, t, second["vctrl"])), nz=float(np.interp(begin, t, second["nz"])),
         lead_s=float(first_ref - edge), cycles=offsets.size + 1,
     )
-    model_offsets = model_offsets[:offsets.size]
-    agreement = step_error_pct(offsets, model_offsets, SETTLED_EDGES)
+    analog = run.build_analog(folder / "agreement" / "build")
     log(
-        "model against transistors, offsets in ps: "
+        f"model start: vctrl {start['vctrl']:.5f} V, nz {start['nz']:.5f} V at {begin * 1e9:.3f} ns, "
+        f"lead {start['lead_s'] * 1e12:.2f} ps, from the whole loop"
+    )
+    model_offsets = run.step_response(lock_path, folder / "agreement", binary=analog, **start)[:offsets.size]
+    agreement = step_error_pct(offsets, model_offsets, SETTLED_EDGES)
+    table_offsets = run.step_response(params_path, folder / "agreement_table", binary=analog, **start)[:offsets.size]
+    table_agreement = step_error_pct(offsets, table_offsets, SETTLED_EDGES)
+    log(
+        "model with the lock curve against transistors, offsets in ps: "
         + ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(offsets, model_offsets))
+    )
+    log(
+        f"fitted table alone, for the record ({table_agreement:.2f}%): "
+        + ", ".join(f"{b * 1e12:.1f}" for b in table_offsets)
     )
 
     window = (ref[-LAST - 1], ref[-1])
@@ -458,14 +531,27 @@ def main():
         f"CPU {free_cost:.1f} s (held) and {whole_cost:.1f} s (locked) per reference cycle "
         f"of the whole loop, {time.time() - started:.0f} s in all"
     )
+    logic = None
+    if logic_run is not None:
+        logic = logic_power(folder, logic_run)
+        log(
+            f"power at {corner['name']}: analog blocks {power * 1e3:.3f} mW from the whole loop's rail in lock, "
+            f"controller {logic * 1e3:.3f} mW from the flow's report at typical Liberty"
+        )
     (folder / "loop.log").write_text("\n".join(LOG_LINES) + "\n")
 
     print(f"form = {FORM}")
     print(f"locked = {int(locked)}")
     print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"power_analog_mw = {power * 1e3:.3f}")
+    if logic is not None:
+        print(f"power_logic_mw = {logic * 1e3:.3f}")
+        print(f"power_mw = {(power + logic) * 1e3:.3f}")
     print(f"static_phase_ps = {static_phase * 1e12:.2f}")
     print(f"step_error_pct = {agreement:.2f}")
+    print(f"step_error_table_pct = {table_agreement:.2f}")
+    print(f"model_tuning_error_pct = {tuning_error:.3f}")
+    print(f"model_kvco_error_pct = {gain_error:.1f}")
     print(f"settle_static_phase_ps = {settled_phase * 1e12:.2f}")
     print(f"cycles = {cycles:.1f}")
     print(f"band = {oscillator['band']}")

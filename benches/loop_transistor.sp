@@ -75,21 +75,23 @@ Vtherm0 therm0 0 pwl(0 0 100p {vdd*(trim>0)})
 Xcore ref en hold low icp2 icp1 icp0 band4 band3 band2 band1 band0
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16
 + therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ low low low low low low clkp clkn vddo 0 pesclk_core
++ low low low low low low clkp clkn fb vddo 0 pesclk_core
 
 * LOADS
 Xloadp 0 logic clkp loadp INVx4_ASAP7_75t_R
 Xloadn 0 logic clkn loadn INVx4_ASAP7_75t_R
 Cloadp clkp 0 10f
 Cloadn clkn 0 10f
+* the controller's fb pin, the root of its counter's clock tree
+Xfb_load 0 logic fb fb_load BUFx2_ASAP7_75t_R
 
 * START
 .ic v(xcore.vctrl)={vstart} v(xcore.xlf.nz)={nzstart}
 .tran 1p {stop} 0 {step}
-.save v(ref) v(xcore.fb) v(xcore.vctrl) v(xcore.clk_div) v(xcore.up) v(xcore.dn) i(vsupply) v(xcore.xlf.nz)
+.save v(ref) v(fb) v(xcore.vctrl) v(xcore.clk_div) v(xcore.up) v(xcore.dn) i(vsupply) v(xcore.xlf.nz)
 
 .control
 run
-wrdata loop_transistor.dat v(ref) v(xcore.fb) v(xcore.vctrl) v(xcore.clk_div) v(xcore.up) v(xcore.dn) i(vsupply) v(xcore.xlf.nz)
+wrdata loop_transistor.dat v(ref) v(fb) v(xcore.vctrl) v(xcore.clk_div) v(xcore.up) v(xcore.dn) i(vsupply) v(xcore.xlf.nz)
 .endc
 .end

@@ -56,6 +56,13 @@ package model_params;
     return -1;
   endfunction
 
+  function automatic bit has(string name);
+    load();
+    for (int k = 0; k < names.size(); k++)
+      if (names[k] == name) return 1;
+    return 0;
+  endfunction
+
   function automatic int size(string name);
     return count[find(name)];
   endfunction

@@ -16,15 +16,23 @@ module ring;
   real vr_tau;       // s
   real vb0_tau;      // s
 
+  // ring runs of the loop's band and trim near its lock point, as ratios to the table
+  int  lock_band = -1;
+  int  lock_trim = -1;
+  real lock_v[];     // V, rising
+  real lock_ratio[];
+
   // curve at the present temperature and band, and figures at the present trim code
   real curve[];
   real slope[];
   real ratio_now;
   real fall_now;
   real rise_now;
+  int  band_now = -1;
+  int  trim_now = -1;
 
   function automatic void setup();
-    int nt, nb, nv, nq;
+    int nt, nb, nv, nq, nl;
     nt = size("ring_temps");
     nb = size("ring_bands");
     nv = size("ring_v");
@@ -56,6 +64,20 @@ module ring;
     for (int k = 1; k < nb; k++) if (bands[k] <= bands[k - 1]) $fatal(1, "model: ring_bands must rise");
     for (int k = 1; k < nv; k++) if (volts[k] <= volts[k - 1]) $fatal(1, "model: ring_v must rise");
     for (int k = 1; k < nq; k++) if (trim_codes[k] <= trim_codes[k - 1]) $fatal(1, "model: trim_codes must rise");
+    if (has("lock_v")) begin
+      nl = size("lock_v");
+      if (size("lock_ratio") != nl) $fatal(1, "model: lock_ratio needs %0d values", nl);
+      lock_band = int'(scalar("lock_band"));
+      lock_trim = int'(scalar("lock_trim"));
+      lock_v = new[nl];
+      lock_ratio = new[nl];
+      for (int k = 0; k < nl; k++) begin
+        lock_v[k] = value("lock_v", k);
+        lock_ratio[k] = value("lock_ratio", k);
+        if (lock_ratio[k] <= 0.0) $fatal(1, "model: lock_ratio must be positive");
+        if (k > 0 && lock_v[k] <= lock_v[k - 1]) $fatal(1, "model: lock_v must rise");
+      end
+    end
     ring_vddo = scalar("ring_vddo");
     vr_tau = 1.0 / (2.0 * 3.14159265358979 * scalar("vr_pole"));
     vb0_tau = 1.0 / (2.0 * 3.14159265358979 * scalar("vb0_pole"));
@@ -110,6 +132,7 @@ module ring;
     real wt, wb, a, d0, d1;
     real delta[];
     nv = volts.size();
+    band_now = band;
     kt = segment(TEMPS, temperature);
     wt = weight(TEMPS, kt, temperature);
     kb = segment(BANDS, band);
@@ -135,6 +158,7 @@ module ring;
   function automatic void prepare_trim(int code);
     int k;
     real w;
+    trim_now = code;
     k = segment(TRIMS, code);
     w = weight(TRIMS, k, code);
     if (trim_codes.size() < 2) begin
@@ -179,15 +203,35 @@ module ring;
     return p;
   endfunction
 
-  // f = ratio(trim) / period(T, band, x) + push(trim, sign of dv) dv, dv = rail behind its poles - ring_vddo
+  // LOCK CURVE
+  // At the loop's own band and trim the table's curve is scaled by the ratio of the
+  // ring runs to it, linear between their points and held past the ends.
+  real lock_slope;
+
+  function automatic real lock_scale(real x);
+    int k, last;
+    lock_slope = 0.0;
+    if (lock_v.size() == 0 || band_now != lock_band || trim_now != lock_trim) return 1.0;
+    last = lock_v.size() - 1;
+    if (last == 0 || x <= lock_v[0]) return lock_ratio[0];
+    if (x >= lock_v[last]) return lock_ratio[last];
+    k = 0;
+    while (x > lock_v[k + 1]) k++;
+    lock_slope = (lock_ratio[k + 1] - lock_ratio[k]) / (lock_v[k + 1] - lock_v[k]);
+    return lock_ratio[k] + lock_slope * (x - lock_v[k]);
+  endfunction
+
+  // f = scale(x) ratio(trim) / period(T, band, x) + push(trim, sign of dv) dv, dv = rail behind its poles - ring_vddo
   real gain_now;    // Hz/V, slope of the last frequency() call
 
   function automatic real frequency(real x, real rail);
-    real p, dv;
+    real p, f, scale, dv;
     p = period_at(x);
-    gain_now = -ratio_now * period_slope / (p * p);
+    f = ratio_now / p;
+    scale = lock_scale(x);
+    gain_now = -scale * ratio_now * period_slope / (p * p) + lock_slope * f;
     dv = rail - ring_vddo;
-    return ratio_now / p + (dv < 0.0 ? fall_now : rise_now) * dv;
+    return scale * f + (dv < 0.0 ? fall_now : rise_now) * dv;
   endfunction
 
   function automatic real pushing(real rail);

@@ -487,15 +487,16 @@ def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
     return result
 
 
-def step_response(params_file, folder, band, icp, trim, ndiv, vctrl, nz, lead_s, cycles):
+def step_response(params_file, folder, band, icp, trim, ndiv, vctrl, nz, lead_s, cycles, binary=None):
     """Phase error per reference cycle (fb minus reference, s) of the analog model, fixed codes.
 
     The model starts in the given state, the reference follows the first fb edge by
     lead_s and the pump is held over that first reference edge, as the transistor loop
-    is started. The errors are those of the reference edges after the release.
+    is started. The errors are those of the reference edges after the release. A binary
+    from build_analog can be passed in, otherwise one is built in folder.
     """
     folder = Path(folder).resolve()
-    binary = build_analog(folder / "build")
+    binary = binary or build_analog(folder / "build")
     trace = folder / "step_response.trace"
     command = [str(binary), f"+params={Path(params_file).resolve()}", *plusargs(
         band=band, icp=icp, trim=trim, ndiv=ndiv, vctrl0=f"{vctrl:.6f}", nz0=f"{nz:.6f}",

@@ -1,6 +1,6 @@
 .subckt pesclk_core ref en hold preset icp2 icp1 icp0 band4 band3 band2 band1 band0
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ p3 p2 p1 p0 ext inject_en clkp clkn vddo vss
++ p3 p2 p1 p0 ext inject_en clkp clkn fb vddo vss
 
 * BIAS
 Xbias en ibias_cp ibias_rep ibias_inj ibias_buf vddo vss bias

@@ -173,3 +173,78 @@ def test_pump_share_refuses_times_outside_either_run():
         loop.pump_share([5e-9], t, t, t[:5], t[:5])
     with pytest.raises(ValueError):
         loop.pump_share([], t, t, t, t)
+
+
+# TUNING ERROR
+
+def straight_period(vctrl):
+    return 250e-12 - 500e-12 * (vctrl - 0.35)
+
+
+def tuning_case(lock_frequency, gain):
+    fit = loop.load("fit")
+    volts = [0.15, 0.20, 0.30, 0.35, 0.40, 0.50, 0.55]
+    params = {
+        "temp": [25.0], "ring_temps": [25.0], "ring_bands": [0, 31], "ring_v": volts,
+        "ring_period": [straight_period(v) for _ in (0, 31) for v in volts],
+        "trim_codes": [0, 16, 31], "trim_ratio": [1.08, 1.0, 0.91],
+    }
+    points = {0.30: 4e9 - 0.05 * gain, 0.34: lock_frequency, 0.35: 4e9, 0.40: 4e9 + 0.05 * gain}
+    return fit, params, points
+
+
+def test_tuning_errors_known_answers_of_either_sign():
+    # the table's period is a straight line, 3.9216 GHz at 0.34 V and 8.08 GHz/V over 0.30..0.40 V
+    at_lock = 1 / straight_period(0.34)
+    secant = (1 / straight_period(0.40) - 1 / straight_period(0.30)) / 0.1
+    assert secant == pytest.approx(8.08e9, rel=1e-3)
+    fit, params, points = tuning_case(3.90e9, 10e9)
+    frequency, gain = loop.tuning_errors(fit, params, 25.0, 9, 16, points, 0.34)
+    assert frequency == pytest.approx(100 * (at_lock / 3.90e9 - 1), rel=1e-6)
+    assert gain == pytest.approx(100 * (secant / 10e9 - 1), rel=1e-6)
+    fit, params, points = tuning_case(3.94e9, 6.4e9)
+    frequency, gain = loop.tuning_errors(fit, params, 25.0, 9, 16, points, 0.34)
+    assert frequency == pytest.approx(100 * (at_lock / 3.94e9 - 1), rel=1e-6)
+    assert frequency < 0
+    assert gain == pytest.approx(100 * (secant / 6.4e9 - 1), rel=1e-6)
+    assert gain > 0
+
+
+def test_tuning_errors_refuse_missing_or_misplaced_runs():
+    fit, params, points = tuning_case(3.90e9, 8e9)
+    with pytest.raises(ValueError):
+        loop.tuning_errors(fit, params, 25.0, 9, 16, points, 0.345)
+    with pytest.raises(ValueError):
+        loop.tuning_errors(fit, params, 25.0, 9, 16, {0.34: 3.9e9, 0.35: 4e9}, 0.34)
+    with pytest.raises(ValueError):
+        loop.tuning_errors(fit, params, 25.0, 9, 16, {0.30: 3.6e9, 0.34: 3.9e9, 0.35: 4e9}, 0.30)
+    with pytest.raises(ValueError):
+        loop.tuning_errors(fit, params, 25.0, 9, 16, {**points, 0.34: 0.0}, 0.34)
+
+
+# LOGIC POWER
+
+class FinishedRun:
+    def __init__(self, code):
+        self.code = code
+
+    def wait(self):
+        return self.code
+
+
+def test_logic_power_in_watts_from_the_flow_folder(tmp_path):
+    report = Path(__file__).parent / "cases" / "flow" / "power.rpt"
+    analysis = tmp_path / "flow" / "sta"
+    analysis.mkdir(parents=True)
+    (analysis / "typical_power.rpt").write_text(report.read_text())
+    assert loop.logic_power(tmp_path, FinishedRun(0)) == pytest.approx(0.175e-3)
+
+
+def test_logic_power_refuses_a_failed_flow(tmp_path):
+    with pytest.raises(RuntimeError):
+        loop.logic_power(tmp_path, FinishedRun(2))
+
+
+def test_logic_power_refuses_a_missing_report(tmp_path):
+    with pytest.raises(RuntimeError):
+        loop.logic_power(tmp_path, FinishedRun(0))
