@@ -32,6 +32,7 @@ RING_RATIO = 15  # the first stage swallows, as in the loop's fastest count
 RING_PERIODS = 8
 RING_SETTLE = 2e-9
 RING_SLOWEST = 5e9  # sets the run length, so the count still sees its periods at ss
+RING_FASTEST = {"tt": 9e9, "ss": 7e9, "ff": 12e9}  # sets the step; 11.2 GHz at ff
 RING_CYCLES = RING_RATIO * (RING_PERIODS + 2) + 2
 
 
@@ -159,7 +160,8 @@ class Bench:
         folder = self.folder / "ring_top"
         folder.mkdir(parents=True, exist_ok=True)
         stop = RING_SETTLE + RING_CYCLES / RING_SLOWEST
-        step = time_step(stop, MAX_STEP)
+        fastest = RING_FASTEST.get(self.corner["process"], max(RING_FASTEST.values()))
+        step = time_step(stop, min(MAX_STEP, 1 / (STEPS_PER_CYCLE * fastest)))
         params = {"stop": f"{stop:.6g}", "step": f"{step:.4g}"}
         params.update(ratio_bits(RING_RATIO))
         text = spice.compose(RING_DECK, self.corner, RING_CELLS, ROOT, folder, params, KIT_CELLS)
@@ -171,6 +173,9 @@ class Bench:
         kept = time_points >= RING_SETTLE
         difference = waves["outp"][kept] - waves["outn"][kept]
         frequency = measure.frequency(time_points[kept], difference, 0.0)
+        if frequency * step * STEPS_PER_CYCLE > 1:
+            raise ValueError(f"the ring ran at {frequency / 1e9:.2f} GHz, under {STEPS_PER_CYCLE} steps "
+                             f"of {step * 1e12:.2f} ps a cycle")
 
         # count against the ring's own period, measured over the same window
         level = 0.5 * self.corner["vdd"]
@@ -218,6 +223,7 @@ Ninj ibias_inj ibias_inj 0 0 nmos_lvt nfin=1 l=40n
 .ic v(vddo)={vdd} v(xring.a1)=0 v(xring.b1)=0.4
 .tran {step} {stop} 0 {step} uic
 .control
+save v(outp) v(outn) v(clk_div) v(out)
 run
 wrdata waves v(outp) v(outn) v(clk_div) v(out)
 quit

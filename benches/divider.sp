@@ -52,6 +52,7 @@ cfb fbload 0 {cwire}
 .meas tran idiv avg i(vmeter) from={(cycles-window)/freq} to={cycles/freq}
 
 .control
+save v(clk_div) v(out) i(vmeter)
 run
 wrdata waves v(clk_div) v(out)
 quit

@@ -1,7 +1,6 @@
 """Phase detector on the charge pump: dead zone on pumped charge, reset pulse and output skew."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,6 @@ CELLS = ["pfd", "cp", "lf", "bias"]
 KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
 DECK = ROOT / "benches" / "pfd.sp"
 COLUMNS = ["ref", "fb", "up", "upb", "dn", "dnb", "up_gate", "down_gate", "meter"]
-WORKERS = 2
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -204,28 +202,52 @@ def complement_skew(wave, level, start, stop):
 
 # RUNS
 
-def run_sweep(corner, name, folder):
-    first, step, measured = SWEEPS[name]
-    cycles = measured + 1
-    work = Path(folder) / name
+def sweep_parameters(sweeps=SWEEPS):
+    """Deck parameters of the two sweeps, the second after the first one's cycles."""
+    if len(sweeps) != 2:
+        raise ValueError(f"the deck runs two sweeps, not {len(sweeps)}")
+    (first, step, measured), (later_first, later_step, later_measured) = sweeps.values()
+    return {
+        "fref": FREF, "tref": TREF,
+        "offset": first - step, "step": step, "cycles": measured + 1,
+        "later_offset": later_first - later_step, "later_step": later_step, "later_cycles": later_measured + 1,
+    }
+
+
+def split_sweeps(wave, sweeps=SWEEPS, tref=TREF, period=PERIOD):
+    """Each sweep's stretch of the shared record, from half a period before its first edge.
+
+    The start leaves the previous sweep's last cycle without a whole window, so it is
+    not read again, and keeps the quiet stretch ahead of the first edge.
+    """
+    time = wave["time"]
+    slack = 0.01 * period  # the first sample falls one step after the record's start
+    stretches, begin = {}, tref
+    for index, (name, (_, _, measured)) in enumerate(sweeps.items()):
+        cycles = measured + 1
+        start = tref - 2 * period if index == 0 else begin - period / 2
+        stop = begin + (cycles + 0.5) * period
+        if time[0] > start + slack or time[-1] < stop - slack:
+            raise spice.SimulationError(f"{name}: the record {time[0]}..{time[-1]} misses {start}..{stop}")
+        inside = (time >= start) & (time <= stop)
+        stretches[name] = {column: values[inside] for column, values in wave.items()}
+        begin += cycles * period
+    return stretches
+
+
+def run_sweeps(corner, folder):
+    work = Path(folder) / "sweeps"
     work.mkdir(parents=True, exist_ok=True)
-    params = {"fref": FREF, "tref": TREF, "offset": first - step, "step": step, "cycles": cycles}
-    text = spice.compose(DECK.read_text(), corner, CELLS, ROOT, work, params, KIT_CELLS)
+    text = spice.compose(DECK.read_text(), corner, CELLS, ROOT, work, sweep_parameters(), KIT_CELLS)
     spice.run(text, work, name="pfd")
-    wave = spice.read_wrdata(work / "pfd.dat", COLUMNS)
-    if wave["time"][-1] < TREF + (cycles + 0.5) * PERIOD - 1e-12:
-        raise spice.SimulationError(f"{name}: the run stopped at {wave['time'][-1]}")
-    return wave
+    return split_sweeps(spice.read_wrdata(work / "pfd.dat", COLUMNS))
 
 
 def main():
     corner = spice.corner_from_env()
     folder = Path(corner["dir"] or ROOT / "build" / "pfd" / corner["name"]).resolve()
     level = corner["vdd"] / 2
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(run_sweep, corner, name, folder) for name in SWEEPS}
-        waves = {name: job.result() for name, job in jobs.items()}
+    waves = run_sweeps(corner, folder)
 
     phase, charge, cycles = [], [], {}
     for name, wave in waves.items():

@@ -1,6 +1,7 @@
 pfd: phase detector on the charge pump and loop filter, feedback phase swept cycle by cycle
 .param cwire=0.15f cwire_rr=0.15f
-.param fref=250meg release=40n tref=46n edge=25p cycles=6 offset=0 step=0 maxstep=2p
+.param fref=250meg release=40n tref=46n edge=25p maxstep=2p
+.param cycles=6 offset=0 step=0 later_cycles=5 later_offset=0 later_step=0
 
 * The current tolerance is 100 pA, not the default 1 pA. At 1 pA Newton needs about
 * ten iterations a step on the leakage-level currents of idle nodes while the bias and
@@ -16,9 +17,12 @@ Vlogic logic 0 {vdd}
 
 * REFERENCE AND FEEDBACK
 * Both cross mid-rail first at tref. Feedback lags by offset at the first edge and
-* by step more at each later one.
+* by step more at each later one, for cycles edges. A second sweep (later_) follows,
+* so that both sweeps share one start-up of the bias and pump.
 Vref ref_source 0 PULSE(0 {vdd} {tref-edge/2} {edge} {edge} {0.5/fref-edge} {1/fref})
-Vfb fb_source 0 PULSE(0 {vdd} {tref+offset-edge/2} {edge} {edge} {0.5/fref-edge} {1/fref+step})
+Vfb fb_source fb_later PULSE(0 {vdd} {tref+offset-edge/2} {edge} {edge} {0.5/fref-edge} {1/fref+step} {cycles})
+Vfb_later fb_later 0 PULSE(0 {vdd} {tref+cycles/fref+later_offset-edge/2} {edge} {edge} {0.5/fref-edge}
++ {1/fref+later_step})
 Rref ref_source ref_pad 50
 Rfb fb_source fb_pad 50
 Xref_buffer 0 logic ref_pad ref BUFx2_ASAP7_75t_R
@@ -55,7 +59,7 @@ Xfilter vctrl 0 lf
 .ic v(xpfd.aup)={vdd} v(xpfd.bup)={vdd} v(xpfd.qup)=0
 .ic v(xpfd.adn)={vdd} v(xpfd.bdn)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.nand)={vdd} v(xpfd.rst)=0
-.tran 1p {tref+(cycles+0.5)/fref} {tref-2/fref} {maxstep} uic
+.tran 1p {tref+(cycles+later_cycles+0.5)/fref} {tref-2/fref} {maxstep} uic
 
 .control
 run

@@ -27,6 +27,9 @@ PRESET_SETTLE = 200e-9
 PLATEAU_WINDOW = 6e-9  # end of each both-on step, two R*C2 after its start at ss
 EDGE_GUARD = 1e-9  # stops short of the next edge
 STEP_WINDOW = 8.192e-6  # one calibration window of 2048 reference cycles
+# The seeds read nothing after the staircase, so their runs stop there. The stop is
+# off the 2 ns step grid, since a run that ends on a whole number of steps can abort.
+SEED_TAIL = 5.5e-9
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.IGNORECASE)
@@ -295,7 +298,8 @@ def simulate(corner, schedule, folder, netlist_text, ratio):
     netlist = folder / "blocks.sp"
     netlist.write_text(netlist_text)
     local = dict(corner, netlist=str(netlist))
-    deck = spice.compose(DECK.read_text(), local, CELLS, ROOT, folder, kit_cells=KIT_CELLS)
+    params = None if ratio else {"t_stop": f"{schedule['t_sweep_end'] + SEED_TAIL:.6g}"}
+    deck = spice.compose(DECK.read_text(), local, CELLS, ROOT, folder, params=params, kit_cells=KIT_CELLS)
     spice.run(deck, folder, name="pump")
     data = spice.read_wrdata(folder / "pump.dat", ["vctrl", "current", "vddo"])
     return analyse(data, schedule, corner["vdd"], ratio)

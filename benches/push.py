@@ -41,7 +41,9 @@ BAND_START = 2.0e-9
 BAND_WINDOW = 1.5e-9
 TAIL = 13e-12             # keeps the last window inside the record
 # Cycle frequencies sit at cycle midpoints, so a record of them ends half a cycle
-# before the run does; the sine run goes on past its window for that reason.
+# before the run does. A run read by its cycles goes on two cycles past its last window.
+CYCLE_TAIL = 0.5e-9
+MAX_STEP = 3.7e-12        # the deck's step limit
 
 
 # CALIBRATION RULE
@@ -96,6 +98,17 @@ def code_step(codes, deltas, rail_steps):
         raise ValueError(f"the injector moved the rail by less than 0.1 mV in a trial: {rail_steps}")
     pushing = deltas / rail_steps
     return float(np.polyfit(codes, pushing, 1)[0]) / 1e9
+
+
+def off_grid(stop, step=MAX_STEP):
+    """stop moved later, by at most a step, to half way between two whole numbers of steps.
+
+    A run that ends on a whole number of maximum steps aborts on its last, rounding-sized step.
+    """
+    if not (stop > 0 and step > 0):
+        raise ValueError(f"stop {stop!r} and step {step!r} must be positive")
+    steps = math.floor(stop / step)
+    return (steps + (0.5 if steps + 0.5 >= stop / step else 1.5)) * step
 
 
 def band_search(frequency_at, target, bits=BITS):
@@ -226,19 +239,26 @@ class Seed:
             self.mean(data, "v(vddo)", off + INJECT_SETTLE, stop)))
         return three_window_delta(f_off1, f_on, f_off2)
 
-    def step(self, code, tag, size=STEP):
+    def step(self, code, tag, size=STEP, headroom=True):
         t_step = STEP_START + WINDOW
         inject_on = t_step + STEP_SETTLE + WINDOW
-        stop = inject_on + INJECT_SETTLE + WINDOW / 3
+        # The injector switches on at the end of the step window in every run, since the
+        # window's last cycles reach past it. A run that does not read the headroom stops
+        # two cycles later.
+        on_end = inject_on + INJECT_SETTLE + WINDOW / 3
+        stop = on_end + TAIL if headroom else off_grid(inject_on + CYCLE_TAIL)
         data = self.simulate(f"step{tag}", {
             "band": self.band, "code": code, "tstep": t_step, "dstep": size,
-            "ton": inject_on, "toff": 1.0, "tstop": stop + TAIL})
+            "ton": inject_on, "toff": 1.0, "tstop": stop})
         t_cycle, f_cycle = self.cycles(data)
         pushing = step_pushing(t_cycle, f_cycle, data["time"], data["v(vddo)"], t_step, STEP_SETTLE, WINDOW)
+        if not headroom:
+            return pushing
+
         gm = self.mean(data, "@n.xrep.n0[gm]", STEP_START, t_step)
         gds = self.mean(data, "@n.xrep.n0[gds]", STEP_START, t_step)
-        vsd_on = (self.mean(data, "v(vddo)", inject_on + INJECT_SETTLE, stop)
-                  - self.mean(data, "v(vr)", inject_on + INJECT_SETTLE, stop))
+        vsd_on = (self.mean(data, "v(vddo)", inject_on + INJECT_SETTLE, on_end)
+                  - self.mean(data, "v(vr)", inject_on + INJECT_SETTLE, on_end))
         vr = self.mean(data, "v(vr)", STEP_START, t_step)
         return pushing, 1 + gds / gm, vsd_on, vr
 
@@ -247,7 +267,7 @@ class Seed:
         stop = start + RIPPLE_PERIODS / RIPPLE_FREQUENCY
         data = self.simulate("sine", {
             "band": self.band, "code": code, "ripple": RIPPLE, "fripple": RIPPLE_FREQUENCY,
-            "tsine": START, "tstop": stop + SETTLE})
+            "tsine": START, "tstop": off_grid(stop + CYCLE_TAIL)})
         t_cycle, f_cycle = self.cycles(data)
         return sine_response(t_cycle, f_cycle, data["time"], data["v(vddo)"], RIPPLE_FREQUENCY, start, stop)
 
@@ -260,9 +280,9 @@ class Seed:
         slope = code_step([trial for trial, _ in trials], [delta for _, delta in trials], self.rail_steps)
         # the calibration lowers the rail, so the rail is stepped both ways
         rising, gds_gm, vsd_on, vr = self.step(code, "rising")
-        falling, _, _, _ = self.step(code, "falling", -STEP)
+        falling = self.step(code, "falling", -STEP, headroom=False)
         step = measure.worst([rising, falling])
-        untrimmed, _, _, _ = self.step(0, "untrimmed")
+        untrimmed = self.step(0, "untrimmed", headroom=False)
         response = self.sine(code)
         return {
             "band": self.band, "code": code, "cal_fail": cal_fail, "trials": trials,

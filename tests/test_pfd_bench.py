@@ -25,11 +25,10 @@ def clock(time, first, period=PERIOD, cycles=3):
     return sum(trapezoid(time, first + k * period, period / 2) for k in range(cycles))
 
 
-def detector_waves(phases, reset=60e-12, up_delay=0.0, high=0.7):
+def detector_waves(phases, reset=60e-12, up_delay=0.0, high=0.7, first=1e-9):
     """Ideal tristate outputs at the pump switches for one phase error per cycle."""
     cycles = len(phases)
-    time = np.arange(0, (cycles + 1) * PERIOD, STEP)
-    first = 1e-9
+    time = np.arange(0, first + (cycles + 0.75) * PERIOD, STEP)
     ref = clock(time, first, cycles=cycles)
     fb = sum(trapezoid(time, first + k * PERIOD + p, PERIOD / 2) for k, p in enumerate(phases))
     up_on = np.zeros_like(time)
@@ -299,3 +298,51 @@ def test_deck_loads_the_detector_with_its_wire_alone():
     detector = {"ref", "fb", "up", "upb", "dn", "dnb"}
     capacitors = [words for words in lines if words[0].startswith("c")]
     assert not any(detector & set(words[1:3]) for words in capacitors)
+
+
+# SHARED RUN
+
+SWEEPS = {"fine": (-1e-12, 0.5e-12, 5), "wide": (-60e-12, 40e-12, 4)}
+
+
+def shared_record(sweeps=SWEEPS, tref=2 * PERIOD + 1e-9):
+    """Both sweeps one after the other, each led by its settling cycle, as the deck runs them."""
+    phases = [first + (k - 1) * step for first, step, measured in sweeps.values() for k in range(measured + 1)]
+    return detector_waves(phases, first=tref), tref
+
+
+def test_sweep_parameters_place_the_settling_cycles():
+    params = pfd.sweep_parameters(SWEEPS)
+    assert params["offset"] == pytest.approx(-1.5e-12)
+    assert params["later_offset"] == pytest.approx(-100e-12)
+    assert (params["cycles"], params["later_cycles"]) == (6, 5)
+    assert (params["step"], params["later_step"]) == (0.5e-12, 40e-12)
+
+
+def test_sweep_parameters_refuse_a_third_sweep():
+    with pytest.raises(ValueError):
+        pfd.sweep_parameters(dict(SWEEPS, extra=(0.0, 1e-12, 3)))
+
+
+def test_split_sweeps_give_each_sweep_its_own_cycles():
+    wave, tref = shared_record()
+    stretches = pfd.split_sweeps(wave, SWEEPS, tref, PERIOD)
+    assert list(stretches) == ["fine", "wide"]
+    for name, (first, step, measured) in SWEEPS.items():
+        _, phase, _, _ = pfd.cycle_figures(stretches[name], 0.35, PERIOD)
+        expected = [first + (k - 1) * step for k in range(measured + 1)]
+        assert phase == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_split_sweeps_refuse_a_short_record():
+    wave, tref = shared_record()
+    keep = wave["time"] < tref + 10 * PERIOD
+    short = {name: values[keep] for name, values in wave.items()}
+    with pytest.raises(pfd.spice.SimulationError):
+        pfd.split_sweeps(short, SWEEPS, tref, PERIOD)
+
+
+def test_split_sweeps_refuse_a_record_that_starts_late():
+    wave, tref = shared_record()
+    with pytest.raises(pfd.spice.SimulationError):
+        pfd.split_sweeps(wave, SWEEPS, tref - 2 * PERIOD, PERIOD)

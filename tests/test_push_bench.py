@@ -110,6 +110,21 @@ def test_code_step_refuses_garbled_trials(codes, deltas, rail):
         push.code_step(codes, deltas, rail)
 
 
+# RUN LENGTH
+
+@pytest.mark.parametrize("stop, steps", [(13.013e-9, 3517.5), (104.0e-9, 28108.5), (370e-12, 100.5), (372.22e-12, 101.5)])
+def test_off_grid_ends_half_way_between_steps(stop, steps):
+    moved = push.off_grid(stop, 3.7e-12)
+    assert moved / 3.7e-12 == pytest.approx(steps)
+    assert stop <= moved < stop + 3.7e-12
+
+
+@pytest.mark.parametrize("stop, step", [(0.0, 3.7e-12), (-1e-9, 3.7e-12), (1e-9, 0.0), (float("nan"), 3.7e-12)])
+def test_off_grid_refuses_a_bad_length(stop, step):
+    with pytest.raises(ValueError):
+        push.off_grid(stop, step)
+
+
 def test_band_search_finds_the_highest_band_under_target():
     bands = 2.4e9 * 1.035 ** np.arange(32)
     band = push.band_search(lambda code: bands[code], 4.0e9)
