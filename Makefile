@@ -42,3 +42,19 @@ margins:
 # CROSSINGS, OUTSIDE CI
 crossings:
 	$(PYTHON) benches/crossings.py
+
+.PHONY: flow
+
+# CONTROLLER THROUGH THE STOCK FLOW
+# The plot needs the klayout module, which the kit's own Python carries.
+flow:
+	bash flow/run.sh build/flow
+	$(PYTHON_EXE) benches/plot_layout.py build/flow doc/layout_ctrl.png
+
+.PHONY: noise
+
+# PHASE NOISE AT TT
+# The same budget runs inside the model bench at every corner; this draws it alone.
+noise:
+	$(PYTHON) benches/noise.py
+	$(PYTHON) benches/plot_noise.py build/noise/tt/phase_noise.csv --run "make noise, benches/noise.py at tt"
