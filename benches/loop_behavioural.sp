@@ -44,7 +44,7 @@ Xcp up upb dn dnb hold low icp2 icp1 icp0 ibias_cp vctrl vddo 0 cp
 Xlf vctrl 0 lf
 
 * unused bias branches see their own receivers
-Nrep_load ibias_rep ibias_rep vddo vddo pmos_lvt nfin=8 l=40n    $ replica input diode
+Nrep_load ibias_rep ibias_rep vddo vddo pmos_lvt nfin=8 l=40n m=16 $ replica input diode, 160 uA
 Nbuf_load ibias_buf ibias_buf vddo vddo pmos_lvt nfin=1 l=40n    $ output buffer diode
 Ninj_load ibias_inj ibias_inj 0 0 nmos_lvt nfin=2 l=40n          $ injector diode
 

@@ -37,7 +37,7 @@ Vicp0 icp0 0 0
 Vbias_en bias_en 0 {vdd}
 Xbias bias_en ibias ibias_rep ibias_inj ibias_buf vddo 0 bias
 * unused branches end in the diodes their blocks would give them
-Nrep_load ibias_rep ibias_rep vddo vddo pmos_lvt nfin=8 l=40n     $ as the pump's own diode
+Nrep_load ibias_rep ibias_rep vddo vddo pmos_lvt nfin=8 l=40n m=16 $ the pump's own diode, scaled to the 160 uA branch
 Nbuf_load ibias_buf ibias_buf vddo vddo pmos_lvt nfin=8 l=40n     $ as the pump's own diode
 Ninj_load ibias_inj ibias_inj 0 0 nmos_lvt nfin=4 l=40n           $ a diode for the 10 uA source
 Xpump up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vddo 0 cp

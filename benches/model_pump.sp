@@ -25,9 +25,17 @@ Bicp1 icp1 0 V = {vdd}*ramp(v(code), 2)
 Bicp0 icp0 0 V = {vdd}*ramp(v(code), 1)
 
 * BIAS
-* One bias block feeds the three pumps and the injector; its pump, replica and buffer
-* branches are equal 10 uA sinks.
+* One bias block feeds the source and idle pumps and the injector, and its replica
+* branch sinks 160 uA from a diode on the rail as in the replica. A second bias block,
+* on a rail of its own so that its core current does not drop vddo, gives the sink pump
+* its own 10 uA branch.
 Xbias high ibias_cp ibias_rep ibias_inj ibias_buf vddo 0 bias
+Nrep_load ibias_rep ibias_rep vddo vddo pmos_lvt nfin=8 l=40n m=16 $ replica input diode, 160 uA
+Rsink_bias_supply supply sink_bias_rail {2*rscale}
+Xsink_bias high ibias_sink spare_rep spare_inj spare_buf sink_bias_rail 0 bias
+Nspare_rep spare_rep spare_rep sink_bias_rail sink_bias_rail pmos_lvt nfin=8 l=40n m=16 $ as the replica's diode
+Nspare_inj spare_inj spare_inj 0 0 nmos_lvt nfin=2 l=40n       $ sinks the idle injector branch
+Nspare_buf spare_buf spare_buf sink_bias_rail sink_bias_rail pmos_lvt nfin=8 l=40n $ as the pump's own diode
 
 * PUMPS
 * One pump sources with up held on, one sinks with dn held on, and one idles with
@@ -35,7 +43,7 @@ Xbias high ibias_cp ibias_rep ibias_inj ibias_buf vddo 0 bias
 * its own meter.
 Xsource high low low high low low icp2 icp1 icp0 ibias_cp source_out vddo 0 cp
 Vsource_meter source_out vctrl 0
-Xsink low high high low low low icp2 icp1 icp0 ibias_rep sink_out vddo 0 cp
+Xsink low high high low low low icp2 icp1 icp0 ibias_sink sink_out vddo 0 cp
 Vsink_meter sink_out vctrl 0
 Xidle low high low high low low icp2 icp1 icp0 ibias_buf vctrl idle_supply 0 cp
 Vidle_meter vddo idle_supply 0
@@ -47,7 +55,12 @@ Vinject_meter inject_rail inject_vddo 0
 
 * WIRE LOAD
 Cw1 ibias_cp 0 {cwire}
-Cw2 ibias_rep 0 {cwire}
+Cw2 ibias_sink 0 {cwire}
+Cw6 ibias_rep 0 {cwire}
+Cw7 spare_rep 0 {cwire}
+Cw8 spare_inj 0 {cwire}
+Cw9 spare_buf 0 {cwire}
+Cw10 sink_bias_rail 0 {cwire}
 Cw3 ibias_buf 0 {cwire}
 Cw4 ibias_inj 0 {cwire}
 Cw5 vctrl 0 {cwire}

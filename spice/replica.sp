@@ -1,16 +1,16 @@
 .subckt replica vctrl therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 ibias vb0 vr vddo vss
 
 * REFERENCE
-* ibias is a 10 uA sink from the bias block. Ncg holds the pin at a level referred
+* ibias is a 160 uA sink from the bias block. Ncg holds the pin at a level referred
 * to vss, so the sink's own output conductance does not see the rail.
-Ncg refd vcas ibias vss nmos_slvt nfin=8 l=40n       $ low density, pin near 0.25 V
-Nref refd refd vddo vddo pmos_lvt nfin=4 l=80n       $ long for stiff copies
-Nfixp fixd refd vddo vddo pmos_lvt nfin=4 l=80n      $ copy to the fixed-current diode
-Nfixd fixd fixd vss vss nmos_lvt nfin=2 l=40n        $ same density as Nb3
-Ncasp vcas refd vddo vddo pmos_lvt nfin=4 l=80n      $ copy to the cascode diode
-Ncasd vcas vcas vss vss nmos_rvt nfin=1 l=40n        $ high density, nc near 0.2 V
-Ngfp vgf refd vddo vddo pmos_lvt nfin=4 l=80n        $ copy to the cell gate diode
-Ngfd vgf vgf vss vss nmos_rvt nfin=20 l=20n          $ weak inversion, falls when hot
+Ncg refd vcas ibias vss nmos_slvt nfin=8 l=40n m=16  $ low density, pin near 0.25 V
+Nref refd refd vddo vddo pmos_lvt nfin=4 l=80n m=16  $ long for stiff copies, 160 uA for a sixteenth of the relative noise power at 10 uA
+Nfixp fixd refd vddo vddo pmos_lvt nfin=4 l=80n m=64 $ four times Nref, 640 uA so its own noise and the diode's count less
+Nfixd fixd fixd vss vss nmos_lvt nfin=2 l=40n m=64   $ same device as Nb3
+Ncasp vcas refd vddo vddo pmos_lvt nfin=4 l=80n m=4  $ a quarter of Nref, 40 uA to the cascode diode
+Ncasd vcas vcas vss vss nmos_rvt nfin=1 l=40n m=4    $ high density, nc near 0.2 V
+Ngfp vgf refd vddo vddo pmos_lvt nfin=4 l=80n m=4    $ a quarter of Nref, 40 uA to the cell gate diode
+Ngfd vgf vgf vss vss nmos_rvt nfin=20 l=20n m=4      $ weak inversion, falls when hot
 
 * DIODE AND TAIL
 * No capacitor goes from vb0 to vss, so vb0 follows vddo without a lag.
