@@ -63,6 +63,20 @@ Ring and replica
   The code step is 0.40 to 0.61 GHz/V a code, coarser than one calibration count
   (about 0.1 GHz/V). The stretch row of 0.4 GHz/V still misses at ss, where the even
   part of the response and the step leave 0.55.
+- The band steps miss the project's 2 to 5% (1.93% at tt and 1.77% at ff against 2%,
+  5.16% at ss against 5%, osc bench in the CI run of 2026-12-20). Sizing the binary bank
+  was the first attempt. The second was this analysis. With f proportional to 1/C, a
+  bank of 31 equal units u steps by u/C. The smallest step, at band 0, needs
+  C(0) <= 50u, and the largest, at band 31, needs C(31) >= 20u. But C(0) - C(31) = 31u,
+  which gives C(0) >= 51u. So no linear bank meets both ends even at one corner. The
+  ring's fixed delay lowers the ratio of largest to smallest step to 2.19 to 2.55, but
+  the bank's ideal capacitors spread by 20% against the devices' own capacitance, which
+  moves the smallest step by a factor of 1.14 and the largest by 1.33 between corners.
+  A fix needs a bank whose steps grow with the code. One way is a 7-bit binary bank
+  that the controller drives through a 32-entry table, placing the bands on a geometric
+  ladder of about 3% a step. That changes the ring's ports, the controller and every
+  deck that sets a band, so it was not built in this round. Both rows stay on
+  signoff/pending.
 
 Charge pump
 -----------
@@ -131,6 +145,11 @@ Phase detector
 - Without its reset delay the detector still gives 65 ps pulses at tt that fully switch
   the pump, so the pumped charge shows no dead zone and the planted fault is not caught.
   Not fixed: the fault stands on signoff/pending.
+- Second attempt on that fault: the patched detector ran on the pfd bench at tt, ff and
+  at ff with 0.665 V and 110 C, where its pulses are shortest or its pump strongest. The
+  pulses were 26.5, 21.5 and 26.3 ps, the dead zone 0 ps at each, and the charge gain
+  76.3, 83.7 and 111.7 uA (72.6 uA at tt with the delay). On this kit the missing delay
+  leaves a detector that works, so no bench of the signed corners can catch it.
 - A first dead-zone figure read on-time at copies of the pump's gates, not charge. The
   bench now loads the detector with the real pump, bias and filter and reads the net
   charge per reference edge, with the idle leakage read on both sides of the window.
@@ -269,8 +288,86 @@ Model
   At ss the transistor loop removes the 40 ps step about twice as fast as the model and
   overshoots, as at tt before the fixes above. At ff the loop locks in band 0 at trim 5,
   at the table's lowest band and -20 C, and the model's ring there runs about 0.5% slow,
-  so its response is dominated by the frequency error. Not fixed: the row stands on
-  signoff/pending.
+  so its response is dominated by the frequency error.
+- Model agreement, second attempt. Rerun from the CI run's own start state, the model
+  gave the same 45.9, 70.2 and 80.4%, so the start was not the cause. At the loop's band
+  and trim the fitted table ran -0.35, -0.36 and -0.89% off the transistor ring at the
+  lock point (14 to 35 ps of drift a reference cycle), with a gain 19, 1 and 33% high.
+  The table carries each trim code as one frequency ratio read at vmid, but trims 9 and
+  5 also flatten the ring's curve, and at ss band 29 lies between the table's bands 24
+  and 31. The loop bench now gives the model the four ring runs it makes at the loop's
+  band and trim, as a lock curve of ratios to the table, and the model uses it only
+  there. Loop bench runs of this change gave 5.6, 12.1 and 4.5% at tt, ss and ff. The
+  bench prints the table's own figure beside it (step_error_table_pct), with the
+  table's tuning and gain errors at the lock point. The model bench's bandwidth and
+  peaking still come from the table alone, whose gain at these trims is up to 33%
+  high, so they read conservatively high.
+
+Jitter
+------
+
+- The first noise budget gave 18.1 ps at tt and 18.0 ps at ff against 4 ps, 99.5% of it
+  from the tail and replica line. A 20 nA, 10 MHz current into the bias output moved the
+  ring by 0.207 GHz per uA, within 2% of the transfer that .noise implies, so the figure
+  stands. The noise is white from 300 kHz to 100 MHz. It is the thermal noise of the bias
+  core and of the 10 uA reference, which the replica copies about 200 times into the
+  tail, so larger devices alone do not lower it. Only more reference current (the
+  relative noise power falls as 1/I) or filtering does.
+- Second attempt: four times the bias core's current (80 uA a branch, outputs still
+  10 uA) and a 160 uA copy into the replica's fixed-share diode gave 10.7 ps at tt and
+  ff for about 0.2 mW more. Pushing after trim rose from 0.30 to 0.39 GHz/V at tt, from
+  0.55 to 0.60 at ss and from 0.19 to 0.33 at ff, still inside 1.0 GHz/V.
+- Third attempt, the design now: the replica's reference (ibias_rep) at 160 uA instead of
+  10 uA, with the bias output, the replica's reference diode and its cascode 16 times
+  their devices, and the copies re-ratioed so that the cascode and cell-gate diodes
+  carry 40 uA and the fixed-share diode 640 uA (the fixed share itself is still 1.0 mA).
+  The bias core runs at about 1.25 mA a branch. No replica level moved by more than
+  7 mV at tt, ss and ff. The noise bench gave 3.25 ps at tt and 3.17 ps at ff, of which
+  the tail and replica line is 2.96 and 2.92 ps. Pushing after trim is 0.39, 0.50 and
+  0.40 GHz/V at tt, ss and ff. The bias and replica draw about 3.1 mA more from the
+  rail at tt (about 2.2 mW).
+- That current drops the rail about 6 mV more across the 2 ohm feed, and the pump's
+  preset level follows the rail, so pump_preset rose from 4.45 to 7.55 mV at ss against
+  its 5 mV. It stands on signoff/pending. What is left of the tail line at 1 MHz is the
+  bias core (41%), the bias output (19%), the replica's reference diode (14%) and the
+  fixed-share mirror, cascode diodes and tail devices (25%). Bias devices in strong
+  inversion, where gm/I is lower, would give the same noise at less current.
+- The budget's first ISF fit at ff was 470 fs off on the first stage, and its
+  twice-charge kick 14% off. One kick was centred 0.6 ps after a rising edge of a1, and
+  the fit treated that edge, already moved by the kick's first half, as undisturbed.
+  Edges from half a kick width before the centre are now left out, and the bench fails
+  when the twice-charge kick is more than 10% off the fit.
+- At ss the free-running period fell by about 30 fs over the 30 ns kick record on every
+  node, which biased the kick steps by about 10% against a fixed period. The fit now
+  carries a linear drift of the period and logs it. The cause of the drift is not traced.
+- The frozen edge points of the divider and detector did not converge at ss and 110 C
+  with a 1 Gohm shunt to ground, and at ff and -20 C with 100 Mohm. The dynamic nodes
+  float at a frozen point and hang on the shunt. A hot corner now tries 100 Mohm first and
+  a cold one 1 Gohm, the deck runs again with the other when a point fails, and the bench
+  fails unless the shunt's own noise is under 1% of each node's white noise (it is four
+  to five decades under).
+- An RC filter on the reference line would reach 1.8 to 2.5 ps, but it takes the bias
+  current's rail dependence (0.6 to 1.3% per 10 mV over the corners) out of the 20 MHz
+  response while the calibration still sees it at DC, 1.9 GHz/V of difference at tt. A
+  capacitor split matched at tt left +1.05 GHz/V at ss and -0.95 GHz/V at ff. It would
+  also need a time constant of 100 ns or more, which the decks that ramp the rails from
+  zero cannot wait out. It was not built.
+
+Controller flow
+---------------
+
+- OpenROAD stopped with signal 11 in its fanout check when the count was asked for in a
+  fresh session. The timing script now runs the slew, capacitance and fanout report
+  first, as the flow's own metrics script does.
+- This OpenSTA has no -datapath_only. The Gray crossing is held by set_max_delay with
+  -ignore_clock_latency, and the path report shows the 762 ps requirement with no clock
+  latency at either end.
+- report_design_area ignores redirection, so the bench reads the die and core areas
+  from the routed database instead.
+- The kit's KLayout colours drew fins, gates and fill over the routing. The layout plot
+  draws M1 to M6 in colours of its own.
+- An apostrophe inside a ${VAR:?message} of the run script made bash stop with an
+  unexpected end of file. The message was reworded.
 
 Benches and simulation
 ----------------------
@@ -286,3 +383,14 @@ Benches and simulation
 - A node with no capacitance aborted a run. Every node now carries its wire capacitor.
 - ngspice -b with run in a .control block ran the transient twice. Such blocks end with
   quit.
+- A first cut of the push bench's step runs stopped them before the injector switched
+  on at 13 ns. The last cycle of the step window already sees that switch, so falling
+  and untrimmed pushing moved by up to 0.006 GHz/V, which is the bench's own resolution
+  on a step. The runs keep the switch and stop 0.5 ns after the window.
+- The divider bench's ring_top run used a fixed 2 ps step, which gives about 45 steps a
+  cycle on the 11.2 GHz ring at ff, under the 50 that frequency runs need. The step now
+  follows the fastest ring of the process corner, and the bench fails if the measured
+  ring runs faster than its step allows.
+- The pfd bench simulated the bias and pump start-up twice, once for each sweep. Both
+  sweeps now run in one deck from one start-up, which cut its CPU time by about a third
+  with the same figures at tt and ss.

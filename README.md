@@ -91,9 +91,11 @@ has not been through the flow. The project's own rows, at the same runs:
 
 The pfd, pump and outbuf benches hold no ring or replica net, so one figure serves both
 views. Other figures of the same CI run: the code step of the replica is 0.51, 0.40 and
-0.61 GHz/V a code at tt, ss and ff (push bench, worst seed), and the band, trim and
-pump codes that the controller picks in the model at N = 16 are band 19, trim 9, code 0
-at tt, band 29, trim 16, code 1 at ss, and band 1, trim 5, code 0 at ff. Tuning curves
+0.61 GHz/V a code at tt, ss and ff (push bench, worst seed). The band and trim that the
+controller picks in the model at N = 16, with the pump code that the bench writes to ICP
+for the fitted Kvco, are band 19, trim 9, code 0 at tt, band 29, trim 16, code 1 at ss,
+and band 1, trim 5, code 0 at ff. The controller itself leaves ICP at its reset value
+(code 4) until it is written. Tuning curves
 of every band at the three corners, in the doubled-wire view, are in doc/tuning.png.
 
 Standby in the model: relock from the kept codes takes 8.2 us at every corner, also
@@ -133,8 +135,9 @@ The model bench fits the blocks at its corner from about 20 short ngspice runs
 (model/fit.py), then runs the model: bandwidth and peaking from the response to a
 reference phase step, cold start, and the 10 C/ms ramps from either end of -20 to
 110 C with the band chosen at the start, each the worst of N = 14, 16 and 18. The loop
-bench runs the same fit, takes the band, trim and pump codes that the controller picks
-in the model from a cold start at N = 16, runs the whole transistor loop at those codes,
+bench runs the same fit, takes the band and trim that the controller picks in the
+model from a cold start at N = 16 and the pump code nearest the planned loop gain for the
+fitted Kvco (written to ICP, as an integrator would), runs the whole transistor loop at those codes,
 and compares the model's response to the same 40 ps phase step with the transistors'.
 
 ## Sign-off
@@ -217,8 +220,9 @@ held and locked, in the CI run), after the pump's one-fin devices were merged.
 Settling from a preset phase error takes well over 100 cycles, more than 30 minutes a
 corner, so the loop bench uses the specification's two-run form and prints form = 2:
 
-- the model bench's fit runs at the corner, and the controller in the model picks the
-  band, trim and pump codes from a cold start at N = 16;
+- the model bench's fit runs at the corner, the controller in the model picks the band
+  and trim from a cold start at N = 16, and the pump code is the one nearest the
+  planned loop gain for the fitted Kvco;
 - short ring runs at that band and trim, with the rails ramped from zero as in the
   whole loop, give Kvco and the line through the lock point;
 - the settling run closes the loop with transistor pfd, cp, lf and bias around a
