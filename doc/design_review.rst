@@ -53,8 +53,12 @@ part is not built stands on signoff/pending.
        jitter at ss.
      - misses jitter at ss
      - The tail mirrors the replica 2:1, and tail and replica have their own line in
-       the noise budget.
-     - spice/replica.sp sizes; jitter row not built yet (model)
+       the noise budget. The budget then found the line at 18 ps, from the thermal
+       noise of the bias core and the 10 uA reference that the replica copies about
+       200 times into the tail. The bias core now runs at about 1.25 mA a branch and the
+       replica's reference at 160 uA.
+     - model bench jitter_ps and jitter_tail_ps at tt, ss and ff (3.25, 2.67 and
+       3.18 ps in the CI run of 2026-12-21); doc/failures.rst, Jitter
    * - R6
      - A whole transistor loop may not settle within the CI budget.
      - misses the CI aim
@@ -65,9 +69,11 @@ part is not built stands on signoff/pending.
      - At N = 18 one count is 0.22 GHz/V, so the search can stop 0.44 GHz/V from the
        optimum.
      - degrades pushing margin
-     - Calibration counts with the divider at 8.
+     - Calibration counts with the divider at 8. The Gray counter then runs at up to
+       1.31 GHz (band 31 at ff), and the flow times it at that rate.
      - logic bench cold-start cases check the trim code against the optimum of the
-       fitted pushing; the divider bench counts ratio 8
+       fitted pushing; the divider bench counts ratio 8; the flow bench's setup and
+       hold slack at the slow and fast corners with the fb clock at 762 ps
    * - R8
      - The preset through the pump's buffer carried its offset, about 21 mV at 15 mV a
        device.

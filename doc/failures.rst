@@ -263,6 +263,9 @@ Closed loop
   step then still showed 50 ps of error after 80 reference cycles, and lock at tt was
   missed. The settling run now takes 120 cycles. A run of that settling deck alone at tt
   then held its last 20 edges inside the 50 ps tolerance, with a static phase of -8.8 ps.
+- pesclk_core kept fb as an inner net, so the controller's fb input had no source in
+  any netlist. fb is now a port of the core, and the loop bench loads it with a kit
+  BUFx2 as the root of the controller's counter clock.
 
 Model
 -----
@@ -345,7 +348,9 @@ Jitter
   float at a frozen point and hang on the shunt. A hot corner now tries 100 Mohm first and
   a cold one 1 Gohm, the deck runs again with the other when a point fails, and the bench
   fails unless the shunt's own noise is under 1% of each node's white noise (it is four
-  to five decades under).
+  to five decades under). With the bias and replica of the third attempt, 1 Gohm failed
+  at ff and -20 C in the CI run of 2026-12-21 too, and the run went on with 100 Mohm, so
+  the choice by temperature does not hold and a cold corner pays for a failed pass.
 - An RC filter on the reference line would reach 1.8 to 2.5 ps, but it takes the bias
   current's rail dependence (0.6 to 1.3% per 10 mV over the corners) out of the 20 MHz
   response while the calibration still sees it at DC, 1.9 GHz/V of difference at tt. A

@@ -12,6 +12,9 @@ above one that a 5-bit thermometer code trims, so ripple on the rail does not mo
 ring's frequency. A switched sink on the rail injects a known 10 mV step, and the
 calibration picks the code at which the frequency stops following it.
 
+The datasheet, doc/datasheet.rst, gives the ports, registers, operating conditions,
+results with the run behind each figure, margins, plots and open items for integration.
+
 ```
  ref -> BUFx2 -> pfd --up/dn--> cp --> lf --vctrl--> replica --vb0, vr--> ring --> outbuf --> clkp/clkn
                   ^              ^                     ^    ^              ^            |
@@ -27,76 +30,84 @@ calibration picks the code at which the frequency stops following it.
 
 The doubled-wire view signs. Every ring and replica net, and the core's vr, vb0, outp
 and outn, carries 0.3 fF of wire, while every other local net keeps 0.15 fF. Each
-figure below is the doubled-wire view, with the schematic view (single wire loads) in
-parentheses. The doubled-wire figures come from the `signoff run signoff/pesclk.toml`
-of `bash .ci/run` in a fresh clone on 2026-12-20, which took 47 minutes 9 seconds on
-the 8-core machine and ended SIGNOFF OPEN with every miss on signoff/pending. The
-schematic figures come from `make margins` on the same day. Its loop bench stopped on a
-fault of the bench that was mended before the CI run, so the loop rows have no
-schematic figure this time (doc/failures.rst, Closed loop). Rows marked model come from the real-number
-model, fitted at the corner to short runs of the blocks by the same bench.
-doc/margins.rst gives every row with its margin in both views, and the crossings.
+figure below comes from the `signoff run signoff/pesclk.toml` of `bash .ci/run` in a
+fresh clone on 2026-12-21, in the doubled-wire view, which ended SIGNOFF OPEN with
+every miss on signoff/pending. Rows marked model come from the real-number model,
+fitted at the corner to short runs of the blocks by the same bench. doc/margins.rst
+gives the margins in both views and the crossings from the runs of 2026-12-20, before
+the bias and replica change for the jitter row, and was not run again.
 
 | row | limit | tt | ss | ff | from | bench |
 |---|---|---|---|---|---|---|
-| band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.62 (1.62) | 1.23 (1.23) | 2.02 (2.02) | doubled-wire view (schematic) | osc |
-| band_high: highest band at the top of the control range | at least 4.7 GHz | 7.74 (7.79) | 5.39 (5.42) | 10.5 (10.5) | doubled-wire view (schematic) | osc |
-| band_overlap: least overlap of adjacent bands | at least 1 step | 10.5 (10.2) | 6.61 (6.46) | 16.0 (15.5) | doubled-wire view (schematic) | osc |
-| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 11.2 (11.3) | 13.4 (12.2) | 13.9 (13.9) | model, fitted in each view | model |
-| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.17 (1.17) | 0.82 (0.81) | 1.50 (1.51) | model, fitted in each view | model |
-| jitter | at most 4 ps | not built | | | | |
-| pushing_step, worse of a rising and a falling step, worst of three seeds | at most 1.0 GHz/V | 0.30 (0.30) | 0.55 (0.54) | 0.19 (0.19) | doubled-wire view (schematic) | push |
-| pushing_sine, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.16 (0.16) | 0.31 (0.30) | 0.14 (0.13) | doubled-wire view (schematic) | push |
-| pushing untrimmed (code 0), printed beside it | | 3.72 (3.73) | 5.63 (5.44) | 2.80 (2.81) | doubled-wire view (schematic) | push |
-| pushing stretch | at most 0.4 GHz/V | 0.30 | 0.55, missed | 0.19 | doubled-wire view (schematic) | push |
-| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -73.1 | -61.3 | -54.6 | doubled-wire view | loop |
-| ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 185 (184) | 161 (165) | 158 (158) | model, fitted in each view | model |
-| ramp_loss_of_lock | 0 | 0 (0) | 0 (0) | 0 (0) | model, fitted in each view | model |
-| cold_start, reset release to lock, worst of N = 14, 16, 18 | at most 250 us | 157.2 (157.2) | 157.2 (157.2) | 157.2 (157.2) | model, fitted in each view | model |
-| power, analog blocks in lock from the rail, injector off | at most 20 mW at tt | 3.08 | | | doubled-wire view | loop |
-| static_phase_error (stretch) | at most 30 ps | 2.8 | -4.8 | 9.8 | doubled-wire view | loop |
-| model_agreement, response to a 40 ps phase step | at most 20% | 45.9, missed | 70.2, missed | 80.4, missed | model against the doubled-wire view | loop |
+| band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.64 | 1.23 | 2.07 | doubled-wire view | osc |
+| band_high: highest band at the top of the control range | at least 4.7 GHz | 7.73 | 5.36 | 10.5 | doubled-wire view | osc |
+| band_overlap: least overlap of adjacent bands | at least 1 step | 10.2 | 6.49 | 15.6 | doubled-wire view | osc |
+| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 10.9 | 12.3 | 13.4 | model | model |
+| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.14 | 0.86 | 1.51 | model | model |
+| jitter, 10 kHz to 100 MHz, estimate from impulse sensitivity and .noise | at most 4 ps rms | 3.25 | 2.67 | 3.18 | model, with noise and sensitivities of the doubled-wire view | model |
+| pushing_step, worse of a rising and a falling step, worst of three seeds | at most 1.0 GHz/V | 0.39 | 0.50 | 0.40 | doubled-wire view | push |
+| pushing_sine, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.21 | 0.22 | 0.32 | doubled-wire view | push |
+| pushing untrimmed (code 0), printed beside it | | 3.62 | 5.62 | 2.52 | doubled-wire view | push |
+| pushing stretch, step and sine | at most 0.4 GHz/V | 0.39 | 0.50, missed | 0.404, missed | doubled-wire view | push |
+| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -70.2 | -60.9 | -54.9 | doubled-wire view | loop |
+| ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 185 | 155 | 158 | model | model |
+| ramp_loss_of_lock | 0 | 0 | 0 | 0 | model | model |
+| cold_start, reset release to lock, worst of N = 14, 16, 18 | at most 250 us | 157.2 | 157.2 | 157.2 | model | model |
+| power at tt, analog blocks in lock from the rail plus the controller | at most 20 mW | 5.59 (5.41 + 0.175) | | | doubled-wire view, and the routed controller at typical Liberty | loop, flow |
+| static_phase_error (stretch) | at most 30 ps | 2.5 | -6.7 | 8.8 | doubled-wire view | loop |
+| model_agreement, response to a 40 ps phase step | at most 20% | 6.7 | 15.8 | 3.6 | model against the doubled-wire view | loop |
 | lock_typical and lock_corners, two-run form | locked | 1 | 1 | 1 | doubled-wire view | loop |
 | logic_bench, failed checks of 50 cases | 0 | 0 | | | RTL and model | logic |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
-| flow rows | | not built | | | | |
+| flow_violations: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | | | routed controller | flow |
+| flow_setup, worst of slow and fast, 5% derate | at least 0 ns | 0.230 | | | routed controller | flow |
+| flow_hold, worst of slow and fast, 5% derate | at least 0 ns | 0.018 | | | routed controller | flow |
+| flow_derate | at least 5% | 5 | | | routed controller | flow |
 
-The loop rows show the doubled-wire view only. The logic's power is not in the power row yet, since the controller
-has not been through the flow. The project's own rows, at the same runs:
+The flow rows sit at tt because the flow bench times its own slow and fast Liberty
+corners in one run: setup slack is 0.230 ns at slow and 0.505 ns at fast, hold slack
+0.042 and 0.018 ns. The routed controller holds 2310 cells on a 900.8 um2 die and draws
+0.175 mW at typical Liberty with both clocks at 250 MHz. The analog blocks draw 4.35 and
+6.93 mW at ss and ff (loop bench). Of the jitter at tt, the tail and replica line gives
+2.96 ps, the filter resistor 1.05, the ring 0.79, the pump 0.24, the divider with the
+detector 0.12, the reference buffer 0.04, and a reference source stated at -150 dBc/Hz
+(not simulated) 0.11. The model agreement compares the transistors with the model
+given the loop bench's lock curve; with the fitted table alone it reads 41.1, 79.4 and
+71.9%. The project's own rows, at the same runs:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| osc_tune_low, least fall to the lower mark | at least 15% | 28.4 (28.3) | 20.2 (20.1) | 38.5 (38.5) | osc |
-| osc_tune_high, least rise to the upper mark | at least 15% | 24.6 (24.6) | 19.2 (19.2) | 26.5 (26.5) | osc |
-| osc_band_step_min | at least 2% | missed 1.93 (1.97) | 2.02 (2.06) | missed 1.77 (1.81) | osc |
-| osc_band_step_max | at most 5% | 4.59 (4.71) | missed 5.16 (5.27) | 3.87 (3.93) | osc |
-| osc_vr_pole | at least 1 GHz | 1.80 (1.77) | 1.07 (1.07) | 2.99 (3.00) | osc |
-| osc_ring_power, ring and tail | at most 2 mW at tt | 1.58 (1.58) | | | osc |
-| push_tail_headroom, tail Vsd with the injector on | at least 0.15 V | 0.29 (0.29) | 0.29 (0.29) | 0.32 (0.32) | push |
-| push_calibration, cal_fail flags | 0 | 0 (0) | 0 (0) | 0 (0) | push |
+| osc_tune_low, least fall to the lower mark | at least 15% | 27.8 | 20.0 | 37.6 | osc |
+| osc_tune_high, least rise to the upper mark | at least 15% | 23.9 | 18.8 | 25.8 | osc |
+| osc_band_step_min | at least 2% | missed 1.92 | 2.02 | missed 1.76 | osc |
+| osc_band_step_max | at most 5% | 4.58 | missed 5.15 | 3.87 | osc |
+| osc_vr_pole | at least 1 GHz | 1.79 | 1.07 | 2.91 | osc |
+| osc_ring_power, ring and tail | at most 2 mW at tt | 1.58 | | | osc |
+| push_tail_headroom, tail Vsd with the injector on | at least 0.15 V | 0.30 | 0.29 | 0.33 | push |
+| push_calibration, cal_fail flags | 0 | 0 | 0 | 0 | push |
 | pfd_dead_zone, on pumped charge | at most 1 ps | 0.000 | 0.000 | 0.000 | pfd |
-| pfd_charge_gain | 50 to 100 uA | 72.5 | 71.0 | 80.6 | pfd |
-| pfd_reset_pulse, with the pump, bias and filter as its loads | 20 to 80 ps | 45.6 | 61.1 | 36.1 | pfd |
-| pump_current_up and _down at vmid | 50 to 100 uA | 73.0, 73.0 | 70.9, 70.7 | 82.4, 81.8 | pump |
+| pfd_charge_gain | 50 to 100 uA | 72.2 | 70.4 | 80.3 | pfd |
+| pfd_reset_pulse, with the pump, bias and filter as its loads | 20 to 80 ps | 46.2 | 61.8 | 36.5 | pfd |
+| pump_current_up and _down at vmid | 50 to 100 uA | 72.6, 72.5 | 70.2, 70.0 | 82.1, 81.5 | pump |
 | pump_code_ratio, code 7 over code 0 | 2.5 to 3.0 | 2.75 | 2.71 | 2.75 | pump |
-| pump_match, worst of nominal and three seeds | at most 5% | 3.54 | 3.58 | 4.75 | pump |
-| pump_compliance_low | at most 0.15 V | 0.107 | 0.133 | 0.096 | pump |
-| pump_compliance_high, headroom below the rail | at most 0.15 V | 0.108 | 0.125 | 0.099 | pump |
-| pump_preset, error from vdd/2 | at most 5 mV | 2.6 | 4.5 | 1.5 | pump |
-| pump_hold_droop over 25 us | at most 1 mV | 0.002 | 0.027 | 0.005 | pump |
-| pump_hold_rail_step, vctrl move on a 10 mV rail step under hold | at most 0.2 mV | 0.0006 | 0.0015 | 0.0007 | pump |
-| divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 (0) | 0 (0) | 0 (0) | divider |
-| divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.95 (1.94) | 2.76 (2.75) | 1.43 (1.42) | divider |
+| pump_match, worst of nominal and three seeds | at most 5% | 3.36 | 4.54 | 4.58 | pump |
+| pump_compliance_low | at most 0.15 V | 0.106 | 0.136 | 0.096 | pump |
+| pump_compliance_high, headroom below the rail | at most 0.15 V | 0.112 | 0.130 | 0.103 | pump |
+| pump_preset, error from vdd/2 | at most 5 mV | missed 5.21 | missed 7.55 | 3.80 | pump |
+| pump_hold_droop over 25 us | at most 1 mV | 0.003 | 0.029 | 0.005 | pump |
+| pump_hold_rail_step, vctrl move on a 10 mV rail step under hold | at most 0.2 mV | 0.0006 | 0.0017 | 0.0007 | pump |
+| divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 | 0 | 0 | divider |
+| divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.96 | 2.79 | 1.44 | divider |
 | outbuf_duty, deviation from 50% | at most 5% | 0.41 | 0.95 | 0.17 | outbuf |
 
-The pfd, pump and outbuf benches hold no ring or replica net, so one figure serves both
-views. Other figures of the same CI run: the code step of the replica is 0.51, 0.40 and
-0.61 GHz/V a code at tt, ss and ff (push bench, worst seed). The band and trim that the
+Other figures of the same CI run: the code step of the replica is 0.44, 0.44 and 0.52
+GHz/V a code at tt, ss and ff (push bench, worst seed). The band and trim that the
 controller picks in the model at N = 16, with the pump code that the bench writes to ICP
-for the fitted Kvco, are band 19, trim 9, code 0 at tt, band 29, trim 16, code 1 at ss,
+for the fitted Kvco, are band 19, trim 9, code 0 at tt, band 30, trim 17, code 1 at ss,
 and band 1, trim 5, code 0 at ff. The controller itself leaves ICP at its reset value
-(code 4) until it is written. Tuning curves
-of every band at the three corners, in the doubled-wire view, are in doc/tuning.png.
+(code 4) until it is written. Tuning curves of every band at the three corners are in
+doc/tuning.png, the phase noise by source at tt in doc/phase_noise.png, and the routed
+controller in doc/layout_ctrl.png.
 
 Standby in the model: relock from the kept codes takes 8.2 us at every corner, also
 after a move across the whole temperature range in standby, since the kept band still
@@ -139,6 +150,21 @@ bench runs the same fit, takes the band and trim that the controller picks in th
 model from a cold start at N = 16 and the pump code nearest the planned loop gain for the
 fitted Kvco (written to ICP, as an integrator would), runs the whole transistor loop at those codes,
 and compares the model's response to the same 40 ps phase step with the transistors'.
+The four ring runs that the loop bench makes at its band and trim also give the model
+a lock curve there, since the fitted table carries each trim as one ratio read at vmid
+and runs up to 0.9% off at the loop's own trim. The bench prints the comparison with
+the table alone beside it (step_error_table_pct).
+
+The model bench also runs the noise budget (benches/noise.py, model/noise.py) at its
+corner. For one node of each ring stage, 24 small charge kicks in one transient at 200
+steps a cycle give the ring's impulse sensitivity. .noise on the sparse solver at 12
+frozen points of the cycle gives the device noise into each node. The tail and replica
+line is their noise current into vr times the ring's measured gain from vr current. The
+pump with its bias, the filter resistor, the divider with the detector and the
+reference buffer each come from .noise at their own bias points, the edges over their
+slopes. The loop fitted at the corner shapes each source, and the jitter is integrated
+from 10 kHz to 100 MHz. It is an estimate from simulated sensitivities and device
+noise, since ngspice has no periodic noise analysis, and the bench says so.
 
 ## Sign-off
 
@@ -160,6 +186,8 @@ the ASAP7 kit under $PDK_ROOT and `signoff` on the path):
 | `make check` | the test command: lint, the unit tests of the measurement and fit code, then `signoff run` on every configuration in signoff/ |
 | `make margins` | the whole sign-off again in the schematic view (`-D cwire_rr=0.15f`), then doc/margins.rst from both views and the crossings |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI (build/crossings/summary.csv) |
+| `make flow` | the controller through the kit's stock OpenROAD flow (flow/run.sh) into build/flow, and doc/layout_ctrl.png |
+| `make noise` | the noise budget alone at tt into build/noise/tt, and doc/phase_noise.png |
 | `bash .ci/run` | what CI runs: installs the Python packages, runs `make check` and prints signoff/pending |
 
 Python 3.11 with numpy, matplotlib and pytest (requirements.txt) drives the benches.
@@ -176,47 +204,51 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 | cp | up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss | current steering, 70 uA at code 4, scaled (4 + code)/8; degenerated low-density source and sink units (48 and 96 fins a unit), the source following the sink through a replica loop; dummy node held at vctrl by a rail-to-rail buffer; hold parks both currents; preset through a switched pair of 10 kOhm resistors |
 | lf | vctrl vss | 2.2 kOhm in series with 52 pF, 1.2 pF shunt |
 | ring | vr band4..band0 en outp outn vdd vss | three pseudo-differential stages with cross-coupled pairs on the virtual rail vr, 5-bit binary capacitor bank on each output, 2 pF on vr |
-| replica | vctrl therm30..therm0 ibias vb0 vr vddo vss | diode PMOS over a cascode and the vctrl device, 2:1 tail mirror, 31 switched fractional cells each on a 2 kOhm source resistor, vb0 decoupled to vddo |
+| replica | vctrl therm30..therm0 ibias vb0 vr vddo vss | 160 uA reference, diode PMOS over a cascode and the vctrl device, 2:1 tail mirror, 31 switched fractional cells each on a 2 kOhm source resistor, vb0 decoupled to vddo |
 | inject | en ibias vddo vss | switched NMOS sink, 5 mA |
 | divider | in en p3 p2 p1 p0 ext out vdd vss | four TSPC 2/3 cells, ratio 16 + p, or 8 + p2..p0 with ext high |
-| bias | en ibias_cp ibias_rep ibias_inj ibias_buf vdd vss | constant-gm beta multiplier with start-up, 10 uA a branch |
+| bias | en ibias_cp ibias_rep ibias_inj ibias_buf vdd vss | constant-gm beta multiplier with start-up, about 1.25 mA a branch for low noise; 10 uA to the pump, injector and buffer, 160 uA to the replica |
 | outbuf | inp inn en ibias clkp clkn clk_div vdd vss | cross-coupled level shifter to the rail, separate drivers for the outputs and the divider |
 
 ## Benches
 
 | bench | blocks | what it measures | wall time (tt, ss, ff) |
 |---|---|---|---|
-| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 4:55, 4:47, 5:25 |
-| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 15:28, 14:37, 15:36 |
-| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 4:35, 5:26, 6:45 |
-| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 4:02, 4:00, 2:42 |
-| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency against the ring at band 31 and the top of vctrl | 11:28, 11:02, 9:54 |
-| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0:33, 0:41, 0:28 |
-| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 8:47, 9:13, 10:56 |
-| loop | all nine | the same fits and the controller's codes in the model, settling, the whole transistor loop started in lock, and the model's response against it | 29:44, 29:42, 22:21 |
-| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 1:26, once |
+| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 9:09, 7:39, 9:49 |
+| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 19:13, 17:19, 14:02 |
+| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 5:21, 5:23, 5:15 |
+| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 2:58, 2:42, 2:54 |
+| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency against the ring at band 31 and the top of vctrl | 9:00, 8:47, 9:11 |
+| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0:35, 0:36, 0:29 |
+| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model, and beside them the noise budget and jitter | 27:44, 21:52, 29:18 |
+| loop | all nine | the same fits and the controller's codes in the model, settling, the whole transistor loop started in lock, the model's response against it, and at tt the controller's flow for its power | 38:06, 36:33, 37:22 |
+| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 1:13, once |
+| flow | RTL | the controller through the kit's stock flow (flow/run.sh), then its own timing of the routed layout at the slow and fast Liberty corners with a 5% derate, violations, area, cells and power | 8:26, once |
 
-The wall times come from the CI run above, with signoff's eight jobs side by side and
-each bench running at most two ngspice processes, each on one thread. The whole `bash
-.ci/run` took 47 minutes 9 seconds, faults included, over the 45 minutes that the
-project aims for. Crossing runs and a rerun of the loop bench ran beside it at nice 19,
-so this is not the time of an idle machine, and the push bench now waits out the
-injector's rail (15 minutes a corner against 10 before). The pump and push benches loop over three
-fixed mismatch seeds (15 mV sigma of threshold on one fin, 15 mV/sqrt(n) on a device of
-n fins in all) inside one run.
+The wall times come from the CI run above, with signoff's eight jobs side by side, each
+bench running at most two ngspice processes, each on one thread, and the flow on four
+threads. The machine was oversubscribed for most of the run (a load of about 16), so a
+bench's wall time there is about twice its time alone. The whole `bash .ci/run` took 70 minutes 53 seconds, faults included, over the 45
+minutes that the project aims for: the specification phase took 45.6 minutes and the
+faults 25.1, because the pump fault reruns the model bench, with its noise budget, two
+corners at a time. The pump and push
+benches loop over three fixed mismatch seeds (15 mV sigma of threshold on one fin,
+15 mV/sqrt(n) on a device of n fins in all) inside one run.
 
 The faults of signoff/pesclk.toml, each a patch applied to a copy: the pump's output
-mirror at four times its size (caught by loop_bandwidth in the model bench: 44.9 to
-77.9 MHz), the clkn driver's pull-up at the divider driver's size (caught by
-outbuf_duty: 7.7 to 19.0%), and the calibration's decision sign inverted (caught by
-logic_bench: 62 failed checks). These figures are from the fault runs of the same CI
-run. The phase detector without its reset delay is not caught and stands on
+mirror at four times its size (caught by loop_bandwidth in the model bench: 42.3 to
+74.4 MHz), the clkn driver's pull-up at the divider driver's size (caught by
+outbuf_duty: 7.7 to 19.0%), the calibration's decision sign inverted (caught by
+logic_bench: 62 failed checks) and the SDC periods written in ns where the platform
+takes ps (caught by flow_setup: -1.665 ns). These figures are from the fault runs of
+the same CI run. The phase detector without its reset delay is not caught and stands on
 signoff/pending.
 
 ## Closed loop
 
-One reference cycle of the whole transistor loop costs 19 to 30 s of CPU (23 s at tt,
-held and locked, in the CI run), after the pump's one-fin devices were merged.
+One reference cycle of the whole transistor loop costs 19 to 30 s of CPU (26.5 to
+27.9 s locked in the CI run, on a loaded machine), after the pump's one-fin devices
+were merged.
 Settling from a preset phase error takes well over 100 cycles, more than 30 minutes a
 corner, so the loop bench uses the specification's two-run form and prints form = 2:
 
@@ -234,20 +266,27 @@ corner, so the loop bench uses the specification's two-run form and prints form 
   40 ps early, and must show 16 ring cycles in every fb period, a first correction of the
   right sign, and the last 20 edges within 50 ps. The spur, power and static phase come
   from those last 20 cycles;
-- the model starts from the transistors' vctrl, filter state and lead, and its phase
-  error over the same edges is compared with the transistors', each taken from its own
-  settled offset.
+- the model starts from the transistors' vctrl, filter state and lead, with the lock
+  curve from the ring runs at the loop's band and trim, and its phase error over the
+  same edges is compared with the transistors', each taken from its own settled offset;
+- at tt the controller's flow runs beside the loop, and the power row adds its power
+  at typical Liberty to the analog blocks' power from the rail.
 
 doc/lock_tt.png shows the lock transient at tt from the same CI run: the settling run
 on the behavioural oscillator, then the whole transistor loop.
 
 ## Not done yet
 
-The jitter estimate and its noise budget and the OpenROAD flow of the controller are
-not built. The model's agreement with the transistors misses at every corner (45.9, 70.2
-and 80.4% against 20% in the CI run). At the crossings the pump misses its match and
-low compliance when slow and cold, and its current when fast and hot at low supply or
-with the passives low (doc/margins.rst).
+The band steps miss the project's 2 to 5% (1.92% at tt and 1.76% at ff, 5.15% at ss),
+because no linear bank of 31 equal units can hold them. A bank whose steps grow with
+the code is the fix, not built (doc/failures.rst, Ring and replica). The pump's preset
+level misses its 5 mV at tt and ss (5.21 and 7.55 mV) since the bias core was raised to
+about 1.25 mA a branch for the jitter row, and the rail that this current drops moves
+the preset. The stretch pushing row misses at ss and ff (0.50 and 0.404 GHz/V against
+0.4). The detector without its reset delay is still not caught, because on this kit it
+still works. The crossings and the schematic view of the margin table were run before
+the bias and replica change and not again. The fresh-clone CI run took 70 minutes 53 seconds against the project's 45 minutes,
+which stays on signoff/pending with its causes.
 signoff/pending lists every row, part and fault that is not met or not built, with its
 reason, and CI prints it. doc/design_review.rst keeps the review findings with the run
 that covers each, and doc/failures.rst the design failures met so far.
