@@ -129,17 +129,23 @@ def device_totals(names):
     return picked
 
 
-def read_noise_record(path):
-    """Frequencies and each device's current density into the clamp (A^2/Hz) from a wrdata file with names."""
+def named_columns(path):
+    """Vector names and the finite columns of a wrdata file whose first line names them, frequency first."""
     with open(path) as handle:
         header = handle.readline().split()
-    if not header or header[0] != "frequency":
+    if header[:1] != ["frequency"]:
         raise NoiseError(f"{path}: no vector names in the first line")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != len(header) or data.shape[0] < 2:
         raise NoiseError(f"{path}: {data.shape[1]} columns for {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise NoiseError(f"{path}: a density is not finite")
+    return header, data
+
+
+def read_noise_record(path):
+    """Frequencies and each device's current density into the clamp (A^2/Hz) from a wrdata file with names."""
+    header, data = named_columns(path)
     devices = {name: data[:, index] ** 2 for name, index in device_totals(header).items()}
     total = data[:, header.index("onoise_spectrum")] ** 2 if "onoise_spectrum" in header else None
     return data[:, 0], devices, total
@@ -376,15 +382,9 @@ def edge_timing_psd(offsets, fref, white, flicker, window, current, memory=None)
 
 def read_total_record(path):
     """Frequencies and the total current density into the clamp (A^2/Hz) from a wrdata file with names."""
-    with open(path) as handle:
-        header = handle.readline().split()
-    if header[:1] != ["frequency"] or "onoise_spectrum" not in header:
-        raise NoiseError(f"{path}: no frequency and onoise_spectrum in the first line")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(header) or data.shape[0] < 2:
-        raise NoiseError(f"{path}: {data.shape[1]} columns for {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: a density is not finite")
+    header, data = named_columns(path)
+    if "onoise_spectrum" not in header:
+        raise NoiseError(f"{path}: no onoise_spectrum in the first line")
     return data[:, 0], data[:, header.index("onoise_spectrum")] ** 2
 
 

@@ -282,14 +282,18 @@ def test_total_record_is_read_and_a_garbled_one_fails(tmp_path):
         noise.read_total_record(tmp_path / "absent.dat")
 
 
-def bench_module():
+def load_bench(file_name, module_name):
     import importlib.util
     from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "noise.py"
-    spec = importlib.util.spec_from_file_location("noise_bench", path)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
+    path = Path(__file__).resolve().parents[1] / "benches" / file_name
+    spec = importlib.util.spec_from_file_location(module_name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_module():
+    return load_bench("noise.py", "noise_bench")
 
 
 def test_noise_outside_the_ring_is_the_total_less_the_ring():
@@ -305,13 +309,7 @@ def test_noise_outside_the_ring_is_the_total_less_the_ring():
 # BENCH CHECKS
 
 def model_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench_under_test", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("model.py", "model_bench_under_test")
 
 
 def test_an_edge_inside_a_kick_is_left_out():
