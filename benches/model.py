@@ -1,6 +1,5 @@
 """Loop figures of the real-number model, with its blocks fitted at the corner from ngspice runs."""
 
-import importlib.util
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pesclk import spice  # noqa: E402
-from pesclk.modelfiles import load  # noqa: E402
+from pesclk.modelfiles import load, load_bench  # noqa: E402
 
 REQUIRED = ("bw_mhz", "peaking_db", "cold_start_us", "ramp_margin_mv", "ramp_lol")
 NOISE_SOURCES = ("ring", "tail", "pump", "resistor", "divider_pfd", "reference_buffer", "reference")
@@ -37,13 +36,6 @@ def fit_figures(fit, params):
         "fit_push_fall_trim16_ghz_v": params["push_fall"][trim] / 1e9,
         "fit_push_rise_trim16_ghz_v": params["push_rise"][trim] / 1e9,
     }
-
-
-def noise_bench():
-    spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def noise_lines(figures):
@@ -77,7 +69,7 @@ def main():
     # The noise runs (two ngspice processes at most) go beside the model's Verilator
     # runs, so the bench's wall time grows by less than the budget's own.
     run = load("run")
-    budget = noise_bench()
+    budget = load_bench("noise", "noise_bench")
     with ThreadPoolExecutor(max_workers=1) as side:
         noise_job = side.submit(budget.budget, corner, folder / "noise", log, params)
         try:

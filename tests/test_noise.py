@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pesclk.modelfiles import load
+from pesclk.modelfiles import load, load_bench
 
 noise = load("noise")
 
@@ -185,11 +185,7 @@ def test_garbled_or_missing_record_fails(tmp_path):
 # PLOT INPUT
 
 def test_plot_refuses_a_garbled_table(tmp_path):
-    import importlib.util
-    from pathlib import Path
-    spec = importlib.util.spec_from_file_location("plot_noise", Path(__file__).resolve().parents[1] / "benches" / "plot_noise.py")
-    plot = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(plot)
+    plot = load_bench("plot_noise", "plot_noise")
     good = tmp_path / "good.csv"
     good.write_text("# run\noffset_hz,ring,total\n1e4,-80,-79\n1e5,-100,-99\n")
     title, names, table = plot.read_spectra(good)
@@ -282,18 +278,8 @@ def test_total_record_is_read_and_a_garbled_one_fails(tmp_path):
         noise.read_total_record(tmp_path / "absent.dat")
 
 
-def load_bench(file_name, module_name):
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / file_name
-    spec = importlib.util.spec_from_file_location(module_name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def bench_module():
-    return load_bench("noise.py", "noise_bench")
+    return load_bench("noise", "noise_bench")
 
 
 def test_noise_outside_the_ring_is_the_total_less_the_ring():
@@ -309,7 +295,7 @@ def test_noise_outside_the_ring_is_the_total_less_the_ring():
 # BENCH CHECKS
 
 def model_bench():
-    return load_bench("model.py", "model_bench_under_test")
+    return load_bench("model", "model_bench_under_test")
 
 
 def test_an_edge_inside_a_kick_is_left_out():
