@@ -57,7 +57,6 @@ SETTLE_SMALL = 0.5e-9  # after a 50 mV move of vctrl
 SETTLE_BAND = 1.2e-9  # after a band change; the bank's switched nodes settle slowly at ss
 SETTLE_LARGE = 0.8e-9  # after a 150 mV move; the rail's own RC sets the tail
 SETTLE_RAIL = 1.5e-9  # after a 10 mV rail step; the rising step has a slow tail
-PUSH_WINDOW = 1.6e-9
 WINDOW_PERIODS = 2.5  # of the guessed period, so a window holds two rising edges
 RETRY_STRETCH = 2.0
 RETRY_STEP = 0.63  # a run that stops on a too-small step goes again once with a shorter one, as in the loop bench
@@ -67,6 +66,7 @@ RETRY_STEP = 0.63  # a run that stops on a too-small step goes again once with a
 # still holds too few edges is run again longer.
 GUESS_VMID = (390e-12, 156e-12)  # band 0 and band 31 at vmid
 GUESS_SHAPE = ((-0.20, 1.40), (-0.15, 1.33), (0.0, 1.0), (0.15, 0.82), (0.20, 0.79))  # vctrl - vmid, period over vmid
+GUESS_TRIM = ((0, 0.88), (16, 1.0), (31, 1.19))  # trim code, period over trim 16
 SLOWNESS = {"tt": 1.15, "ss": 1.4, "ff": 0.9}
 
 DIVIDER_RATIO = 16  # the loop's ratio for the divider current
@@ -574,10 +574,11 @@ def too_small(error):
 
 # SCHEDULES
 
-def guessed_period(process, band, vctrl, vdd):
+def guessed_period(process, band, vctrl, vdd, code=MID_CODE):
     shape = np.interp(vctrl - vdd / 2, [offset for offset, _ in GUESS_SHAPE], [ratio for _, ratio in GUESS_SHAPE])
+    trim = np.interp(code, [step for step, _ in GUESS_TRIM], [ratio for _, ratio in GUESS_TRIM])
     vmid = GUESS_VMID[0] + (GUESS_VMID[1] - GUESS_VMID[0]) * band / 31
-    return vmid * shape * SLOWNESS.get(process, max(SLOWNESS.values()))
+    return vmid * shape * trim * SLOWNESS.get(process, max(SLOWNESS.values()))
 
 
 def safe_stop(stop, step):
@@ -642,9 +643,12 @@ def check_segments(process, vdd, bands):
 
 def push_segments(process, vdd, band, code):
     # the rail rises in two 10 mV steps, low, nominal, high
+    # A settled ring holds its period within about 3e-5 from cycle to cycle, which puts
+    # a window of two cycles within 0.01 GHz/V of a longer one in pushing.
+    window = WINDOW_PERIODS * guessed_period(process, band, vdd / 2, vdd, code)
     return [
         {"vctrl": vdd / 2, "band": band, "code": code, "rail": vdd + offset,
-         "settle": STARTUP[process] if index == 0 else SETTLE_RAIL, "window": PUSH_WINDOW}
+         "settle": STARTUP[process] if index == 0 else SETTLE_RAIL, "window": window}
         for index, offset in enumerate((-RAIL_STEP, 0.0, RAIL_STEP))
     ]
 
@@ -800,10 +804,19 @@ class Fit:
         if not right:
             raise ValueError(f"the divider miscounts at ratio {DIVIDER_RATIO} and {BAND_TARGET / 1e9:g} GHz")
 
-        def passes(frequency):
-            return self.divider(frequency, DIVIDER_SEARCH_RATIO, 2, DIVIDER_SEARCH_STEP)[0]
+        trials = {}
 
-        top, bounded = measure.search_top(passes, BAND_TARGET, DIVIDER_HEADROOM * fastest, DIVIDER_REFINEMENTS)
+        def passes(frequency):
+            if frequency not in trials:
+                trials[frequency] = self.divider(frequency, DIVIDER_SEARCH_RATIO, 2, DIVIDER_SEARCH_STEP)[0]
+            return trials[frequency]
+
+        # The top trial goes first. The trial at the low end only bounds a search, so it
+        # runs when the top trial fails, and no trial runs twice.
+        high = DIVIDER_HEADROOM * fastest
+        if high > BAND_TARGET and passes(high):
+            return high, False, current
+        top, bounded = measure.search_top(passes, BAND_TARGET, high, DIVIDER_REFINEMENTS)
         return top, bounded, current
 
 

@@ -299,6 +299,45 @@ def test_search_top_finds_the_threshold_from_either_side():
         measure.search_top(lambda f: True, 16e9, 4e9, 3)
 
 
+class DividerStandIn:
+    """A divider that counts right up to top, keeping each trial it was given."""
+
+    def __init__(self, top):
+        self.top = top
+        self.trials = []
+
+    def divider(self, frequency, ratio, periods, max_step):
+        self.trials.append((frequency, ratio))
+        return frequency <= self.top, 21e-6
+
+
+def test_divider_top_passing_at_the_first_trial_runs_no_search():
+    bench = DividerStandIn(top=20e9)
+    top, bounded, current = fit.Fit.divider_top(bench, 8e9)
+    assert (top, bounded, current) == (pytest.approx(12e9), False, 21e-6)
+    assert bench.trials == [(fit.BAND_TARGET, fit.DIVIDER_RATIO), (pytest.approx(12e9), fit.DIVIDER_SEARCH_RATIO)]
+
+
+def test_divider_top_failing_at_the_first_trial_searches_as_before():
+    bench = DividerStandIn(top=10e9)
+    top, bounded, _ = fit.Fit.divider_top(bench, 8e9)
+    expected = measure.search_top(lambda f: f <= 10e9, fit.BAND_TARGET, 12e9, fit.DIVIDER_REFINEMENTS)
+    assert (top, bounded) == (pytest.approx(expected[0]), expected[1])
+    assert bounded and 9e9 < top <= 10e9
+    searched = [f for f, ratio in bench.trials if ratio == fit.DIVIDER_SEARCH_RATIO]
+    assert searched[:2] == [pytest.approx(12e9), fit.BAND_TARGET]
+    assert len(searched) == 2 + fit.DIVIDER_REFINEMENTS == len(set(searched))
+
+
+def test_divider_top_refuses_a_divider_that_miscounts_low():
+    with pytest.raises(ValueError):
+        fit.Fit.divider_top(DividerStandIn(top=3e9), 8e9)
+    bench = DividerStandIn(top=20e9)
+    bench.divider = lambda f, ratio, periods, step: (ratio == fit.DIVIDER_RATIO, 21e-6)
+    with pytest.raises(ValueError, match="low end"):
+        fit.Fit.divider_top(bench, 8e9)
+
+
 def test_ratio_bits():
     assert fit.ratio_bits(14) == {"ext": 1, "p3": 0, "p2": 1, "p1": 1, "p0": 0}
     assert fit.ratio_bits(18) == {"ext": 0, "p3": 0, "p2": 0, "p1": 1, "p0": 0}
@@ -362,6 +401,14 @@ def test_short_schedule_parks_its_unused_segments_after_the_run():
         fit.schedule_params(fit.ring_segments("tt", VDD, 0) * 2)
 
 
+def test_guessed_period_follows_the_trim_code():
+    middle = fit.guessed_period("tt", 20, VDD / 2, VDD)
+    assert fit.guessed_period("tt", 20, VDD / 2, VDD, 16) == pytest.approx(middle)
+    assert fit.guessed_period("tt", 20, VDD / 2, VDD, 31) == pytest.approx(1.19 * middle)
+    assert fit.guessed_period("tt", 20, VDD / 2, VDD, 0) == pytest.approx(0.88 * middle)
+    assert fit.guessed_period("tt", 20, VDD / 2, VDD, 8) == pytest.approx(0.94 * middle)
+
+
 def test_window_frequency_needs_two_rising_edges():
     t = np.linspace(0, 1e-9, 2001)
     wave = np.sin(2 * math.pi * 4e9 * t)
@@ -390,6 +437,17 @@ def test_committed_parameter_set_is_complete_and_of_its_corner(corner):
     assert -20.0 in params["ring_temps"] and 110.0 in params["ring_temps"]
     assert params["pump_code_scale"][4] == pytest.approx(1.0)
     assert 0 <= fit.icp_code(params) < 8
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_push_windows_hold_two_cycles_of_the_committed_sets(corner):
+    params = fit.read_params(CASES / f"model_{corner}.params")
+    vdd, temp = params["vdd"][0], params["temp"][0]
+    band = min(range(32), key=lambda b: abs(fit.ring_frequency(params, temp, b, vdd / 2)[0] - fit.BAND_TARGET))
+    for code in fit.TRIM_CODES:
+        frequency = fit.ring_frequency(params, temp, band, vdd / 2, code)[0]
+        for segment in fit.push_segments(corner, vdd, band, code):
+            assert 2.0 < segment["window"] * frequency < 3.5
 
 
 # BUFFER
