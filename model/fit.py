@@ -56,7 +56,9 @@ STARTUP = {"tt": 2.5e-9, "ss": 4.0e-9, "ff": 2.5e-9}
 SETTLE_SMALL = 0.5e-9  # after a 50 mV move of vctrl
 SETTLE_BAND = 1.2e-9  # after a band change; the bank's switched nodes settle slowly at ss
 SETTLE_LARGE = 0.8e-9  # after a 150 mV move; the rail's own RC sets the tail
-SETTLE_RAIL = 1.5e-9  # after a 10 mV rail step; the rising step has a slow tail
+# After a 10 mV rail step the ring comes within about 1e-5 of its new frequency in 1.7,
+# 2.6 and 1.5 ns at tt, ss and ff, the rising step with a slow tail.
+SETTLE_RAIL = {"tt": 1.7e-9, "ss": 2.6e-9, "ff": 1.5e-9}
 WINDOW_PERIODS = 2.5  # of the guessed period, so a window holds two rising edges
 RETRY_STRETCH = 2.0
 RETRY_STEP = 0.63  # a run that stops on a too-small step goes again once with a shorter one, as in the loop bench
@@ -505,6 +507,30 @@ def divider_counts(input_rises, output_rises, ratio, periods):
     return bool(np.all(counts == ratio))
 
 
+def search_top(passes, low, high, refinements):
+    """Highest frequency that passes, by halving the ratio between low and a failing high.
+
+    Wherever low passes, the answer and the trials above low are those of
+    measure.search_top. The top trial goes first, and low, which only bounds the search,
+    is tried only when no trial above it passed. Returns the frequency and whether high
+    failed.
+    """
+    if not 0 < low < high:
+        raise ValueError(f"high {high:g} is not above low {low:g}")
+    if passes(high):
+        return high, False
+    floor, passed = low, False
+    for _ in range(refinements):
+        middle = math.sqrt(floor * high)
+        if passes(middle):
+            floor, passed = middle, True
+        else:
+            high = middle
+    if not passed and not passes(low):
+        raise ValueError(f"fails at the low end {low:g}")
+    return floor, True
+
+
 def ratio_bits(ratio):
     if 8 <= ratio <= 15:
         code, ext = ratio - 8, 1
@@ -648,7 +674,7 @@ def push_segments(process, vdd, band, code):
     window = WINDOW_PERIODS * guessed_period(process, band, vdd / 2, vdd, code)
     return [
         {"vctrl": vdd / 2, "band": band, "code": code, "rail": vdd + offset,
-         "settle": STARTUP[process] if index == 0 else SETTLE_RAIL, "window": window}
+         "settle": STARTUP[process] if index == 0 else SETTLE_RAIL[process], "window": window}
         for index, offset in enumerate((-RAIL_STEP, 0.0, RAIL_STEP))
     ]
 
@@ -804,19 +830,10 @@ class Fit:
         if not right:
             raise ValueError(f"the divider miscounts at ratio {DIVIDER_RATIO} and {BAND_TARGET / 1e9:g} GHz")
 
-        trials = {}
-
         def passes(frequency):
-            if frequency not in trials:
-                trials[frequency] = self.divider(frequency, DIVIDER_SEARCH_RATIO, 2, DIVIDER_SEARCH_STEP)[0]
-            return trials[frequency]
+            return self.divider(frequency, DIVIDER_SEARCH_RATIO, 2, DIVIDER_SEARCH_STEP)[0]
 
-        # The top trial goes first. The trial at the low end only bounds a search, so it
-        # runs when the top trial fails, and no trial runs twice.
-        high = DIVIDER_HEADROOM * fastest
-        if high > BAND_TARGET and passes(high):
-            return high, False, current
-        top, bounded = measure.search_top(passes, BAND_TARGET, high, DIVIDER_REFINEMENTS)
+        top, bounded = search_top(passes, BAND_TARGET, DIVIDER_HEADROOM * fastest, DIVIDER_REFINEMENTS)
         return top, bounded, current
 
 

@@ -318,24 +318,52 @@ def test_divider_top_passing_at_the_first_trial_runs_no_search():
     assert bench.trials == [(fit.BAND_TARGET, fit.DIVIDER_RATIO), (pytest.approx(12e9), fit.DIVIDER_SEARCH_RATIO)]
 
 
-def test_divider_top_failing_at_the_first_trial_searches_as_before():
+def test_divider_top_failing_at_the_first_trial_searches_down_from_it():
     bench = DividerStandIn(top=10e9)
     top, bounded, _ = fit.Fit.divider_top(bench, 8e9)
-    expected = measure.search_top(lambda f: f <= 10e9, fit.BAND_TARGET, 12e9, fit.DIVIDER_REFINEMENTS)
-    assert (top, bounded) == (pytest.approx(expected[0]), expected[1])
     assert bounded and 9e9 < top <= 10e9
     searched = [f for f, ratio in bench.trials if ratio == fit.DIVIDER_SEARCH_RATIO]
-    assert searched[:2] == [pytest.approx(12e9), fit.BAND_TARGET]
-    assert len(searched) == 2 + fit.DIVIDER_REFINEMENTS == len(set(searched))
+    assert searched[0] == pytest.approx(12e9)
+    assert len(searched) == 1 + fit.DIVIDER_REFINEMENTS and fit.BAND_TARGET not in searched
 
 
-def test_divider_top_refuses_a_divider_that_miscounts_low():
+@pytest.mark.parametrize("threshold", [4.1e9, 5e9, 7e9, 9.5e9, 11e9, 15.9e9, 16.1e9, 30e9])
+def test_search_top_gives_the_answer_of_the_shared_search(threshold):
+    tried = []
+
+    def passes(frequency):
+        tried.append(frequency)
+        return frequency <= threshold
+
+    answer = fit.search_top(passes, 4e9, 16e9, 4)
+    assert answer == pytest.approx(measure.search_top(lambda f: f <= threshold, 4e9, 16e9, 4))
+    # the lowest trial above 4 GHz is 4 * 4 ** (1 / 16) GHz, 4.36 GHz
+    assert (4e9 in tried) == (threshold < 4.36e9)
+    assert tried[0] == 16e9 and len(tried) == len(set(tried))
+
+
+def test_search_top_refuses_a_low_end_that_fails():
+    tried = []
+
+    def passes(frequency):
+        tried.append(frequency)
+        return frequency <= 3.9e9
+
+    with pytest.raises(ValueError, match="low end"):
+        fit.search_top(passes, 4e9, 16e9, 4)
+    assert tried[-1] == 4e9 and len(tried) == 6
+
+
+def test_search_top_refuses_garbled_ends():
+    with pytest.raises(ValueError):
+        fit.search_top(lambda f: True, 16e9, 4e9, 3)
+    with pytest.raises(ValueError):
+        fit.search_top(lambda f: True, 0.0, 4e9, 3)
+
+
+def test_divider_top_refuses_a_divider_that_miscounts_at_the_loop_ratio():
     with pytest.raises(ValueError):
         fit.Fit.divider_top(DividerStandIn(top=3e9), 8e9)
-    bench = DividerStandIn(top=20e9)
-    bench.divider = lambda f, ratio, periods, step: (ratio == fit.DIVIDER_RATIO, 21e-6)
-    with pytest.raises(ValueError, match="low end"):
-        fit.Fit.divider_top(bench, 8e9)
 
 
 def test_ratio_bits():
@@ -407,6 +435,14 @@ def test_guessed_period_follows_the_trim_code():
     assert fit.guessed_period("tt", 20, VDD / 2, VDD, 31) == pytest.approx(1.19 * middle)
     assert fit.guessed_period("tt", 20, VDD / 2, VDD, 0) == pytest.approx(0.88 * middle)
     assert fit.guessed_period("tt", 20, VDD / 2, VDD, 8) == pytest.approx(0.94 * middle)
+
+
+def test_every_process_has_its_steps_and_settles():
+    assert set(fit.RING_STEPS) == set(fit.STARTUP) == set(fit.SETTLE_RAIL) == set(fit.SLOWNESS)
+    for process in fit.SETTLE_RAIL:
+        segments = fit.push_segments(process, VDD, 20, 16)
+        assert [segment["settle"] for segment in segments] == [
+            fit.STARTUP[process], fit.SETTLE_RAIL[process], fit.SETTLE_RAIL[process]]
 
 
 def test_window_frequency_needs_two_rising_edges():
