@@ -26,5 +26,24 @@ export PLACE_DENSITY     = 0.60
 export SETUP_SLACK_MARGIN = 40
 export HOLD_SLACK_MARGIN  = 20
 
-export OR_SEED   = 1
-export NUM_CORES = 4  # detailed routing is two thirds of the run
+# REPAIR EFFORT
+# Each timing repair works on the worst failing endpoint alone, as OpenROAD does by
+# default, and skips its last-gasp pass. The controller has no failing endpoint at any
+# repair, so its run is the same. A clock in the wrong unit fails all 696 endpoints, and
+# the flow's own setting of every endpoint and a last gasp kept each repair busy for about
+# 7 minutes, and 2 to 5 minutes at 5% of them. A change that breaks timing is then
+# repaired at its worst path only, and the sign-off timing shows the rest.
+export TNS_END_PERCENT = 0
+export SKIP_LAST_GASP  = 1
+
+# REPORTS
+# No row or plot reads the flow's own metric reports. The bench times the routed layout.
+export SKIP_REPORT_METRICS = 1
+
+# ROUTING
+# Global routing stores the pins' access points and its incremental repair keeps them
+# current, so detailed routing reads them instead of searching again (about 120 CPU-s).
+# The other arguments are the flow's own defaults.
+export OR_SEED             = 1
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1 -no_pin_access
+export NUM_CORES           = 4  # threads shorten the run, not its CPU
