@@ -14,7 +14,9 @@ if { $::env(FLOW_MODE) == "power" } {
   create_clock -name fb -period [expr {[get_property [get_clocks clk] period]}] [get_ports fb]
 }
 set_propagated_clock [all_clocks]
-read_spef $::env(FLOW_SPEF)
+if { $::env(FLOW_SPEF) ne "" } {
+  read_spef $::env(FLOW_SPEF)
+}
 
 # ON-CHIP VARIATION
 set_timing_derate -early [expr {1.0 - $derate / 100.0}]

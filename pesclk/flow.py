@@ -1,17 +1,29 @@
-"""Reports of the controller's stock OpenROAD flow and of its own timing and power runs."""
+"""The controller's stock OpenROAD flow, its own timing and power sessions, and their reports."""
 
 import math
 import os
 import re
+import resource
+import shutil
 import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "flow.py"
+RUN_SCRIPT = ROOT / "flow" / "run.sh"
+CONFIG = ROOT / "flow" / "config.mk"
+STA_SCRIPT = ROOT / "benches" / "flow_sta.tcl"
 DESIGN = "pesclk_ctrl"
 PLATFORM = "asap7"
+RUN_FOLDERS = ("results", "logs", "reports", "objects", "sta")
+
+# OWN SESSIONS
+POWER_LIBRARIES = "TC_NLDM_LIB_FILES"
+DERATE_PCT = 5
+ACTIVITY = 0.1               # toggles a clock cycle on every data input
 
 ROUTE_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.MULTILINE)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
@@ -52,6 +64,91 @@ def read(path, allow_empty=False):
     if not allow_empty and not text.strip():
         raise FlowError(f"report {path} is empty")
     return text
+
+
+def fresh(folder):
+    """A run folder without the results of an earlier run."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in RUN_FOLDERS:
+        shutil.rmtree(folder / name, ignore_errors=True)
+    analysis(folder).mkdir()
+    return folder
+
+
+# TOOLS
+
+def environment(extra=None):
+    return dict(os.environ, TMPDIR="/tmp", PESCLK_ROOT=str(ROOT), **(extra or {}))
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def require_tools():
+    for tool in ("openroad", "yosys", "make"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
+
+
+def checked(command, folder, name, extra=None):
+    """A tool run with its output in folder/name; a failure names the log's last lines."""
+    with open(folder / name, "w") as output:
+        result = subprocess.run([str(part) for part in command], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, env=environment(extra))
+    if result.returncode != 0:
+        tail = (folder / name).read_text().splitlines()[-15:]
+        raise FlowError(f"{Path(str(command[0])).name} exited {result.returncode} "
+                        f"(see {folder / name}):\n" + "\n".join(tail))
+
+
+def stock_flow(folder, target, name):
+    """One target of the kit's flow on flow/config.mk, logged in folder/name."""
+    checked(["bash", RUN_SCRIPT, folder, target], folder, name)
+
+
+def library_files(folder, variable):
+    """The platform's Liberty list of one corner, as the flow's own makefiles expand it."""
+    command = ["make", "-s", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", f"print-{variable}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment())
+    prefix = f"{variable}:"
+    lines = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
+    if result.returncode != 0 or len(lines) != 1:
+        raise FlowError(f"cannot expand {variable}: {result.stderr.strip()}")
+    files = lines[0][len(prefix):].split()
+    missing = [name for name in files if not Path(name).is_file()]
+    if not files or missing:
+        raise FlowError(f"{variable} names no file or a missing one: {missing}")
+    return files
+
+
+def analyse(folder, corner, libraries, mode, stage="6_final", parasitics=True):
+    """One OpenSTA session of benches/flow_sta.tcl on a stage of the flow's results."""
+    stage_files = [f"{stage}.odb", f"{stage}.sdc"] + ([f"{stage}.spef"] if parasitics else [])
+    for name in stage_files:
+        if not (results(folder) / name).is_file():
+            raise FlowError(f"the flow left no {name}")
+    variables = {
+        "FLOW_CORNER": corner,
+        "FLOW_MODE": mode,
+        "FLOW_LIBS": " ".join(libraries),
+        "FLOW_DB": str(results(folder) / f"{stage}.odb"),
+        "FLOW_SDC": str(results(folder) / f"{stage}.sdc"),
+        "FLOW_SPEF": str(results(folder) / f"{stage}.spef") if parasitics else "",
+        "FLOW_REPORTS": str(analysis(folder)),
+        "FLOW_DERATE_PCT": str(DERATE_PCT),
+        "FLOW_ACTIVITY": str(ACTIVITY),
+    }
+    checked(["openroad", "-no_init", "-exit", STA_SCRIPT], folder, f"sta_{corner}.log", variables)
 
 
 # NUMBERS
@@ -205,3 +302,26 @@ def stop(process):
 def logic_power_mw(folder):
     """Controller power at tt from a finished run, in mW."""
     return power_mw(read(analysis(folder) / "typical_power.rpt"))
+
+
+# SYNTHESISED ESTIMATE
+
+def synthesised_power_mw(folder, log=None):
+    """Controller power at tt in mW from the flow's own synthesis alone, timed like the routed run.
+
+    The netlist has ideal clocks and no wires, so the figure lacks the clock tree's buffers
+    and every net's wire capacitance.
+    """
+    require_tools()
+    folder = fresh(folder)
+    started, cpu = time.monotonic(), cpu_seconds()
+    stock_flow(folder, "synth", "synth.log")
+    analyse(folder, "typical", library_files(folder, POWER_LIBRARIES), "power",
+            stage="1_synth", parasitics=False)
+    power = power_mw(read(analysis(folder) / "typical_power.rpt"))
+    (log or note)(
+        f"controller power at tt: {power:.4f} mW, a synthesised estimate without clock tree "
+        f"and wires (the flow's synthesis, report_power at TT Liberty, clk and fb at 250 MHz, "
+        f"data inputs at {ACTIVITY} toggles a clock cycle), "
+        f"{time.monotonic() - started:.0f} s wall, {cpu_seconds() - cpu:.0f} s CPU")
+    return power

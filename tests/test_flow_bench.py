@@ -166,3 +166,63 @@ def test_logic_power_from_run_folder(tmp_path):
     flow.analysis(tmp_path).mkdir()
     (flow.analysis(tmp_path) / "typical_power.rpt").write_text(case("power.rpt"))
     assert flow.logic_power_mw(tmp_path) == pytest.approx(0.175)
+
+
+# SYNTHESISED ESTIMATE
+
+def stub_flow(monkeypatch, report):
+    """The estimate's tool runs replaced by one that leaves report as the power run's output."""
+    calls = []
+
+    def analyse(folder, corner, libraries, mode, stage="6_final", parasitics=True):
+        calls.append((corner, mode, stage, parasitics))
+        if report is not None:
+            (flow.analysis(folder) / f"{corner}_power.rpt").write_text(report)
+
+    monkeypatch.setattr(flow, "require_tools", lambda: None)
+    monkeypatch.setattr(flow, "stock_flow", lambda folder, target, name: calls.append(target))
+    monkeypatch.setattr(flow, "library_files", lambda folder, variable: [variable])
+    monkeypatch.setattr(flow, "analyse", analyse)
+    return calls
+
+
+def test_synthesised_power_known_answer_in_mw():
+    assert flow.power_mw(case("synth_power.rpt")) == pytest.approx(0.0973)
+
+
+def test_synthesised_power_from_synthesis_alone(tmp_path, monkeypatch):
+    calls = stub_flow(monkeypatch, case("synth_power.rpt"))
+    lines = []
+    assert flow.synthesised_power_mw(tmp_path, lines.append) == pytest.approx(0.0973)
+    assert calls == ["synth", ("typical", "power", "1_synth", False)]
+    assert "synthesised estimate without clock tree and wires" in lines[0]
+
+
+def test_synthesised_power_clears_an_earlier_report(tmp_path, monkeypatch):
+    flow.analysis(tmp_path).mkdir()
+    (flow.analysis(tmp_path) / "typical_power.rpt").write_text(case("power.rpt"))
+    stub_flow(monkeypatch, None)
+    with pytest.raises(flow.FlowError):
+        flow.synthesised_power_mw(tmp_path, lambda text: None)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("Total                  7.72e-05   1.99e-05   2.23e-07   9.73e-05", "Total  7.72e-05"),
+        ("Power (Watts)", "Power"),
+        ("9.73e-05 100.0%", "-9.73e-05 100.0%"),
+    ],
+)
+def test_synthesised_power_garbled(tmp_path, monkeypatch, old, new):
+    garbled = case("synth_power.rpt").replace(old, new)
+    assert garbled != case("synth_power.rpt")
+    stub_flow(monkeypatch, garbled)
+    with pytest.raises(flow.FlowError):
+        flow.synthesised_power_mw(tmp_path, lambda text: None)
+
+
+def test_synthesised_power_needs_the_synthesised_netlist(tmp_path):
+    flow.fresh(tmp_path)
+    with pytest.raises(flow.FlowError, match="1_synth.odb"):
+        flow.analyse(tmp_path, "typical", [], "power", stage="1_synth", parasitics=False)
