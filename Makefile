@@ -54,7 +54,7 @@ flow:
 .PHONY: noise
 
 # PHASE NOISE AT TT
-# The same budget runs inside the model bench at every corner; this draws it alone.
+# The noise bench runs the same budget at every corner; this runs it at tt outside signoff and draws it.
 noise:
 	$(PYTHON) benches/noise.py
 	$(PYTHON) benches/plot_noise.py build/noise/tt/phase_noise.csv --run "make noise, benches/noise.py at tt"

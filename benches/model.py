@@ -2,17 +2,15 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pesclk import spice  # noqa: E402
-from pesclk.modelfiles import load, load_bench  # noqa: E402
+from pesclk.modelfiles import load  # noqa: E402
 
 REQUIRED = ("bw_mhz", "peaking_db", "cold_start_us", "ramp_margin_mv", "ramp_lol")
-NOISE_SOURCES = ("ring", "tail", "pump", "resistor", "divider_pfd", "reference_buffer", "reference")
 
 
 def log(text):
@@ -38,21 +36,6 @@ def fit_figures(fit, params):
     }
 
 
-def noise_lines(figures):
-    """Printed lines of the noise budget: the jitter by source as they are, the rest under noise_."""
-    wanted = ["jitter_ps"] + [f"jitter_{source}_ps" for source in NOISE_SOURCES]
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        raise ValueError(f"the noise budget gave no {', '.join(missing)}")
-    lines = []
-    for name, value in figures.items():
-        if not math.isfinite(float(value)):
-            raise ValueError(f"noise budget figure {name} is {value}")
-        printed = name if name in wanted else f"noise_{name}"
-        lines.append(f"{printed} = {float(value):.6g}")
-    return lines
-
-
 def main():
     corner = spice.corner_from_env()
     print(f"wire_rr_ff = {corner['cwire_rr'] * 1e15:.3g}")
@@ -66,19 +49,11 @@ def main():
     for name, value in {**checks, **fit_figures(fit, params)}.items():
         print(f"{name} = {value:.6g}")
 
-    # The noise runs (two ngspice processes at most) go beside the model's Verilator
-    # runs, so the bench's wall time grows by less than the budget's own.
     run = load("run")
-    budget = load_bench("noise", "noise_bench")
-    with ThreadPoolExecutor(max_workers=1) as side:
-        noise_job = side.submit(budget.budget, corner, folder / "noise", log, params)
-        try:
-            figures = run.figures(params_path, folder / "run")
-        except run.ModelError as error:
-            log(f"model: {error}")
-            figures = None
-        noise_figures = noise_job.result()
-    if figures is None:
+    try:
+        figures = run.figures(params_path, folder / "run")
+    except run.ModelError as error:
+        log(f"model: {error}")
         return 1
     missing = [name for name in REQUIRED if name not in figures]
     if missing:
@@ -89,10 +64,6 @@ def main():
             log(f"model: {name} is {value}")
             return 1
         print(f"{name} = {float(value):.6g}")
-    log("model: jitter_ps and jitter_*_ps are estimates from the ring's simulated impulse sensitivity and "
-        ".noise device noise at frozen points, shaped by the loop at the fitted lock point, not a measured jitter")
-    for line in noise_lines(noise_figures):
-        print(line)
     return 0
 
 

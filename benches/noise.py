@@ -90,6 +90,8 @@ HELD = ["inp", "inn", "xbuffer.shiftn", "xbuffer.shiftp", "xbuffer.restp", "xbuf
 # nothing here simulates the oscillator behind the 50 ohm source.
 REFERENCE_DBC = -150.0
 
+SOURCES = ("ring", "tail", "pump", "resistor", "divider_pfd", "reference_buffer", "reference")
+
 
 def log(text):
     print(text, file=sys.stderr)
@@ -609,12 +611,10 @@ def log_edges(log, edges):
 
 # BUDGET
 
-def budget(corner, folder, log, params=None):
+def budget(corner, folder, log):
     """Jitter of the loop at the corner, by source, and the spectra in folder/phase_noise.csv.
 
-    params, the model's parameters fitted at the same corner, give the lock band and
-    vctrl and the filter, which saves the lock search. Without them the bench finds
-    its own lock point and reads the filter from the netlist.
+    The bench finds its own lock point from ring runs and reads the filter from the netlist.
     """
     started = time.time()
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -627,11 +627,7 @@ def budget(corner, folder, log, params=None):
         f"noiseless transient is read as random jitter")
 
     # LOCK POINT
-    if params is not None:
-        band, vlock, _ = fit.lock_point(params, ndiv=NDIV, code=CODE)
-        log(f"noise: lock point from the fitted model, band {band}, vctrl {vlock:.4f} V")
-    else:
-        band, vlock = lock_point(corner, folder)
+    band, vlock = lock_point(corner, folder)
 
     # RUNS
     guess = 2e-3  # tail current, sizes the vr step only
@@ -659,16 +655,13 @@ def budget(corner, folder, log, params=None):
     kvco, kvr = sense["kvco"], sense["kvr"]
     code = pump_code(currents, kvco)
     icp = float(currents[code])
-    if params is not None:
-        r, c1, c2 = params["r_filter"][0], params["c1"][0], params["c2"][0]
-    else:
-        scales = {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": fit.CWIRE,
-                  "cwire_rr": corner["cwire_rr"]}
-        netlist = fit.netlist_text(corner, ["lf"])
-        r = fit.element_value(netlist, "lf", "R1", scales)
-        c1 = fit.element_value(netlist, "lf", "C1", scales) + fit.element_value(netlist, "lf", "Cw1", scales)
-        c2 = (fit.element_value(netlist, "lf", "C2", scales) + fit.element_value(netlist, "lf", "Cw2", scales)
-              + fit.CWIRE)
+    scales = {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": fit.CWIRE,
+              "cwire_rr": corner["cwire_rr"]}
+    netlist = fit.netlist_text(corner, ["lf"])
+    r = fit.element_value(netlist, "lf", "R1", scales)
+    c1 = fit.element_value(netlist, "lf", "C1", scales) + fit.element_value(netlist, "lf", "Cw1", scales)
+    # the core adds one more wire load on vctrl
+    c2 = fit.element_value(netlist, "lf", "C2", scales) + fit.element_value(netlist, "lf", "Cw2", scales) + fit.CWIRE
     offsets = noise.offset_grid()
     poles = (fit.PLAN["vr_pole"], fit.PLAN["div_latency"])
     gain = noise.loop_gain(offsets, icp, kvco, NDIV, r, c1, c2, *poles)
@@ -719,9 +712,8 @@ def budget(corner, folder, log, params=None):
         f"Kvco {kvco / 1e9:.3f} GHz/V, df/dI into vr {kvr / 1e9:.3f} MHz/mA, tail {sense['tail'] * 1e3:.3f} mA")
     log(f"noise: pump code {code}, Icp {icp * 1e6:.1f} uA; pump noise taken as both currents on for "
         f"{RESET_PULSE * 1e12:.0f} ps a reference cycle (duty {duty * 100:.1f}%), both off otherwise")
-    log(f"noise: filter R {r:.1f} ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF "
-        f"({'fitted model' if params is not None else 'netlist'}); s-domain loop bandwidth "
-        f"{bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    log(f"noise: filter R {r:.1f} ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF from the netlist; s-domain loop "
+        f"bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
     for node, isf in isfs.items():
         log(f"noise: ISF of node {node} from {KICKS} kicks of {KICK_SHARE * 100:.0f}% of qmax ({qmax * 1e15:.1f} fC, "
             f"the tail charge a cycle over six nodes): Gamma_rms {isf['gamma_rms']:.3f}, Gamma_dc "
@@ -742,30 +734,43 @@ def budget(corner, folder, log, params=None):
 
     figures = {"jitter_ps": total * 1e12}
     figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()})
-    figures.update({"f0_ghz": f0 / 1e9, "kvco_ghz_v": kvco / 1e9, "icp_ua": icp * 1e6, "icp_code": code,
-                    "lock_band": band, "lock_vctrl_v": vlock, "bandwidth_mhz": bandwidth / 1e6,
-                    "kvr_mhz_ma": kvr / 1e9})
+    figures.update({"lock_band": band, "lock_vctrl_v": vlock, "lock_f0_ghz": f0 / 1e9, "kvco_ghz_v": kvco / 1e9,
+                    "kvr_mhz_ma": kvr / 1e9, "icp_code": code, "icp_ua": icp * 1e6,
+                    "loop_bandwidth_mhz": bandwidth / 1e6})
     for node, isf in isfs.items():
         figures.update({f"gamma_rms_{node}": isf["gamma_rms"], f"gamma_dc_{node}": isf["gamma_dc"],
                         f"isf_linearity_{node}_pct": isf["linearity"] * 100,
                         f"isf_drift_{node}_fs": isf["drift"] * 1e15})
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise noise.NoiseError(f"{name} is {value}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = (cpu.ru_utime + cpu.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime)
-    log(f"noise: {time.time() - started:.0f} s wall, {cpu_seconds:.0f} s CPU of the child processes that ended "
-        f"meanwhile (ngspice, and the model's Verilator runs when beside them)")
+    log(f"noise: {time.time() - started:.0f} s wall, {cpu_seconds:.0f} s CPU of its ngspice runs")
     return figures
+
+
+def printed_lines(figures):
+    """The bench's figure lines; a source without its jitter, or a figure that is not a number, fails."""
+    wanted = ["jitter_ps"] + [f"jitter_{source}_ps" for source in SOURCES]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise noise.NoiseError(f"the budget gave no {', '.join(missing)}")
+    lines = []
+    for name, value in figures.items():
+        if not math.isfinite(float(value)):
+            raise noise.NoiseError(f"{name} is {value}")
+        lines.append(f"{name} = {float(value):.6g}")
+    return lines
 
 
 def main():
     corner = spice.corner_from_env()
     print(f"wire_rr_ff = {corner['cwire_rr'] * 1e15:.3g}")
     folder = Path(corner["dir"] or ROOT / "build" / "noise" / corner["name"])
-    figures = budget(corner, folder, log)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    lines = printed_lines(budget(corner, folder, log))
+    log("noise: jitter_ps and jitter_*_ps are model estimates from the ring's simulated impulse sensitivity and "
+        ".noise device noise at frozen points, shaped by the loop at the bench's own lock point, not a measured "
+        "jitter")
+    for line in lines:
+        print(line)
     return 0
 
 

@@ -294,10 +294,6 @@ def test_noise_outside_the_ring_is_the_total_less_the_ring():
 
 # BENCH CHECKS
 
-def model_bench():
-    return load_bench("model", "model_bench_under_test")
-
-
 def test_an_edge_inside_a_kick_is_left_out():
     period, width, shift = 250e-12, 2.5e-12, 300e-15
     moved = np.arange(140) * period
@@ -359,30 +355,30 @@ def test_isf_fit_takes_a_linear_record_and_refuses_a_bent_twice_charge_kick():
         bench.isf_fit(data, centres, charges, period, 1e-13, "a1")
 
 
-# MODEL BENCH LINES
+# PRINTED FIGURES
 
 def budget_figures():
-    figures = {"jitter_ps": 1.5, "f0_ghz": 4.0, "icp_code": 2}
+    figures = {"jitter_ps": 1.5, "lock_f0_ghz": 4.0, "icp_code": 2}
     figures.update({f"jitter_{source}_ps": 0.5 for source in ("ring", "tail", "pump", "resistor", "divider_pfd",
                                                                "reference_buffer", "reference")})
     return figures
 
 
-def test_model_bench_prints_the_jitter_as_is_and_the_rest_under_noise():
-    model = model_bench()
-    lines = model.noise_lines(budget_figures())
+def test_bench_prints_every_figure_under_its_own_name():
+    lines = bench_module().printed_lines(budget_figures())
     assert "jitter_ps = 1.5" in lines
     assert "jitter_tail_ps = 0.5" in lines
-    assert "noise_icp_code = 2" in lines and "icp_code = 2" not in lines
+    assert "icp_code = 2" in lines
+    assert len(lines) == len(budget_figures())
 
 
-def test_model_bench_refuses_a_budget_without_a_source_or_with_a_nan():
-    model = model_bench()
+def test_bench_refuses_a_budget_without_a_source_or_with_a_nan():
+    bench = bench_module()
     short = budget_figures()
     del short["jitter_pump_ps"]
-    with pytest.raises(ValueError):
-        model.noise_lines(short)
+    with pytest.raises(bench.noise.NoiseError):
+        bench.printed_lines(short)
     broken = budget_figures()
     broken["jitter_ps"] = float("nan")
-    with pytest.raises(ValueError):
-        model.noise_lines(broken)
+    with pytest.raises(bench.noise.NoiseError):
+        bench.printed_lines(broken)
