@@ -59,6 +59,11 @@ ISF_LINEARITY = 0.10      # of the peak, twice-charge kick off the fit
 
 # FROZEN POINTS AND NOISE GRID
 POINTS = 12
+# Every frozen point of the ring and of the edges goes straight to source stepping.
+# With nodes clamped away from their DC levels, Newton from zero and then both gmin
+# methods failed at every ring point at tt and ff before source stepping converged,
+# which took 11 to 15 times the CPU of source stepping alone for the same solution.
+FROZEN_OPTIONS = "noopiter gminsteps=0"
 NOISE_DECADES = (4, 8)    # 10 kHz to 100 MHz, one point a decade
 
 # PUMP
@@ -73,8 +78,7 @@ RING_EDGE = 20e-12
 RESET_DONE = 0.15e-9      # after the reference edge, so the fb edge starts from a reset detector
 LONGEST_STAGE = 150e-12
 NOISE_EDGE_GRID = "dec 2 1e4 1e9"
-EDGE_SHUNTS = (1e8, 1e9)  # ohm from every node to ground at the frozen edge points
-HOT = 60.0                # C, above which the edge points try the lower shunt first
+EDGE_SHUNTS = (1e8, 1e9)  # ohm from every node to ground at the frozen edge points, in the order tried
 SHUNT_SHARE = 0.01        # largest shunt noise against an edge's own white level
 DIVIDER_CHAIN = ["xbuffer.gatep", "clk_div", "xdivider.clkb", "xdivider.clk0", "xdivider.eb0", "xdivider.e0",
                  "xdivider.outb", "fb", "xpfd.bdn", "xpfd.qdn", "xpfd.pdn", "dnb"]
@@ -311,9 +315,15 @@ def freeze_deck(vlock, voltages, devices):
     control += ["echo frozen_points_done = 1", ".endc", ".end"]
     text = ring_deck(clamps, "\n".join(control))
     # a frozen point starts from the rails' final level, and KLU breaks .noise
-    text = text.replace("PWL(0 0 100p {vdd})", "{vdd}")
-    text = text.replace(".option method=trap klu rshunt=1e12", ".option sparse")
-    return text
+    text = replaced(text, "PWL(0 0 100p {vdd})", "{vdd}", 3)
+    return replaced(text, ".option method=trap klu rshunt=1e12", f".option sparse {FROZEN_OPTIONS}")
+
+
+def replaced(text, old, new, count=1):
+    """text with old replaced by new; a deck that no longer holds old count times fails."""
+    if text.count(old) != count:
+        raise spice.SimulationError(f"the deck holds {old!r} {text.count(old)} times, not {count}")
+    return text.replace(old, new)
 
 
 def freeze_run(corner, folder, vlock, band, voltages):
@@ -545,23 +555,23 @@ def edge_run(corner, folder, f0, swing):
         if index < len(chain):
             clamps.append(f"Hsense{index} sense{index} 0 {clamp_name(index)} 1")
     # KLU breaks .noise. The dynamic nodes of the divider and detector float at a frozen
-    # point and hang on the shunt to ground, and the Newton runs from zero of some points
-    # end in NaN: at ss and 110 C with 1 Gohm, at ff and -20 C with 100 Mohm. So a hot
-    # corner tries 100 Mohm first and a cold one 1 Gohm, and the whole deck runs again with
-    # the other when a point fails. The shunt's own noise is checked below.
-    shunts = EDGE_SHUNTS if corner["temp"] > HOT else EDGE_SHUNTS[::-1]
-    for shunt in shunts:
-        deck = edge_deck(clamps, "\n".join(control)).replace(".option method=trap klu rshunt=1e12",
-                                                             f".option sparse rshunt={shunt:g} gmin=1e-12")
+    # point and hang on the shunt to ground. Newton and gmin stepping from zero ended in
+    # NaN at some points with either shunt, so the points go straight to source stepping.
+    # There 100 Mohm converges in half the CPU of 1 Gohm, and at tt it moves no edge's
+    # noise by more than 3e-5 and no drive current by more than 0.4%. The whole deck runs
+    # again with 1 Gohm only if a point fails, and the shunt's own noise is checked below.
+    for shunt in EDGE_SHUNTS:
+        deck = replaced(edge_deck(clamps, "\n".join(control)), ".option method=trap klu rshunt=1e12",
+                        f".option sparse rshunt={shunt:g} gmin=1e-12 {FROZEN_OPTIONS}")
         text = spice.compose(deck, corner, EDGE_CELLS, ROOT, where, params=params, kit_cells=EDGE_KIT_CELLS)
         try:
             log_text = spice.run(text, where, name=f"edges_frozen_{shunt:.0e}")
             break
         except spice.SimulationError as error:
-            if shunt == shunts[-1]:
+            if shunt == EDGE_SHUNTS[-1]:
                 raise
             log(f"noise: frozen edge points with a {shunt:g} ohm shunt failed ({error}), again with "
-                f"{shunts[-1]:g} ohm")
+                f"{EDGE_SHUNTS[-1]:g} ohm")
     values = spice.measures(log_text, ["edges_done"] + [f"edge_current_{index}" for index in range(len(chain))])
 
     edges = {}
@@ -632,24 +642,30 @@ def budget(corner, folder, log):
     # RUNS
     guess = 2e-3  # tail current, sizes the vr step only
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sense = sensitivity_run(corner, folder, band, vlock, guess)
-        f0 = sense["f0"]
-        qmax = sense["tail"] / f0 / len(NODES)
-        swing = window_mean(sense["data"], "v(vr)", *sense["window"])
-        frozen, voltages, node_offsets = frozen_points(sense["data"], sense["window"], f0)
+        try:
+            pump_job = pool.submit(pump_run, corner, folder, vlock)
+            sense = sensitivity_run(corner, folder, band, vlock, guess)
+            f0 = sense["f0"]
+            qmax = sense["tail"] / f0 / len(NODES)
+            swing = window_mean(sense["data"], "v(vr)", *sense["window"])
+            frozen, voltages, node_offsets = frozen_points(sense["data"], sense["window"], f0)
 
-        # The kick runs take about 130 s each and the edge runs 100 s, so the edges go
-        # between the kicks to balance the two workers.
-        isf_jobs = {node: pool.submit(isf_run, corner, folder, band, vlock, f0, qmax, node) for node in KICKED[:2]}
-        edge_job = pool.submit(edge_run, corner, folder, f0, swing)
-        isf_jobs.update({node: pool.submit(isf_run, corner, folder, band, vlock, f0, qmax, node)
-                         for node in KICKED[2:]})
-        freeze_job = pool.submit(freeze_run, corner, folder, vlock, band, voltages)
-        pump_job = pool.submit(pump_run, corner, folder, vlock)
-        isfs = {node: isf_fit(*job.result(), qmax, node) for node, job in isf_jobs.items()}
-        currents, pump_spectra = pump_job.result()
-        edges = edge_job.result()
-        records = freeze_job.result()
+            # The edge runs go between the kick runs, which take half as long again, to
+            # balance the two workers.
+            isf_jobs = {node: pool.submit(isf_run, corner, folder, band, vlock, f0, qmax, node)
+                        for node in KICKED[:2]}
+            edge_job = pool.submit(edge_run, corner, folder, f0, swing)
+            isf_jobs.update({node: pool.submit(isf_run, corner, folder, band, vlock, f0, qmax, node)
+                             for node in KICKED[2:]})
+            freeze_job = pool.submit(freeze_run, corner, folder, vlock, band, voltages)
+            isfs = {node: isf_fit(*job.result(), qmax, node) for node, job in isf_jobs.items()}
+            currents, pump_spectra = pump_job.result()
+            edges = edge_job.result()
+            records = freeze_job.result()
+        except BaseException:
+            # a failed run stops the queued ones rather than paying for them
+            pool.shutdown(cancel_futures=True)
+            raise
 
     # LOOP
     kvco, kvr = sense["kvco"], sense["kvr"]

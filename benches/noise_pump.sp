@@ -1,7 +1,9 @@
 noise_pump: pump with its bias into a control line held at the lock point
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
 .param vlock=0.35
-.option sparse
+* Each state goes straight to source stepping, as the frozen points do: Newton from
+* zero failed at every state at tt, and gmin stepping took nearly three times the CPU.
+.option sparse noopiter gminsteps=0
 
 * SUPPLY
 Vsupply supply 0 {vdd}

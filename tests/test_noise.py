@@ -355,6 +355,28 @@ def test_isf_fit_takes_a_linear_record_and_refuses_a_bent_twice_charge_kick():
         bench.isf_fit(data, centres, charges, period, 1e-13, "a1")
 
 
+# FROZEN DECKS
+
+def test_a_deck_edit_that_misses_its_line_fails():
+    bench = bench_module()
+    assert bench.replaced("a b a", "a", "c", 2) == "c b c"
+    with pytest.raises(bench.spice.SimulationError):
+        bench.replaced("a b a", "a", "c")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.replaced("a b", "d", "c")
+
+
+def test_frozen_ring_deck_holds_the_rails_and_goes_to_source_stepping():
+    bench = bench_module()
+    nets = list(bench.NODES) + ["vr"]
+    voltages = {node: np.linspace(0.1, 0.3, bench.POINTS) for node in nets}
+    text = bench.freeze_deck(0.35, voltages, ["onoise_n.xring.na1"])
+    assert f".option sparse {bench.FROZEN_OPTIONS}" in text
+    assert "klu" not in text and "PWL(0 0 100p" not in text
+    assert text.count("noise v(sense_") == bench.POINTS * len(nets)
+    assert "alter vclamp_vr dc = 0.3" in text
+
+
 # PRINTED FIGURES
 
 def budget_figures():
