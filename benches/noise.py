@@ -220,15 +220,29 @@ def lock_run(corner, folder, band):
 
 
 def lock_point(corner, folder):
+    """The band whose f at vmid lies nearest N fref, as the band search keeps it, and its vctrl at lock.
+
+    The searched band and its neighbours towards the target run until two of them hold
+    the target between them at vmid, and the nearer of those is kept.
+    """
+    target = NDIV * FREF
+    middle = LOCK_OFFSETS.index(0.0)
     band = search_band(corner, folder)
+    runs = {}
     for _ in range(LOCK_ATTEMPTS):
-        vlock, freqs = lock_run(corner, folder, band)
-        if vlock is not None:
-            return band, vlock
-        band += 1 if np.mean(freqs) < NDIV * FREF else -1
-        if not 0 <= band <= 31:
+        runs[band] = lock_run(corner, folder, band)
+        following = band + 1 if runs[band][1][middle] < target else band - 1
+        if following in runs or not 0 <= following <= 31:
             break
-    raise spice.SimulationError(f"no band reaches {NDIV * FREF / 1e9:.2f} GHz between the marks")
+        band = following
+    held = {candidate: (abs(freqs[middle] - target), vlock) for candidate, (vlock, freqs) in runs.items()
+            if vlock is not None}
+    if not held:
+        raise spice.SimulationError(f"no band reaches {target / 1e9:.2f} GHz between the marks")
+    band = min(held, key=lambda candidate: held[candidate][0])
+    log(f"noise: band {band} kept, nearest {target / 1e9:.2f} GHz at vmid of bands "
+        + ", ".join(str(candidate) for candidate in sorted(runs)))
+    return band, held[band][1]
 
 
 # SENSITIVITIES AND FROZEN POINTS

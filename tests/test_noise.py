@@ -355,6 +355,43 @@ def test_isf_fit_takes_a_linear_record_and_refuses_a_bent_twice_charge_kick():
         bench.isf_fit(data, centres, charges, period, 1e-13, "a1")
 
 
+# LOCK POINT
+
+def lock_bench(search, vmid_ghz, marks=None):
+    """The bench with its ring runs replaced by a table of f at vmid for each band."""
+    bench = bench_module()
+    ran = []
+
+    def lock_run(corner, folder, band):
+        ran.append(band)
+        f = vmid_ghz[band] * 1e9
+        vlock = None if marks is not None and band not in marks else 0.35 + (4e9 - f) / 5e9
+        return vlock, [f - 0.25e9, f, f + 0.25e9]
+
+    bench.search_band = lambda corner, folder: search
+    bench.lock_run = lock_run
+    return bench, ran
+
+
+def test_lock_keeps_the_band_nearest_the_target_at_vmid_from_either_side():
+    table = {18: 3.80, 19: 3.90, 20: 3.96, 21: 4.06, 22: 4.16}
+    bench, ran = lock_bench(19, table)
+    band, _ = bench.lock_point({}, None)
+    assert band == 20 and ran == [19, 20, 21]
+    bench, ran = lock_bench(21, {**table, 21: 4.03})
+    band, _ = bench.lock_point({}, None)
+    assert band == 21 and ran == [21, 20]
+
+
+def test_lock_passes_over_a_band_outside_the_marks_and_fails_without_one():
+    table = {20: 3.97, 21: 4.02}
+    bench, _ = lock_bench(20, table, marks={20})
+    assert bench.lock_point({}, None)[0] == 20
+    bench, _ = lock_bench(20, table, marks=set())
+    with pytest.raises(bench.spice.SimulationError):
+        bench.lock_point({}, None)
+
+
 # FROZEN DECKS
 
 def test_a_deck_edit_that_misses_its_line_fails():
