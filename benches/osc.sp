@@ -75,7 +75,10 @@ Iprobe 0 vr SIN(0 {iprobe} {fprobe} {tfirst+2*tsegment})
 * a gmin search through a singular matrix.
 .ic v(xring.a1)=0 v(xring.b1)=0.4
 .nodeset v(xring.a2)=0.4 v(xring.b2)=0 v(outp)=0 v(outn)=0.4
-.option method=trap
+* The operating point goes straight to source stepping. At tt and ff gmin stepping
+* fails on this deck after some 2500 iterations, a fifth of a band's run, and source
+* stepping then finds the same point in under 200.
+.option method=trap gminsteps=0
 * The step limit divides no run length: a run that ends on a whole number of
 * maximum steps aborts on its last, rounding-sized step.
 .tran 1p {tstop} 0 3.7p
