@@ -1,6 +1,6 @@
 pfd: phase detector on the charge pump and loop filter, feedback phase swept cycle by cycle
 .param cwire=0.15f cwire_rr=0.15f
-.param fref=250meg release=40n tref=46n edge=25p maxstep=2p
+.param fref=250meg release=10n tref=16n edge=25p maxstep=2p
 .param cycles=6 offset=0 step=0 later_cycles=5 later_offset=0 later_step=0
 
 * The current tolerance is 100 pA, not the default 1 pA. At 1 pA Newton needs about
@@ -32,8 +32,8 @@ Xfb_buffer 0 logic fb_pad fb BUFx2_ASAP7_75t_R
 Xpfd ref fb up upb dn dnb vddo 0 pfd
 
 * PUMP AND FILTER
-* Code 4 with hold off. Preset holds vctrl at mid-rail while the bias and the
-* pump's loops settle, and lets go before the first edge.
+* Code 4 with hold off. Preset holds vctrl at mid-rail and lets go 6 ns before
+* the first edge.
 * The meter reads the charge into the filter.
 Vhold hold 0 0
 Vpreset preset 0 PWL(0 {vdd} {release} {vdd} {release+edge} 0)
@@ -52,14 +52,14 @@ Vmeter vctrl_pump vctrl 0
 Xfilter vctrl 0 lf
 
 * START
-* No operating point: Newton fails on the pump's loops from a cold guess at some
-* corners and not others. The run starts from the state below with every other
-* node at ground, and the bias and pump settle within 40 ns.
+* The run starts from its operating point with the nodes below held, so the bias
+* and pump are settled at the first step. Started cold from the same nodes, the
+* run took 40 ns of 2 ps steps to reach the same state.
 .ic v(vddo)={vdd} v(vctrl)={vdd/2} v(xfilter.nz)={vdd/2}
 .ic v(xpfd.aup)={vdd} v(xpfd.bup)={vdd} v(xpfd.qup)=0
 .ic v(xpfd.adn)={vdd} v(xpfd.bdn)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.nand)={vdd} v(xpfd.rst)=0
-.tran 1p {tref+(cycles+later_cycles+0.5)/fref} {tref-2/fref} {maxstep} uic
+.tran 1p {tref+(cycles+later_cycles+0.5)/fref} {tref-2/fref} {maxstep}
 
 .control
 run
