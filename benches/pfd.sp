@@ -7,7 +7,11 @@ pfd: phase detector on the charge pump and loop filter, feedback phase swept cyc
 * ten iterations a step on the leakage-level currents of idle nodes while the bias and
 * pump settle, and the time step collapses about 4 ns into the run. At tt the figures
 * read the same at 10 pA and 1 nA. No capacitance is added to any node.
-.option method=trap reltol=1e-4 abstol=1e-10
+* In the zero-phase cycle the reference and feedback edges fall on one instant, and
+* their breakpoints can come out a rounding error apart. With the first edge at 16 ns
+* the step between them failed at ff (timestep too small), so breakpoints within 1 fs
+* are taken as one (minbreak).
+.option method=trap reltol=1e-4 abstol=1e-10 minbreak=1e-15
 
 * SUPPLY
 Vsupply supply 0 {vdd}
