@@ -1,7 +1,10 @@
 """Divider count at 4 GHz, its top frequency behind the output buffer, and its margin over the ring."""
 
 import math
+import re
+import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -34,6 +37,8 @@ RING_SETTLE = 2e-9
 RING_SLOWEST = 5e9  # sets the run length, so the count still sees its periods at ss
 RING_FASTEST = {"tt": 9e9, "ss": 7e9, "ff": 12e9}  # sets the step; 11.2 GHz at ff
 RING_CYCLES = RING_RATIO * (RING_PERIODS + 2) + 2
+POINTS = re.compile(r"^\s*(Accepted|Rejected) timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
+RUN_KINDS = ("base", "sweep", "ring")
 
 
 # RATIO SETTINGS
@@ -49,6 +54,29 @@ def ratio_bits(ratio):
     else:
         raise ValueError(f"ratio {ratio} is outside 8 to 31")
     return {"ext": ext, "p3": code >> 3 & 1, "p2": code >> 2 & 1, "p1": code >> 1 & 1, "p0": code & 1}
+
+
+# RUN COST
+
+def time_points(log_text):
+    """Accepted and rejected time points of one transient, as ngspice's rusage prints them."""
+    if not isinstance(log_text, str):
+        raise ValueError("the run's log is missing")
+    found = {}
+    for kind, value in POINTS.findall(log_text):
+        if kind in found:
+            raise ValueError(f"{kind.lower()} time points are printed twice")
+        if not value.isdigit():
+            raise ValueError(f"{kind.lower()} time points read {value!r}")
+        found[kind] = int(value)
+    if set(found) != {"Accepted", "Rejected"}:
+        raise ValueError("the run's log holds no accepted and rejected time points")
+    return found["Accepted"], found["Rejected"]
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # COUNT CHECKS
@@ -109,8 +137,19 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = (ROOT / "benches" / "divider.sp").read_text()
         self.runs = 0
+        self.points = {kind: [0, 0] for kind in RUN_KINDS}
+        self.tally = threading.Lock()
 
-    def count(self, ratio, frequency, periods):
+    def simulate(self, kind, text, folder):
+        log = spice.run(text, folder)
+        accepted, rejected = time_points(log)
+        with self.tally:
+            self.runs += 1
+            self.points[kind][0] += accepted
+            self.points[kind][1] += rejected
+        return log
+
+    def count(self, kind, ratio, frequency, periods):
         """Simulate one ratio at one input frequency; return whether it counts right and its current."""
         cycles = ratio * (SETTLE_PERIODS + periods) + 2
         step = time_step(cycles / frequency, min(MAX_STEP, 1 / (STEPS_PER_CYCLE * frequency)))
@@ -126,8 +165,7 @@ class Bench:
         folder = self.folder / f"n{ratio}_{frequency / 1e9:.4f}ghz"
         folder.mkdir(parents=True, exist_ok=True)
         text = spice.compose(self.deck, self.corner, DIVIDER_CELLS, ROOT, folder, params, KIT_CELLS)
-        log = spice.run(text, folder)
-        self.runs += 1
+        log = self.simulate(kind, text, folder)
         current = spice.measures(log, ["idiv"])["idiv"]
 
         waves = spice.read_wrdata(folder / "waves", ["clk_div", "out"])
@@ -138,7 +176,7 @@ class Bench:
             return False, current
         return counts_right(input_rises, output_rises, ratio, 1 / frequency, periods), current
 
-    def all_ratios(self, frequency, periods):
+    def all_ratios(self, kind, frequency, periods):
         """Every ratio at one frequency, two runs at a time; stops starting runs after a miss."""
         results = {}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -148,7 +186,7 @@ class Bench:
                 missed = any(not ok for ok, _ in results.values())
                 while queue and len(pending) < WORKERS and not missed:
                     ratio = queue.pop(0)
-                    pending[ratio] = pool.submit(self.count, ratio, frequency, periods)
+                    pending[ratio] = pool.submit(self.count, kind, ratio, frequency, periods)
                 if missed and not pending:
                     break
                 ratio = next(iter(pending))
@@ -165,8 +203,7 @@ class Bench:
         params = {"stop": f"{stop:.6g}", "step": f"{step:.4g}"}
         params.update(ratio_bits(RING_RATIO))
         text = spice.compose(RING_DECK, self.corner, RING_CELLS, ROOT, folder, params, KIT_CELLS)
-        spice.run(text, folder)
-        self.runs += 1
+        self.simulate("ring", text, folder)
 
         waves = spice.read_wrdata(folder / "waves", ["outp", "outn", "clk_div", "out"])
         time_points = waves["time"]
@@ -226,6 +263,7 @@ Ninj ibias_inj ibias_inj 0 0 nmos_lvt nfin=1 l=40n
 save v(outp) v(outn) v(clk_div) v(out)
 run
 wrdata waves v(outp) v(outn) v(clk_div) v(out)
+rusage accept rejected
 quit
 .endc
 .end
@@ -235,10 +273,13 @@ quit
 def main():
     bench = Bench()
     figures = {}
+    cpu = {}
     started = time.time()
 
     # RATIOS AT THE BASE FREQUENCY
-    base = bench.all_ratios(BASE_FREQUENCY, COUNTED_PERIODS)
+    cpu_start = children_cpu()
+    base = bench.all_ratios("base", BASE_FREQUENCY, COUNTED_PERIODS)
+    cpu["base"] = children_cpu() - cpu_start
     missing = [ratio for ratio in RATIOS if ratio not in base]
     errors = sum(not ok for ok, _ in base.values()) + len(missing)
     figures["ratio_errors"] = errors
@@ -251,17 +292,20 @@ def main():
     def passes(frequency):
         if frequency == BASE_FREQUENCY:
             return errors == 0
-        results = bench.all_ratios(frequency, SWEEP_PERIODS)
+        results = bench.all_ratios("sweep", frequency, SWEEP_PERIODS)
         return len(results) == len(RATIOS) and all(ok for ok, _ in results.values())
 
+    cpu_start = children_cpu()
     if errors == 0:
         fmax, bounded = measure.search_top(passes, BASE_FREQUENCY, SWEEP_TOP, REFINEMENTS)
         if not bounded:
             print(f"note: still counting at the top of the sweep, {SWEEP_TOP / 1e9:g} GHz", file=sys.stderr)
         figures["div_fmax_ghz"] = fmax / 1e9
         figures["div_fmax_bounded"] = int(bounded)
+    cpu["sweep"] = children_cpu() - cpu_start
 
     # RING TOP AND MARGIN
+    cpu_start = children_cpu()
     if ring_built(bench.corner):
         ring, counted = bench.ring_top()
         figures["ring_top_ghz"] = ring / 1e9
@@ -270,8 +314,14 @@ def main():
             figures["div_margin"] = figures["div_fmax_ghz"] * 1e9 / ring
     else:
         print("note: ring, replica or bias not built, so div_margin is not measured", file=sys.stderr)
+    cpu["ring"] = children_cpu() - cpu_start
 
+    # COST
+    for kind in RUN_KINDS:
+        figures[f"{kind}_cpu_s"] = cpu[kind]
+        figures[f"{kind}_points"], figures[f"{kind}_rejected"] = bench.points[kind]
     figures["runs"] = bench.runs
+    figures["cpu_s"] = sum(cpu.values())
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

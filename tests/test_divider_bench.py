@@ -153,6 +153,30 @@ def test_counts_right_refuses_garbled_edges():
         divider.counts_right(inputs, outputs, 16, PERIOD, 8)
 
 
+# RUN COST
+
+def test_time_points():
+    log = "No. of Data Rows : 13080\nAccepted timepoints = 13081\n\nRejected timepoints = 14\n\nngspice-45 done\n"
+    assert divider.time_points(log) == (13081, 14)
+
+
+@pytest.mark.parametrize(
+    "log",
+    [
+        None,
+        "",
+        "Accepted timepoints = 13081\n",
+        "Rejected timepoints = 14\n",
+        "Accepted timepoints = many\nRejected timepoints = 14\n",
+        "Accepted timepoints = 13081\nRejected timepoints = -14\n",
+        "Accepted timepoints = 13081\nRejected timepoints = 14\nAccepted timepoints = 200\n",
+    ],
+)
+def test_time_points_refuses(log):
+    with pytest.raises(ValueError):
+        divider.time_points(log)
+
+
 # FREQUENCY SEARCH
 
 def test_search_top_finds_edge():
