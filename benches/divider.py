@@ -32,11 +32,11 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 DIVIDER_CELLS = ["divider", "outbuf"]
 RING_CELLS = ["ring", "replica", "bias", "outbuf", "divider"]
 RING_RATIO = 15  # the first stage swallows, as in the loop's fastest count
-RING_PERIODS = 8
 RING_SETTLE = 2e-9
-RING_SLOWEST = 5e9  # sets the run length, so the count still sees its periods at ss
+RING_CYCLES = 20  # measured cycles of the slowest ring
+RING_SLOWEST = 5e9  # sets the run length, so the window still holds its cycles at ss
 RING_FASTEST = {"tt": 9e9, "ss": 7e9, "ff": 12e9}  # sets the step; 11.2 GHz at ff
-RING_CYCLES = RING_RATIO * (RING_PERIODS + 2) + 2
+RING_DRIFT = 1e-3  # largest change of frequency from the window's first half to its second
 POINTS = re.compile(r"^\s*(Accepted|Rejected) timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
 RUN_KINDS = ("base", "sweep", "ring")
 
@@ -120,6 +120,14 @@ def time_step(stop, step):
     return step
 
 
+def settled_frequency(time_points, difference, start, stop):
+    """Mean frequency of a differential wave over start..stop, and its change from the first half to the second."""
+    middle = 0.5 * (start + stop)
+    early = measure.frequency(time_points, difference, 0.0, start, middle)
+    late = measure.frequency(time_points, difference, 0.0, middle, stop)
+    return measure.frequency(time_points, difference, 0.0, start, stop), late / early - 1
+
+
 def ring_built(corner):
     """True when the ring, replica and bias subcircuits are there to simulate."""
     names = [".subckt " + cell + " " for cell in ("ring", "replica", "bias")]
@@ -194,7 +202,7 @@ class Bench:
         return results
 
     def ring_top(self):
-        """Ring frequency at band 31 and the top of the control range, and the count behind it."""
+        """Ring frequency at band 31 and the top of the control range, its drift over the window and its swing."""
         folder = self.folder / "ring_top"
         folder.mkdir(parents=True, exist_ok=True)
         stop = RING_SETTLE + RING_CYCLES / RING_SLOWEST
@@ -205,26 +213,24 @@ class Bench:
         text = spice.compose(RING_DECK, self.corner, RING_CELLS, ROOT, folder, params, KIT_CELLS)
         self.simulate("ring", text, folder)
 
-        waves = spice.read_wrdata(folder / "waves", ["outp", "outn", "clk_div", "out"])
+        waves = spice.read_wrdata(folder / "waves", ["outp", "outn"])
         time_points = waves["time"]
-        kept = time_points >= RING_SETTLE
-        difference = waves["outp"][kept] - waves["outn"][kept]
-        frequency = measure.frequency(time_points[kept], difference, 0.0)
+        difference = waves["outp"] - waves["outn"]
+        frequency, drift = settled_frequency(time_points, difference, RING_SETTLE, stop)
         if frequency * step * STEPS_PER_CYCLE > 1:
             raise ValueError(f"the ring ran at {frequency / 1e9:.2f} GHz, under {STEPS_PER_CYCLE} steps "
                              f"of {step * 1e12:.2f} ps a cycle")
+        if abs(drift) > RING_DRIFT:
+            raise ValueError(f"the ring's frequency moved {drift * 100:+.3f} % from the first half of the window "
+                             f"to the second, more than {RING_DRIFT * 100:g} %")
+        kept = time_points >= RING_SETTLE
+        swing = float(np.max(waves["outp"][kept]) - np.min(waves["outp"][kept]))
+        return frequency, drift, swing
 
-        # count against the ring's own period, measured over the same window
-        level = 0.5 * self.corner["vdd"]
-        input_rises = measure.crossings(time_points[kept], waves["clk_div"][kept], level, "rise")
-        output_rises = measure.crossings(time_points[kept], waves["out"][kept], level, "rise")
-        counted = input_rises.size >= 2 and counts_right(input_rises, output_rises, RING_RATIO, 1 / frequency, RING_PERIODS)
-        return frequency, counted
 
-
-# The ring's outputs feed the buffer and the divider. Diodes stand in for the
-# pump's and the injector's bias inputs, and the kick on the first stage
-# starts the ring from rest.
+# The ring's outputs feed the buffer, and the buffer the divider, as in the loop.
+# Diodes stand in for the pump's and the injector's bias inputs, and the kick on
+# the first stage starts the ring from rest.
 RING_DECK = """ring top frequency
 .param vdd=0.7 rscale=1 cscale=1
 .param cwire=0.15f cwire_rr=0.15f
@@ -260,9 +266,9 @@ Ninj ibias_inj ibias_inj 0 0 nmos_lvt nfin=1 l=40n
 .ic v(vddo)={vdd} v(xring.a1)=0 v(xring.b1)=0.4
 .tran {step} {stop} 0 {step} uic
 .control
-save v(outp) v(outn) v(clk_div) v(out)
+save v(outp) v(outn)
 run
-wrdata waves v(outp) v(outn) v(clk_div) v(out)
+wrdata waves v(outp) v(outn)
 rusage accept rejected
 quit
 .endc
@@ -305,11 +311,15 @@ def main():
     cpu["sweep"] = children_cpu() - cpu_start
 
     # RING TOP AND MARGIN
+    # No count runs behind the ring itself. Where div_margin is met, the sweep has every ratio
+    # counting at and above the ring's top, and ring_top_swing_v shows the ring's swing there
+    # beside the stand-in's.
     cpu_start = children_cpu()
     if ring_built(bench.corner):
-        ring, counted = bench.ring_top()
+        ring, drift, swing = bench.ring_top()
         figures["ring_top_ghz"] = ring / 1e9
-        figures["ring_top_errors"] = 0 if counted else 1
+        figures["ring_top_drift_pct"] = drift * 100
+        figures["ring_top_swing_v"] = swing
         if "div_fmax_ghz" in figures:
             figures["div_margin"] = figures["div_fmax_ghz"] * 1e9 / ring
     else:

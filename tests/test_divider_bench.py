@@ -177,6 +177,39 @@ def test_time_points_refuses(log):
         divider.time_points(log)
 
 
+# RING FREQUENCY
+
+def ring_wave(first, second, stop=6e-9, switch=4e-9, step=0.5e-12):
+    """Differential sine at first Hz up to switch and at second Hz after it."""
+    time_points = np.arange(0.0, stop + step / 2, step)
+    rate = np.where(time_points < switch, first, second)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * step)])
+    return time_points, 0.4 * np.sin(phase + 0.3)
+
+
+def test_settled_frequency_steady():
+    time_points, wave = ring_wave(8.17e9, 8.17e9)
+    frequency, drift = divider.settled_frequency(time_points, wave, 2e-9, 6e-9)
+    assert frequency == pytest.approx(8.17e9, rel=1e-4)
+    assert abs(drift) < 1e-4
+
+
+@pytest.mark.parametrize("second, sign", [(8.25e9, 1), (8.09e9, -1)])
+def test_settled_frequency_drift(second, sign):
+    time_points, wave = ring_wave(8.17e9, second)
+    frequency, drift = divider.settled_frequency(time_points, wave, 2e-9, 6e-9)
+    assert drift == pytest.approx(second / 8.17e9 - 1, rel=0.05)
+    assert sign * drift > 0
+    assert 8.17e9 < frequency < second or second < frequency < 8.17e9
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 7e-9), (5.9e-9, 6e-9), (4e-9, 2e-9)])
+def test_settled_frequency_refuses(start, stop):
+    time_points, wave = ring_wave(8.17e9, 8.17e9)
+    with pytest.raises(ValueError):
+        divider.settled_frequency(time_points, wave, start, stop)
+
+
 # FREQUENCY SEARCH
 
 def test_search_top_finds_edge():
