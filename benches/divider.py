@@ -19,9 +19,12 @@ from pesclk import measure, spice  # noqa: E402
 RATIOS = (8, 14, 15, 16, 17, 18)
 BASE_FREQUENCY = 4e9
 SWING = 0.45
-SETTLE_PERIODS = 2
 COUNTED_PERIODS = 8  # at the base frequency
 SWEEP_PERIODS = 4  # at each sweep point
+# The first output period runs up to two inputs long (N = 17 at 16 GHz) and the output
+# lags its input, so a run holds one settling period and six input cycles more.
+SETTLE_PERIODS = 1
+START_CYCLES = 6
 SWEEP_TOP = 16e9  # twice the ring's top at tt; passing there ends the sweep
 REFINEMENTS = 4  # 9 % resolution from 4 to 16 GHz
 EDGE = 20e-12
@@ -54,6 +57,13 @@ def ratio_bits(ratio):
     else:
         raise ValueError(f"ratio {ratio} is outside 8 to 31")
     return {"ext": ext, "p3": code >> 3 & 1, "p2": code >> 2 & 1, "p1": code >> 1 & 1, "p0": code & 1}
+
+
+def run_cycles(ratio, periods):
+    """Input cycles of one count run: a settling period, the counted periods and the start."""
+    ratio = measure._count("ratio", ratio)
+    periods = measure._count("periods", periods)
+    return ratio * (SETTLE_PERIODS + periods) + START_CYCLES
 
 
 # RUN COST
@@ -111,13 +121,13 @@ def counts_right(input_rises, output_rises, ratio, source_period, periods):
 # FREQUENCY SEARCH
 
 def time_step(stop, step):
-    """The step shortened until it divides the run length by no whole number.
+    """The longest step up to step that ends the run half way between two steps.
 
     A run that ends on a whole number of maximum steps aborts on its last, rounding-sized step.
     """
-    while abs(stop / step - round(stop / step)) < 0.2:
-        step *= 0.97
-    return step
+    stop = measure._scalar("stop", stop, positive=True)
+    step = measure._scalar("step", step, positive=True)
+    return stop / (math.ceil(stop / step - 0.5) + 0.5)
 
 
 def settled_frequency(time_points, difference, start, stop):
@@ -159,7 +169,7 @@ class Bench:
 
     def count(self, kind, ratio, frequency, periods):
         """Simulate one ratio at one input frequency; return whether it counts right and its current."""
-        cycles = ratio * (SETTLE_PERIODS + periods) + 2
+        cycles = run_cycles(ratio, periods)
         step = time_step(cycles / frequency, min(MAX_STEP, 1 / (STEPS_PER_CYCLE * frequency)))
         params = {
             "freq": f"{frequency:.6g}",

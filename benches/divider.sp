@@ -46,7 +46,7 @@ Nfbp fbload out vddo vddo pmos_rvt nfin=2 l=20n
 Nfbn fbload out 0 0 nmos_rvt nfin=3 l=20n
 cfb fbload 0 {cwire}
 
-* The rail starts charged, so the count settles within the first two output periods.
+* The rail starts charged, so only the first output period is off count.
 .ic v(vddo)={vdd}
 .tran {step} {cycles/freq} 0 {step} uic
 .meas tran idiv avg i(vmeter) from={(cycles-window)/freq} to={cycles/freq}

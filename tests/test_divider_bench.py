@@ -153,6 +153,46 @@ def test_counts_right_refuses_garbled_edges():
         divider.counts_right(inputs, outputs, 16, PERIOD, 8)
 
 
+# RUN LENGTH
+
+def test_run_cycles():
+    assert divider.run_cycles(17, 8) == 159
+    assert divider.run_cycles(8, 4) == 46
+
+
+@pytest.mark.parametrize("ratio, periods", [(0, 8), (16, 0), (16.5, 8), (True, 8), (16, None)])
+def test_run_cycles_refuses(ratio, periods):
+    with pytest.raises(ValueError):
+        divider.run_cycles(ratio, periods)
+
+
+@pytest.mark.parametrize("ratio, periods", [(17, 8), (17, 4), (8, 8), (18, 4)])
+def test_run_holds_a_slow_first_period(ratio, periods):
+    # as at N = 17 and 16 GHz: a first period two inputs long, the output a third of a cycle late
+    cycles = divider.run_cycles(ratio, periods)
+    inputs = clock(cycles)
+    outputs = divided(inputs, [ratio + 2] + [ratio] * periods, delay=0.34 * PERIOD)
+    outputs = outputs[outputs < cycles * PERIOD]
+    assert divider.counts_right(inputs, outputs, ratio, PERIOD, periods)
+
+    shorter = cycles - ratio
+    kept = outputs[outputs < shorter * PERIOD]
+    assert not divider.counts_right(inputs[:shorter], kept, ratio, PERIOD, periods)
+
+
+@pytest.mark.parametrize("stop, step", [(20.5e-9, 2e-12), (43e-9, 2e-12), (6.875e-9, 1.25e-12), (32.4e-9, 2e-12)])
+def test_time_step_ends_between_steps(stop, step):
+    shorter = divider.time_step(stop, step)
+    assert step * (1 - 1e-4) < shorter <= step
+    assert (stop / shorter) % 1 == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("stop, step", [(0.0, 2e-12), (20e-9, -2e-12), (float("nan"), 2e-12), (20e-9, None)])
+def test_time_step_refuses(stop, step):
+    with pytest.raises(ValueError):
+        divider.time_step(stop, step)
+
+
 # RUN COST
 
 def test_time_points():
