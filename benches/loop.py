@@ -1,6 +1,7 @@
 """Closed loop at one corner: band and gain from ring runs, settling, then the whole loop on transistors."""
 
 import math
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -42,13 +43,14 @@ SIGN_CYCLES = 1  # the loop removes most of the error within two cycles
 # A run that ends on a whole number of maximum steps aborts on its last,
 # rounding-sized step, so no step divides a run length. The reference buffer and
 # the TSPC divider still abort on a too-small step at some settings, among them
-# 3 ps for the whole loop at ff. Settling runs with a small chgtol, under which the
-# truncation error shortens the step at the edges, so its maximum step can be
-# longer than the whole loop's. It still aborts at 9.7 ps at tt and 7.7 ps at ff.
+# 3 ps for the whole loop at ff. The settling deck's guards hold its step to a
+# fraction of the distance to the next edge (guard), so its maximum step only bounds
+# the quiet part of each cycle. Its run stalled with guard at 0.2 at tt and 0.15 at
+# ff, and a retry shortens both.
 STEPS = {
-    "tt": {"ring": "3.7p", "settle": "7.7p", "whole": "3.3p"},
-    "ss": {"ring": "3.7p", "settle": "7.7p", "whole": "3.3p"},
-    "ff": {"ring": "3.7p", "settle": "4.85p", "whole": "2.2p"},
+    "tt": {"ring": "3.7p", "settle": "97.3p", "guard": "0.15", "whole": "3.3p"},
+    "ss": {"ring": "3.7p", "settle": "97.3p", "guard": "0.15", "whole": "3.3p"},
+    "ff": {"ring": "3.7p", "settle": "61.3p", "guard": "0.095", "whole": "2.2p"},
 }
 RETRY_SCALE = 0.63
 
@@ -229,6 +231,14 @@ def release_time(fb_edges, lag, fref):
     return float(feedback[-2] + lag)
 
 
+def held_run_stop(fb_edges, lag, fref, sign_cycles):
+    """End of the second held run, 1 ns past the last vctrl that the correction check reads from it.
+
+    The free run's fb edges place the release within a few ps of the held run's own.
+    """
+    return release_time(fb_edges, lag, fref) + (sign_cycles + 0.75) / fref
+
+
 # RUNS
 
 def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells):
@@ -249,6 +259,8 @@ def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells
             if attempt or "Timestep too small" not in str(error):
                 raise
             settings["step"] = f"{float(settings['step'].rstrip('p')) * RETRY_SCALE:.2f}p"
+            if "guard" in settings:
+                settings["guard"] = f"{float(settings['guard']) * RETRY_SCALE:.3f}"
             log(f"{name}: step too small, again at {settings['step']}")
     data = spice.read_wrdata(folder / f"{Path(deck).stem}.dat", vectors)
     if data["time"][-1] < stop * (1 - 1e-6):
@@ -298,10 +310,17 @@ def steps(corner):
     return STEPS[corner["process"]]
 
 
+def child_cpu():
+    """User and system seconds of every finished child so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def settle(corner, folder, oscillator, code):
     params = {
         "cycles": SETTLE_CYCLES,
         "step": steps(corner)["settle"],
+        "guard": steps(corner)["guard"],
         **icp_bits(code),
         "f0": f"{oscillator['f0']:.6e}",
         "kvco": f"{oscillator['kvco']:.6e}",
@@ -427,7 +446,9 @@ def whole(corner, folder, logic_run):
     )
 
     # settling run
+    tick = child_cpu()
     first = settle(corner, folder, oscillator, code)
+    settle_cpu = child_cpu() - tick
     ref, fb = edges(first, "ref", level), edges(first, "fb", level)
     settled = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
     settled_phase = measure.static_phase(ref, fb, 1 / FREF, LAST)
@@ -440,9 +461,10 @@ def whole(corner, folder, logic_run):
     # that error, taking off the dip that the rails' rise leaves on vctrl, and the
     # second starts from the corrected control voltage and gives the fb edges the
     # reference is placed on.
-    tick = time.time()
+    cpu = {"settle": settle_cpu}
+    tick = child_cpu()
     free = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, FREE_STOP, "free")
-    free_cost = (time.time() - tick) / (FREE_STOP * FREF)
+    cpu["free"] = child_cpu() - tick
     free_fb = edges(free, "fb", level)
     if free_fb.size < 2:
         raise ValueError(f"{free_fb.size} fb edges in the held run, needs 2")
@@ -457,8 +479,10 @@ def whole(corner, folder, logic_run):
 
     # this run goes on past the first live edges of the whole run, whose vctrl it is
     # taken from
-    held_stop = FREE_STOP + (SIGN_CYCLES + 1) / FREF
+    held_stop = held_run_stop(free_fb, LEAD - settled_phase, FREF, SIGN_CYCLES)
+    tick = child_cpu()
     held_again = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, held_stop, "held")
+    cpu["held"] = child_cpu() - tick
     held_fb = edges(held_again, "fb", level)
     held_fb = held_fb[held_fb < FREE_STOP]
     tref = release_time(held_fb, LEAD - settled_phase, FREF)
@@ -468,9 +492,10 @@ def whole(corner, folder, logic_run):
     # whole loop started in lock, fb leading, pump held over the first reference edge
     release = tref + 0.5 / FREF
     whole_stop = tref + WHOLE_CYCLES / FREF
-    tick = time.time()
+    tick = child_cpu()
     second = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, tref, release, whole_stop, "whole")
-    whole_cost = (time.time() - tick) / (whole_stop * FREF)
+    cpu["whole"] = child_cpu() - tick
+    whole_cost = cpu["whole"] / (whole_stop * FREF)
     t = second["time"]
     all_ref, all_fb = edges(second, "ref", level), edges(second, "fb", level)
     ref, fb = all_ref[all_ref > release], all_fb[all_fb > release - 0.5 / FREF]
@@ -525,11 +550,13 @@ def whole(corner, folder, logic_run):
     power = mean_power(t, second["supply"], corner["vdd"], *window)
     static_phase = measure.static_phase(ref, fb, 1 / FREF, LAST)
     locked = settled and right_count and right_sign and held
-    cycles = SETTLE_CYCLES + (2 * FREE_STOP + whole_stop) * FREF
+    cycles = SETTLE_CYCLES + (FREE_STOP + held_stop + whole_stop) * FREF
     drift = vctrl_before[-1] - vctrl_before[-LAST]
     log(
-        f"CPU {free_cost:.1f} s (held) and {whole_cost:.1f} s (locked) per reference cycle "
-        f"of the whole loop, {time.time() - started:.0f} s in all"
+        "CPU of the runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items())
+        + f"; {cpu['free'] / (FREE_STOP * FREF):.1f} s (held) and {whole_cost:.1f} s (locked) per reference "
+        f"cycle of the whole loop; {child_cpu():.0f} s of CPU in all runs but the controller's flow, "
+        f"{time.time() - started:.0f} s of wall time"
     )
     logic = None
     if logic_run is not None:

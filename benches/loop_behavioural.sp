@@ -2,11 +2,10 @@ loop_behavioural: pump, filter and phase detector on transistors around a behavi
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f cwire_rr=0.15f
 .param fref=250meg cycles=100 tref=1n step=4p
 .param ndiv=16 f0=4g kvco=4.8g vmid={vdd/2} vstart=0.35 phase_start=-0.25
-.param icp_bit2=1 icp_bit1=0 icp_bit0=0
+.param icp_bit2=1 icp_bit1=0 icp_bit0=0 guard=0.15
 * The kit cells' parasitic capacitors hold far less charge than the default
-* chgtol, so without a smaller one the truncation error hardly limits the step, and
-* a long step lands inside an edge and stalls the solver. With it the step shortens
-* at the edges and the maximum step can be more than twice the whole loop's.
+* chgtol, so without a smaller one the truncation error hardly limits the step inside
+* an edge and the solver stalls there.
 .option method=trap klu chgtol=1e-18
 
 * SUPPLY
@@ -54,6 +53,26 @@ Ninj_load ibias_inj ibias_inj 0 0 nmos_lvt nfin=2 l=40n          $ injector diod
 Bfrequency 0 phase I = (f0 + kvco*(v(vctrl) - vmid))/ndiv - fref
 Cphase phase 0 1
 Bfb fb 0 V = {vdd}*0.5*(1 + tanh(287*(cos(2*pi*((time - tref)*fref + v(phase) - 1/32)) - cos(pi/16))))*u(time - tref - 0.5/fref)
+
+* STEP GUARDS
+* A step that lands inside an edge of the detector or the reference buffer stalls the
+* solver even with the small chgtol, and a maximum step short enough for every edge
+* held the quiet three quarters of each cycle to it as well. Each guard drives a
+* current into its own capacitor at a frequency that rises as the inverse of the time
+* to the nearest edge of ref, or rise or fall of fb, up to the edge itself. Its
+* truncation error holds the step near 0.7 guard times that distance, a few ps at the
+* edges, and the step grows to {step} between them. Nothing else connects to a guard.
+.param guard_floor=20p guard_lead=15p
+.func guard_phase(x, period) {asinh(sin(pi*x)*period/(pi*guard_floor))/guard}
+Bguard_ref 0 guard_ref I = 10u*sin(guard_phase(2*fref*(time - tref + guard_lead), 0.5/fref))
+Bguard_rise 0 guard_rise I = 10u*sin(guard_phase((time - tref + guard_lead)*fref + v(phase), 1/fref))
+Bguard_fall 0 guard_fall I = 10u*sin(guard_phase((time - tref + guard_lead)*fref + v(phase) - 1/16, 1/fref))
+Cguard_ref guard_ref 0 1p
+Cguard_rise guard_rise 0 1p
+Cguard_fall guard_fall 0 1p
+Rguard_ref guard_ref 0 200
+Rguard_rise guard_rise 0 200
+Rguard_fall guard_fall 0 200
 
 * WIRE LOAD
 Cw1 fb 0 {cwire}

@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -93,6 +95,28 @@ def test_release_time_follows_fb():
         loop.release_time(np.array([3.96e-9, 5.96e-9]), 40e-12, 250e6)
     with pytest.raises(ValueError):
         loop.release_time(np.array([3.96e-9]), 40e-12, 250e6)
+
+
+def test_held_run_stop_covers_the_correction_check():
+    fb = np.array([0.26e-9, 4.80e-9, 8.82e-9])
+    tref = loop.release_time(fb, 48e-12, 250e6)
+    stop = loop.held_run_stop(fb, 48e-12, 250e6, 1)
+    assert stop == pytest.approx(tref + 7e-9)
+    # the check reads vctrl half a period before the first two reference edges after the release
+    release = tref + 2e-9
+    reference = tref + np.arange(1, 30) * 4e-9
+    moments = reference[reference > release][:2] - 2e-9
+    assert stop - moments.max() == pytest.approx(1e-9)
+    assert loop.held_run_stop(fb, 48e-12, 250e6, 3) == pytest.approx(stop + 8e-9)
+    with pytest.raises(ValueError):
+        loop.held_run_stop(fb[:1], 48e-12, 250e6, 1)
+
+
+def test_child_cpu_counts_a_finished_child():
+    before = loop.child_cpu()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    spent = loop.child_cpu() - before
+    assert 0.05 < spent < 60
 
 
 # POWER
