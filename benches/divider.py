@@ -5,7 +5,6 @@ import re
 import resource
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 
 RATIOS = (8, 14, 15, 16, 17, 18)
 BASE_FREQUENCY = 4e9
@@ -290,7 +289,6 @@ def main():
     bench = Bench()
     figures = {}
     cpu = {}
-    started = time.time()
 
     # RATIOS AT THE BASE FREQUENCY
     cpu_start = children_cpu()
@@ -341,12 +339,12 @@ def main():
         figures[f"{kind}_cpu_s"] = cpu[kind]
         figures[f"{kind}_points"], figures[f"{kind}_rejected"] = bench.points[kind]
     figures["runs"] = bench.runs
-    figures["cpu_s"] = sum(cpu.values())
-    figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0 if errors == 0 and "div_fmax_ghz" in figures else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    usage.report()
+    sys.exit(code)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import flow  # noqa: E402
+from pesclk import flow, usage  # noqa: E402
 
 TIMING_CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 
@@ -74,7 +74,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (flow.FlowError, OSError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()
+    sys.exit(code)

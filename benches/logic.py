@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from pesclk import usage  # noqa: E402
 from pesclk.modelfiles import load  # noqa: E402
 
 # the model's own reader of parameter files
@@ -448,7 +449,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (LogicBenchError, ValueError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()
+    sys.exit(code)

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import flow, measure, spice  # noqa: E402
+from pesclk import flow, measure, spice, usage  # noqa: E402
 from pesclk.modelfiles import load  # noqa: E402
 
 FREF = 250e6
@@ -388,23 +388,10 @@ def main():
     folder = Path(corner["dir"] or ROOT / "build" / "loop" / corner["name"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # The controller's flow runs beside the loop, where the power row is judged.
-    logic_run = flow.start(folder / "flow") if corner["name"] in LOGIC_POWER_CORNERS else None
-    try:
-        whole(corner, folder, logic_run)
-    finally:
-        if logic_run is not None:
-            flow.stop(logic_run)
+    whole(corner, folder, corner["name"] in LOGIC_POWER_CORNERS)
 
 
-def logic_power(folder, logic_run):
-    code = logic_run.wait()
-    if code != 0:
-        raise RuntimeError(f"the controller's flow exited {code}, see {folder / 'flow' / 'bench.log'}")
-    return flow.logic_power_mw(folder / "flow") * 1e-3
-
-
-def whole(corner, folder, logic_run):
+def whole(corner, folder, with_logic):
     level = corner["vdd"] / 2
     log(f"corner {corner['name']}, form {FORM}: settling on the behavioural oscillator, then the whole loop")
     started = time.time()
@@ -555,15 +542,15 @@ def whole(corner, folder, logic_run):
     log(
         "CPU of the runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items())
         + f"; {cpu['free'] / (FREE_STOP * FREF):.1f} s (held) and {whole_cost:.1f} s (locked) per reference "
-        f"cycle of the whole loop; {child_cpu():.0f} s of CPU in all runs but the controller's flow, "
+        f"cycle of the whole loop; {child_cpu():.0f} s of CPU in all runs, "
         f"{time.time() - started:.0f} s of wall time"
     )
     logic = None
-    if logic_run is not None:
-        logic = logic_power(folder, logic_run)
+    if with_logic:
+        logic = flow.synthesised_power_mw(folder / "flow", log) * 1e-3
         log(
             f"power at {corner['name']}: analog blocks {power * 1e3:.3f} mW from the whole loop's rail in lock, "
-            f"controller {logic * 1e3:.3f} mW from the flow's report at typical Liberty"
+            f"controller {logic * 1e3:.3f} mW, a synthesised estimate at typical Liberty"
         )
     (folder / "loop.log").write_text("\n".join(LOG_LINES) + "\n")
 
@@ -601,3 +588,4 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError, OSError, RuntimeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import spice  # noqa: E402
+from pesclk import spice, usage  # noqa: E402
 from pesclk.modelfiles import load  # noqa: E402
 
 REQUIRED = ("bw_mhz", "peaking_db", "cold_start_us", "ramp_margin_mv", "ramp_lol")
@@ -69,7 +69,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()
+    sys.exit(code)

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 from pesclk.modelfiles import load  # noqa: E402
 
 noise = load("noise")
@@ -806,7 +806,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        code = main()
     except (spice.SimulationError, noise.NoiseError, ValueError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()
+    sys.exit(code)

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 
 CELLS = ["ring", "replica", "bias"]
 COLUMNS = ["v(outp)", "v(vr)", "v(vddo)", "v(vctrl)", "@n.xrep.n0[ids]", "@n.xrep.n0[gm]",
@@ -244,3 +244,4 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"osc: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 FREQUENCY = 4e9
@@ -85,4 +85,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    usage.report()
+    sys.exit(code)

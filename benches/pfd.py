@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 
 CELLS = ["pfd", "cp", "lf", "bias"]
 KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
@@ -284,3 +284,4 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"pfd: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()

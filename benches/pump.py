@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 
 CELLS = ["cp", "lf", "bias"]
 KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
@@ -370,3 +370,4 @@ if __name__ == "__main__":
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"pump: {error}", file=sys.stderr)
         sys.exit(1)
+    usage.report()

@@ -5,14 +5,12 @@ import os
 import re
 import resource
 import shutil
-import signal
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "flow.py"
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 CONFIG = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "benches" / "flow_sta.tcl"
@@ -267,41 +265,6 @@ def power_mw(text):
     if watts <= 0:
         raise FlowError(f"total power is not positive: {watts}")
     return watts * 1e3
-
-
-# BACKGROUND RUN
-
-def start(folder, log=None):
-    """The whole flow bench into folder, in the background, on the cores that flow/config.mk gives it.
-
-    Its return code must be zero before logic_power_mw reads the folder, because a bench
-    that stops after the power run leaves a report behind.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    output = open(log or folder / "bench.log", "w")
-    environment = dict(os.environ, TMPDIR="/tmp")
-    try:
-        return subprocess.Popen([sys.executable, str(BENCH), str(folder)], cwd=ROOT,
-                                stdout=output, stderr=subprocess.STDOUT, env=environment,
-                                start_new_session=True)
-    finally:
-        output.close()
-
-
-def stop(process):
-    """Ends a run from start() with every tool it launched."""
-    if process.poll() is None:
-        try:
-            os.killpg(process.pid, signal.SIGTERM)
-        except ProcessLookupError:
-            pass
-        process.wait()
-
-
-def logic_power_mw(folder):
-    """Controller power at tt from a finished run, in mW."""
-    return power_mw(read(analysis(folder) / "typical_power.rpt"))
 
 
 # SYNTHESISED ESTIMATE

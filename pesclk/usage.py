@@ -25,3 +25,9 @@ def figure_lines(started=STARTED):
     if not wall >= 0:
         raise ValueError(f"wall time {wall} is negative")
     return [f"cpu_s = {cpu_seconds():.1f}", f"wall_s = {wall:.1f}"]
+
+
+def report():
+    """Prints the bench's cost after its figures."""
+    for line in figure_lines():
+        print(line)

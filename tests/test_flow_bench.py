@@ -153,19 +153,13 @@ def test_power_garbled(old, new):
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError):
-        flow.logic_power_mw(tmp_path)
+        flow.read(tmp_path / "typical_power.rpt")
 
 
 def test_empty_report_fails(tmp_path):
     (tmp_path / "empty.rpt").write_text("\n")
     with pytest.raises(flow.FlowError):
         flow.read(tmp_path / "empty.rpt")
-
-
-def test_logic_power_from_run_folder(tmp_path):
-    flow.analysis(tmp_path).mkdir()
-    (flow.analysis(tmp_path) / "typical_power.rpt").write_text(case("power.rpt"))
-    assert flow.logic_power_mw(tmp_path) == pytest.approx(0.175)
 
 
 # SYNTHESISED ESTIMATE

@@ -244,31 +244,3 @@ def test_tuning_errors_refuse_missing_or_misplaced_runs():
         loop.tuning_errors(fit, params, 25.0, 9, 16, {0.30: 3.6e9, 0.34: 3.9e9, 0.35: 4e9}, 0.30)
     with pytest.raises(ValueError):
         loop.tuning_errors(fit, params, 25.0, 9, 16, {**points, 0.34: 0.0}, 0.34)
-
-
-# LOGIC POWER
-
-class FinishedRun:
-    def __init__(self, code):
-        self.code = code
-
-    def wait(self):
-        return self.code
-
-
-def test_logic_power_in_watts_from_the_flow_folder(tmp_path):
-    report = Path(__file__).parent / "cases" / "flow" / "power.rpt"
-    analysis = tmp_path / "flow" / "sta"
-    analysis.mkdir(parents=True)
-    (analysis / "typical_power.rpt").write_text(report.read_text())
-    assert loop.logic_power(tmp_path, FinishedRun(0)) == pytest.approx(0.175e-3)
-
-
-def test_logic_power_refuses_a_failed_flow(tmp_path):
-    with pytest.raises(RuntimeError):
-        loop.logic_power(tmp_path, FinishedRun(2))
-
-
-def test_logic_power_refuses_a_missing_report(tmp_path):
-    with pytest.raises(RuntimeError):
-        loop.logic_power(tmp_path, FinishedRun(0))
