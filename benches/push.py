@@ -1,8 +1,8 @@
 """Supply pushing of ring and replica after the calibration's trim, over three mismatch seeds."""
 
 import math
-import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,14 +11,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 
 CELLS = ["ring", "replica", "inject", "bias"]
 MISMATCHED = ("ring", "replica", "inject")
 COLUMNS = ["v(outp)", "v(vr)", "v(vddo)", "@n.xrep.n0[gm]", "@n.xrep.n0[gds]"]
 SEEDS = (1, 2, 3)
 SIGMA = 0.015             # V, threshold offset of one fin
-WORKERS = 2               # one thread each, beside signoff's own jobs
+WORKERS = 2               # ngspice runs at once, beside signoff's own jobs
 BITS = 5
 TOP_CODE = 2 ** BITS - 1
 START_CODE = 16           # trim code before calibration
@@ -43,7 +43,15 @@ TAIL = 13e-12             # keeps the last window inside the record
 # Cycle frequencies sit at cycle midpoints, so a record of them ends half a cycle
 # before the run does. A run read by its cycles goes on two cycles past its last window.
 CYCLE_TAIL = 0.5e-9
-MAX_STEP = 3.7e-12        # the deck's step limit
+
+# STEP LIMIT
+# Each run's step holds 50 steps a cycle of its own ring, taken from an earlier run of the
+# seed at the same or a lower code, since a higher code slows the ring. The allowance
+# covers the rail step, the sine and the injector, which move the ring off that reading.
+CYCLE_STEPS = 50
+RING_ALLOWANCE = 1.02
+FIRST_STEP = 3.7e-12      # band runs and the code-0 run, before any ring of the seed is known
+TOP_STEP = 1.0 / (CYCLE_STEPS * BAND_TARGET * RING_ALLOWANCE)   # a ring slower than the target
 
 
 # CALIBRATION RULE
@@ -100,7 +108,7 @@ def code_step(codes, deltas, rail_steps):
     return float(np.polyfit(codes, pushing, 1)[0]) / 1e9
 
 
-def off_grid(stop, step=MAX_STEP):
+def off_grid(stop, step):
     """stop moved later, by at most a step, to half way between two whole numbers of steps.
 
     A run that ends on a whole number of maximum steps aborts on its last, rounding-sized step.
@@ -109,6 +117,32 @@ def off_grid(stop, step=MAX_STEP):
         raise ValueError(f"stop {stop!r} and step {step!r} must be positive")
     steps = math.floor(stop / step)
     return (steps + (0.5 if steps + 0.5 >= stop / step else 1.5)) * step
+
+
+def cycle_step(frequency, steps=CYCLE_STEPS, allowance=RING_ALLOWANCE, top=TOP_STEP):
+    """Step limit that keeps steps a cycle on a ring up to allowance above frequency, at most top."""
+    if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"ring frequency {frequency!r} is not a positive frequency")
+    return min(top, 1.0 / (steps * frequency * allowance))
+
+
+def ring_bound(known, code):
+    """Known ring frequency at the highest code not above code, which no lower code outruns."""
+    below = [known_code for known_code in known if known_code <= code]
+    if not below:
+        raise ValueError(f"no ring frequency is known at or below code {code}")
+    return known[max(below)]
+
+
+def check_cycles(frequencies, step, steps=CYCLE_STEPS):
+    """Refuse a run whose ring ran faster than its step limit allows."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("no finite ring frequency to check against the step limit")
+    fastest = float(np.max(frequencies))
+    if fastest * step * steps > 1.0:
+        raise ValueError(f"ring at {fastest / 1e9:.4g} GHz has {1 / (fastest * step):.3g} steps a cycle, "
+                         f"fewer than {steps}")
 
 
 def band_search(frequency_at, target, bits=BITS):
@@ -179,6 +213,11 @@ def with_mismatch(text, seed, sigma=SIGMA, blocks=MISMATCHED):
 
 # RUNS
 
+# Every seed's runs share the workers, so a seed waiting on its next decision leaves its
+# slot to another seed.
+SLOTS = threading.BoundedSemaphore(WORKERS)
+
+
 class Seed:
     def __init__(self, deck, corner, folder, seed):
         self.deck, self.seed = deck, seed
@@ -189,15 +228,19 @@ class Seed:
         netlist.write_text(text)
         self.corner = dict(corner, netlist=str(netlist))
         self.vdd = corner["vdd"]
-        self.runs = 0
         self.rail_steps = []
+        self.band_frequencies = {}
+        self.rings = {}           # code: ring frequency at the picked band, injector off
+        self.steps = {}           # run: step limit
 
-    def simulate(self, name, params):
+    def simulate(self, name, params, step):
         params = {key: f"{value:.6g}" if isinstance(value, float) else str(value) for key, value in params.items()}
+        params["maxstep"] = f"{step:.6g}"
         where = self.folder / name
         text = spice.compose(self.deck, self.corner, CELLS, ROOT, where, params=params)
-        spice.run(text, where, name="push")
-        self.runs += 1
+        with SLOTS:
+            spice.run(text, where, name="push")
+        self.steps[name] = step
         return spice.read_wrdata(where / "push.dat", COLUMNS)
 
     @staticmethod
@@ -220,37 +263,53 @@ class Seed:
             raise ValueError(f"no samples of {column} between {start} and {stop}")
         return float(np.mean(data[column][inside]))
 
+    @staticmethod
+    def cycles_between(t_cycle, f_cycle, start, stop):
+        inside = (t_cycle >= start) & (t_cycle <= stop)
+        if not np.any(inside):
+            raise ValueError(f"no whole cycle between {start} and {stop}")
+        return f_cycle[inside]
+
     def band_frequency(self, band):
         stop = BAND_START + BAND_WINDOW
-        data = self.simulate(f"band{band:02d}", {"band": band, "code": START_CODE, "tstop": stop + TAIL})
-        return self.frequency(data, BAND_START, stop)
+        data = self.simulate(f"band{band:02d}", {
+            "band": band, "code": START_CODE, "tstop": off_grid(stop + TAIL, FIRST_STEP)}, FIRST_STEP)
+        frequency = self.frequency(data, BAND_START, stop)
+        self.band_frequencies[band] = frequency
+        return frequency
 
     def delta(self, code):
+        step = cycle_step(ring_bound(self.rings, code))
         on = START + WINDOW
         off = on + INJECT_SETTLE + WINDOW
         stop = off + INJECT_SETTLE + WINDOW
-        data = self.simulate(f"trim{code:02d}_{self.runs}", {
-            "band": self.band, "code": code, "ton": on, "toff": off, "tstop": stop + TAIL})
+        data = self.simulate(f"trim{code:02d}", {
+            "band": self.band, "code": code, "ton": on, "toff": off, "tstop": off_grid(stop + TAIL, step)}, step)
         f_off1 = self.frequency(data, START, on)
         f_on = self.frequency(data, on + INJECT_SETTLE, off)
         f_off2 = self.frequency(data, off + INJECT_SETTLE, stop)
+        check_cycles([f_off1, f_on, f_off2], step)
+        self.rings.setdefault(code, f_off1)
         self.rail_steps.append(three_window_delta(
             self.mean(data, "v(vddo)", START, on), self.mean(data, "v(vddo)", on + INJECT_SETTLE, off),
             self.mean(data, "v(vddo)", off + INJECT_SETTLE, stop)))
         return three_window_delta(f_off1, f_on, f_off2)
 
     def step(self, code, tag, size=STEP, headroom=True):
+        step = cycle_step(self.rings[code]) if code in self.rings else FIRST_STEP
         t_step = STEP_START + WINDOW
         inject_on = t_step + STEP_SETTLE + WINDOW
         # The injector switches on at the end of the step window in every run, since the
         # window's last cycles reach past it. A run that does not read the headroom stops
         # two cycles later.
         on_end = inject_on + INJECT_SETTLE + WINDOW / 3
-        stop = on_end + TAIL if headroom else off_grid(inject_on + CYCLE_TAIL)
+        stop = on_end + TAIL if headroom else inject_on + CYCLE_TAIL
         data = self.simulate(f"step{tag}", {
             "band": self.band, "code": code, "tstep": t_step, "dstep": size,
-            "ton": inject_on, "toff": 1.0, "tstop": stop})
+            "ton": inject_on, "toff": 1.0, "tstop": off_grid(stop, step)}, step)
         t_cycle, f_cycle = self.cycles(data)
+        check_cycles(self.cycles_between(t_cycle, f_cycle, t_step - WINDOW, inject_on), step)
+        self.rings.setdefault(code, self.frequency(data, t_step - WINDOW, t_step))
         pushing = step_pushing(t_cycle, f_cycle, data["time"], data["v(vddo)"], t_step, STEP_SETTLE, WINDOW)
         if not headroom:
             return pushing
@@ -263,27 +322,38 @@ class Seed:
         return pushing, 1 + gds / gm, vsd_on, vr
 
     def sine(self, code):
+        step = cycle_step(self.rings[code])
         start = START + SETTLE
         stop = start + RIPPLE_PERIODS / RIPPLE_FREQUENCY
         data = self.simulate("sine", {
             "band": self.band, "code": code, "ripple": RIPPLE, "fripple": RIPPLE_FREQUENCY,
-            "tsine": START, "tstop": off_grid(stop + CYCLE_TAIL)})
+            "tsine": START, "tstop": off_grid(stop + CYCLE_TAIL, step)}, step)
         t_cycle, f_cycle = self.cycles(data)
+        check_cycles(self.cycles_between(t_cycle, f_cycle, start, stop), step)
         return sine_response(t_cycle, f_cycle, data["time"], data["v(vddo)"], RIPPLE_FREQUENCY, start, stop)
 
     def measure_all(self):
         self.band = band_search(self.band_frequency, BAND_TARGET)
+        if self.band in self.band_frequencies:
+            self.rings[START_CODE] = self.band_frequencies[self.band]
+
+        # the code-0 ring is the seed's fastest, so it bounds the step of every trial
+        untrimmed = self.step(0, "untrimmed", headroom=False)
         self.rail_steps = []
         code, cal_fail, trials = calibrate(self.delta)
         if len(self.rail_steps) != len(trials):
             raise ValueError(f"{len(self.rail_steps)} rail steps for {len(trials)} calibration trials")
         slope = code_step([trial for trial, _ in trials], [delta for _, delta in trials], self.rail_steps)
+
         # the calibration lowers the rail, so the rail is stepped both ways
-        rising, gds_gm, vsd_on, vr = self.step(code, "rising")
-        falling = self.step(code, "falling", -STEP, headroom=False)
+        with ThreadPoolExecutor(max_workers=3) as runs:
+            sine = runs.submit(self.sine, code)
+            rising = runs.submit(self.step, code, "rising")
+            falling = runs.submit(self.step, code, "falling", -STEP, headroom=False)
+            response = sine.result()
+            rising, gds_gm, vsd_on, vr = rising.result()
+            falling = falling.result()
         step = measure.worst([rising, falling])
-        untrimmed = self.step(0, "untrimmed", headroom=False)
-        response = self.sine(code)
         return {
             "band": self.band, "code": code, "cal_fail": cal_fail, "trials": trials,
             "step_ghz_v": step, "step_rising_ghz_v": rising, "step_falling_ghz_v": falling,
@@ -292,6 +362,7 @@ class Seed:
             "sine_q_ghz_v": response.imag / 1e9, "gds_gm_m0": gds_gm,
             "m0_vsd_inject_v": vsd_on, "vr_v": vr,
             "code_slope_ghz_v": slope, "inject_step_v": float(np.mean(self.rail_steps)),
+            "sine_step_ps": self.steps["sine"] * 1e12,
         }
 
 
@@ -324,7 +395,7 @@ def main():
     deck = (ROOT / "benches" / "push.sp").read_text()
     seeds = [Seed(deck, corner, folder, seed) for seed in SEEDS]
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
         results = list(pool.map(lambda seed: seed.measure_all(), seeds))
 
     for name, value in summary(results).items():
@@ -332,10 +403,12 @@ def main():
     for seed, result in zip(SEEDS, results):
         for name in ("band", "code", "cal_fail", "step_rising_ghz_v", "step_falling_ghz_v", "untrimmed_ghz_v", "sine_ghz_v",
                      "sine_i_ghz_v", "sine_q_ghz_v", "gds_gm_m0", "m0_vsd_inject_v", "vr_v", "code_slope_ghz_v",
-                     "inject_step_v"):
+                     "inject_step_v", "sine_step_ps"):
             print(f"{name}_seed{seed} = {result[name]:.6g}")
         for trial, delta in result["trials"]:
             print(f"trial_seed{seed}_code{trial:02d}_delta_mhz = {delta / 1e6:.6g}")
+    for line in usage.figure_lines():
+        print(line)
 
 
 if __name__ == "__main__":

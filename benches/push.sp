@@ -1,7 +1,7 @@
 pesclk supply pushing: ring, replica, inject and bias behind the rail
 .param cwire=0.15f cwire_rr=0.15f
 .param band=16 code=16
-.param tstop=13.5n
+.param tstop=13.5n maxstep=3.7p
 .param tstep=1 dstep=0
 .param ripple=0 fripple=20e6 tsine=1
 .param ton=1 toff=1
@@ -72,10 +72,12 @@ Rload_buf vddo ibias_buf 35k
 * a gmin search through a singular matrix.
 .ic v(xring.a1)=0 v(xring.b1)=0.4
 .nodeset v(xring.a2)=0.4 v(xring.b2)=0 v(outp)=0 v(outn)=0.4
-.option method=trap
+* Gmin stepping fails in more than half the runs, after about 3 s of search each time,
+* so the operating point goes straight to source stepping, which finds the same point.
+.option method=trap gminsteps=0
 * The step limit divides no run length: a run that ends on a whole number of
 * maximum steps aborts on its last, rounding-sized step.
-.tran 1p {tstop} 0 3.7p
+.tran 1p {tstop} 0 {maxstep}
 
 .control
 save v(outp) v(vr) v(vddo) @n.xrep.n0[gm] @n.xrep.n0[gds]

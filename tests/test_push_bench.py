@@ -125,6 +125,52 @@ def test_off_grid_refuses_a_bad_length(stop, step):
         push.off_grid(stop, step)
 
 
+# STEP LIMIT
+
+def test_cycle_step_holds_fifty_steps_with_the_allowance():
+    assert push.cycle_step(4.0e9, allowance=1.0, top=1.0) == pytest.approx(5.0e-12)
+    assert push.cycle_step(4.15e9) == pytest.approx(1 / (50 * 4.15e9 * 1.02))
+    assert push.cycle_step(2.0e9) == push.TOP_STEP
+
+
+@pytest.mark.parametrize("frequency", [0.0, -4e9, float("nan"), None])
+def test_cycle_step_refuses_a_missing_ring(frequency):
+    with pytest.raises(ValueError):
+        push.cycle_step(frequency)
+
+
+RINGS = {0: 4.45e9, 8: 4.20e9, 16: 3.90e9}
+
+
+@pytest.mark.parametrize("code, frequency", [(0, 4.45e9), (5, 4.45e9), (8, 4.20e9), (12, 4.20e9), (31, 3.90e9)])
+def test_ring_bound_takes_the_nearest_code_below(code, frequency):
+    assert push.ring_bound(RINGS, code) == frequency
+
+
+def test_ring_bound_refuses_a_code_below_every_known_ring():
+    with pytest.raises(ValueError):
+        push.ring_bound({16: 3.9e9}, 8)
+
+
+def test_trial_steps_hold_fifty_steps_on_a_ring_that_slows_with_code():
+    ring = 4.45e9 - 0.035e9 * np.arange(32)
+    known = {0: ring[0], 16: ring[16]}
+    for code in (8, 12, 10, 9, 24, 20):
+        step = push.cycle_step(push.ring_bound(known, code))
+        assert ring[code] * step * push.CYCLE_STEPS <= 1
+        known[code] = ring[code]
+
+
+def test_check_cycles_passes_a_ring_inside_the_limit():
+    push.check_cycles([3.9e9, 3.99e9], 5.0e-12)
+
+
+@pytest.mark.parametrize("frequencies", [[4.1e9], [3.9e9, 8.0e9], [], [float("nan")]])
+def test_check_cycles_refuses_a_ring_too_fast_or_missing(frequencies):
+    with pytest.raises(ValueError):
+        push.check_cycles(frequencies, 5.0e-12)
+
+
 def test_band_search_finds_the_highest_band_under_target():
     bands = 2.4e9 * 1.035 ** np.arange(32)
     band = push.band_search(lambda code: bands[code], 4.0e9)
