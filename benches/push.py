@@ -37,8 +37,10 @@ STEP = 0.010              # V on the rail source
 RIPPLE = 0.005            # V amplitude, 10 mVpp
 RIPPLE_FREQUENCY = 20e6
 RIPPLE_PERIODS = 2
-BAND_START = 2.0e-9
-BAND_WINDOW = 1.5e-9
+# A band run is only compared with the target. From 1.5 ns on the ring reads at most 0.07%
+# fast, while the bands just under the target sit 0.4% or more below it.
+BAND_START = 1.5e-9
+BAND_WINDOW = 1.0e-9
 TAIL = 13e-12             # keeps the last window inside the record
 # Cycle frequencies sit at cycle midpoints, so a record of them ends half a cycle
 # before the run does. A run read by its cycles goes on two cycles past its last window.
