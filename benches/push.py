@@ -409,8 +409,7 @@ def main():
             print(f"{name}_seed{seed} = {result[name]:.6g}")
         for trial, delta in result["trials"]:
             print(f"trial_seed{seed}_code{trial:02d}_delta_mhz = {delta / 1e6:.6g}")
-    for line in usage.figure_lines():
-        print(line)
+    usage.report()
 
 
 if __name__ == "__main__":
