@@ -72,7 +72,7 @@ Rload_buf vddo ibias_buf 35k
 * a gmin search through a singular matrix.
 .ic v(xring.a1)=0 v(xring.b1)=0.4
 .nodeset v(xring.a2)=0.4 v(xring.b2)=0 v(outp)=0 v(outn)=0.4
-* Gmin stepping fails in more than half the runs, after about 3 s of search each time,
+* Gmin stepping fails in most runs at tt and ff, after about 3 s of search each time,
 * so the operating point goes straight to source stepping, which finds the same point.
 .option method=trap gminsteps=0
 * The step limit divides no run length: a run that ends on a whole number of
