@@ -319,7 +319,7 @@ OFF, 1 BIAS, 2 BAND, 3 CAL, 4 RELOCK, 5 ACQ, 6 LOCKED and 7 STANDBY.
 The controller does not choose the pump code. ICP resets to code 4, and no loop figure
 below was taken there. The model and loop benches run the code whose current times the
 ring's gain at the lock point lies nearest 70 uA times 4.8 GHz/V. In the CI run of
-2026-12-21 that was code 0 at tt and ff and code 1 at ss, at N = 16. The ring's measured
+caaecef on 2026-12-21 that was code 0 at tt and ff and code 1 at ss, at N = 16. The ring's measured
 gain is 6 to 10 GHz/V (Design failures, Closed loop).
 
 Operating conditions
@@ -413,12 +413,12 @@ codes. In the model this takes 8.2 us at every corner, also after a move across 
 whole temperature range in standby. When no lock follows within 20 us, a full band
 search runs. On a parameter set whose ring moves 1.55 times per 60 C, where the kept
 band can no longer lock, the loop locks 41.0 us after the exit (model bench of the CI
-run of 2026-12-21).
+run of caaecef on 2026-12-21).
 
 Results
 -------
 
-Every figure below comes from the fresh-clone CI run of 2026-12-21. That run ended
+Every figure below comes from the fresh-clone CI run of caaecef on 2026-12-21. That run ended
 SIGNOFF OPEN, with every miss on the pending list (signoff/pending). We sign the
 doubled-wire view, which is the transistor schematic with the wire load of the ring and
 replica nets doubled in place of a layout, since no analog block is drawn on this kit.
@@ -429,11 +429,13 @@ The source column names one of these:
   in the doubled-wire view
 - RTL, the controller's SystemVerilog in Verilator or Icarus
 - routed controller, the report of the controller's flow
+- synthesised controller, the controller's netlist from the flow's synthesis alone,
+  without clock tree and wires
 
 A dash marks a corner at which the specification gives no limit. The schematic view's
 figures are in the margin table.
 
-.. list-table:: Rows of the specification, fresh-clone CI run of 2026-12-21 (bash .ci/run, signoff run signoff/pesclk.toml)
+.. list-table:: Rows of the specification, fresh-clone CI run of caaecef on 2026-12-21 (bash .ci/run, signoff run signoff/pesclk.toml)
    :header-rows: 1
    :widths: 26 14 9 9 9 8 25
 
@@ -467,7 +469,7 @@ figures are in the margin table.
      - doubled-wire view
    * - loop_bandwidth, worst of N = 14, 16, 18 (MHz)
      - 5 to 20
-     - 10.9
+     - 11.2
      - 12.3
      - 13.4
      - model
@@ -476,21 +478,21 @@ figures are in the margin table.
      - at most 2
      - 1.14
      - 0.863
-     - 1.51
+     - 1.50
      - model
      - model
    * - jitter, integrated 10 kHz to 100 MHz (ps rms)
      - at most 4
      - 3.25
-     - 2.67
-     - 3.18
-     - model
+     - 2.68
+     - 3.17
+     - noise
      - model estimate from .noise and impulse sensitivity in the doubled-wire view
    * - pushing_step, worse of a rising and a falling 10 mV step, worst of three seeds (GHz/V)
      - at most 1.0
-     - 0.391
-     - 0.5
-     - 0.404
+     - 0.392
+     - 0.500
+     - 0.406
      - push
      - doubled-wire view
    * - pushing_sine, 10 mVpp at 20 MHz, worst of three seeds (GHz/V)
@@ -509,7 +511,7 @@ figures are in the margin table.
      - doubled-wire view
    * - reference_spur, control-line ripple over the last 20 cycles times Kvco (dBc)
      - at most -35
-     - -70.2
+     - -70.5
      - -60.9
      - -54.9
      - loop
@@ -535,18 +537,18 @@ figures are in the margin table.
      - 157.2
      - model
      - model
-   * - power at tt, analog blocks in lock from the rail (5.41 mW) plus the routed controller (0.175 mW) (mW)
+   * - power at tt, analog blocks in lock from the rail (5.41 mW) plus the synthesised controller (0.097 mW) (mW)
      - at most 20
-     - 5.59
+     - 5.51
      - \-
      - \-
-     - loop, flow
-     - doubled-wire view and routed controller at typical Liberty
+     - loop
+     - doubled-wire view and synthesised controller at typical Liberty
    * - pushing_step_stretch, stretch (GHz/V)
      - at most 0.4
-     - 0.391
-     - 0.5, missed
-     - 0.404, missed
+     - 0.392
+     - 0.500, missed
+     - 0.406, missed
      - push
      - doubled-wire view
    * - pushing_sine_stretch, stretch (GHz/V)
@@ -637,16 +639,19 @@ ss, and band 1 and trim 5 at ff, the codes that the controller picks in the mode
 a cold start at N = 16. The analog blocks draw 5.41 mW at tt, of which the ring and
 its tail take 1.58 mW (osc bench) and the bias and replica about 3.5 mW, since the
 bias core runs at about 1.25 mA a branch for the jitter row. They draw 4.35 and
-6.93 mW at ss and ff. The controller adds 0.175 mW at typical Liberty with both clocks
-at 250 MHz and a data activity of 0.1 (flow bench).
+6.93 mW at ss and ff. The routed controller draws 0.175 mW at typical Liberty with both
+clocks at 250 MHz and a data activity of 0.1 (flow bench). The power row takes the
+controller from its synthesised netlist at the same clocks and activity, 0.097 mW,
+which lacks the clock tree's 0.074 mW and the wires (loop bench).
 
 Of the jitter at tt, the tail and replica line gives 2.96 ps, the filter resistor
 1.05 ps, the ring 0.79 ps, the pump with its bias 0.24 ps, the divider with the
 detector 0.12 ps and the reference buffer 0.04 ps, with a reference source stated at
--150 dBc/Hz (not simulated) adding 0.11 ps. At ss the total is 2.67 ps and at ff
-3.18 ps. These are estimates from the ring's impulse sensitivity, taken from charge
-kicks in a transient, and .noise at frozen points of the cycle and at the other
-blocks' bias points, shaped by the loop fitted at the corner. ngspice has no periodic
+-150 dBc/Hz (not simulated) adding 0.11 ps. At ss the total is 2.68 ps and at ff
+3.17 ps (noise bench). These are estimates from the ring's impulse sensitivity, taken
+from charge kicks in a transient, and .noise at frozen points of the cycle and at the
+other blocks' bias points, shaped by the loop with the filter of the netlist at the
+lock point that the bench's own ring runs find. ngspice has no periodic
 noise analysis, so they are not measured jitter.
 
 The routed controller holds 2310 cells on a 900.8 um2 die. Its setup slack is 0.230 ns
@@ -656,10 +661,10 @@ at the slow corner and 0.505 ns at the fast one, and its hold slack 0.042 and
 Margins
 -------
 
-In the CI run of 2026-12-21 the specification's rows with the smallest margins are
-band_high at ss (5.36 GHz, 14% above 4.7 GHz), jitter at tt (3.25 ps, 19% under 4 ps),
-model_agreement at ss (15.8%, 21% under 20%), loop_peaking at ff (1.51 dB, 25% under
-2 dB) and loop_bandwidth at ff (13.4 MHz, 33% under 20 MHz). The cold start
+In the CI run of caaecef on 2026-12-21 the specification's rows with the smallest
+margins are band_high at ss (5.36 GHz, 14% above 4.7 GHz), jitter at tt (3.25 ps, 19%
+under 4 ps), model_agreement at ss (15.8%, 21% under 20%), loop_peaking at ff (1.50 dB,
+25% under 2 dB) and loop_bandwidth at ff (13.4 MHz, 33% under 20 MHz). The cold start
 (157.2 us) stays 37% under 250 us at every corner. Among the project's own block rows,
 osc_band_step_min at ss (2.02% against 2%), pump_match at ff (4.58% against 5%) and
 osc_vr_pole at ss (1.07 GHz against 1 GHz) are the closest.
@@ -676,19 +681,19 @@ Plots
 .. figure:: tuning.png
    :width: 100%
 
-   Tuning curves of every band at ss, tt and ff, osc bench of the CI run of 2026-12-21,
-   doubled-wire view.
+   Tuning curves of every band at ss, tt and ff, osc bench of the CI run of caaecef on
+   2026-12-21, doubled-wire view.
 
 .. figure:: lock_tt.png
    :width: 70%
 
    Lock transient at tt in the two-run form, settling run then the whole transistor
-   loop, loop bench of the CI run of 2026-12-21, doubled-wire view.
+   loop, loop bench of the CI run of caaecef on 2026-12-21, doubled-wire view.
 
 .. figure:: phase_noise.png
    :width: 70%
 
-   Phase noise by source at tt, model bench of the CI run of 2026-12-21, an estimate
+   Phase noise by source at tt, noise bench of the CI run of caaecef on 2026-12-21, an estimate
    from .noise and the ring's impulse sensitivity in the doubled-wire view.
 
 .. figure:: layout_ctrl.png
@@ -714,7 +719,7 @@ Rows missed:
   bias core now draws about 2.6 mA more for the jitter row, and the preset level follows
   the rail that this current drops across the 2 Ohm feed. The model's ramp margin of at
   least 155 mV absorbs it.
-- The stretch row pushing_step_stretch misses at ss and ff (0.50 and 0.404 GHz/V
+- The stretch row pushing_step_stretch misses at ss and ff (0.50 and 0.406 GHz/V
   against 0.4).
 
 Fault not caught:
@@ -743,7 +748,7 @@ Design finding not fixed:
 
 CI time:
 
-- The fresh-clone CI run of 2026-12-21 took 70 minutes 53 seconds against the project's
-  45 minutes. The loop bench took 36 to 38 minutes a corner and the model bench, with
-  its noise budget, 22 to 29 minutes on a machine loaded to about 16, and the pump fault
-  reruns the model bench two corners at a time (25.1 minutes of faults).
+- The fresh-clone CI run of caaecef on 2026-12-21 took 73.0 minutes and 423
+  CPU-minutes against the project's 45 minutes and 330 CPU-minutes. The loop bench took
+  40 to 44 minutes a corner, most of it one sequential chain of runs, and set the run's
+  length (README, Benches).

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the
 requirements and the plan. The first review (R1 to R11) changed the plan. The second (S1
 to S4) came later and was worked through against the blocks as built. The third (V1 to
-V5) read the first closed loop on transistors. Each finding is kept with the test or
-run that covers it, or with the note that its part is not built yet. A finding whose
-part is not built stands on signoff/pending.
+V5) read the first closed loop on transistors. The fourth (W1 to W16) read the whole
+built specification and reran CI in a fresh clone; its findings join the table as they
+are worked. Each finding is kept with the test or run that covers it, or with the note
+that its part is not built yet. A finding whose part is not built stands on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +59,8 @@ part is not built stands on signoff/pending.
        noise of the bias core and the 10 uA reference that the replica copies about
        200 times into the tail. The bias core now runs at about 1.25 mA a branch and the
        replica's reference at 160 uA.
-     - model bench jitter_ps and jitter_tail_ps at tt, ss and ff (3.25, 2.67 and
-       3.18 ps in the CI run of 2026-12-21); doc/failures.rst, Jitter
+     - noise bench jitter_ps and jitter_tail_ps at tt, ss and ff (3.25, 2.68 and
+       3.17 ps in the CI run of caaecef on 2026-12-21); doc/failures.rst, Jitter
    * - R6
      - A whole transistor loop may not settle within the CI budget.
      - misses the CI aim
@@ -178,3 +180,18 @@ part is not built stands on signoff/pending.
        loop still fails at the bottom of the range.
      - pump bench at tt, ss and ff and at the crossings (doc/margins.rst); static phase
        and spur rows of the loop bench at every corner
+   * - W16
+     - A fresh-clone bash .ci/run took 2 h 25 min and 706 CPU-minutes on an 8-core
+       2.0 GHz machine and ended SIGNOFF FAIL: the model bench ran out of its 45 minutes
+       at two corners, and the flow bench out of its 20 under the SDC fault. The loop
+       bench took 64 to 71 minutes a corner.
+     - main is not green on a fresh machine
+     - Each bench prints its CPU and wall seconds. The noise budget is its own bench, so
+       the pump-mirror fault reruns only the model bench. The loop bench takes the
+       controller's power from a synthesised estimate, its settling run steps long
+       between edges, and the flow's repair is bounded. Push, divider, osc, pfd, fit and
+       noise runs lost work that no figure reads (doc/failures.rst, CI time). Time-outs
+       are at least twice the loaded wall time. Not met yet: the fresh-clone CI run of
+       caaecef took 73.0 minutes and 423 CPU-minutes, SIGNOFF OPEN.
+     - README bench table with CPU and wall minutes of each bench at each corner, from
+       the fresh-clone CI run of caaecef; ci-time on signoff/pending

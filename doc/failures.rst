@@ -399,3 +399,140 @@ Benches and simulation
 - The pfd bench simulated the bias and pump start-up twice, once for each sweep. Both
   sweeps now run in one deck from one start-up, which cut its CPU time by about a third
   with the same figures at tt and ss.
+
+CI time
+-------
+
+A fresh-clone run of bash .ci/run at review took 2 h 25 min and 706 CPU-minutes on an
+8-core 2.0 GHz machine and ended SIGNOFF FAIL, because the model bench ran out of its 45
+minutes at two corners and the flow bench out of its 20 under the SDC fault. We ran each
+bench alone at tt on that tree (signoff sim, 2026-12-21, beside the others under a load
+of about 11) and read its CPU, children included:
+
+- loop 53.3 CPU-minutes, of which 19.6 were the controller's whole flow, run beside the
+  loop for the power row alone;
+- model 35.1, of which the noise budget and the model's Verilator runs took 27.5;
+- divider 23.2, push 21.9, pump 12.5, osc 8.6 and pfd 4.0.
+
+The model bench ran six times in CI, at three corners and again under the pump-mirror
+fault, and the flow ran three times. What we changed, largest first:
+
+- The noise budget is its own bench, so the pump-mirror fault reruns only the fit and
+  the Verilator cases. The noise bench finds its own lock point on the transistor ring
+  and keeps the band nearest N fref at vmid, as the band search does.
+- Every .noise operating point of the frozen ring points, the edge points and the pump
+  failed Newton and both gmin methods before source stepping converged, at 39 s of CPU
+  a ring point at tt. They now start with source stepping and give the same noise to
+  1e-7 at 3.2 s a point. The edge points take 100 Mohm first at every corner. The 1 Gohm
+  pass that failed at ff in the last CI run is kept as a fallback only.
+- The loop bench takes the controller's power from a synthesised estimate (the flow's
+  own synthesis and report_power at typical Liberty, 0.097 mW, 34 CPU-seconds) in place
+  of the whole flow. It lacks the clock tree's 0.074 mW and the wires. The routed figure
+  is 0.175 mW, from the flow bench.
+- The flow's detailed routing searched the pins' access points again after global
+  routing had stored them (about 120 CPU-seconds) and now reads the stored points. The
+  metric reports that nothing reads are skipped, and the threads wait asleep. The flow
+  bench took 934 CPU-seconds against 1092, with the routed layout, slacks, area and
+  power identical.
+- Under the SDC fault all 696 endpoints fail, and each timing repair worked on every
+  one of them with a last gasp for about 7 minutes, twice. Repair now works on the
+  worst endpoint without a last gasp, which is OpenROAD's own default. The controller
+  has no failing endpoint at any repair, so its run is unchanged, and the faulted bench
+  took 502 s and still misses flow_setup at -1.678 ns. A later change that breaks
+  timing will be repaired at its worst path only, and the slack rows show the rest.
+- The settling deck's 7.7 ps maximum step (4.85 ps at ff) held the quiet three quarters
+  of every reference cycle to the step that its edges need. Three guard capacitors, each
+  driven at a frequency that rises as the time to the next ref or fb edge shrinks, hold
+  the step to a few ps at the edges through their truncation error, and the step grows
+  to 97.3 ps (61.3 ps at ff) between them. Run alone, the deck took 271, 267 and 260 s
+  at tt, ss and ff against 401, 390 and 489 s, with the settled vctrl within 5 uV and
+  the static phase within 0.03 ps. A guard of 0.2 stalled at tt and 0.15 at ff. Guards
+  driven as voltages did not shorten the step at all.
+- The second held run went on to 17.5 ns while the correction check reads its vctrl
+  only to 6 ns after the release. It now ends 1 ns after that reading, with every
+  whole-loop figure unchanged.
+- The push bench's runs hold 50 steps a cycle of their own ring, from the frequency an
+  earlier run of the seed measured, and fail if the ring outruns the step. Gmin stepping
+  failed in 25 of 42 runs at tt and is skipped. The seeds share the two ngspice slots
+  run by run, and band runs read 1.0 ns after 1.5 ns, which picks the same band.
+- The divider bench's 32 ns ring run read the ring's top frequency and counted behind
+  it. The ring holds that frequency within 0.03% from 2 ns on, so the run stops at 6 ns
+  and fails if the two halves of its window differ by 0.1%. The count behind the ring
+  went with the long run, since the sweep already counts every ratio above the ring's
+  top wherever div_margin is met. Each count run holds one settling period in place of
+  two.
+- Every osc band at tt and ff failed gmin stepping and spent about 2500 Newton
+  iterations before source stepping found its operating point, so source stepping runs
+  alone. The pfd bench starts from its operating point and releases the preset at 10
+  ns in place of 40 ns. A 1 fs minbreak keeps the coincident edges of its zero-phase
+  cycle from aborting the run at ff.
+- The fit's push windows hold 2.5 guessed periods in place of 1.6 ns, the rail settles
+  1.7, 2.6 and 1.5 ns at tt, ss and ff, and the divider's 4 GHz trial runs only when no
+  trial above it passes. Fits run side by side took 395, 341 and 477 CPU-seconds at tt,
+  ss and ff against 443, 377 and 544, with the same parameters but pushing.
+
+Levers we tried and left:
+
+- A longer maximum step. Band 0 of the fit at 5.2 ps rejected points and took twice the
+  iterations, and at 6.15 ps it stopped on a too-small step with or without xmu. The
+  divider's counts aborted at ff at 3 ps and at tt at 4.9 ps. The whole loop at 3.9 ps
+  cut its run by a fifth but moved the spur by 1.1 dB and the static phase by 0.5 ps.
+  The osc bench at 50 steps a cycle of each band moved band 0 by 428 ppm.
+- KLU on the osc bench gave no gain: device evaluation is 90% of its run.
+- The pump bench's hold and ramps in two runs, the hold on a 10 ns step, took a third
+  less CPU. Its ramps then sampled the trap ringing of the meter current at another
+  phase, which moved pump_compliance_low at tt by 1.45 mV the wrong way, so it was not
+  taken.
+- A floorplan that routes in fewer passes. Utilisation 55 and density 0.70 still took
+  four passes, and so did padded cells.
+
+Figures that moved with these changes, in the fresh-clone CI run of caaecef on
+2026-12-21 against the earlier CI run of that day and the runs of each bench before
+and after:
+
+- loop_bandwidth at tt, 10.94 to 11.16 MHz. At N = 18 the model's calibration picked
+  trim 9 in place of 10, since the fit's push windows now average 2.5 ring periods and
+  the fitted pushing at tt moved by up to 0.01 GHz/V. Kvco at the lock point rose from
+  11.34 to 11.56 GHz/V. Peaking at tt went from 1.143 to 1.137 dB and at ff from 1.51
+  to 1.50 dB.
+- jitter, 3.254, 2.673 and 3.18 ps to 3.252, 2.681 and 3.174 ps. The noise bench finds
+  its lock point on the transistor ring, where the fitted table had placed it at ss at
+  0.342 V and 4.010 GHz. The bench now locks at 0.341 V, and at 0.342 V it still gives
+  2.673 ps.
+- pushing_step, 0.3915, 0.5004 and 0.4042 to 0.3919, 0.5001 and 0.4060 GHz/V, and
+  pushing_sine by under 0.001 GHz/V, from trap integration at 4.2 to 4.9 ps in place of
+  3.7 ps. Bands, codes, trials and cal_fail held at every seed and corner.
+- divider_margin at ss, 2.7912 to 2.7910. The ring drifts down by 0.03% over 30 ns,
+  which the long run averaged and the 6 ns run does not.
+- The whole loop at tt started 4.7 uV higher from the settling run with guards, which
+  moved reference_spur from -70.16 to -70.49 dBc, static_phase_error from 2.54 to
+  2.47 ps and model_agreement from 6.70 to 6.71%.
+- power, 5.59 to 5.51 mW, since the controller's part is now the synthesised 0.097 mW.
+- pfd_charge_gain at ss, 70.392 to 70.396 uA. The preset now lasts 10 ns, so vctrl
+  starts about 0.26 mV nearer vdd/2.
+
+The fresh-clone CI run of caaecef on 2026-12-21 ended SIGNOFF OPEN with every miss on
+signoff/pending, and make check took 73.0 minutes and 423 CPU-minutes: 56.4 minutes and
+365 CPU-minutes for the specification's benches, then 16.4 minutes and 57 CPU-minutes
+for the faults. That is against 2 h 25 min and 706 CPU-minutes at review, but still over
+the project's 45 minutes and 330 CPU-minutes. Where it stands:
+
+- The loop bench sets the length. It starts only when the first osc job ends, about 6
+  minutes in, and then runs one chain (fit, the model's choice, ring runs, settling,
+  free, held and whole runs) for 40 to 44 minutes. For the last 20 minutes of the
+  specification phase the loops ran nearly alone on the machine.
+- The loop bench took 29 to 38 CPU-minutes a corner, noise 15 to 18, push 15 to 18,
+  divider 17 to 18, model 12 to 14 and pump 10 to 11. The faults repeat the model
+  bench, the pfd bench (its fault is not caught) and the flow.
+- The CPU of one deck swung by 20 to 50% with the machine's load in these runs, so the
+  same work read more CPU in CI's loaded run than alone.
+- Levers not yet taken: the whole loop's 3.3 ps step (the largest single run, 12 to 16
+  CPU-minutes a corner), the two Verilator builds in each model and loop bench (about
+  2.5 CPU-minutes), the pump's hold on a longer step with a reading of the meter
+  current that does not depend on the sample phase, and the noise bench's 7.5 ns edge
+  settle.
+
+The first closing line of .ci/run passed awk a variable named system, which is awk's
+own function, so that run exited 2 after make check had ended SIGNOFF OPEN. The
+variable is renamed. The script's ending was run again on that run's own time record
+and around a stand-in make check that passes and one that fails, not as a whole run.

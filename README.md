@@ -31,8 +31,8 @@ results with the run behind each figure, margins, plots and open items for integ
 The doubled-wire view signs. Every ring and replica net, and the core's vr, vb0, outp
 and outn, carries 0.3 fF of wire, while every other local net keeps 0.15 fF. Each
 figure below comes from the `signoff run signoff/pesclk.toml` of `bash .ci/run` in a
-fresh clone on 2026-12-21, in the doubled-wire view, which ended SIGNOFF OPEN with
-every miss on signoff/pending. Rows marked model come from the real-number model,
+fresh clone of caaecef on 2026-12-21, in the doubled-wire view, which ended SIGNOFF OPEN
+with every miss on signoff/pending. Rows marked model come from the real-number model,
 fitted at the corner to short runs of the blocks by the same bench. doc/margins.rst
 gives the margins in both views and the crossings from the runs of 2026-12-20, before
 the bias and replica change for the jitter row, and was not run again.
@@ -42,18 +42,18 @@ the bias and replica change for the jitter row, and was not run again.
 | band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.64 | 1.23 | 2.07 | doubled-wire view | osc |
 | band_high: highest band at the top of the control range | at least 4.7 GHz | 7.73 | 5.36 | 10.5 | doubled-wire view | osc |
 | band_overlap: least overlap of adjacent bands | at least 1 step | 10.2 | 6.49 | 15.6 | doubled-wire view | osc |
-| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 10.9 | 12.3 | 13.4 | model | model |
-| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.14 | 0.86 | 1.51 | model | model |
-| jitter, 10 kHz to 100 MHz, estimate from impulse sensitivity and .noise | at most 4 ps rms | 3.25 | 2.67 | 3.18 | model, with noise and sensitivities of the doubled-wire view | model |
-| pushing_step, worse of a rising and a falling step, worst of three seeds | at most 1.0 GHz/V | 0.39 | 0.50 | 0.40 | doubled-wire view | push |
+| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 11.2 | 12.3 | 13.4 | model | model |
+| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.14 | 0.86 | 1.50 | model | model |
+| jitter, 10 kHz to 100 MHz, estimate from impulse sensitivity and .noise | at most 4 ps rms | 3.25 | 2.68 | 3.17 | model, with noise and sensitivities of the doubled-wire view | noise |
+| pushing_step, worse of a rising and a falling step, worst of three seeds | at most 1.0 GHz/V | 0.39 | 0.50 | 0.41 | doubled-wire view | push |
 | pushing_sine, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.21 | 0.22 | 0.32 | doubled-wire view | push |
 | pushing untrimmed (code 0), printed beside it | | 3.62 | 5.62 | 2.52 | doubled-wire view | push |
-| pushing stretch, step and sine | at most 0.4 GHz/V | 0.39 | 0.50, missed | 0.404, missed | doubled-wire view | push |
-| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -70.2 | -60.9 | -54.9 | doubled-wire view | loop |
+| pushing stretch, step and sine | at most 0.4 GHz/V | 0.39 | 0.50, missed | 0.406, missed | doubled-wire view | push |
+| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -70.5 | -60.9 | -54.9 | doubled-wire view | loop |
 | ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 185 | 155 | 158 | model | model |
 | ramp_loss_of_lock | 0 | 0 | 0 | 0 | model | model |
 | cold_start, reset release to lock, worst of N = 14, 16, 18 | at most 250 us | 157.2 | 157.2 | 157.2 | model | model |
-| power at tt, analog blocks in lock from the rail plus the controller | at most 20 mW | 5.59 (5.41 + 0.175) | | | doubled-wire view, and the routed controller at typical Liberty | loop, flow |
+| power at tt, analog blocks in lock from the rail plus the controller | at most 20 mW | 5.51 (5.41 + 0.097) | | | doubled-wire view, and the synthesised controller at typical Liberty | loop |
 | static_phase_error (stretch) | at most 30 ps | 2.5 | -6.7 | 8.8 | doubled-wire view | loop |
 | model_agreement, response to a 40 ps phase step | at most 20% | 6.7 | 15.8 | 3.6 | model against the doubled-wire view | loop |
 | lock_typical and lock_corners, two-run form | locked | 1 | 1 | 1 | doubled-wire view | loop |
@@ -67,13 +67,15 @@ the bias and replica change for the jitter row, and was not run again.
 The flow rows sit at tt because the flow bench times its own slow and fast Liberty
 corners in one run: setup slack is 0.230 ns at slow and 0.505 ns at fast, hold slack
 0.042 and 0.018 ns. The routed controller holds 2310 cells on a 900.8 um2 die and draws
-0.175 mW at typical Liberty with both clocks at 250 MHz. The analog blocks draw 4.35 and
-6.93 mW at ss and ff (loop bench). Of the jitter at tt, the tail and replica line gives
-2.96 ps, the filter resistor 1.05, the ring 0.79, the pump 0.24, the divider with the
-detector 0.12, the reference buffer 0.04, and a reference source stated at -150 dBc/Hz
-(not simulated) 0.11. The model agreement compares the transistors with the model
-given the loop bench's lock curve; with the fitted table alone it reads 41.1, 79.4 and
-71.9%. The project's own rows, at the same runs:
+0.175 mW at typical Liberty with both clocks at 250 MHz (flow bench). The power row takes
+the controller from its synthesised netlist instead, 0.097 mW, which lacks the clock
+tree's 0.074 mW and the wires, because the loop bench no longer runs the whole flow. The
+analog blocks draw 4.35 and 6.93 mW at ss and ff (loop bench). Of the jitter at tt, the
+tail and replica line gives 2.96 ps, the filter resistor 1.05, the ring 0.79, the pump
+0.24, the divider with the detector 0.12, the reference buffer 0.04, and a reference
+source stated at -150 dBc/Hz (not simulated) 0.11. The model agreement compares the
+transistors with the model given the loop bench's lock curve; with the fitted table
+alone it reads 41.0, 79.5 and 71.9%. The project's own rows, at the same runs:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -94,7 +96,7 @@ given the loop bench's lock curve; with the fitted table alone it reads 41.1, 79
 | pump_compliance_low | at most 0.15 V | 0.106 | 0.136 | 0.096 | pump |
 | pump_compliance_high, headroom below the rail | at most 0.15 V | 0.112 | 0.130 | 0.103 | pump |
 | pump_preset, error from vdd/2 | at most 5 mV | missed 5.21 | missed 7.55 | 3.80 | pump |
-| pump_hold_droop over 25 us | at most 1 mV | 0.003 | 0.029 | 0.005 | pump |
+| pump_hold_droop over 25 us | at most 1 mV | 0.0025 | 0.029 | 0.005 | pump |
 | pump_hold_rail_step, vctrl move on a 10 mV rail step under hold | at most 0.2 mV | 0.0006 | 0.0017 | 0.0007 | pump |
 | divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 | 0 | 0 | divider |
 | divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.96 | 2.79 | 1.44 | divider |
@@ -155,16 +157,18 @@ a lock curve there, since the fitted table carries each trim as one ratio read a
 and runs up to 0.9% off at the loop's own trim. The bench prints the comparison with
 the table alone beside it (step_error_table_pct).
 
-The model bench also runs the noise budget (benches/noise.py, model/noise.py) at its
-corner. For one node of each ring stage, 24 small charge kicks in one transient at 200
-steps a cycle give the ring's impulse sensitivity. .noise on the sparse solver at 12
-frozen points of the cycle gives the device noise into each node. The tail and replica
-line is their noise current into vr times the ring's measured gain from vr current. The
-pump with its bias, the filter resistor, the divider with the detector and the
-reference buffer each come from .noise at their own bias points, the edges over their
-slopes. The loop fitted at the corner shapes each source, and the jitter is integrated
-from 10 kHz to 100 MHz. It is an estimate from simulated sensitivities and device
-noise, since ngspice has no periodic noise analysis, and the bench says so.
+The noise bench runs the budget (benches/noise.py, model/noise.py) at its corner. Short
+ring runs find the lock point, the band nearest N times 250 MHz at vmid and the vctrl
+that brings it there. For one node of each ring stage, 24 small charge kicks in one
+transient at 200 steps a cycle give the ring's impulse sensitivity. .noise on the
+sparse solver at 12 frozen points of the cycle gives the device noise into each node.
+The tail and replica line is their noise current into vr times the ring's measured
+gain from vr current. The pump with its bias, the filter resistor, the divider with
+the detector and the reference buffer each come from .noise at their own bias points,
+the edges over their slopes. The loop with the filter read from the netlist shapes each
+source, and the jitter is integrated from 10 kHz to 100 MHz. It is an estimate from
+simulated sensitivities and device noise, since ngspice has no periodic noise analysis,
+and the bench says so.
 
 ## Sign-off
 
@@ -212,43 +216,45 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 
 ## Benches
 
-| bench | blocks | what it measures | wall time (tt, ss, ff) |
+| bench | blocks | what it measures | CPU / wall minutes at tt, ss, ff |
 |---|---|---|---|
-| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 9:09, 7:39, 9:49 |
-| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 19:13, 17:19, 14:02 |
-| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 5:21, 5:23, 5:15 |
-| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 2:58, 2:42, 2:54 |
-| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency against the ring at band 31 and the top of vctrl | 9:00, 8:47, 9:11 |
-| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0:35, 0:36, 0:29 |
-| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model, and beside them the noise budget and jitter | 27:44, 21:52, 29:18 |
-| loop | all nine | the same fits and the controller's codes in the model, settling, the whole transistor loop started in lock, the model's response against it, and at tt the controller's flow for its power | 38:06, 36:33, 37:22 |
-| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 1:13, once |
-| flow | RTL | the controller through the kit's stock flow (flow/run.sh), then its own timing of the routed layout at the slow and fast Liberty corners with a 5% derate, violations, area, cells and power | 8:26, once |
+| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 6.5 / 6.1, 6.5 / 6.4, 7.4 / 7.1 |
+| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 16.8 / 16.1, 15.3 / 13.7, 17.6 / 15.4 |
+| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 9.8 / 7.5, 10.7 / 8.7, 10.6 / 8.8 |
+| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 2.2 / 3.3, 2.2 / 3.1, 2.1 / 2.8 |
+| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency, and a short ring run at band 31 and the top of vctrl for the margin | 17.4 / 13.1, 17.5 / 12.9, 18.1 / 12.2 |
+| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0.6 / 0.7, 0.6 / 0.8, 0.6 / 0.7 |
+| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 12.1 / 12.9, 12.3 / 13.6, 14.0 / 15.5 |
+| noise | pfd, cp, lf, ring, replica, divider, bias, outbuf | lock point from ring runs, the ring's impulse sensitivity, .noise at frozen points of the ring, the pump, the filter resistor and the driven edges, the jitter by source | 15.0 / 17.1, 14.7 / 17.5, 18.2 / 19.8 |
+| loop | all nine | the same fits and the controller's codes in the model, settling, the whole transistor loop started in lock, the model's response against it, and at tt the controller's synthesised power | 30.3 / 40.4, 29.3 / 39.7, 38.2 / 43.5 |
+| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 2.8 / 3.3, once |
+| flow | RTL | the controller through the kit's stock flow (flow/run.sh), then its own timing of the routed layout at the slow and fast Liberty corners with a 5% derate, violations, area, cells and power | 15.9 / 13.2, once |
 
-The wall times come from the CI run above, with signoff's eight jobs side by side, each
-bench running at most two ngspice processes, each on one thread, and the flow on four
-threads. The machine was oversubscribed for most of the run (a load of about 16), so a
-bench's wall time there is about twice its time alone. The whole `bash .ci/run` took 70 minutes 53 seconds, faults included, over the 45
-minutes that the project aims for: the specification phase took 45.6 minutes and the
-faults 25.1, because the pump fault reruns the model bench, with its noise budget, two
-corners at a time. The pump and push
-benches loop over three fixed mismatch seeds (15 mV sigma of threshold on one fin,
-15 mV/sqrt(n) on a device of n fins in all) inside one run.
+Each bench prints its own CPU seconds, its child processes included, and its wall
+seconds (cpu_s and wall_s). The figures above come from the CI run named under Results,
+with signoff's eight jobs side by side, each bench running at most two ngspice
+processes, each on one thread, and the flow on four threads. Every bench's time-out is
+at least twice its wall time there. The specification phase took 56.4 minutes and
+365 CPU-minutes, and the faults 16.4 minutes and 57 CPU-minutes. The whole
+`bash .ci/run` took 73.0 minutes and 423 CPU-minutes (/usr/bin/time, printed at the end
+of its log). That is over the project's 45 minutes and 330 CPU-minutes, and stands on
+signoff/pending. The pump and push benches loop over three fixed mismatch seeds (15 mV
+sigma of threshold on one fin, 15 mV/sqrt(n) on a device of n fins in all) inside one
+run.
 
 The faults of signoff/pesclk.toml, each a patch applied to a copy: the pump's output
 mirror at four times its size (caught by loop_bandwidth in the model bench: 42.3 to
-74.4 MHz), the clkn driver's pull-up at the divider driver's size (caught by
+74.5 MHz), the clkn driver's pull-up at the divider driver's size (caught by
 outbuf_duty: 7.7 to 19.0%), the calibration's decision sign inverted (caught by
 logic_bench: 62 failed checks) and the SDC periods written in ns where the platform
-takes ps (caught by flow_setup: -1.665 ns). These figures are from the fault runs of
+takes ps (caught by flow_setup: -1.678 ns). These figures are from the fault runs of
 the same CI run. The phase detector without its reset delay is not caught and stands on
 signoff/pending.
 
 ## Closed loop
 
-One reference cycle of the whole transistor loop costs 19 to 30 s of CPU (26.5 to
-27.9 s locked in the CI run, on a loaded machine), after the pump's one-fin devices
-were merged.
+One reference cycle of the whole transistor loop costs 27.3 to 37.8 s of CPU locked
+in the CI run, on a loaded machine, after the pump's one-fin devices were merged.
 Settling from a preset phase error takes well over 100 cycles, more than 30 minutes a
 corner, so the loop bench uses the specification's two-run form and prints form = 2:
 
@@ -259,7 +265,8 @@ corner, so the loop bench uses the specification's two-run form and prints form 
   whole loop, give Kvco and the line through the lock point;
 - the settling run closes the loop with transistor pfd, cp, lf and bias around a
   behavioural oscillator and divider fitted to those ring runs, for 120 reference
-  cycles from fb a quarter period late, with the step allowed to grow between edges;
+  cycles from fb a quarter period late. Guard capacitors hold its step to a few ps at
+  each ref and fb edge, and it grows to 97 ps (61 ps at ff) between them;
 - two short held runs of the whole transistor loop measure its fb period and correct the
   starting vctrl, less the dip that the rails' rise leaves on vctrl;
 - the whole transistor loop then runs 24 reference cycles from the settled state with fb
@@ -269,8 +276,8 @@ corner, so the loop bench uses the specification's two-run form and prints form 
 - the model starts from the transistors' vctrl, filter state and lead, with the lock
   curve from the ring runs at the loop's band and trim, and its phase error over the
   same edges is compared with the transistors', each taken from its own settled offset;
-- at tt the controller's flow runs beside the loop, and the power row adds its power
-  at typical Liberty to the analog blocks' power from the rail.
+- at tt the power row adds the controller's power at typical Liberty, estimated from
+  its synthesised netlist, to the analog blocks' power from the rail.
 
 doc/lock_tt.png shows the lock transient at tt from the same CI run: the settling run
 on the behavioural oscillator, then the whole transistor loop.
@@ -283,10 +290,11 @@ the code is the fix, not built (doc/failures.rst, Ring and replica). The pump's 
 level misses its 5 mV at tt and ss (5.21 and 7.55 mV) since the bias core was raised to
 about 1.25 mA a branch for the jitter row, and the rail that this current drops moves
 the preset. The stretch pushing row misses at ss and ff (0.50 and 0.404 GHz/V against
-0.4). The detector without its reset delay is still not caught, because on this kit it
+0.4), 0.406 at ff in the last CI run. The detector without its reset delay is still not caught, because on this kit it
 still works. The crossings and the schematic view of the margin table were run before
-the bias and replica change and not again. The fresh-clone CI run took 70 minutes 53 seconds against the project's 45 minutes,
-which stays on signoff/pending with its causes.
+the bias and replica change and not again. The fresh-clone CI run took 73.0 minutes
+and 423 CPU-minutes against the project's 45 minutes and 330 CPU-minutes, which stays
+on signoff/pending with its causes.
 signoff/pending lists every row, part and fault that is not met or not built, with its
 reason, and CI prints it. doc/design_review.rst keeps the review findings with the run
 that covers each, and doc/failures.rst the design failures met so far.
