@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -81,11 +80,6 @@ def time_points(log_text):
     if set(found) != {"Accepted", "Rejected"}:
         raise ValueError("the run's log holds no accepted and rejected time points")
     return found["Accepted"], found["Rejected"]
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # COUNT CHECKS
@@ -291,9 +285,9 @@ def main():
     cpu = {}
 
     # RATIOS AT THE BASE FREQUENCY
-    cpu_start = children_cpu()
+    cpu_start = usage.children_seconds()
     base = bench.all_ratios("base", BASE_FREQUENCY, COUNTED_PERIODS)
-    cpu["base"] = children_cpu() - cpu_start
+    cpu["base"] = usage.children_seconds() - cpu_start
     missing = [ratio for ratio in RATIOS if ratio not in base]
     errors = sum(not ok for ok, _ in base.values()) + len(missing)
     figures["ratio_errors"] = errors
@@ -309,20 +303,20 @@ def main():
         results = bench.all_ratios("sweep", frequency, SWEEP_PERIODS)
         return len(results) == len(RATIOS) and all(ok for ok, _ in results.values())
 
-    cpu_start = children_cpu()
+    cpu_start = usage.children_seconds()
     if errors == 0:
         fmax, bounded = measure.search_top(passes, BASE_FREQUENCY, SWEEP_TOP, REFINEMENTS)
         if not bounded:
             print(f"note: still counting at the top of the sweep, {SWEEP_TOP / 1e9:g} GHz", file=sys.stderr)
         figures["div_fmax_ghz"] = fmax / 1e9
         figures["div_fmax_bounded"] = int(bounded)
-    cpu["sweep"] = children_cpu() - cpu_start
+    cpu["sweep"] = usage.children_seconds() - cpu_start
 
     # RING TOP AND MARGIN
     # No count runs behind the ring itself. Where div_margin is met, the sweep has every ratio
     # counting at and above the ring's top, and ring_top_swing_v shows the ring's swing there
     # beside the stand-in's.
-    cpu_start = children_cpu()
+    cpu_start = usage.children_seconds()
     if ring_built(bench.corner):
         ring, drift, swing = bench.ring_top()
         figures["ring_top_ghz"] = ring / 1e9
@@ -332,7 +326,7 @@ def main():
             figures["div_margin"] = figures["div_fmax_ghz"] * 1e9 / ring
     else:
         print("note: ring, replica or bias not built, so div_margin is not measured", file=sys.stderr)
-    cpu["ring"] = children_cpu() - cpu_start
+    cpu["ring"] = usage.children_seconds() - cpu_start
 
     # COST
     for kind in RUN_KINDS:

@@ -23,17 +23,17 @@ def main():
     folder = flow.fresh(argument or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
 
     # STOCK FLOW
-    started, cpu = time.monotonic(), flow.cpu_seconds()
+    started, cpu = time.monotonic(), usage.children_seconds()
     flow.stock_flow(folder, "finish", "flow.log")
-    log(f"flow: {time.monotonic() - started:.0f} s wall, {flow.cpu_seconds() - cpu:.0f} s CPU "
+    log(f"flow: {time.monotonic() - started:.0f} s wall, {usage.children_seconds() - cpu:.0f} s CPU "
         f"(synthesis to routed GDS, NUM_CORES of flow/config.mk)")
 
     # OWN TIMING, ONE CORNER A SESSION
-    started, cpu = time.monotonic(), flow.cpu_seconds()
+    started, cpu = time.monotonic(), usage.children_seconds()
     for corner, variable in TIMING_CORNERS.items():
         flow.analyse(folder, corner, flow.library_files(folder, variable), "timing")
     flow.analyse(folder, "typical", flow.library_files(folder, flow.POWER_LIBRARIES), "power")
-    log(f"timing and power: {time.monotonic() - started:.0f} s wall, {flow.cpu_seconds() - cpu:.0f} s CPU")
+    log(f"timing and power: {time.monotonic() - started:.0f} s wall, {usage.children_seconds() - cpu:.0f} s CPU")
 
     # VIOLATIONS
     sta = flow.analysis(folder)

@@ -1,7 +1,6 @@
 """Closed loop at one corner: band and gain from ring runs, settling, then the whole loop on transistors."""
 
 import math
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -310,12 +309,6 @@ def steps(corner):
     return STEPS[corner["process"]]
 
 
-def child_cpu():
-    """User and system seconds of every finished child so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def settle(corner, folder, oscillator, code):
     params = {
         "cycles": SETTLE_CYCLES,
@@ -433,9 +426,9 @@ def whole(corner, folder, with_logic):
     )
 
     # settling run
-    tick = child_cpu()
+    tick = usage.children_seconds()
     first = settle(corner, folder, oscillator, code)
-    settle_cpu = child_cpu() - tick
+    settle_cpu = usage.children_seconds() - tick
     ref, fb = edges(first, "ref", level), edges(first, "fb", level)
     settled = measure.is_locked(ref, fb, 1 / FREF, LAST, LOCK_TOLERANCE)
     settled_phase = measure.static_phase(ref, fb, 1 / FREF, LAST)
@@ -449,9 +442,9 @@ def whole(corner, folder, with_logic):
     # second starts from the corrected control voltage and gives the fb edges the
     # reference is placed on.
     cpu = {"settle": settle_cpu}
-    tick = child_cpu()
+    tick = usage.children_seconds()
     free = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, FREE_STOP, "free")
-    cpu["free"] = child_cpu() - tick
+    cpu["free"] = usage.children_seconds() - tick
     free_fb = edges(free, "fb", level)
     if free_fb.size < 2:
         raise ValueError(f"{free_fb.size} fb edges in the held run, needs 2")
@@ -467,9 +460,9 @@ def whole(corner, folder, with_logic):
     # this run goes on past the first live edges of the whole run, whose vctrl it is
     # taken from
     held_stop = held_run_stop(free_fb, LEAD - settled_phase, FREF, SIGN_CYCLES)
-    tick = child_cpu()
+    tick = usage.children_seconds()
     held_again = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, SILENT, SILENT, held_stop, "held")
-    cpu["held"] = child_cpu() - tick
+    cpu["held"] = usage.children_seconds() - tick
     held_fb = edges(held_again, "fb", level)
     held_fb = held_fb[held_fb < FREE_STOP]
     tref = release_time(held_fb, LEAD - settled_phase, FREF)
@@ -479,9 +472,9 @@ def whole(corner, folder, with_logic):
     # whole loop started in lock, fb leading, pump held over the first reference edge
     release = tref + 0.5 / FREF
     whole_stop = tref + WHOLE_CYCLES / FREF
-    tick = child_cpu()
+    tick = usage.children_seconds()
     second = whole_loop(corner, folder, oscillator, code, trim, vstart, nzstart, tref, release, whole_stop, "whole")
-    cpu["whole"] = child_cpu() - tick
+    cpu["whole"] = usage.children_seconds() - tick
     whole_cost = cpu["whole"] / (whole_stop * FREF)
     t = second["time"]
     all_ref, all_fb = edges(second, "ref", level), edges(second, "fb", level)
@@ -542,7 +535,7 @@ def whole(corner, folder, with_logic):
     log(
         "CPU of the runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items())
         + f"; {cpu['free'] / (FREE_STOP * FREF):.1f} s (held) and {whole_cost:.1f} s (locked) per reference "
-        f"cycle of the whole loop; {child_cpu():.0f} s of CPU in all runs, "
+        f"cycle of the whole loop; {usage.children_seconds():.0f} s of CPU in all runs, "
         f"{time.time() - started:.0f} s of wall time"
     )
     logic = None

@@ -3,12 +3,13 @@
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from . import usage
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
@@ -82,11 +83,6 @@ def environment(extra=None):
 
 def note(text):
     print(text, file=sys.stderr)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def require_tools():
@@ -277,7 +273,7 @@ def synthesised_power_mw(folder, log=None):
     """
     require_tools()
     folder = fresh(folder)
-    started, cpu = time.monotonic(), cpu_seconds()
+    started, cpu = time.monotonic(), usage.children_seconds()
     stock_flow(folder, "synth", "synth.log")
     analyse(folder, "typical", library_files(folder, POWER_LIBRARIES), "power",
             stage="1_synth", parasitics=False)
@@ -286,5 +282,5 @@ def synthesised_power_mw(folder, log=None):
         f"controller power at tt: {power:.4f} mW, a synthesised estimate without clock tree "
         f"and wires (the flow's synthesis, report_power at TT Liberty, clk and fb at 250 MHz, "
         f"data inputs at {ACTIVITY} toggles a clock cycle), "
-        f"{time.monotonic() - started:.0f} s wall, {cpu_seconds() - cpu:.0f} s CPU")
+        f"{time.monotonic() - started:.0f} s wall, {usage.children_seconds() - cpu:.0f} s CPU")
     return power

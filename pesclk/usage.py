@@ -16,6 +16,12 @@ def cpu_seconds(own=None, children=None):
     return total
 
 
+def children_seconds():
+    """User and system time of the children waited for so far, to time one stage of a bench."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
 def figure_lines(started=STARTED):
     """The bench's printed cost: CPU seconds with children, and wall seconds since it started.
 

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pesclk import usage
+
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
 spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
 loop = importlib.util.module_from_spec(spec)
@@ -112,10 +114,10 @@ def test_held_run_stop_covers_the_correction_check():
         loop.held_run_stop(fb[:1], 48e-12, 250e6, 1)
 
 
-def test_child_cpu_counts_a_finished_child():
-    before = loop.child_cpu()
+def test_children_seconds_count_a_finished_child():
+    before = usage.children_seconds()
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
-    spent = loop.child_cpu() - before
+    spent = usage.children_seconds() - before
     assert 0.05 < spent < 60
 
 

@@ -40,3 +40,9 @@ def test_figure_lines_name_cpu_and_wall():
 def test_figure_lines_refuse_a_start_in_the_future():
     with pytest.raises(ValueError):
         usage.figure_lines(time.monotonic() + 100.0)
+
+
+def test_children_seconds_grow_with_a_waited_child():
+    before = usage.children_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert usage.children_seconds() > before
