@@ -1,7 +1,6 @@
 """Jitter estimate at the corner: the ring's impulse sensitivity, .noise at frozen points of its cycle and of the driven edges."""
 
 import math
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -641,7 +640,7 @@ def budget(corner, folder, log):
     The bench finds its own lock point from ring runs and reads the filter from the netlist.
     """
     started = time.time()
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_start = usage.children_seconds()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     view = spice.view_name(corner["cwire_rr"])
@@ -685,13 +684,7 @@ def budget(corner, folder, log):
     kvco, kvr = sense["kvco"], sense["kvr"]
     code = pump_code(currents, kvco)
     icp = float(currents[code])
-    scales = {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": fit.CWIRE,
-              "cwire_rr": corner["cwire_rr"]}
-    netlist = fit.netlist_text(corner, ["lf"])
-    r = fit.element_value(netlist, "lf", "R1", scales)
-    c1 = fit.element_value(netlist, "lf", "C1", scales) + fit.element_value(netlist, "lf", "Cw1", scales)
-    # the core adds one more wire load on vctrl
-    c2 = fit.element_value(netlist, "lf", "C2", scales) + fit.element_value(netlist, "lf", "Cw2", scales) + fit.CWIRE
+    r, c1, c2 = fit.filter_elements(fit.netlist_text(corner, ["lf"]), fit.element_scales(corner))
     offsets = noise.offset_grid()
     poles = (fit.PLAN["vr_pole"], fit.PLAN["div_latency"])
     gain = noise.loop_gain(offsets, icp, kvco, NDIV, r, c1, c2, *poles)
@@ -771,8 +764,7 @@ def budget(corner, folder, log):
         figures.update({f"gamma_rms_{node}": isf["gamma_rms"], f"gamma_dc_{node}": isf["gamma_dc"],
                         f"isf_linearity_{node}_pct": isf["linearity"] * 100,
                         f"isf_drift_{node}_fs": isf["drift"] * 1e15})
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = (cpu.ru_utime + cpu.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime)
+    cpu_seconds = usage.children_seconds() - cpu_start
     log(f"noise: {time.time() - started:.0f} s wall, {cpu_seconds:.0f} s CPU of its ngspice runs")
     return figures
 

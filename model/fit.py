@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 import threading
 import time
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from pesclk import measure, spice  # noqa: E402
+from pesclk import measure, spice, usage  # noqa: E402
 
 WORKERS = 2
 FREF = 250e6
@@ -594,6 +593,20 @@ def netlist_text(corner, cells):
     return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
 
 
+def element_scales(corner):
+    """Parameters that the netlist's ideal resistors and capacitors are written in, at the corner."""
+    return {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": CWIRE, "cwire_rr": corner["cwire_rr"]}
+
+
+def filter_elements(netlist, scales):
+    """Filter resistor, series and shunt capacitance of the loop filter at the corner, in ohm and farad."""
+    r_filter = element_value(netlist, "lf", "R1", scales)
+    c1 = element_value(netlist, "lf", "C1", scales) + element_value(netlist, "lf", "Cw1", scales)
+    # the core adds one more wire load on vctrl
+    c2 = element_value(netlist, "lf", "C2", scales) + element_value(netlist, "lf", "Cw2", scales) + CWIRE
+    return r_filter, c1, c2
+
+
 def too_small(error):
     return "timestep too small" in str(error).lower()
 
@@ -858,7 +871,7 @@ def fit(corner, folder, log=None, figures=None):
     job = Fit(corner, folder, log)
     vdd, temp, name = job.vdd, float(corner["temp"]), corner["name"]
     temperatures = sorted({temp, *RANGE_ENDS})
-    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_start = usage.children_seconds()
     wall_start = time.time()
     log(f"fit at corner {name}: {corner['process']}, {vdd:g} V, {temp:g} C, "
         f"rscale {corner['rscale']:g}, cscale {corner['cscale']:g}; every value is from the schematic")
@@ -918,12 +931,9 @@ def fit(corner, folder, log=None, figures=None):
     trim_ratio = [nominal[code] / nominal[MID_CODE] for code in TRIM_CODES]
 
     # FILTER, RAIL AND PRESET
-    scales = {"rscale": corner["rscale"], "cscale": corner["cscale"], "cwire": CWIRE, "cwire_rr": corner["cwire_rr"]}
+    scales = element_scales(corner)
     netlist = netlist_text(corner, ["lf", "cp"])
-    r_filter = element_value(netlist, "lf", "R1", scales)
-    c1 = element_value(netlist, "lf", "C1", scales) + element_value(netlist, "lf", "Cw1", scales)
-    # the core adds one more wire load on vctrl
-    c2 = element_value(netlist, "lf", "C2", scales) + element_value(netlist, "lf", "Cw2", scales) + CWIRE
+    r_filter, c1, c2 = filter_elements(netlist, scales)
     preset_top = element_value(netlist, "cp", "Rpreset_top", scales)
     preset_bottom = element_value(netlist, "cp", "Rpreset_bottom", scales)
     preset_r = preset_top * preset_bottom / (preset_top + preset_bottom)
@@ -961,8 +971,7 @@ def fit(corner, folder, log=None, figures=None):
     path.write_text(format_params(params, name))
 
     # LOG
-    cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_start.ru_utime + cpu_start.ru_stime)
+    cpu = usage.children_seconds() - cpu_start
     check_error = band_interpolation_error(raw, temp, vmid, {band: 1 / f for band, f in checked.items()})
     mid = [1 / rows[(temp, band)][0][volts.index(vdd / 2)] for band in TABLE_BANDS]
     straight = linearity_error(list(TABLE_BANDS) + list(CHECK_BANDS), mid + [1 / f for f in checked.values()])
