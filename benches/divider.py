@@ -4,7 +4,7 @@ import math
 import re
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +34,10 @@ MAX_STEP = 2e-12  # the ring run's divider aborts on longer steps
 # rises, in about 4 ps, and the run then ends on a too-small step. That happened at 3 ps
 # on ratios 8 and 17 at ff, where 2.5 ps held, and at 4 ps on ratio 16 at tt.
 COUNT_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2.5e-12}
-FALLBACK_STEP = 2e-12  # held by every ratio at every corner, so an aborted count runs again there once
+FALLBACK_STEP = 2e-12  # held by every ratio at every corner, so an aborted count runs again there
+# Ratio 16 at tt stops on a too-small step about 9 ns into its 4 ps run, at the cost of a
+# third of its whole run at 2 ps, so that count starts at the fallback step.
+FALLBACK_FIRST = {("tt", 16)}
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 DIVIDER_CELLS = ["divider", "outbuf"]
 RING_CELLS = ["ring", "replica", "bias", "outbuf", "divider"]
@@ -91,11 +94,25 @@ def time_points(log_text):
     return tuple(found[kind] for kind in POINT_KINDS)
 
 
-def count_step(process, frequency):
-    """Longest step of a count run: the process's own, and no more than a fiftieth of an input cycle."""
+def count_steps(process, ratio, frequency):
+    """Longest steps of a count run: the first, then each to run again at after a too-small step.
+
+    The first is the process's own, cut to a fiftieth of an input cycle but never below the
+    fallback step. The fallback step and a fiftieth of a cycle follow where they are shorter.
+    """
+    ratio = measure._count("ratio", ratio)
     frequency = measure._scalar("frequency", frequency, positive=True)
+    cycle_step = 1 / (STEPS_PER_CYCLE * frequency)
     longest = COUNT_STEP.get(process, min(COUNT_STEP.values()))
-    return min(longest, 1 / (STEPS_PER_CYCLE * frequency))
+
+    # Above 10 GHz a count steps at the fallback step in place of fifty steps a cycle. The
+    # input edge, 18.75 ps at 16 GHz, still takes nine steps. Against runs at 1.25 ps the
+    # counted output rises moved by at most 0.5 ps, though at ss four ratios left their
+    # start a whole input cycle earlier.
+    first = min(longest, max(FALLBACK_STEP, cycle_step))
+    if (process, ratio) in FALLBACK_FIRST:
+        first = min(first, FALLBACK_STEP)
+    return tuple(sorted({step for step in (first, FALLBACK_STEP, cycle_step) if step <= first}, reverse=True))
 
 
 # COUNT CHECKS
@@ -189,8 +206,7 @@ class Bench:
     def count(self, kind, ratio, frequency, periods):
         """Simulate one ratio at one input frequency; return whether it counts right and its current."""
         cycles = run_cycles(ratio, periods)
-        longest = count_step(self.corner["process"], frequency)
-        limits = [longest] + ([FALLBACK_STEP] if longest > FALLBACK_STEP else [])
+        limits = count_steps(self.corner["process"], ratio, frequency)
         folder = self.folder / f"n{ratio}_{frequency / 1e9:.4f}ghz"
         folder.mkdir(parents=True, exist_ok=True)
         for attempt, limit in enumerate(limits):
@@ -214,7 +230,7 @@ class Bench:
                 with self.tally:
                     self.retries += 1
                 print(f"note: n{ratio} at {frequency / 1e9:g} GHz stopped on a too-small step at "
-                      f"{step * 1e12:.3g} ps, again at {limits[-1] * 1e12:.3g} ps", file=sys.stderr)
+                      f"{step * 1e12:.3g} ps, again at {limits[attempt + 1] * 1e12:.3g} ps", file=sys.stderr)
         current = spice.measures(log, ["idiv"])["idiv"]
 
         waves = spice.read_wrdata(folder / "waves", ["clk_div", "out"])
@@ -226,20 +242,23 @@ class Bench:
         return counts_right(input_rises, output_rises, ratio, 1 / frequency, periods), current
 
     def all_ratios(self, kind, frequency, periods):
-        """Every ratio at one frequency, two runs at a time; stops starting runs after a miss."""
+        """Every ratio at one frequency, two runs at a time and longest first; stops starting runs after a miss."""
         results = {}
+        process = self.corner["process"]
+        points = {ratio: run_cycles(ratio, periods) / count_steps(process, ratio, frequency)[0] for ratio in RATIOS}
+        queue = sorted(RATIOS, key=points.get, reverse=True)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             pending = {}
-            queue = list(RATIOS)
             while queue or pending:
                 missed = any(not ok for ok, _ in results.values())
                 while queue and len(pending) < WORKERS and not missed:
                     ratio = queue.pop(0)
-                    pending[ratio] = pool.submit(self.count, kind, ratio, frequency, periods)
-                if missed and not pending:
+                    pending[pool.submit(self.count, kind, ratio, frequency, periods)] = ratio
+                if not pending:
                     break
-                ratio = next(iter(pending))
-                results[ratio] = pending.pop(ratio).result()
+                done, _ = wait(pending, return_when=FIRST_COMPLETED)
+                for future in done:
+                    results[pending.pop(future)] = future.result()
         return results
 
     def ring_top(self):

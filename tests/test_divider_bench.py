@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -224,18 +225,21 @@ def test_time_points_refuses(log):
 # COUNT STEP
 
 @pytest.mark.parametrize(
-    "process, frequency, step",
-    [("tt", 4e9, 4e-12), ("ss", 4e9, 4e-12), ("ff", 4e9, 2.5e-12), ("ff", 6e9, 2.5e-12),
-     ("tt", 8e9, 2.5e-12), ("tt", 16e9, 1.25e-12), ("ff", 16e9, 1.25e-12), ("sf", 4e9, 2.5e-12)],
+    "process, ratio, frequency, steps",
+    [("tt", 17, 4e9, (4e-12, 2e-12)), ("ss", 16, 4e9, (4e-12, 2e-12)), ("ff", 8, 4e9, (2.5e-12, 2e-12)),
+     ("tt", 16, 4e9, (2e-12,)), ("ff", 17, 6e9, (2.5e-12, 2e-12)), ("tt", 8, 8e9, (2.5e-12, 2e-12)),
+     ("tt", 8, 10e9, (2e-12,)), ("tt", 18, 16e9, (2e-12, 1.25e-12)), ("ff", 16, 16e9, (2e-12, 1.25e-12)),
+     ("tt", 16, 16e9, (2e-12, 1.25e-12)), ("sf", 14, 4e9, (2.5e-12, 2e-12))],
 )
-def test_count_step(process, frequency, step):
-    assert divider.count_step(process, frequency) == pytest.approx(step, rel=1e-9)
+def test_count_steps(process, ratio, frequency, steps):
+    assert divider.count_steps(process, ratio, frequency) == pytest.approx(steps, rel=1e-9)
 
 
-@pytest.mark.parametrize("frequency", [0.0, -4e9, float("nan"), None])
-def test_count_step_refuses(frequency):
+@pytest.mark.parametrize("ratio, frequency", [(16, 0.0), (16, -4e9), (16, float("nan")), (16, None),
+                                              (0, 4e9), (16.5, 4e9), (None, 4e9)])
+def test_count_steps_refuses(ratio, frequency):
     with pytest.raises(ValueError):
-        divider.count_step("tt", frequency)
+        divider.count_steps("tt", ratio, frequency)
 
 
 def test_too_small():
@@ -286,8 +290,8 @@ def deck_step(text):
 
 def test_count_runs_again_at_the_fallback_step(bench, monkeypatch):
     decks = []
-    monkeypatch.setattr(divider.spice, "run", fake_run([(True, 16, 4e9), (False, 16, 4e9)], decks))
-    right, current = bench.count("base", 16, 4e9, 8)
+    monkeypatch.setattr(divider.spice, "run", fake_run([(True, 17, 4e9), (False, 17, 4e9)], decks))
+    right, current = bench.count("base", 17, 4e9, 8)
     assert right and current == pytest.approx(2.15e-5)
     assert [deck_step(text) for text in decks] == pytest.approx([4e-12, 2e-12], rel=1e-3)
     assert bench.retries == 1 and bench.runs == 2
@@ -296,18 +300,31 @@ def test_count_runs_again_at_the_fallback_step(bench, monkeypatch):
 
 def test_count_aborts_twice(bench, monkeypatch):
     decks = []
-    monkeypatch.setattr(divider.spice, "run", fake_run([(True, 16, 4e9), (True, 16, 4e9)], decks))
+    monkeypatch.setattr(divider.spice, "run", fake_run([(True, 17, 4e9), (True, 17, 4e9)], decks))
+    with pytest.raises(divider.spice.SimulationError):
+        bench.count("base", 17, 4e9, 8)
+    assert len(decks) == 2
+
+
+def test_count_known_to_abort_starts_at_the_fallback_step(bench, monkeypatch):
+    decks = []
+    monkeypatch.setattr(divider.spice, "run", fake_run([(False, 16, 4e9)], decks))
+    assert bench.count("base", 16, 4e9, 8)[0]
+    assert [deck_step(text) for text in decks] == pytest.approx([2e-12], rel=1e-3)
+    assert bench.retries == 0 and bench.runs == 1
+
+    monkeypatch.setattr(divider.spice, "run", fake_run([(True, 16, 4e9)], decks))
     with pytest.raises(divider.spice.SimulationError):
         bench.count("base", 16, 4e9, 8)
     assert len(decks) == 2
 
 
-def test_count_at_fifty_steps_a_cycle_has_no_retry(bench, monkeypatch):
+def test_count_at_the_top_runs_again_at_fifty_steps_a_cycle(bench, monkeypatch):
     decks = []
-    monkeypatch.setattr(divider.spice, "run", fake_run([(True, 16, 16e9)], decks))
-    with pytest.raises(divider.spice.SimulationError):
-        bench.count("sweep", 16, 16e9, 4)
-    assert len(decks) == 1 and bench.retries == 0
+    monkeypatch.setattr(divider.spice, "run", fake_run([(True, 16, 16e9), (False, 16, 16e9)], decks))
+    assert bench.count("sweep", 16, 16e9, 4)[0]
+    assert [deck_step(text) for text in decks] == pytest.approx([2e-12, 1.25e-12], rel=1e-3)
+    assert bench.retries == 1 and bench.points["sweep"] == [2000, 6, 8000]
 
 
 def test_count_other_failure_is_not_retried(bench, monkeypatch):
@@ -317,6 +334,62 @@ def test_count_other_failure_is_not_retried(bench, monkeypatch):
     with pytest.raises(divider.spice.SimulationError):
         bench.count("base", 16, 4e9, 8)
     assert bench.retries == 0 and bench.runs == 0
+
+
+# RUN ORDER
+
+def test_all_ratios_longest_first(bench, monkeypatch):
+    started = []
+
+    def count(kind, ratio, frequency, periods):
+        started.append(ratio)
+        return True, 1e-5
+    monkeypatch.setattr(divider, "WORKERS", 1)
+    monkeypatch.setattr(bench, "count", count)
+    assert sorted(bench.all_ratios("base", 4e9, 8)) == sorted(divider.RATIOS)
+    assert started == [16, 18, 17, 15, 14, 8]
+    started.clear()
+    bench.all_ratios("sweep", 16e9, 4)
+    assert started == [18, 17, 16, 15, 14, 8]
+
+
+def test_all_ratios_stops_after_a_miss(bench, monkeypatch):
+    started = []
+
+    def count(kind, ratio, frequency, periods):
+        started.append(ratio)
+        return ratio != 18, 1e-5
+    monkeypatch.setattr(divider, "WORKERS", 1)
+    monkeypatch.setattr(bench, "count", count)
+    results = bench.all_ratios("base", 4e9, 8)
+    assert started == [16, 18] and results == {16: (True, 1e-5), 18: (False, 1e-5)}
+
+
+def test_all_ratios_keeps_both_workers_busy(bench, monkeypatch):
+    # the first run only ends once the last has started beside it
+    started = []
+    last = threading.Event()
+
+    def count(kind, ratio, frequency, periods):
+        started.append(ratio)
+        if len(started) == len(divider.RATIOS):
+            last.set()
+        if len(started) == 1:
+            return last.wait(timeout=10), 1e-5
+        return True, 1e-5
+    monkeypatch.setattr(bench, "count", count)
+    results = bench.all_ratios("base", 4e9, 8)
+    assert len(results) == len(divider.RATIOS) and all(ok for ok, _ in results.values())
+
+
+def test_all_ratios_raises_a_failed_run(bench, monkeypatch):
+    def count(kind, ratio, frequency, periods):
+        if ratio == 15:
+            raise divider.spice.SimulationError("run.sp: exit code 1")
+        return True, 1e-5
+    monkeypatch.setattr(bench, "count", count)
+    with pytest.raises(divider.spice.SimulationError):
+        bench.all_ratios("base", 4e9, 8)
 
 
 # RING FREQUENCY
