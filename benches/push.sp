@@ -95,5 +95,6 @@ Rload_buf vddo ibias_buf 35k
 save v(outp) v(vr) v(vddo) @n.xrep.n0[gm] @n.xrep.n0[gds]
 run
 wrdata push.dat v(outp) v(vr) v(vddo) @n.xrep.n0[gm] @n.xrep.n0[gds]
+rusage time traniter accept rejected
 .endc
 .end
