@@ -142,6 +142,11 @@ def ring_bound(known, code):
     return known[max(below)]
 
 
+def needs_code_zero(known, code):
+    """Whether only the code-0 ring, not yet known, can bound the step of a run at code."""
+    return not any(0 < known_code <= code for known_code in known)
+
+
 def check_cycles(frequencies, step, steps=CYCLE_STEPS):
     """Refuse a run whose ring ran faster than its step limit allows."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -161,6 +166,27 @@ def band_search(frequency_at, target, bits=BITS):
         if frequency_at(trial) <= target:
             band = trial
     return band
+
+
+def band_walk(frequency_at, target, start, bits=BITS):
+    """Highest band whose frequency does not pass target, walking one band at a time from start.
+
+    On a ring that speeds up with band it finds what band_search finds, and like it never
+    runs band 0. From a neighbouring seed's answer it takes two or three runs in place of five.
+    """
+    top = 2 ** bits - 1
+    if not (isinstance(start, int) and 0 <= start <= top):
+        raise ValueError(f"start band {start!r} is not a band from 0 to {top}")
+    band = max(start, 1)
+    if frequency_at(band) <= target:
+        while band < top and frequency_at(band + 1) <= target:
+            band += 1
+        return band
+    while band > 1:
+        band -= 1
+        if frequency_at(band) <= target:
+            return band
+    return 0
 
 
 # RESPONSES
@@ -236,6 +262,8 @@ class Seed:
         netlist.write_text(text)
         self.corner = dict(corner, netlist=str(netlist))
         self.vdd = corner["vdd"]
+        self.band = None
+        self.untrimmed = None     # code-0 step run, beside the calibration
         self.rail_steps = []
         self.band_frequencies = {}
         self.rings = {}           # code: ring frequency at the picked band, injector off
@@ -287,7 +315,9 @@ class Seed:
         return frequency
 
     def delta(self, code):
-        step = cycle_step(ring_bound(self.rings, code))
+        if needs_code_zero(dict(self.rings), code):
+            self.untrimmed.result()
+        step = cycle_step(ring_bound(dict(self.rings), code))
         on = START + TRIAL_WINDOW
         off = on + INJECT_SETTLE + TRIAL_WINDOW
         stop = off + RELEASE_SETTLE + TRIAL_WINDOW
@@ -340,15 +370,26 @@ class Seed:
         check_cycles(self.cycles_between(t_cycle, f_cycle, start, stop), step)
         return sine_response(t_cycle, f_cycle, data["time"], data["v(vddo)"], RIPPLE_FREQUENCY, start, stop)
 
-    def measure_all(self):
-        self.band = band_search(self.band_frequency, BAND_TARGET)
+    def search_band(self, start=None):
+        if start is None:
+            self.band = band_search(self.band_frequency, BAND_TARGET)
+        else:
+            self.band = band_walk(self.band_frequency, BAND_TARGET, start)
         if self.band in self.band_frequencies:
             self.rings[START_CODE] = self.band_frequencies[self.band]
 
-        # the code-0 ring is the seed's fastest, so it bounds the step of every trial
-        untrimmed = self.step(0, "untrimmed", headroom=False)
+    def measure_all(self, start=None):
+        if self.band is None:
+            self.search_band(start)
+
+        # The code-0 ring is the seed's fastest, so it bounds the step of every trial with
+        # no other ring known at or below its code. The untrimmed run goes beside the
+        # calibration, whose trials wait for it only when they need that bound.
         self.rail_steps = []
-        code, cal_fail, trials = calibrate(self.delta)
+        with ThreadPoolExecutor(max_workers=1) as side:
+            self.untrimmed = side.submit(self.step, 0, "untrimmed", headroom=False)
+            code, cal_fail, trials = calibrate(self.delta)
+            untrimmed = self.untrimmed.result()
         if len(self.rail_steps) != len(trials):
             raise ValueError(f"{len(self.rail_steps)} rail steps for {len(trials)} calibration trials")
         slope = code_step([trial for trial, _ in trials], [delta for _, delta in trials], self.rail_steps)
@@ -403,8 +444,10 @@ def main():
     deck = (ROOT / "benches" / "push.sp").read_text()
     seeds = [Seed(deck, corner, folder, seed) for seed in SEEDS]
 
+    # The other seeds walk from the first seed's band, since mismatch moves it by a band or two.
+    seeds[0].search_band()
     with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
-        results = list(pool.map(lambda seed: seed.measure_all(), seeds))
+        results = list(pool.map(lambda seed: seed.measure_all(seeds[0].band), seeds))
 
     for name, value in summary(results).items():
         print(f"{name} = {value:.6g}")

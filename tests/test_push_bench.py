@@ -162,6 +162,15 @@ def test_trial_steps_hold_fifty_steps_on_a_ring_that_slows_with_code():
         known[code] = ring[code]
 
 
+@pytest.mark.parametrize("known, code, needed", [
+    ({16: 3.9e9}, 8, True), ({16: 3.9e9}, 16, False), ({16: 3.9e9}, 24, False), ({}, 16, True),
+    ({16: 3.9e9, 8: 4.2e9}, 12, False), ({16: 3.9e9, 8: 4.2e9}, 4, True), ({16: 3.9e9, 8: 4.2e9}, 0, True)])
+def test_needs_code_zero_only_below_every_other_known_ring(known, code, needed):
+    assert push.needs_code_zero(known, code) == needed
+    if not needed:
+        assert push.ring_bound(known, code) == push.ring_bound({**known, 0: 4.45e9}, code)
+
+
 def test_check_cycles_passes_a_ring_inside_the_limit():
     push.check_cycles([3.9e9, 3.99e9], 5.0e-12)
 
@@ -176,6 +185,42 @@ def test_band_search_finds_the_highest_band_under_target():
     bands = 2.4e9 * 1.035 ** np.arange(32)
     band = push.band_search(lambda code: bands[code], 4.0e9)
     assert bands[band] <= 4.0e9 < bands[band + 1]
+
+
+def counted(bands):
+    runs = []
+
+    def frequency_at(band):
+        runs.append(band)
+        return bands[band]
+    return frequency_at, runs
+
+
+@pytest.mark.parametrize("target", [2.3e9, 2.45e9, 3.99e9, 4.0e9, 4.1e9, 5.5e9, 9.0e9])
+@pytest.mark.parametrize("start", [0, 1, 14, 15, 16, 17, 31])
+def test_band_walk_finds_what_the_search_finds(target, start):
+    bands = 2.4e9 * 1.035 ** np.arange(32)
+    searched, search_runs = counted(bands)
+    walked, walk_runs = counted(bands)
+    band = push.band_search(searched, target)
+    assert push.band_walk(walked, target, start) == band
+    assert 0 not in walk_runs
+    assert (band in walk_runs) == (band in search_runs)
+    assert len(walk_runs) <= 31
+
+
+@pytest.mark.parametrize("start, runs", [(15, [15, 16, 17]), (16, [16, 17]), (17, [17, 16]), (18, [18, 17, 16])])
+def test_band_walk_from_a_neighbour_takes_two_or_three_runs(start, runs):
+    bands = 2.4e9 * 1.035 ** np.arange(32)
+    frequency_at, walk_runs = counted(bands)
+    assert push.band_walk(frequency_at, bands[16] * 1.01, start) == 16
+    assert walk_runs == runs
+
+
+@pytest.mark.parametrize("start", [-1, 32, 16.0, None])
+def test_band_walk_refuses_a_start_outside_the_bands(start):
+    with pytest.raises(ValueError):
+        push.band_walk(lambda band: 4e9, 4e9, start)
 
 
 # RESPONSES
