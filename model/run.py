@@ -24,7 +24,15 @@ WORKERS = 4  # cases at once, six ramps in two rounds
 # The engine's integration is kept out of line, and Verilator calls that impure because it
 # reads the engine's state. Only the engine's own process calls it, so nothing is misordered.
 VERILATOR_WARNINGS = ["-Wno-fatal", "-Wno-IMPURE", "-Wno-INITIALDLY", "-Wno-ZERODLY", "-Wno-lint", "-Wno-style"]
-VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-O3", "-CFLAGS", "-O3", *VERILATOR_WARNINGS]
+VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-O3", *VERILATOR_WARNINGS]
+# Compiler levels for the code of each time step, the code run once at the start and
+# Verilator's library. Only the whole model's time steps, where the ramps spend the bench's
+# time, are worth -O3. The analog testbench runs at most a few hundred cycles and builds in
+# half the time at -O0. Both tops build the library alike, so the second finds it cached.
+OPTIMIZATION = {
+    "model_tb": ["OPT_FAST=-O3", "OPT_SLOW=-O0", "OPT_GLOBAL=-O3"],
+    "analog_tb": ["OPT_FAST=-O0", "OPT_SLOW=-O0", "OPT_GLOBAL=-O3"],
+}
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 TRAILER = re.compile(r"^- (\S+:\d+: Verilog \$finish|S i m u l a t i o n|Verilator: )")
 
@@ -180,7 +188,8 @@ def _verilate(folder, top, sources):
     # Sources are named from the top of the tree, because Verilator writes their names into
     # the C++ and a copy of the tree elsewhere must compile to the same text to hit the cache.
     names = [str(Path(source).resolve().relative_to(ROOT)) for source in sources]
-    command = ["verilator", *VERILATOR_FLAGS, "-MAKEFLAGS", "OBJCACHE=ccache", "--top-module", top,
+    make = [word for setting in ["OBJCACHE=ccache", *OPTIMIZATION[top]] for word in ("-MAKEFLAGS", setting)]
+    command = ["verilator", *VERILATOR_FLAGS, *make, "--top-module", top,
                "--Mdir", str(folder / "obj"), "-o", binary.name, *names]
 
     # Benches building the same top wait for each other, so that the later ones find the

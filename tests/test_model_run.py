@@ -293,3 +293,20 @@ def test_failed_verilation_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run.subprocess, "run", FakeVerilator(returncode=1))
     with pytest.raises(run.ModelError, match="verilator failed for model_tb"):
         run.build(tmp_path / "build")
+
+
+def make_settings(command):
+    return [command[k + 1] for k, word in enumerate(command) if word == "-MAKEFLAGS"]
+
+
+def test_only_the_time_step_code_of_the_whole_model_is_built_at_o3(tmp_path, monkeypatch):
+    monkeypatch.setenv("CCACHE_DIR", str(tmp_path / "cache"))
+    fake = FakeVerilator()
+    monkeypatch.setattr(run.subprocess, "run", fake)
+    run.build(tmp_path / "model")
+    run.build_analog(tmp_path / "analog")
+    model, analog = (make_settings(command) for command, _ in fake.calls)
+    assert model == ["OBJCACHE=ccache", "OPT_FAST=-O3", "OPT_SLOW=-O0", "OPT_GLOBAL=-O3"]
+    assert analog == ["OBJCACHE=ccache", "OPT_FAST=-O0", "OPT_SLOW=-O0", "OPT_GLOBAL=-O3"]
+    # a -CFLAGS level would stand after these and set every file alike
+    assert not any("-CFLAGS" in command for command, _ in fake.calls)
