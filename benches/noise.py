@@ -1,9 +1,11 @@
 """Jitter estimate at the corner: the ring's impulse sensitivity, .noise at frozen points of its cycle and of the driven edges."""
 
 import math
+import multiprocessing
+import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,12 @@ KIT_CELLS = ["INVx4_ASAP7_75t_R"]
 EDGE_CELLS = ["divider", "outbuf", "pfd"]
 EDGE_KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"]
 WORKERS = 2
+RUN_COUNTS = {
+    "iterations": re.compile(r"^Total iterations = (\d+)\s*$", re.MULTILINE),
+    "points": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.MULTILINE),
+    "rejected": re.compile(r"^Rejected timepoints = (\d+)\s*$", re.MULTILINE),
+}
+USAGE_LINE = "rusage totiter accept rejected"
 
 FREF = 250e6
 NDIV = 16
@@ -111,6 +119,39 @@ def corner_name(corner):
     return corner["process"] if corner["process"] in STARTUP else "tt"
 
 
+# RUNS
+
+def run_counts(log_text):
+    """Newton iterations, accepted and rejected time points of one run, from the rusage lines of its log."""
+    counts = {}
+    for name, pattern in RUN_COUNTS.items():
+        found = pattern.findall(log_text)
+        if len(found) != 1:
+            raise spice.SimulationError(f"{len(found)} lines of {name} in the run's log, one is due")
+        counts[name] = int(found[0])
+    if not counts["iterations"] > 0 or counts["iterations"] < counts["points"]:
+        raise spice.SimulationError(f"{counts['points']} time points in {counts['iterations']} iterations")
+    return counts
+
+
+def simulate(text, where, name):
+    """Run one deck and log its time points, Newton iterations, CPU and wall time.
+
+    Every run goes to a process of its own, the bench's main one or a pool worker, and
+    each of those waits for one ngspice at a time, so the children's CPU over the run is
+    the run's own.
+    """
+    begun = time.time()
+    cpu = usage.children_seconds()
+    log_text = spice.run(text, where, name=name)
+    cpu = usage.children_seconds() - cpu
+    counts = run_counts(log_text)
+    points = f"{counts['points']} time points, {counts['rejected']} rejected, " if counts["points"] else ""
+    log(f"noise: run {Path(where).name}/{name}: {points}{counts['iterations']} Newton iterations, {cpu:.1f} s CPU, "
+        f"{time.time() - begun:.0f} s wall")
+    return log_text
+
+
 # DECKS
 
 def ring_deck(drives, analysis=None, columns=COLUMNS):
@@ -149,7 +190,7 @@ def ring_run(corner, folder, name, band, drives, stop, step, columns=COLUMNS):
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     text = spice.compose(deck, corner, RING_CELLS, ROOT, where, params=params, kit_cells=KIT_CELLS)
-    spice.run(text, where, name="noise_ring")
+    simulate(text, where, "noise_ring")
     return spice.read_wrdata(where / "noise_ring.dat", columns)
 
 
@@ -179,27 +220,28 @@ def segment_window(index, startup):
 
 # LOCK POINT
 
-def search_band(corner, folder):
+def search_period(corner, folder, band):
     name = corner_name(corner)
     vmid = corner["vdd"] / 2
-    stop = STARTUP[name] + SEGMENT
+    data = ring_run(corner, folder, f"search_b{band:02d}", band, [f"Vctrl vctrl 0 {vmid:.6g}"],
+                    STARTUP[name] + SEGMENT, RING_STEP[name])
+    return 1 / window_frequency(data, *segment_window(0, STARTUP[name]))
 
-    def one(band):
-        data = ring_run(corner, folder, f"search_b{band:02d}", band, [f"Vctrl vctrl 0 {vmid:.6g}"],
-                        stop, RING_STEP[name])
-        return 1 / window_frequency(data, *segment_window(0, STARTUP[name]))
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        periods = list(pool.map(one, SEARCH_BANDS))
+def search_band(corner, folder, pool):
+    """The band nearest N fref at vmid on the line through two bands' periods, and that line's band."""
+    periods = list(pool.map(search_period, [corner] * len(SEARCH_BANDS), [folder] * len(SEARCH_BANDS),
+                            SEARCH_BANDS))
     low, high = SEARCH_BANDS
     slope = (periods[1] - periods[0]) / (high - low)
     if slope >= 0:
         raise spice.SimulationError("the ring's period does not fall with the band code")
     target = 1 / (NDIV * FREF)
-    band = int(np.clip(round(low + (target - periods[0]) / slope), 0, 31))
+    estimate = low + (target - periods[0]) / slope
+    band = int(np.clip(round(estimate), 0, 31))
     log(f"noise: ring period {periods[0] * 1e12:.1f} ps in band {low} and {periods[1] * 1e12:.1f} ps in band {high} "
         f"at vmid, band {band} taken for {1 / target / 1e9:.2f} GHz")
-    return band
+    return band, float(estimate)
 
 
 def lock_run(corner, folder, band):
@@ -225,7 +267,7 @@ def lock_run(corner, folder, band):
     return float(vlock), freqs
 
 
-def lock_point(corner, folder):
+def lock_point(corner, folder, pool):
     """The band whose f at vmid lies nearest N fref, as the band search keeps it, and its vctrl at lock.
 
     The searched band and its neighbours towards the target run until two of them hold
@@ -233,10 +275,20 @@ def lock_point(corner, folder):
     """
     target = NDIV * FREF
     middle = LOCK_OFFSETS.index(0.0)
-    band = search_band(corner, folder)
+    band, estimate = search_band(corner, folder, pool)
+
+    # The neighbour on the search line's side of the band runs beside it on the second
+    # worker, which the walk would otherwise leave idle. The walk below is unchanged and
+    # reads that run only if it steps there.
+    jobs = {band: pool.submit(lock_run, corner, folder, band)}
+    beside = band + 1 if estimate >= band else band - 1
+    if 0 <= beside <= 31:
+        jobs[beside] = pool.submit(lock_run, corner, folder, beside)
     runs = {}
     for _ in range(LOCK_ATTEMPTS):
-        runs[band] = lock_run(corner, folder, band)
+        if band not in jobs:
+            jobs[band] = pool.submit(lock_run, corner, folder, band)
+        runs[band] = jobs[band].result()
         following = band + 1 if runs[band][1][middle] < target else band - 1
         if following in runs or not 0 <= following <= 31:
             break
@@ -246,8 +298,10 @@ def lock_point(corner, folder):
     if not held:
         raise spice.SimulationError(f"no band reaches {target / 1e9:.2f} GHz between the marks")
     band = min(held, key=lambda candidate: held[candidate][0])
+    unused = sorted(set(jobs) - set(runs))
     log(f"noise: band {band} kept, nearest {target / 1e9:.2f} GHz at vmid of bands "
-        + ", ".join(str(candidate) for candidate in sorted(runs)))
+        + ", ".join(str(candidate) for candidate in sorted(runs))
+        + "".join(f"; band {candidate} ran beside and was not needed" for candidate in unused))
     return band, held[band][1]
 
 
@@ -332,7 +386,7 @@ def freeze_deck(vlock, voltages, devices):
         for node in nets:
             control += [f"noise v(sense_{node}) vctrl dec 1 1e{low} 1e{high} 1", "setplot previous",
                         f"wrdata point{point:02d}_{node}.dat onoise_spectrum {' '.join(devices)}", "destroy all"]
-    control += ["echo frozen_points_done = 1", ".endc", ".end"]
+    control += ["echo frozen_points_done = 1", USAGE_LINE, ".endc", ".end"]
     text = ring_deck(clamps, "\n".join(control))
     # a frozen point starts from the rails' final level, and KLU breaks .noise
     text = replaced(text, "PWL(0 0 100p {vdd})", "{vdd}", 3)
@@ -351,7 +405,7 @@ def freeze_run(corner, folder, vlock, band, voltages):
     where.mkdir(parents=True, exist_ok=True)
     text = spice.compose(freeze_deck(vlock, voltages, ring_devices(corner)), corner, RING_CELLS, ROOT, where,
                          params={"band": band, "code": CODE}, kit_cells=KIT_CELLS)
-    log_text = spice.run(text, where, name="frozen")
+    log_text = simulate(text, where, "frozen")
     spice.measures(log_text, ["frozen_points_done"])
     records = {}
     for node in list(NODES) + ["vr"]:
@@ -434,7 +488,7 @@ def pump_run(corner, folder, vlock):
             else:
                 control += [f"noise v(sense) vhold_line dec 1 1e{NOISE_DECADES[0]} 1e{NOISE_DECADES[1]}",
                             "setplot previous", f"wrdata pump_c{code}_{state}.dat onoise_spectrum", "destroy all"]
-    control += [".endc", ".end"]
+    control += [USAGE_LINE, ".endc", ".end"]
     deck = (ROOT / "benches" / "noise_pump.sp").read_text().rstrip()
     if deck.lower().endswith(".end"):
         deck = deck[:-4]
@@ -442,7 +496,7 @@ def pump_run(corner, folder, vlock):
     where.mkdir(parents=True, exist_ok=True)
     text = spice.compose(deck + "\n" + "\n".join(control), corner, PUMP_CELLS, ROOT, where,
                          params={"vlock": f"{vlock:.6g}"})
-    log_text = spice.run(text, where, name="noise_pump")
+    log_text = simulate(text, where, "noise_pump")
     names = [f"i_{state}_c{code}" for code in range(PUMP_CODES) for state in ("up", "down")]
     values = spice.measures(log_text, names)
     currents = np.array([0.5 * (abs(values[f"i_up_c{code}"]) + abs(values[f"i_down_c{code}"]))
@@ -546,10 +600,11 @@ def edge_run(corner, folder, f0, swing):
     analysis = "\n".join([
         ".ic v(vddo)={vdd}",
         f".tran {{step}} {stop:.6g} {EDGE_SETTLE - 1e-9:.6g} {{step}} uic",
-        ".control", "save " + " ".join(vectors), "run", "wrdata edges.dat " + " ".join(vectors), ".endc"])
+        ".control", "save " + " ".join(vectors), "run", "wrdata edges.dat " + " ".join(vectors), USAGE_LINE,
+        ".endc"])
     text = spice.compose(edge_deck([source], analysis), corner, EDGE_CELLS, ROOT, where,
                          params=dict(params, tstop=f"{stop:.6g}"), kit_cells=EDGE_KIT_CELLS)
-    spice.run(text, where, name="edges")
+    simulate(text, where, "edges")
     data = spice.read_wrdata(where / "edges.dat", vectors)
     (where / "edges.dat").unlink()
     waves = {node: data[f"v({node})"] for node in nodes}
@@ -569,7 +624,7 @@ def edge_run(corner, folder, f0, swing):
                     "op", f"let current = i({clamp_name(target)})", f"echo edge_current_{target} = $&current",
                     "destroy all", f"noise v(sense{target}) vsupply {NOISE_EDGE_GRID}", "setplot previous",
                     f"wrdata edge{target:02d}.dat onoise_spectrum", "destroy all"]
-    control += ["echo edges_done = 1", ".endc"]
+    control += ["echo edges_done = 1", USAGE_LINE, ".endc"]
     clamps = [f"Vref ref_source 0 0"]
     for index, node in enumerate(nodes):
         clamps.append(f"{clamp_name(index)} {node} 0 0")
@@ -586,7 +641,7 @@ def edge_run(corner, folder, f0, swing):
                         f".option sparse rshunt={shunt:g} gmin=1e-12 {FROZEN_OPTIONS}")
         text = spice.compose(deck, corner, EDGE_CELLS, ROOT, where, params=params, kit_cells=EDGE_KIT_CELLS)
         try:
-            log_text = spice.run(text, where, name=f"edges_frozen_{shunt:.0e}")
+            log_text = simulate(text, where, f"edges_frozen_{shunt:.0e}")
             break
         except spice.SimulationError as error:
             if shunt == EDGE_SHUNTS[-1]:
@@ -657,13 +712,16 @@ def budget(corner, folder, log):
         f"crossings of the divider, detector and reference buffer; ngspice has no periodic noise analysis, and no "
         f"noiseless transient is read as random jitter")
 
-    # LOCK POINT
-    band, vlock = lock_point(corner, folder)
-
-    # RUNS
-    guess = 2e-3  # tail current, sizes the vr step only
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    # Worker processes rather than threads, so that the children's CPU over a run is that
+    # run's alone.
+    pool = ProcessPoolExecutor(max_workers=WORKERS, mp_context=multiprocessing.get_context("fork"))
+    with pool:
         try:
+            # LOCK POINT
+            band, vlock = lock_point(corner, folder, pool)
+
+            # RUNS
+            guess = 2e-3  # tail current, sizes the vr step only
             pump_job = pool.submit(pump_run, corner, folder, vlock)
             sense = sensitivity_run(corner, folder, band, vlock, guess)
             f0 = sense["f0"]

@@ -90,5 +90,6 @@ Cw7 clk_div 0 {cwire}
 save v(outp) v(outn) v(xring.a1) v(xring.b1) v(xring.a2) v(xring.b2) v(vr) v(vb0) v(vddo) v(vctrl) @n.xreplica.n0[ids]
 run
 wrdata noise_ring.dat v(outp) v(outn) v(xring.a1) v(xring.b1) v(xring.a2) v(xring.b2) v(vr) v(vb0) v(vddo) v(vctrl) @n.xreplica.n0[ids]
+rusage totiter accept rejected
 .endc
 .end

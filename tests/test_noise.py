@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -410,7 +411,7 @@ def test_edge_run_takes_the_reference_after_the_first_fb_edge_and_stops_after_th
 
 # LOCK POINT
 
-def lock_bench(search, vmid_ghz, marks=None):
+def lock_bench(search, vmid_ghz, marks=None, estimate=None):
     """The bench with its ring runs replaced by a table of f at vmid for each band."""
     bench = bench_module()
     ran = []
@@ -421,28 +422,83 @@ def lock_bench(search, vmid_ghz, marks=None):
         vlock = None if marks is not None and band not in marks else 0.35 + (4e9 - f) / 5e9
         return vlock, [f - 0.25e9, f, f + 0.25e9]
 
-    bench.search_band = lambda corner, folder: search
+    bench.search_band = lambda corner, folder, pool: (search, search if estimate is None else estimate)
     bench.lock_run = lock_run
     return bench, ran
+
+
+def lock_point(bench):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return bench.lock_point({}, None, pool)
 
 
 def test_lock_keeps_the_band_nearest_the_target_at_vmid_from_either_side():
     table = {18: 3.80, 19: 3.90, 20: 3.96, 21: 4.06, 22: 4.16}
     bench, ran = lock_bench(19, table)
-    band, _ = bench.lock_point({}, None)
-    assert band == 20 and ran == [19, 20, 21]
-    bench, ran = lock_bench(21, {**table, 21: 4.03})
-    band, _ = bench.lock_point({}, None)
-    assert band == 21 and ran == [21, 20]
+    band, _ = lock_point(bench)
+    assert band == 20 and sorted(ran) == [19, 20, 21]
+    bench, ran = lock_bench(21, {**table, 21: 4.03}, estimate=20.6)
+    band, _ = lock_point(bench)
+    assert band == 21 and sorted(ran) == [20, 21]
+
+
+def test_a_neighbour_run_beside_the_band_is_read_only_if_the_walk_gets_there():
+    # band 22 lies nearest the target but past the pair that holds it, as in a walk of one band at a time
+    table = {19: 3.90, 20: 3.96, 21: 4.03, 22: 4.001}
+    bench, ran = lock_bench(21, table, estimate=21.3)
+    band, _ = lock_point(bench)
+    assert band == 21 and sorted(ran) == [20, 21, 22]
+    bench, ran = lock_bench(20, table, estimate=19.8)
+    band, _ = lock_point(bench)
+    assert band == 21 and sorted(ran) == [19, 20, 21]
 
 
 def test_lock_passes_over_a_band_outside_the_marks_and_fails_without_one():
-    table = {20: 3.97, 21: 4.02}
+    table = {19: 3.91, 20: 3.97, 21: 4.02}
     bench, _ = lock_bench(20, table, marks={20})
-    assert bench.lock_point({}, None)[0] == 20
+    assert lock_point(bench)[0] == 20
     bench, _ = lock_bench(20, table, marks=set())
     with pytest.raises(bench.spice.SimulationError):
-        bench.lock_point({}, None)
+        lock_point(bench)
+
+
+# RUN COUNTS
+
+USAGE = "Total iterations = 49804\nAccepted timepoints = 15057\nRejected timepoints = 3\n"
+
+
+def test_run_counts_are_read_from_the_rusage_lines():
+    bench = bench_module()
+    assert bench.run_counts("No. of Data Rows : 15057\n" + USAGE) == {"iterations": 49804, "points": 15057,
+                                                                        "rejected": 3}
+    assert bench.run_counts(USAGE.replace("15057", "0"))["points"] == 0
+
+
+def test_missing_doubled_or_garbled_run_counts_fail():
+    bench = bench_module()
+    for text in (USAGE.replace("Total iterations = 49804\n", ""), USAGE + "Total iterations = 1\n",
+                 USAGE.replace("49804", "4.9e4"), USAGE.replace("49804", "15000"), ""):
+        with pytest.raises(bench.spice.SimulationError):
+            bench.run_counts(text)
+
+
+def test_a_run_logs_its_counts_and_fails_without_them(monkeypatch, tmp_path):
+    bench = bench_module()
+    lines = []
+    monkeypatch.setattr(bench, "log", lines.append)
+    monkeypatch.setattr(bench.spice, "run", lambda text, where, name: "noise_done = 1\n" + USAGE)
+    assert bench.simulate("deck", tmp_path / "isf_a1", "noise_ring").startswith("noise_done")
+    assert lines[0].startswith("noise: run isf_a1/noise_ring: 15057 time points, 3 rejected, 49804 Newton iterations, ")
+    monkeypatch.setattr(bench.spice, "run", lambda text, where, name: "noise_done = 1\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.simulate("deck", tmp_path / "isf_a1", "noise_ring")
+
+
+def test_every_deck_prints_its_run_counts():
+    bench = bench_module()
+    assert bench.USAGE_LINE in (bench.ROOT / "benches" / "noise_ring.sp").read_text()
+    voltages = {node: np.linspace(0.1, 0.3, bench.POINTS) for node in list(bench.NODES) + ["vr"]}
+    assert bench.USAGE_LINE in bench.freeze_deck(0.35, voltages, ["onoise_n.xring.na1"])
 
 
 # FROZEN DECKS
