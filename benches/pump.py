@@ -31,6 +31,12 @@ STEP_WINDOW = 8.192e-6  # one calibration window of 2048 reference cycles
 # The seeds read nothing after the staircase, so their runs stop there. The stop is
 # off the 2 ns step grid, since a run that ends on a whole number of steps can abort.
 SEED_TAIL = 5.5e-9
+# The seeds' staircases stop after 30 of the deck's 40 steps, past every compliance edge
+# at tt, ss and ff. A seed whose curves end inside its edges or its match range runs
+# again on all 40, as before. The nominal run keeps all 40, since its code ramps start
+# where the staircase leaves vctrl, and at ss the code 7 ramp passes vdd/2 within 24 ns
+# of its start, where 30 steps moved the code ratio by 2.5e-4.
+SEED_STEPS = 30
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.IGNORECASE)
@@ -255,6 +261,20 @@ def extend(curve, other, difference, sign):
     return merged_volts[order], merged_amps[order]
 
 
+def covers(curves, low, high):
+    """True when every curve reaches past low and high.
+
+    A curve that ends inside was never seen to leave its tolerance there, so the edge or
+    the match would rest on the end of the record. The sink above its ramp and the source
+    below theirs are carried by the staircase, which then needs more steps.
+    """
+    for volts, _ in curves:
+        volts = np.asarray(volts, dtype=float)
+        if volts.size == 0 or not (volts[0] < low and volts[-1] > high):
+            return False
+    return True
+
+
 def value_at(time, values, moment):
     time = np.asarray(time, dtype=float)
     if not time[0] <= moment <= time[-1]:
@@ -323,14 +343,33 @@ def simulate(corner, schedules, folder, netlist_text, ratio):
     hold = spice.read_wrdata(folder / "pump_hold.dat", ["vctrl", "current", "vddo"])
     result = analyse_hold(hold, hold_schedule, corner["vdd"])
 
-    params = {"v_held": f"{held_level(hold, hold_schedule):.9g}"}
-    if not ratio:
-        params["t_stop"] = f"{schedule['t_sweep_end'] + SEED_TAIL:.6g}"
-    deck = spice.compose(DECK.read_text(), local, CELLS, ROOT, folder, params=params, kit_cells=KIT_CELLS)
-    spice.run(deck, folder, name="pump")
-    data = spice.read_wrdata(folder / "pump.dat", ["vctrl", "current", "vddo"])
-    result.update(analyse(data, schedule, corner["vdd"], ratio))
+    held = {"v_held": f"{held_level(hold, hold_schedule):.9g}"}
+    counts = [int(schedule["sweep_steps"])] if ratio else [SEED_STEPS, int(schedule["sweep_steps"])]
+    for steps in counts:
+        params = dict(held)
+        cut = schedule
+        if not ratio:
+            cut = seed_schedule(schedule, steps)
+            params.update({key: f"{cut[key]:.6g}" for key in ("sweep_steps", "t_sweep_end", "t_stop")})
+        deck = spice.compose(DECK.read_text(), local, CELLS, ROOT, folder, params=params, kit_cells=KIT_CELLS)
+        spice.run(deck, folder, name="pump")
+        data = spice.read_wrdata(folder / "pump.dat", ["vctrl", "current", "vddo"])
+        ramps = analyse(data, cut, corner["vdd"], ratio)
+        if ramps.pop("covered") or steps == counts[-1]:
+            break
+        print(f"pump: {folder.name}: {steps} steps end inside the edges, run again on {counts[-1]}", file=sys.stderr)
+    result.update(ramps)
     return result
+
+
+def seed_schedule(schedule, steps):
+    """The ramps' schedule cut to a staircase of steps, with the run ending just after it."""
+    if not 2 <= steps <= schedule["sweep_steps"]:
+        raise ValueError(f"a seed staircase of {steps} steps is outside 2 to {schedule['sweep_steps']:g}")
+    cut = dict(schedule, sweep_steps=steps)
+    cut["t_sweep_end"] = schedule["t_sweep"] + steps * schedule["sweep_period"]
+    cut["t_stop"] = cut["t_sweep_end"] + SEED_TAIL
+    return cut
 
 
 def held_level(data, schedule):
@@ -358,14 +397,14 @@ def analyse(data, schedule, vdd, ratio=True):
     time, vctrl, current = step_means(data["time"], data["vctrl"], data["current"])
     middle = vdd / 2
     s = schedule
-    # the down ramps at codes 7 and 0 only return vctrl to the bottom
+    # the down ramp at code 7 only returns vctrl to the bottom
     ramps = {
         "up4": (s["t_up4"], s["t_down4"], 1),
         "down4": (s["t_down4"], s["t_sweep"], -1),
     }
     if ratio:
         ramps["up7"] = (s["t_up7"], s["t_down7"], 1)
-        ramps["up0"] = (s["t_up0"], s["t_down0"], 1)
+        ramps["up0"] = (s["t_up0"], s["t_stop"], 1)
     curves = {name: ramp_curve(time, vctrl, current, *spec) for name, spec in ramps.items()}
 
     steps = int(round(s["sweep_steps"]))
@@ -373,6 +412,7 @@ def analyse(data, schedule, vdd, ratio=True):
     up = extend(curves["up4"], curves["down4"], difference, 1)
     down = extend(curves["down4"], curves["up4"], difference, -1)
     low, high = common_range([compliance(*curve, middle, TOLERANCE) for curve in (up, down)])
+    covered = covers((difference, up, down), min(low, MARGIN), max(high, vdd - MARGIN))
     match, share = match_percent(difference, up, down, MARGIN, vdd - MARGIN)
 
     result = {
@@ -382,6 +422,7 @@ def analyse(data, schedule, vdd, ratio=True):
         "high": high,
         "match": match,
         "share": share,
+        "covered": covered,
     }
     if ratio:
         result["ratio"] = current_at(*curves["up7"], middle) / current_at(*curves["up0"], middle)

@@ -9,7 +9,7 @@ pump: charge pump currents, range and code ratio on the loop filter
 .param t_start=100n t_up4=700n t_down4=1700n t_sweep=2700n
 .param sweep_steps=40 sweep_period=40n sweep_on=16n t_sweep_end=4300n t_reset=5000n
 .param t_up7=5010n t_down7=5510n t_idle7=6010n
-.param t_up0=6020n t_down0=6920n t_idle0=7820n t_stop=7830n
+.param t_up0=6020n t_stop=6925.5n
 
 * SUPPLY
 Vsupply supply 0 {vdd}
@@ -24,27 +24,25 @@ Xbias vddo ibias ibias_rep ibias_inj ibias_buf vddo 0 bias
 * which every step ends with both currents on, so vctrl rests on C1 and the meter
 * reads their difference. The filter resistor lifts vctrl by Icp*R while one current
 * flows alone, which hides the bottom of the up ramp and the top of the down ramp.
-* Back to the bottom, then up and down at codes 7 and 0.
+* Back to the bottom, then up and down at code 7 and up at code 0 to the end of the run.
 Vup up_source 0 PWL(0 0 {t_up4} 0 {t_up4+edge} {vdd} {t_down4} {vdd} {t_down4+edge} 0
 + {t_sweep} 0 {t_sweep+edge} {vdd} {t_sweep_end} {vdd} {t_sweep_end+edge} 0
 + {t_up7} 0 {t_up7+edge} {vdd} {t_down7} {vdd} {t_down7+edge} 0
-+ {t_up0} 0 {t_up0+edge} {vdd} {t_down0} {vdd} {t_down0+edge} 0)
++ {t_up0} 0 {t_up0+edge} {vdd})
 Vupb upb_source 0 PWL(0 {vdd} {t_up4} {vdd} {t_up4+edge} 0 {t_down4} 0 {t_down4+edge} {vdd}
 + {t_sweep} {vdd} {t_sweep+edge} 0 {t_sweep_end} 0 {t_sweep_end+edge} {vdd}
 + {t_up7} {vdd} {t_up7+edge} 0 {t_down7} 0 {t_down7+edge} {vdd}
-+ {t_up0} {vdd} {t_up0+edge} 0 {t_down0} 0 {t_down0+edge} {vdd})
++ {t_up0} {vdd} {t_up0+edge} 0)
 Vdn dn_ramps 0 PWL(0 0 {t_start} 0 {t_start+edge} {vdd} {t_up4} {vdd} {t_up4+edge} 0
 + {t_down4} 0 {t_down4+edge} {vdd} {t_sweep} {vdd} {t_sweep+edge} 0
 + {t_sweep_end} 0 {t_sweep_end+edge} {vdd} {t_reset} {vdd} {t_reset+edge} 0
-+ {t_down7} 0 {t_down7+edge} {vdd} {t_idle7} {vdd} {t_idle7+edge} 0
-+ {t_down0} 0 {t_down0+edge} {vdd} {t_idle0} {vdd} {t_idle0+edge} 0)
++ {t_down7} 0 {t_down7+edge} {vdd} {t_idle7} {vdd} {t_idle7+edge} 0)
 Vdn_steps dn_source dn_ramps PULSE(0 {vdd} {t_sweep+sweep_period-sweep_on} {edge} {edge}
 + {sweep_on-2*edge} {sweep_period} {sweep_steps})
 Vdnb dnb_ramps 0 PWL(0 {vdd} {t_start} {vdd} {t_start+edge} 0 {t_up4} 0 {t_up4+edge} {vdd}
 + {t_down4} {vdd} {t_down4+edge} 0 {t_sweep} 0 {t_sweep+edge} {vdd}
 + {t_sweep_end} {vdd} {t_sweep_end+edge} 0 {t_reset} 0 {t_reset+edge} {vdd}
-+ {t_down7} {vdd} {t_down7+edge} 0 {t_idle7} 0 {t_idle7+edge} {vdd}
-+ {t_down0} {vdd} {t_down0+edge} 0 {t_idle0} 0 {t_idle0+edge} {vdd})
++ {t_down7} {vdd} {t_down7+edge} 0 {t_idle7} 0 {t_idle7+edge} {vdd})
 Vdnb_steps dnb_source dnb_ramps PULSE(0 {-vdd} {t_sweep+sweep_period-sweep_on} {edge} {edge}
 + {sweep_on-2*edge} {sweep_period} {sweep_steps})
 Xup_buffer 0 vddo up_source up BUFx2_ASAP7_75t_R

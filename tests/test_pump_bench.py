@@ -273,6 +273,32 @@ def test_extend_carries_each_ramp_past_its_end():
     assert np.interp(0.05, *wrong) != pytest.approx(up_true(0.05))
 
 
+def test_covers_needs_every_curve_past_both_ends():
+    curve = (np.linspace(0.0, 0.6, 61), np.full(61, 70e-6))
+    short = (np.linspace(0.0, 0.5, 51), np.full(51, 70e-6))
+    assert pump.covers([curve], 0.1, 0.55)
+    for low, high in ((0.1, 0.6), (0.0, 0.55), (0.1, 0.65)):
+        assert not pump.covers([curve], low, high)
+    assert not pump.covers([curve, short], 0.1, 0.55)
+    assert not pump.covers([curve, (np.array([]), np.array([]))], 0.1, 0.55)
+
+
+def test_a_short_staircase_is_caught_where_it_would_cut_the_high_edge():
+    volts = np.linspace(0.0, 0.7, 71)
+    up_true = 70e-6 * np.clip((0.65 - volts) / 0.05, 0, 1)  # source fades from 0.60 V
+    down_true = 70e-6 * np.clip((0.63 - volts) / 0.05, 0, 1)  # sink from 0.58 V
+    up = (volts, up_true)
+    hidden = volts <= 0.45  # the filter resistor hides the top of the sink's ramp
+    down_ramp = (volts[hidden], down_true[hidden])
+    for top, edge, covered in ((0.6, 0.585, True), (0.56, 0.56, False)):
+        steps = volts[volts <= top + 1e-9]
+        difference = (steps, np.interp(steps, volts, up_true - down_true))
+        down = pump.extend(down_ramp, up, difference, -1)
+        low, high = pump.common_range(pump.compliance(*curve, 0.35, 0.1) for curve in (up, down))
+        assert high == pytest.approx(edge)
+        assert pump.covers([difference, up, down], 0.1, high) == covered
+
+
 def test_window_mean_of_a_ramp():
     time = np.linspace(0, 1, 11)
     assert pump.window_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
@@ -337,6 +363,68 @@ def test_hold_deck_covers_its_windows_and_the_ramps_start_held():
     assert hold["t_release"] + pump.PRESET_SETTLE < hold["t_step"] - pump.STEP_WINDOW
     assert "t_release" not in ramps and "t_step" not in ramps
     assert ramps["t_start"] < ramps["t_up4"] < ramps["t_sweep"] < ramps["t_stop"]
+
+
+def test_ramps_deck_runs_its_staircase_and_code_ramps_in_order():
+    s = pump.deck_parameters(pump.DECK.read_text())
+    assert s["t_sweep"] + s["sweep_steps"] * s["sweep_period"] == pytest.approx(s["t_sweep_end"])
+    assert s["t_sweep_end"] < s["t_reset"] < s["t_up7"] < s["t_down7"] < s["t_idle7"] < s["t_up0"] < s["t_stop"]
+    # a stop on the 2 ns step grid can abort the run
+    assert (s["t_stop"] / 2e-9) % 1 == pytest.approx(0.75)
+
+
+def test_seed_schedule_ends_after_its_own_staircase():
+    deck = pump.deck_parameters(pump.DECK.read_text())
+    cut = pump.seed_schedule(deck, 30)
+    assert cut["sweep_steps"] == 30
+    assert cut["t_sweep_end"] == pytest.approx(2.7e-6 + 30 * 40e-9)
+    assert cut["t_stop"] == pytest.approx(cut["t_sweep_end"] + 5.5e-9)
+    assert cut["t_up4"] == deck["t_up4"] and deck["sweep_steps"] == 40
+    assert 2 <= pump.SEED_STEPS <= deck["sweep_steps"]
+    for steps in (1, 41):
+        with pytest.raises(ValueError):
+            pump.seed_schedule(deck, steps)
+
+
+def fake_runs(monkeypatch, covered):
+    """simulate with ngspice and the readings replaced: each ramps run reports the next coverage."""
+    decks, answers = [], list(covered)
+    monkeypatch.setattr(pump.spice, "compose", lambda text, corner, *args, params=None, **kw: dict(params or {}))
+    monkeypatch.setattr(pump.spice, "run", lambda deck, folder, name: decks.append((name, deck)))
+    monkeypatch.setattr(pump.spice, "read_wrdata", lambda path, columns: {})
+    monkeypatch.setattr(pump, "analyse_hold", lambda data, schedule, vdd: {"preset": 0.0})
+    monkeypatch.setattr(pump, "held_level", lambda data, schedule: 0.35)
+    monkeypatch.setattr(pump, "analyse", lambda data, schedule, vdd, ratio: {"covered": answers.pop(0), "steps": schedule["sweep_steps"]})
+    return decks
+
+
+def simulate(tmp_path, ratio):
+    schedules = pump.deck_parameters(pump.HOLD_DECK.read_text()), pump.deck_parameters(pump.DECK.read_text())
+    return pump.simulate({"vdd": 0.7}, schedules, tmp_path / "run", "netlist", ratio)
+
+
+def test_a_covered_seed_runs_its_short_staircase_once(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [True])
+    result = simulate(tmp_path, ratio=False)
+    ramps = [deck for name, deck in decks if name == "pump"]
+    assert len(ramps) == 1 and ramps[0]["sweep_steps"] == str(pump.SEED_STEPS)
+    assert result["steps"] == pump.SEED_STEPS and "covered" not in result
+
+
+def test_a_seed_that_stops_short_runs_again_on_the_whole_staircase(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [False, False])
+    result = simulate(tmp_path, ratio=False)
+    ramps = [deck for name, deck in decks if name == "pump"]
+    assert [deck["sweep_steps"] for deck in ramps] == [str(pump.SEED_STEPS), "40"]
+    assert ramps[1]["t_stop"] == "4.3055e-06"
+    assert result["steps"] == 40
+
+
+def test_the_nominal_run_keeps_the_deck_schedule(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [False])
+    simulate(tmp_path, ratio=True)
+    ramps = [deck for name, deck in decks if name == "pump"]
+    assert ramps == [{"v_held": "0.35"}]
 
 
 # FIGURES
