@@ -32,6 +32,7 @@ SMALL = 2e-12  # local gain is read inside this phase error
 LARGE = 15e-12  # large-signal gain is read beyond it
 LOW_GAIN = 0.5  # share of the large-signal gain below which the output is dead
 ZERO = 0.25e-12  # the zero-phase cycle must lie this close to zero
+TAIL = 0.8  # periods from the last edge to the end of the run, just past that cycle's window
 
 
 # PER-CYCLE FIGURES
@@ -211,6 +212,7 @@ def sweep_parameters(sweeps=SWEEPS):
         "fref": FREF, "tref": TREF,
         "offset": first - step, "step": step, "cycles": measured + 1,
         "later_offset": later_first - later_step, "later_step": later_step, "later_cycles": later_measured + 1,
+        "tail": TAIL,
     }
 
 
@@ -218,7 +220,8 @@ def split_sweeps(wave, sweeps=SWEEPS, tref=TREF, period=PERIOD):
     """Each sweep's stretch of the shared record, from half a period before its first edge.
 
     The start leaves the previous sweep's last cycle without a whole window, so it is
-    not read again, and keeps the quiet stretch ahead of the first edge.
+    not read again, and keeps the quiet stretch ahead of the first edge. The last sweep
+    ends where the run does, just past the window of its last cycle.
     """
     time = wave["time"]
     slack = 0.01 * period  # the first sample falls one step after the record's start
@@ -226,7 +229,8 @@ def split_sweeps(wave, sweeps=SWEEPS, tref=TREF, period=PERIOD):
     for index, (name, (_, _, measured)) in enumerate(sweeps.items()):
         cycles = measured + 1
         start = tref - 2 * period if index == 0 else begin - period / 2
-        stop = begin + (cycles + 0.5) * period
+        last = index == len(sweeps) - 1
+        stop = begin + (cycles - 1 + TAIL if last else cycles + 0.5) * period
         if time[0] > start + slack or time[-1] < stop - slack:
             raise spice.SimulationError(f"{name}: the record {time[0]}..{time[-1]} misses {start}..{stop}")
         inside = (time >= start) & (time <= stop)

@@ -1,7 +1,7 @@
 pfd: phase detector on the charge pump and loop filter, feedback phase swept cycle by cycle
 .param cwire=0.15f cwire_rr=0.15f
 .param fref=250meg release=2n tref=8n edge=25p maxstep=2p
-.param cycles=6 offset=0 step=0 later_cycles=5 later_offset=0 later_step=0
+.param cycles=6 offset=0 step=0 later_cycles=5 later_offset=0 later_step=0 tail=0.8
 
 * The current tolerance is 100 pA, not the default 1 pA. At 1 pA Newton needs about
 * ten iterations a step on the leakage-level currents of idle nodes while the bias and
@@ -65,7 +65,8 @@ Xfilter vctrl 0 lf
 .ic v(xpfd.aup)={vdd} v(xpfd.bup)={vdd} v(xpfd.qup)=0
 .ic v(xpfd.adn)={vdd} v(xpfd.bdn)={vdd} v(xpfd.qdn)=0
 .ic v(xpfd.nand)={vdd} v(xpfd.rst)=0
-.tran 1p {tref+(cycles+later_cycles+0.5)/fref} {tref-2/fref} {maxstep}
+* the run ends tail periods after its last edge, once that cycle's window has closed
+.tran 1p {tref+(cycles+later_cycles-1+tail)/fref} {tref-2/fref} {maxstep}
 
 .control
 save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(xpump.up_out_gate) v(xpump.down_out_gate) i(vmeter)

@@ -351,6 +351,25 @@ def test_split_sweeps_refuse_a_short_record():
         pfd.split_sweeps(short, SWEEPS, tref, PERIOD)
 
 
+def test_split_sweeps_read_every_cycle_of_a_run_that_ends_at_its_tail():
+    wave, tref = shared_record()
+    last_edge = tref + 10 * PERIOD
+    keep = wave["time"] <= last_edge + pfd.TAIL * PERIOD
+    ended = {name: values[keep] for name, values in wave.items()}
+    stretches = pfd.split_sweeps(ended, SWEEPS, tref, PERIOD)
+    _, phase, _, _ = pfd.cycle_figures(stretches["wide"], 0.35, PERIOD)
+    assert phase.size == 5
+    cut = wave["time"] <= last_edge + 0.7 * PERIOD
+    with pytest.raises(pfd.spice.SimulationError):
+        pfd.split_sweeps({name: values[cut] for name, values in wave.items()}, SWEEPS, tref, PERIOD)
+
+
+def test_run_ends_past_the_last_window():
+    params = pfd.sweep_parameters(SWEEPS)
+    assert params["tail"] == pfd.TAIL
+    assert 0.75 < pfd.TAIL < 1.0  # a window closes 3/4 period after its edge, the next edge comes at 1
+
+
 def test_split_sweeps_refuse_a_record_that_starts_late():
     wave, tref = shared_record()
     with pytest.raises(pfd.spice.SimulationError):
