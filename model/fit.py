@@ -82,7 +82,13 @@ DIVIDER_MAX_STEPS = {"tt": DIVIDER_MAX_STEP, "ss": DIVIDER_MAX_STEP, "ff": DIVID
 DIVIDER_SEARCH_STEP = 2e-12  # the divider bench's limit above 4 GHz
 DIVIDER_SWING = 0.45
 DIVIDER_HEADROOM = 1.5  # first trial over the fastest ring frequency of the table
-DIVIDER_REFINEMENTS = 3
+# A first trial that miscounts is searched between it and the fastest ring frequency of
+# the table, near where the ring runs and where the answer lay at tt and ff. Trials up
+# there are short, and two halvings of 1.5 leave the answer within 11%, where three from
+# 4 GHz left 14 to 19%. Only a divider that miscounts at the fastest ring frequency
+# itself is searched on down to the loop's 4 GHz.
+DIVIDER_REFINEMENTS = 2
+DIVIDER_FALLBACK_REFINEMENTS = 3
 
 PFD_TREF = 0.4e-9
 PFD_HIGH = 0.3e-9
@@ -513,6 +519,10 @@ def divider_counts(input_rises, output_rises, ratio, periods):
     return bool(np.all(counts == ratio))
 
 
+class LowEndFails(ValueError):
+    """A search whose low end does not pass either."""
+
+
 def search_top(passes, low, high, refinements):
     """Highest frequency that passes, by halving the ratio between low and a failing high.
 
@@ -533,7 +543,7 @@ def search_top(passes, low, high, refinements):
         else:
             high = middle
     if not passed and not passes(low):
-        raise ValueError(f"fails at the low end {low:g}")
+        raise LowEndFails(f"fails at the low end {low:g}")
     return floor, True
 
 
@@ -849,10 +859,17 @@ class Fit:
         return current
 
     def divider_top(self, fastest):
-        def passes(frequency):
-            return self.divider(frequency, DIVIDER_SEARCH_RATIO, 2, DIVIDER_SEARCH_STEP)[0]
+        tried = {}
 
-        return search_top(passes, BAND_TARGET, DIVIDER_HEADROOM * fastest, DIVIDER_REFINEMENTS)
+        def passes(frequency):
+            if frequency not in tried:
+                tried[frequency] = self.divider(frequency, DIVIDER_SEARCH_RATIO, 2, DIVIDER_SEARCH_STEP)[0]
+            return tried[frequency]
+
+        try:
+            return search_top(passes, fastest, DIVIDER_HEADROOM * fastest, DIVIDER_REFINEMENTS)
+        except LowEndFails:
+            return search_top(passes, BAND_TARGET, fastest, DIVIDER_FALLBACK_REFINEMENTS)
 
 
 # FIT

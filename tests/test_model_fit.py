@@ -338,6 +338,28 @@ def test_divider_top_failing_at_the_first_trial_searches_down_from_it():
     assert len(bench.trials) == 1 + fit.DIVIDER_REFINEMENTS and fit.BAND_TARGET not in bench.trials
 
 
+def test_divider_top_searches_no_lower_than_the_fastest_ring_frequency():
+    bench = DividerStandIn(top=11e9)
+    top, bounded = fit.Fit.divider_top(bench, 8e9)
+    assert bounded and 11e9 / 1.11 < top <= 11e9
+    assert min(frequency for frequency, _ in bench.trials) > 8e9
+
+
+def test_divider_top_below_the_fastest_ring_frequency_falls_back_to_the_loop_frequency():
+    bench = DividerStandIn(top=6e9)
+    top, bounded = fit.Fit.divider_top(bench, 8e9)
+    assert bounded and 5e9 < top <= 6e9
+    frequencies = [frequency for frequency, _ in bench.trials]
+    assert len(frequencies) == len(set(frequencies))
+    assert frequencies.count(pytest.approx(8e9)) == 1
+    assert len(frequencies) == 1 + fit.DIVIDER_REFINEMENTS + 1 + fit.DIVIDER_FALLBACK_REFINEMENTS
+
+
+def test_divider_top_refuses_a_divider_that_miscounts_at_the_loop_frequency():
+    with pytest.raises(ValueError, match="low end"):
+        fit.Fit.divider_top(DividerStandIn(top=3.9e9), 8e9)
+
+
 @pytest.mark.parametrize("process, step", [("tt", 4e-12), ("ss", 4e-12), ("ff", 2.52e-12)])
 def test_divider_current_at_the_loop_ratio_and_the_step_of_the_process(process, step):
     bench = DividerStandIn(top=20e9)
