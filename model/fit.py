@@ -16,7 +16,10 @@ if str(ROOT) not in sys.path:
 
 from pesclk import measure, spice, usage  # noqa: E402
 
-WORKERS = 4  # runs at once, longest first; the faults run with the machine nearly idle
+# A stage of the fit takes two rounds of runs on eight workers, against three on four.
+# The same ring deck took 11.4 and 11.7 CPU-s with 19 and 29 processes on the eight
+# cores, so the extra workers cost no CPU, and the loop bench and the faults wait on the fit.
+WORKERS = 8  # runs at once, longest first
 FREF = 250e6
 RANGE_ENDS = (-20.0, 110.0)  # degC, the specified temperature range
 END = 0.15  # control range ends, from either rail
