@@ -14,6 +14,16 @@ export PESCLK_ROOT=$root
 # placement's CPU time on four threads. The results are the same either way.
 export OMP_WAIT_POLICY=PASSIVE
 
+# ALLOCATOR
+# Pin access spends about 40% of its time in glibc's malloc and free, and detailed
+# routing about 16%. With the machine's jemalloc preloaded, pin access took 91 CPU-s
+# against 123 and the flow bench 756 against 879, with every stage database and the
+# parasitics the same byte for byte. Without the library the flow runs as before.
+jemalloc=/usr/lib/x86_64-linux-gnu/libjemalloc.so.2
+if [ -f "$jemalloc" ]; then
+    export LD_PRELOAD=$jemalloc${LD_PRELOAD:+:$LD_PRELOAD}
+fi
+
 mkdir -p "$folder"
 cd "$folder"
 stock() {

@@ -7,6 +7,7 @@ import pytest
 from pesclk import flow
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
+JEMALLOC = "/usr/lib/x86_64-linux-gnu/libjemalloc.so.2"
 
 
 def case(name):
@@ -237,6 +238,7 @@ for argument in "$@"; do
     esac
 done
 echo "$stem | ${LAYOUT_STAGES:-}" >> "$work/calls"
+echo "${LD_PRELOAD:-}" >> "$work/preloads"
 [ "$stem" != "${FAKE_FAIL:-none}" ]
 """
 
@@ -262,6 +264,24 @@ def test_layout_runs_every_stage_in_order(tmp_path):
         "synth_odb", "floorplan", "macro_place", "tapcell", "pdn", "global_place_skip_io", "io_placement",
         "global_place", "resize", "detail_place", "cts", "global_route", "detail_route", "fillcell",
         "parasitics"]
+
+
+def test_layout_preloads_jemalloc_where_the_machine_has_it(tmp_path):
+    result, calls = layout(tmp_path, LD_PRELOAD="")
+    assert result.returncode == 0, result.stderr
+    preloads = (tmp_path / "run" / "preloads").read_text().splitlines()
+    assert len(preloads) == len(calls)
+    present = Path(JEMALLOC).is_file()
+    for line in preloads:
+        assert (JEMALLOC in line.split(":")) == present
+
+
+def test_layout_keeps_an_earlier_preload(tmp_path):
+    earlier = str(tmp_path / "earlier.so")
+    result, _ = layout(tmp_path, LD_PRELOAD=earlier)
+    assert result.returncode == 0, result.stderr
+    for line in (tmp_path / "run" / "preloads").read_text().splitlines():
+        assert line.split(":")[-1] == earlier
 
 
 @pytest.mark.parametrize("failing, reached", [("yosys", 1), ("layout_floorplan", 2), ("do-2_floorplan.sdc", 3), ("layout_place_route", 4)])
