@@ -48,7 +48,8 @@ export OR_SEED             = 1
 export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1 -no_pin_access
 
 # THREADS
-# One thread took detailed routing's first pass from 246 to 220 CPU-s, and from 173 to
-# 246 s of wall time under a load of 12. The faults run the flow with cores to spare,
-# and there four threads ran detailed routing at three times the rate of one.
-export NUM_CORES = 4
+# Detailed routing lays out the same on one, four and eight threads, and the whole flow
+# writes the same stage databases on four and eight. Side by side under a load of 16,
+# eight threads took routing's first pass in 207 s of wall time and four in 324 s, at
+# 266 and 264 CPU-s. The faults run the flow with cores to spare.
+export NUM_CORES = 8
