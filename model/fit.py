@@ -65,14 +65,6 @@ SETTLE_LARGE = 0.8e-9  # after a 150 mV move; the rail's own RC sets the tail
 # about its cycle-to-cycle scatter, in 1.0, 1.3 and 0.9 ns at tt, ss and ff.
 SETTLE_RAIL = {"tt": 1.0e-9, "ss": 1.3e-9, "ff": 0.9e-9}
 WINDOW_PERIODS = 2.5  # of the guessed period, so a window holds two rising edges
-# A table window is read on its last whole cycle, rising or falling, the one furthest
-# from the settle. Two guessed periods hold such a cycle even where the guess runs 0.88
-# of the period (ss), and it starts half a period or more after the settle, where the
-# mean of a 2.5-period window took in the cycle right after it. On the table runs of the
-# fresh-clone CI run of a507d8c this read came within 0.7e-4 on average and 6e-4 at most
-# of the last cycle of the longer window at tt, against 1.3e-4 and 9e-4 for the mean,
-# and no farther at ss and ff.
-TABLE_WINDOW_PERIODS = 2.0
 RETRY_STRETCH = 2.0
 RETRY_STEP = 0.63  # a run that stops on a too-small step goes again once with a shorter one, as in the loop bench
 
@@ -404,37 +396,9 @@ def band_interpolation_error(params, temperature, vctrl, measured):
 
 # MEASUREMENTS
 
-class ShortWindow(ValueError):
-    """A window without the crossings its read needs."""
-
-
 def window_frequency(time, wave, level, start, stop):
     """Mean frequency over the whole cycles between start and stop; two rising edges at least."""
-    try:
-        return measure.frequency(time, wave, level, start, stop)
-    except ValueError as error:
-        if "rising crossings" in str(error):
-            raise ShortWindow(str(error)) from None
-        raise
-
-
-def last_cycle_frequency(time, wave, level, start, stop):
-    """Frequency of the whole cycle, rising or falling, that ends last between start and stop."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.size != wave.size or time.size < 2 or not np.all(np.isfinite(time)) or not np.all(np.isfinite(wave)):
-        raise ValueError("a waveform needs matching, finite time and value arrays")
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start}..{stop} is outside the record {time[0]}..{time[-1]}")
-    last = None
-    for direction in ("rise", "fall"):
-        edges = measure.crossings(time, wave, level, direction)
-        edges = edges[(edges >= start) & (edges <= stop)]
-        if edges.size >= 2 and (last is None or edges[-1] > last[1]):
-            last = (edges[-2], edges[-1])
-    if last is None:
-        raise ShortWindow(f"no whole cycle between {start} and {stop}")
-    return float(1 / (last[1] - last[0]))
+    return measure.frequency(time, wave, level, start, stop)
 
 
 def window_mean(time, values, start, stop):
@@ -717,7 +681,7 @@ def ring_segments(process, vdd, band):
             settle = STARTUP[process]
         else:
             settle = SETTLE_LARGE if abs(vctrl - points[index - 1]) > 0.1 else SETTLE_SMALL
-        window = TABLE_WINDOW_PERIODS * guessed_period(process, band, vctrl, vdd)
+        window = WINDOW_PERIODS * guessed_period(process, band, vctrl, vdd)
         segments.append({"vctrl": vctrl, "band": band, "code": MID_CODE, "rail": vdd,
                          "settle": settle, "window": window})
     return segments
@@ -726,7 +690,7 @@ def ring_segments(process, vdd, band):
 def check_segments(process, vdd, bands):
     segments = []
     for index, band in enumerate(bands):
-        window = TABLE_WINDOW_PERIODS * guessed_period(process, band, vdd / 2, vdd)
+        window = WINDOW_PERIODS * guessed_period(process, band, vdd / 2, vdd)
         segments.append({"vctrl": vdd / 2, "band": band, "code": MID_CODE, "rail": vdd,
                          "settle": STARTUP[process] if index == 0 else SETTLE_BAND, "window": window})
     return segments
@@ -778,12 +742,12 @@ class Fit:
 
     # RING
 
-    def ring_run(self, name, segments, temperature, read=window_frequency):
+    def ring_run(self, name, segments, temperature):
         """Ring frequency and mean vddo in each window of one run.
 
-        The frequency is read on the ring's own outputs (outp - outn through zero), by
-        read over each window. Windows where the buffer's clk_div does not follow are
-        kept in self.silent, because the loop's divider would then miss edges there.
+        The frequency is read on the ring's own outputs (outp - outn rising through
+        zero). Windows where the buffer's clk_div does not follow are kept in
+        self.silent, because the loop's divider would then miss edges there.
         """
         first = RING_STEPS.get(self.process, RING_STEP)
         stretch, step = 1.0, first
@@ -805,9 +769,9 @@ class Fit:
                 raise spice.SimulationError(f"{name} stopped at {data['time'][-1]}")
             difference = data["outp"] - data["outn"]
             try:
-                frequencies = [read(data["time"], difference, 0.0, *window) for window in windows]
-            except ShortWindow as error:
-                if stretch != 1.0:
+                frequencies = [window_frequency(data["time"], difference, 0.0, *window) for window in windows]
+            except ValueError as error:
+                if stretch != 1.0 or "rising crossings" not in str(error):
                     raise
                 stretch = RETRY_STRETCH
                 self.log(f"{name}: {error}; again with windows {RETRY_STRETCH:g} times as long")
@@ -827,7 +791,7 @@ class Fit:
 
     def band_check(self):
         segments = check_segments(self.process, self.vdd, CHECK_BANDS)
-        frequencies, _ = self.ring_run("ring_band_check", segments, self.corner["temp"], last_cycle_frequency)
+        frequencies, _ = self.ring_run("ring_band_check", segments, self.corner["temp"])
         return dict(zip(CHECK_BANDS, frequencies))
 
     def push_run(self, band, code):
@@ -968,8 +932,7 @@ def fit(corner, folder, log=None, figures=None, temperatures=None):
         for band in TABLE_BANDS:
             segments = ring_segments(job.process, vdd, band)
             first[(temperature, band)] = (run_length(segments),
-                                          job.ring_run, f"ring_t{temperature:g}_b{band}", segments, temperature,
-                                          last_cycle_frequency)
+                                          job.ring_run, f"ring_t{temperature:g}_b{band}", segments, temperature)
     first["check"] = (run_length(check_segments(job.process, vdd, CHECK_BANDS)), job.band_check)
     first["detector"] = (0.0, job.detector)
     results = run_longest_first(first)

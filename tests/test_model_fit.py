@@ -534,55 +534,8 @@ def test_window_frequency_needs_two_rising_edges():
     t = np.linspace(0, 1e-9, 2001)
     wave = np.sin(2 * math.pi * 4e9 * t)
     assert fit.window_frequency(t, wave, 0.0, 0.1e-9, 0.9e-9) == pytest.approx(4e9, rel=1e-4)
-    with pytest.raises(fit.ShortWindow):
+    with pytest.raises(ValueError):
         fit.window_frequency(t, wave, 0.0, 0.1e-9, 0.3e-9)
-
-
-def settling_wave(t, first, last, at):
-    """Sine at first until at, then at last, continuous in phase."""
-    phase = 2 * math.pi * np.where(t < at, first * t, first * at + last * (t - at))
-    return np.sin(phase)
-
-
-def test_last_cycle_frequency_reads_the_cycle_that_ends_last():
-    t = np.linspace(0, 2e-9, 40001)
-    wave = settling_wave(t, 2e9, 4e9, 0.6e-9)
-    assert fit.last_cycle_frequency(t, wave, 0.0, 0.05e-9, 1.2e-9) == pytest.approx(4e9, rel=1e-4)
-    assert fit.window_frequency(t, wave, 0.0, 0.05e-9, 1.2e-9) < 3.8e9
-    assert fit.last_cycle_frequency(t, -wave, 0.0, 0.05e-9, 1.2e-9) == pytest.approx(4e9, rel=1e-4)
-
-
-def test_last_cycle_frequency_takes_a_falling_cycle_that_ends_later():
-    t = np.linspace(0, 1e-9, 20001)
-    wave = np.sin(2 * math.pi * 4e9 * t)
-    # rises at 0, 0.25 and 0.5 ns, falls at 0.125, 0.375 and 0.625 ns
-    wave = np.where(t > 0.5e-9, np.sin(2 * math.pi * 4e9 * 0.5e-9 + 2 * math.pi * 2e9 * (t - 0.5e-9)), wave)
-    # past 0.5 ns at 2 GHz the fall comes at 0.75 ns, so 0.375 to 0.75 ns is the last whole cycle
-    assert fit.last_cycle_frequency(t, wave, 0.0, 0.1e-9, 0.8e-9) == pytest.approx(1 / 0.375e-9, rel=1e-3)
-
-
-def test_last_cycle_frequency_refuses_a_window_without_a_whole_cycle_or_a_garbled_record():
-    t = np.linspace(0, 1e-9, 2001)
-    wave = np.sin(2 * math.pi * 4e9 * t)
-    with pytest.raises(fit.ShortWindow):
-        fit.last_cycle_frequency(t, wave, 0.0, 0.1e-9, 0.3e-9)
-    with pytest.raises(ValueError):
-        fit.last_cycle_frequency(t, wave, 0.0, 0.5e-9, 1.5e-9)
-    with pytest.raises(ValueError):
-        fit.last_cycle_frequency(t, np.where(t > 0.5e-9, np.nan, wave), 0.0, 0.1e-9, 0.9e-9)
-    with pytest.raises(ValueError):
-        fit.last_cycle_frequency(t, wave[:-1], 0.0, 0.1e-9, 0.9e-9)
-    with pytest.raises(fit.ShortWindow):
-        fit.last_cycle_frequency(t, np.full(t.size, 0.2), 0.0, 0.1e-9, 0.9e-9)
-
-
-def test_table_windows_are_shorter_than_push_windows_by_their_periods():
-    table = fit.ring_segments("tt", VDD, 20)[3]
-    check = fit.check_segments("tt", VDD, [20])[0]
-    push = fit.push_segments("tt", VDD, 20, 16)[1]
-    assert table["vctrl"] == check["vctrl"] == push["vctrl"] == pytest.approx(VDD / 2)
-    assert table["window"] == pytest.approx(check["window"])
-    assert table["window"] / push["window"] == pytest.approx(fit.TABLE_WINDOW_PERIODS / fit.WINDOW_PERIODS)
 
 
 # COMMITTED PARAMETER SETS
