@@ -419,7 +419,9 @@ Results
 -------
 
 Every figure below comes from the fresh-clone CI run of a507d8c on 2026-12-21. That run ended
-SIGNOFF OPEN, with every miss on the pending list (signoff/pending). We sign the
+SIGNOFF OPEN, with every miss on the pending list (signoff/pending). The fresh-clone CI
+run of a513249 on 2026-12-21 gave every row the same figure, and took 37.5 minutes and
+281.6 CPU-minutes for make check on an 8-core 2.0 GHz machine (README, Benches). We sign the
 doubled-wire view, which is the transistor schematic with the wire load of the ring and
 replica nets doubled in place of a layout, since no analog block is drawn on this kit.
 The source column names one of these:
@@ -745,10 +747,3 @@ Design finding not fixed:
 - At ff and -20 C with vctrl at 0.15 and 0.20 V the ring's swing (vr about 0.32 V) does
   not switch the output buffer, so clk_div stays flat. The recovery of a loop that falls
   there has not been simulated.
-
-CI time:
-
-- The fresh-clone CI run of a507d8c on 2026-12-21 took 47.3 minutes and 353
-  CPU-minutes for make check against the project's 45 minutes and 330 CPU-minutes. The
-  loop bench took 23 to 30 minutes a corner, most of it one sequential chain of runs,
-  and with the faults after it set the run's length (README, Benches).

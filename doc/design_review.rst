@@ -195,8 +195,12 @@ signoff/pending.
        the loop bench fits only its own temperature and builds beside its fit, the
        push and fit runs start settled, the pump's hold runs on its own deck, the flow
        runs in two sessions, and benches off the loop's path run under nice 5
-       (doc/failures.rst, CI time, second round). Time-outs are at least twice the
-       loaded wall time. Not met yet: the fresh-clone CI run of a507d8c took 47.3
-       minutes and 353 CPU-minutes for make check, SIGNOFF OPEN.
+       (doc/failures.rst, CI time, second round). The flow runs with jemalloc on eight
+       threads, the fit eight runs at once, the pump's seeds stop their staircase where
+       their figures are fixed, and the divider's top counts step at 2 ps
+       (doc/failures.rst, CI time, third round). Time-outs are at least twice the
+       loaded wall time. The fresh-clone CI run of a513249 took 37.5 minutes and 281.6
+       CPU-minutes for make check, SIGNOFF OPEN, with every figure as in the run of
+       a507d8c, which took 47.3 and 352.5.
      - README bench table with CPU and wall minutes of each bench at each corner, from
-       the fresh-clone CI run of a507d8c; ci-time on signoff/pending
+       the fresh-clone CI run of a513249

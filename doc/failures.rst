@@ -676,3 +676,132 @@ is still over the project's 45 minutes and 330 CPU-minutes. Where it stands:
   its attempted points) and still leaves the whole loop the start state that the spur
   depends on, the noise bench's kicks spaced by the ring's own recovery at each corner,
   the divider's settling period, and the push bench's sine run, now half of that bench.
+
+CI time, third round
+--------------------
+
+Each bench was run at tt, and at ss and ff where its runs changed (signoff sim,
+2026-12-21, beside the other benches under loads of 2 to 22), against the CI run of
+a507d8c. Time points and Newton iterations, which the load does not move, are given
+where CPU seconds would mislead. Largest first:
+
+- Pin access in the flow spent about 40% of its time in glibc's malloc and free, and
+  detailed routing 16%. The kit's tools now run with jemalloc preloaded, which CI
+  installs, and on eight threads, which cost no more CPU than four in routing's first
+  pass (266 and 264 CPU-s under a load of 16). Under a load of 2 to 6 the flow bench
+  took 679 CPU-s and 195 s against 832 and 328, and under the SDC fault 795 CPU-s and
+  253 s. Every stage database, the SPEF and every timing report are the same byte for
+  byte. The second round had timed jemalloc on routing's first pass alone, where it
+  gives 242 against 252 CPU-s.
+- The pump's mismatch seeds ran the nominal's 40-step staircase, though their figures
+  are fixed once it has passed their compliance edges and match range. On the records of
+  the CI run of a507d8c, 28 steps gave every figure at ss and fewer did elsewhere. The
+  seeds stop at 30, and a seed whose curves end inside its edges runs again on 40. The
+  nominal keeps 40 steps, since its code 7 ramp at ss is read 24 ns after it starts from
+  where the staircase leaves vctrl, and 30 steps moved the code ratio from 2.70673 to
+  2.70606. Its unread code 0 down ramp is gone. The pump takes 13% fewer Newton
+  iterations at tt, and the pfd run, which now stops 0.8 period after its last reference
+  edge in place of 1.5, 5.2% fewer time points.
+- The divider's counts at the top of its sweep stepped at 1.25 ps, fifty steps a cycle at
+  16 GHz, and ratio 16 at tt ran 9 ns at 4 ps before it stopped on a too-small step and
+  ran again at 2 ps. Counts above 10 GHz step at 2 ps, still nine steps on the 18.75 ps
+  input edge, with one retry at 1.25 ps, ratio 16 at tt starts at 2 ps, and each group of
+  ratios starts its longest run first. The bench takes 352k, 318k and 415k Newton
+  iterations at tt, ss and ff against 402k, 344k and 445k. The counted output rises at
+  16 GHz moved by at most 0.5 ps, and at ss four ratios start one input cycle earlier.
+- When the fit's divider search miscounts at its first trial, 1.5 times the fastest ring
+  frequency, it halves twice between that trial and the fastest ring frequency, in place
+  of three times down from 4 GHz. That is one run fewer at ff and in the loop bench at tt
+  and ff. fit_div_fmax at ff reads 12.85 GHz in place of 11.17 (14.22 GHz miscounts), and
+  no row reads it. The fit runs eight runs at once in place of four, so each of its two
+  stages takes two rounds. A fixed ring deck took 11.4 and 11.7 CPU-s with 19 and 29
+  processes on the eight cores, so the extra workers cost no CPU. In the CI run of a513249
+  the model bench took 4.6 to 4.7 minutes a corner in place of 6.5, and the loop bench
+  started 4.7 to 6 minutes in, in place of 6.5 to 6.9.
+- Only the model's time-step code is built at -O3, and its start-up code and the analog
+  testbench at -O0. A cold build takes 87 CPU-s against 131. The time-step objects are
+  the same bytes as before, so every case log and trace is unchanged.
+- The push bench's seeds 2 and 3 walk from the first seed's band in two or three runs in
+  place of the five-run search, and the untrimmed step runs beside the calibration. It
+  makes 36 or 37 runs in place of 42, with 2.0 to 2.6% fewer time points.
+- The noise bench runs the lock run of the band's neighbour, on the side that the search
+  line points to, beside the searched band's, and its runs go to worker processes, so
+  that its log gives each run's time points, Newton iterations, CPU and wall time. At tt
+  the three kick runs took 333 of its 551 CPU-s, the edge transient 85, the lock runs 40,
+  the frozen ring points 33 and the rest 61. Its wall time at tt fell from 454 to 396 s
+  with the same runs.
+- The loop bench runs the three gain points of its ring at once, and the phase
+  detector's bench runs at full priority. Under the reset-delay fault, beside the pump
+  fault's model benches, nice 5 had held it to a third of a core, 379 s of wall time for
+  109 CPU-s at tt, and it ended the faults phase (CI run of a70d301).
+
+Levers tried and left:
+
+- Table windows read on their last whole cycle over 2.0 guessed periods in place of the
+  mean over 2.5 took 10% fewer time points from the ring table's runs and read nearer the
+  settled ring at every corner. In the CI run of abd2e99 they moved loop_peaking by
+  +0.0005 dB at tt and +0.0067 dB at ss, loop_bandwidth by -0.25, +0.66 and -0.10% and
+  ramp_margin at tt by -0.03 mV, so they were taken back. A fit startup 20% shorter read
+  first windows up to 1.2e-3 off the settled ring at tt, and ring steps of 5.0 and 6.1 ps
+  stopped band 0 at tt on a too-small step.
+- Seed 1's push sine, run alone at tt, read 0.15742, 0.15704, 0.15663 and 0.15505 GHz/V
+  at 102, 51, 41 and 26 steps a ring cycle. A coarser step only reads the pushing lower,
+  so the step stays.
+- Noise kicks four cycles apart with three left out, read off the tt and ff kick records,
+  moved Gamma_dc of the first stage by -0.16% and +0.24%. Kicks from 2.5 ns left edges
+  over a picosecond off their fit. The sparse solver took 3.3 times the iterations on the
+  ff edge transient.
+- The pump's hold deck on 20 ns steps raised the droop from 2.475 to 2.494 uV at tt, and
+  the pfd run at 2.5 ps moved the charge gain from 72.19 to 71.96 uA.
+- All six model ramps at once took 19 in place of 16 CPU-s a ramp. Link-time
+  optimisation took 6.9% off a ramp's instructions, but its link step misses ccache.
+- Shorter osc windows read the ring still settling, up to 3.5e-4 off the present read
+  on the records of the CI run of a507d8c. The osc deck on KLU took 12.6 s against 10.3 on
+  the sparse solver, and the loop's free run on the sparse solver 73.6 s against 66.4 on
+  KLU, so no deck changes solver.
+
+This machine's speed moves by a factor of about two within a run. A fixed ngspice deck,
+run every two minutes beside the CI runs of a70d301 and a513249, took 7.9 to 16.2 s of
+user time, against 8.9 to 10.4 s on the idle machine. Between the CI runs of a507d8c and
+abd2e99 the osc bench, whose runs did not change, took 35% less CPU, and the loop's
+settling and whole runs, with the same time points and iterations, 9 to 21% less. The
+cuts above are therefore given in time points and iterations, and the CPU-minutes of a
+CI run stand for that run.
+
+Fresh-clone CI runs of bash .ci/run on 2026-12-21, each SIGNOFF OPEN with every miss on
+signoff/pending and all four faults caught:
+
+.. list-table:: make check, wall and CPU minutes (/usr/bin/time)
+   :header-rows: 1
+
+   * - tree
+     - wall
+     - CPU
+     - benches
+     - faults
+   * - a507d8c
+     - 47.3
+     - 352.5
+     - 38.4 min, 298 CPU-min
+     - 8.6 min, 53 CPU-min
+   * - abd2e99, with the table windows above
+     - 35.2
+     - 263.8
+     - 29.3 min, 229 CPU-min
+     - 5.7 min, 34 CPU-min
+   * - a70d301
+     - 37.8
+     - 275.0
+     - 29.7 min, 226 CPU-min
+     - 7.9 min, 48 CPU-min
+   * - a513249, with the phase detector's bench at full priority
+     - 37.5
+     - 281.6
+     - 31.4 min, 240 CPU-min
+     - 5.9 min, 41 CPU-min
+
+Every run is within the project's 45 minutes and 330 CPU-minutes, and short of its aim
+of 30 and 240. In the run of a513249 the loop bench at ff ended 47 s before the benches'
+phase, and the flow under the SDC fault set the faults' 5.9 minutes. Every printed
+figure of every bench and fault in that run is the same as in the run of a507d8c, but
+for fit_div_fmax_ghz at ff.

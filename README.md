@@ -31,8 +31,9 @@ results with the run behind each figure, margins, plots and open items for integ
 The doubled-wire view signs. Every ring and replica net, and the core's vr, vb0, outp
 and outn, carries 0.3 fF of wire, while every other local net keeps 0.15 fF. Each
 figure below comes from the `signoff run signoff/pesclk.toml` of `bash .ci/run` in a
-fresh clone of a507d8c on 2026-12-21, in the doubled-wire view, which ended SIGNOFF OPEN
-with every miss on signoff/pending. Rows marked model come from the real-number model,
+fresh clone of a513249 on 2026-12-21, in the doubled-wire view, which ended SIGNOFF OPEN
+with every miss on signoff/pending. Every figure is the same as in the fresh-clone run
+of a507d8c, from which the plots are drawn. Rows marked model come from the real-number model,
 fitted at the corner to short runs of the blocks by the same bench. doc/margins.rst
 gives the margins in both views and the crossings from the runs of 2026-12-20, before
 the bias and replica change for the jitter row, and was not run again.
@@ -219,31 +220,34 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 
 | bench | blocks | what it measures | CPU / wall minutes at tt, ss, ff |
 |---|---|---|---|
-| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 6.9 / 7.2, 6.7 / 6.9, 7.6 / 7.9 |
-| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 14.2 / 16.5, 12.6 / 14.0, 14.9 / 15.5 |
-| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 6.5 / 5.5, 7.4 / 6.1, 7.2 / 5.9 |
-| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 2.3 / 3.9, 2.2 / 2.4, 2.0 / 2.2 |
-| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency, and a short ring run at band 31 and the top of vctrl for the margin | 13.7 / 15.2, 12.2 / 13.8, 15.3 / 14.6 |
-| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0.5 / 0.8, 0.4 / 0.5, 0.4 / 0.6 |
-| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 10.7 / 6.5, 8.9 / 6.5, 10.2 / 6.5 |
-| noise | pfd, cp, lf, ring, replica, divider, bias, outbuf | lock point from ring runs, the ring's impulse sensitivity, .noise at frozen points of the ring, the pump, the filter resistor and the driven edges, the jitter by source | 9.8 / 17.2, 9.9 / 17.3, 12.7 / 15.6 |
-| loop | all nine | the same fit at the corner's own temperature and the controller's codes in the model, settling, the whole transistor loop started in lock, the model's response against it, and at tt the controller's synthesised power | 26.4 / 23.2, 25.4 / 22.8, 33.8 / 29.7 |
-| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 2.1 / 2.5, once |
-| flow | RTL | the controller through the kit's stock stages in two OpenROAD sessions up to the routed layout and its parasitics (flow/run.sh, flow/layout.tcl), then its own timing of the routed layout at the slow and fast Liberty corners with a 5% derate, violations, area, cells and power | 15.0 / 11.1, once |
+| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 4.9 / 6.0, 4.9 / 6.0, 5.5 / 6.5 |
+| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 11.7 / 14.0, 10.6 / 12.2, 13.3 / 14.8 |
+| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 5.0 / 4.8, 5.1 / 4.8, 4.9 / 4.4 |
+| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 1.4 / 1.4, 1.4 / 1.4, 1.4 / 1.4 |
+| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency, and a short ring run at band 31 and the top of vctrl for the margin | 11.0 / 11.8, 10.0 / 11.0, 12.1 / 11.3 |
+| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0.5 / 0.9, 0.5 / 0.9, 0.6 / 1.0 |
+| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 7.0 / 4.7, 8.2 / 4.6, 7.9 / 4.7 |
+| noise | pfd, cp, lf, ring, replica, divider, bias, outbuf | lock point from ring runs, the ring's impulse sensitivity, .noise at frozen points of the ring, the pump, the filter resistor and the driven edges, the jitter by source | 7.9 / 13.5, 8.2 / 13.6, 10.9 / 12.8 |
+| loop | all nine | the same fit at the corner's own temperature and the controller's codes in the model, settling, the whole transistor loop started in lock, the model's response against it, and at tt the controller's synthesised power | 22.1 / 20.3, 20.9 / 18.9, 28.0 / 24.6 |
+| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 2.2 / 2.6, once |
+| flow | RTL | the controller through the kit's stock stages in two OpenROAD sessions up to the routed layout and its parasitics (flow/run.sh, flow/layout.tcl), then its own timing of the routed layout at the slow and fast Liberty corners with a 5% derate, violations, area, cells and power | 11.9 / 7.7, once |
 
 Each bench prints its own CPU seconds, its child processes included, and its wall
 seconds (cpu_s and wall_s). The figures above come from the CI run named under Results,
-with signoff's eight jobs side by side, each ngspice run on one thread, the fit and the
-model's cases four at a time, the other benches two, and the flow on four threads. Every
-bench but osc, model and loop runs under nice 5, so that each loop corner's one chain of
-runs in sequence keeps a core, and the model's Verilator builds go through ccache, which
-CI starts empty under build/. Every bench's time-out is at least twice its wall time
-there. The specification phase took 38.4 minutes and 298 CPU-minutes, set by the loop
-bench at ff, which starts as the first model and osc jobs end, about 7 minutes in. The
-faults took 8.6 minutes and 53 CPU-minutes. The whole `bash .ci/run` took 47.4 minutes
-and 352.5 CPU-minutes (/usr/bin/time, printed at the end of its log), against 73.0 and
-423 in the CI run of caaecef. That is still over the project's 45 minutes and 330
-CPU-minutes, and stands on signoff/pending. The pump and push benches loop over three
+with signoff's eight jobs side by side, each ngspice run on one thread, the fit eight
+at a time, the model's cases four, the other benches two or three, and the flow on eight
+threads with jemalloc. Every bench but osc, model, loop and pfd runs under nice 5, so
+that each loop corner's one chain of runs in sequence keeps a core, and the model's
+Verilator builds go through ccache, which CI starts empty under build/. Every bench's
+time-out is at least twice its wall time there. The specification phase took 31.4
+minutes and 240 CPU-minutes. The loop bench starts as the model jobs end, 4.7 to 6
+minutes in, and at ff ends under a minute before the phase does. The faults took 5.9
+minutes and 41 CPU-minutes, set by the flow under the SDC fault. The whole `bash
+.ci/run` took 37.5 minutes and 281.6 CPU-minutes (/usr/bin/time, printed at the end of
+its log), within the project's 45 minutes and 330 CPU-minutes, against 47.4 and 352.5 in
+the CI run of a507d8c. This machine's speed moves by a factor of about two within a run,
+so CPU-minutes stand for the run that gave them (doc/failures.rst, CI time, third
+round). The pump and push benches loop over three
 fixed mismatch seeds (15 mV sigma of threshold on one fin, 15 mV/sqrt(n) on a device of
 n fins in all) inside one run.
 
@@ -258,7 +262,7 @@ signoff/pending.
 
 ## Closed loop
 
-One reference cycle of the whole transistor loop costs 28.6 to 39.0 s of CPU locked
+One reference cycle of the whole transistor loop costs 25.4 to 32.1 s of CPU locked
 in the CI run, on a loaded machine, after the pump's one-fin devices were merged.
 Settling from a preset phase error takes well over 100 cycles, more than 30 minutes a
 corner, so the loop bench uses the specification's two-run form and prints form = 2:
@@ -299,9 +303,9 @@ about 1.25 mA a branch for the jitter row, and the rail that this current drops 
 the preset. The stretch pushing row misses at ss and ff (0.418 and 0.407 GHz/V against
 0.4). The detector without its reset delay is still not caught, because on this kit it
 still works. The crossings and the schematic view of the margin table were run before
-the bias and replica change and not again. The fresh-clone CI run of a507d8c took 47.4
-minutes and 352.5 CPU-minutes against the project's 45 minutes and 330 CPU-minutes,
-which stays on signoff/pending with its causes.
+the bias and replica change and not again. The fresh-clone CI run of a513249 took 37.5
+minutes and 281.6 CPU-minutes, within the project's 45 minutes and 330 CPU-minutes and
+short of its aim of 30 and 240.
 signoff/pending lists every row, part and fault that is not met or not built, with its
 reason, and CI prints it. doc/design_review.rst keeps the review findings with the run
 that covers each, and doc/failures.rst the design failures met so far.
