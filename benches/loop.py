@@ -2,7 +2,6 @@
 
 import math
 import multiprocessing
-import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -72,11 +71,6 @@ LOADS = ["BUFx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 RING_WORKERS = 3  # the three gain points at once, then the lock point
 SIDE_WORKERS = 3  # the two model builds and the controller's power estimate
 LOGIC_POWER_CORNERS = ("tt",)  # the power row's corner
-RUN_COUNTS = {
-    "iterations": re.compile(r"^Transient iterations = (\d+)\s*$", re.MULTILINE),
-    "points": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.MULTILINE),
-    "rejected": re.compile(r"^Rejected timepoints = (\d+)\s*$", re.MULTILINE),
-}
 
 
 # MEASUREMENTS
@@ -247,19 +241,6 @@ def held_run_stop(fb_edges, lag, fref, sign_cycles):
     return release_time(fb_edges, lag, fref) + (sign_cycles + 0.75) / fref
 
 
-def run_counts(log_text):
-    """Newton iterations, accepted and rejected time points of one transient run, from its log."""
-    counts = {}
-    for name, pattern in RUN_COUNTS.items():
-        found = pattern.findall(log_text)
-        if len(found) != 1:
-            raise ValueError(f"{len(found)} lines of {name} in the run's log, one is due")
-        counts[name] = int(found[0])
-    if not counts["points"] > 0 or counts["iterations"] < counts["points"]:
-        raise ValueError(f"{counts['points']} time points in {counts['iterations']} iterations")
-    return counts
-
-
 # RUNS
 
 def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells):
@@ -275,7 +256,7 @@ def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells
             title, rest = text.split("\n", 1)
             text = f"{title}\n.include {CORE}\n{rest}"
         try:
-            counts = run_counts(spice.run(text, folder, name))
+            counts = spice.run_counts(spice.run(text, folder, name))
             break
         except spice.SimulationError as error:
             if attempt or not spice.too_small_step(error):

@@ -2,7 +2,6 @@
 
 import math
 import multiprocessing
-import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -25,11 +24,6 @@ KIT_CELLS = ["INVx4_ASAP7_75t_R"]
 EDGE_CELLS = ["divider", "outbuf", "pfd"]
 EDGE_KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"]
 WORKERS = 2
-RUN_COUNTS = {
-    "iterations": re.compile(r"^Total iterations = (\d+)\s*$", re.MULTILINE),
-    "points": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.MULTILINE),
-    "rejected": re.compile(r"^Rejected timepoints = (\d+)\s*$", re.MULTILINE),
-}
 USAGE_LINE = "rusage totiter accept rejected"
 
 FREF = 250e6
@@ -121,19 +115,6 @@ def corner_name(corner):
 
 # RUNS
 
-def run_counts(log_text):
-    """Newton iterations, accepted and rejected time points of one run, from the rusage lines of its log."""
-    counts = {}
-    for name, pattern in RUN_COUNTS.items():
-        found = pattern.findall(log_text)
-        if len(found) != 1:
-            raise spice.SimulationError(f"{len(found)} lines of {name} in the run's log, one is due")
-        counts[name] = int(found[0])
-    if not counts["iterations"] > 0 or counts["iterations"] < counts["points"]:
-        raise spice.SimulationError(f"{counts['points']} time points in {counts['iterations']} iterations")
-    return counts
-
-
 def simulate(text, where, name):
     """Run one deck and log its time points, Newton iterations, CPU and wall time.
 
@@ -145,7 +126,7 @@ def simulate(text, where, name):
     cpu = usage.children_seconds()
     log_text = spice.run(text, where, name=name)
     cpu = usage.children_seconds() - cpu
-    counts = run_counts(log_text)
+    counts = spice.run_counts(log_text, "totiter")
     points = f"{counts['points']} time points, {counts['rejected']} rejected, " if counts["points"] else ""
     log(f"noise: run {Path(where).name}/{name}: {points}{counts['iterations']} Newton iterations, {cpu:.1f} s CPU, "
         f"{time.time() - begun:.0f} s wall")

@@ -42,6 +42,41 @@ def too_small_step(error):
     return "timestep too small" in str(error).lower()
 
 
+# RUN COUNTS
+# rusage prints the Newton iterations of a transient as traniter and of the whole run as
+# totiter, and both print accepted and rejected time points.
+ITERATION_LINES = {"traniter": "Transient iterations", "totiter": "Total iterations"}
+
+
+class CountError(SimulationError, ValueError):
+    """A run whose log does not give its counts once each, or gives counts that cannot be."""
+
+
+def run_counts(log_text, iterations="traniter"):
+    """Newton iterations, accepted and rejected time points of one run, from its rusage lines.
+
+    A transient counted by traniter must have accepted points. A run counted by totiter
+    may hold no transient, as an operating point with .noise does.
+    """
+    if iterations not in ITERATION_LINES:
+        raise ValueError(f"iterations is one of {sorted(ITERATION_LINES)}, got {iterations!r}")
+    patterns = {
+        "iterations": ITERATION_LINES[iterations],
+        "points": "Accepted timepoints",
+        "rejected": "Rejected timepoints",
+    }
+    counts = {}
+    for name, label in patterns.items():
+        found = re.findall(rf"^{label} = (\d+)\s*$", log_text, re.MULTILINE)
+        if len(found) != 1:
+            raise CountError(f"{len(found)} lines of {name} in the run's log, one is due")
+        counts[name] = int(found[0])
+    empty = counts["points"] == 0 and iterations == "traniter"
+    if empty or not counts["iterations"] > 0 or counts["iterations"] < counts["points"]:
+        raise CountError(f"{counts['points']} time points in {counts['iterations']} iterations")
+    return counts
+
+
 def wire_rr_farad(text):
     """Wire load of the ring and replica nets as given (0.3f, 3e-16), in farad."""
     match = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?[0-9]+)?)\s*(f?)\s*", str(text), re.IGNORECASE)

@@ -131,21 +131,21 @@ Note: Simulation executed from .control section
 
 
 def test_run_counts_of_a_transient_log():
-    assert loop.run_counts("Circuit: whole\n" + RUSAGE_LINES) == {
+    assert loop.spice.run_counts("Circuit: whole\n" + RUSAGE_LINES) == {
         "iterations": 70412, "points": 31186, "rejected": 12}
 
 
 def test_run_counts_refuse_missing_repeated_or_garbled_lines():
     with pytest.raises(ValueError):
-        loop.run_counts(RUSAGE_LINES.replace("Accepted timepoints", "Accepted points"))
+        loop.spice.run_counts(RUSAGE_LINES.replace("Accepted timepoints", "Accepted points"))
     with pytest.raises(ValueError):
-        loop.run_counts(RUSAGE_LINES + RUSAGE_LINES)
+        loop.spice.run_counts(RUSAGE_LINES + RUSAGE_LINES)
     with pytest.raises(ValueError):
-        loop.run_counts(RUSAGE_LINES.replace("= 70412", "= 7.0e4"))
+        loop.spice.run_counts(RUSAGE_LINES.replace("= 70412", "= 7.0e4"))
     with pytest.raises(ValueError):
-        loop.run_counts(RUSAGE_LINES.replace("= 70412", "= 3000"))
+        loop.spice.run_counts(RUSAGE_LINES.replace("= 70412", "= 3000"))
     with pytest.raises(ValueError):
-        loop.run_counts("")
+        loop.spice.run_counts("")
 
 
 def test_every_loop_deck_prints_its_run_counts():

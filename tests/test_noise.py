@@ -469,9 +469,9 @@ USAGE = "Total iterations = 49804\nAccepted timepoints = 15057\nRejected timepoi
 
 def test_run_counts_are_read_from_the_rusage_lines():
     bench = bench_module()
-    assert bench.run_counts("No. of Data Rows : 15057\n" + USAGE) == {"iterations": 49804, "points": 15057,
-                                                                        "rejected": 3}
-    assert bench.run_counts(USAGE.replace("15057", "0"))["points"] == 0
+    assert bench.spice.run_counts("No. of Data Rows : 15057\n" + USAGE, "totiter") == {
+        "iterations": 49804, "points": 15057, "rejected": 3}
+    assert bench.spice.run_counts(USAGE.replace("15057", "0"), "totiter")["points"] == 0
 
 
 def test_missing_doubled_or_garbled_run_counts_fail():
@@ -479,7 +479,7 @@ def test_missing_doubled_or_garbled_run_counts_fail():
     for text in (USAGE.replace("Total iterations = 49804\n", ""), USAGE + "Total iterations = 1\n",
                  USAGE.replace("49804", "4.9e4"), USAGE.replace("49804", "15000"), ""):
         with pytest.raises(bench.spice.SimulationError):
-            bench.run_counts(text)
+            bench.spice.run_counts(text, "totiter")
 
 
 def test_a_run_logs_its_counts_and_fails_without_them(monkeypatch, tmp_path):

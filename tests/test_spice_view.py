@@ -56,3 +56,25 @@ def test_deck_view_takes_the_last_parameter():
     assert spice.deck_view(deck) == "doubled"
     with pytest.raises(spice.SimulationError):
         spice.deck_view("title\n.end\n")
+
+
+# RUN COUNTS
+
+TRANSIENT = "Transient iterations = 120592\nAccepted timepoints = 31186\nRejected timepoints = 0\n"
+
+
+def test_transient_counts_are_read_from_the_rusage_lines():
+    assert spice.run_counts("No. of Data Rows : 31186\n" + TRANSIENT) == {
+        "iterations": 120592, "points": 31186, "rejected": 0}
+
+
+def test_a_transient_without_points_or_with_garbled_counts_fails():
+    for text in (TRANSIENT.replace("31186", "0"), TRANSIENT.replace("120592", "30000"),
+                 TRANSIENT + "Accepted timepoints = 5\n", TRANSIENT.replace("Transient", "Total"), ""):
+        with pytest.raises(spice.SimulationError):
+            spice.run_counts(text)
+
+
+def test_an_unknown_count_kind_is_refused():
+    with pytest.raises(ValueError):
+        spice.run_counts(TRANSIENT, "iterations")
