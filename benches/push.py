@@ -1,4 +1,5 @@
-"""Supply pushing of ring and replica after the calibration's trim, over three mismatch seeds."""
+"""Supply pushing of ring and replica after the calibration's trim, over three mismatch seeds,
+and at a held trim once temperature and supply have moved after the calibration."""
 
 import math
 import sys
@@ -51,6 +52,15 @@ TAIL = 13e-12             # keeps the last window inside the record
 # Cycle frequencies sit at cycle midpoints, so a record of them ends half a cycle
 # before the run does. A run read by its cycles goes on two cycles past its last window.
 CYCLE_TAIL = 0.5e-9
+
+# HELD TRIM
+# The controller calibrates at start-up and keeps band and code through lock, ramps and
+# standby, so the code picked at one temperature and supply runs at any other in the
+# range. The calibration runs at each corner of -20 to 110 C and 0.665 to 0.735 V, on
+# the corner's process without mismatch, and the kept band and code are read with a
+# rising 10 mV step at each of the other three.
+HELD_TEMPS = (-20.0, 110.0)
+HELD_VDDS = (0.665, 0.735)
 
 # STEP LIMIT
 # Each run's step holds 50 steps a cycle of its own ring, taken from an earlier run of the
@@ -252,12 +262,37 @@ def with_mismatch(text, seed, sigma=SIGMA, blocks=MISMATCHED):
 SLOTS = threading.BoundedSemaphore(WORKERS)
 
 
+def held_tag(temp, vdd):
+    """cold or hot, low or high: which end of the range each of temperature and supply is at."""
+    if temp not in HELD_TEMPS or vdd not in HELD_VDDS:
+        raise ValueError(f"{temp} C and {vdd} V is not a corner of the held-trim range")
+    return f"{('cold', 'hot')[HELD_TEMPS.index(temp)]}_{('low', 'high')[HELD_VDDS.index(vdd)]}"
+
+
+def with_temperature(deck, temp):
+    """Deck with a .temp line after its title, which comes after the corner's own."""
+    title, body = deck.split("\n", 1)
+    return f"{title}\n.temp {temp:g}\n{body}"
+
+
 class Seed:
-    def __init__(self, deck, corner, folder, seed):
-        self.deck, self.seed = deck, seed
-        self.folder = (Path(folder) / f"seed{seed}").resolve()
+    """One netlist of the blocks at one temperature and supply: a mismatch seed, or the
+    blocks as drawn (seed None) at a held-trim point."""
+
+    def __init__(self, deck, corner, folder, seed, temp=None, vdd=None):
+        self.seed = seed
+        if seed is None:
+            if temp is None or vdd is None:
+                raise ValueError("a run without mismatch is a held-trim point and needs its temperature and supply")
+            self.folder = (Path(folder) / held_tag(temp, vdd)).resolve()
+            text = block_text(corner)
+            deck = with_temperature(deck, temp)
+            corner = dict(corner, vdd=vdd, temp=temp)
+        else:
+            self.folder = (Path(folder) / f"seed{seed}").resolve()
+            text, self.devices = with_mismatch(block_text(corner), seed)
+        self.deck = deck
         self.folder.mkdir(parents=True, exist_ok=True)
-        text, self.devices = with_mismatch(block_text(corner), seed)
         netlist = self.folder / "blocks.sp"
         netlist.write_text(text)
         self.corner = dict(corner, netlist=str(netlist))
@@ -314,6 +349,15 @@ class Seed:
         self.band_frequencies[band] = frequency
         return frequency
 
+    def ring_at(self, code):
+        """Ring frequency at the picked band and code, injector off, from a short run."""
+        stop = BAND_START + BAND_WINDOW
+        data = self.simulate(f"ring{code:02d}", {
+            "band": self.band, "code": code, "tstop": off_grid(stop + TAIL, FIRST_STEP)}, FIRST_STEP)
+        frequency = self.frequency(data, BAND_START, stop)
+        self.rings.setdefault(code, frequency)
+        return frequency
+
     def delta(self, code):
         if needs_code_zero(dict(self.rings), code):
             self.untrimmed.result()
@@ -341,7 +385,9 @@ class Seed:
         # window's last cycles reach past it. A run that does not read the headroom stops
         # two cycles later.
         on_end = inject_on + INJECT_SETTLE + WINDOW / 3
-        stop = on_end + TAIL if headroom else inject_on + CYCLE_TAIL
+        # a slow ring's two cycles take longer than CYCLE_TAIL
+        tail = max(CYCLE_TAIL, 2.0 / self.rings[code]) if code in self.rings else CYCLE_TAIL
+        stop = on_end + TAIL if headroom else inject_on + tail
         data = self.simulate(f"step{tag}", {
             "band": self.band, "code": code, "tstep": t_step, "dstep": size,
             "ton": inject_on, "toff": 1.0, "tstop": off_grid(stop, step)}, step)
@@ -415,6 +461,65 @@ class Seed:
         }
 
 
+class HeldPoint:
+    """The calibration at one corner of the temperature and supply range, on the blocks as drawn."""
+
+    def __init__(self, deck, corner, folder, temp, vdd):
+        self.deck, self.corner, self.folder = deck, corner, Path(folder)
+        self.temp, self.vdd = temp, vdd
+        self.cal = Seed(deck, corner, self.folder, None, temp, vdd)
+
+    def calibrate(self, start):
+        cal = self.cal
+        cal.search_band(start)
+        # the code-0 ring bounds the step of the low trials, as on a seed
+        with ThreadPoolExecutor(max_workers=1) as side:
+            cal.untrimmed = side.submit(cal.ring_at, 0)
+            self.code, self.cal_fail, self.trials = calibrate(cal.delta)
+            cal.untrimmed.result()
+        return self
+
+    def read(self, temp, vdd):
+        """Rising-step pushing with this point's band and code, at another temperature and supply."""
+        reader = Seed(self.deck, self.corner, self.folder / f"from_{held_tag(self.temp, self.vdd)}", None, temp, vdd)
+        reader.band = self.band
+        # the ring there bounds the step of the read
+        reader.ring_at(self.code)
+        return reader.step(self.code, "held", headroom=False)
+
+    @property
+    def band(self):
+        return self.cal.band
+
+
+def held_points():
+    return [(temp, vdd) for temp in HELD_TEMPS for vdd in HELD_VDDS]
+
+
+def held_trim(deck, corner, folder, start):
+    """Each point's calibration, then its band and code read at each of the other points."""
+    points = [HeldPoint(deck, corner, Path(folder) / "held", temp, vdd) for temp, vdd in held_points()]
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        calibrated = list(pool.map(lambda point: point.calibrate(start), points))
+        reads = [(point, (temp, vdd)) for point in calibrated for temp, vdd in held_points()
+                 if (temp, vdd) != (point.temp, point.vdd)]
+        pushing = list(pool.map(lambda read: read[0].read(*read[1]), reads))
+    rows = []
+    for (point, (temp, vdd)), value in zip(reads, pushing):
+        rows.append({"cal": held_tag(point.temp, point.vdd), "run": held_tag(temp, vdd),
+                     "band": point.band, "code": point.code, "cal_fail": point.cal_fail, "step_ghz_v": value})
+    return rows
+
+
+def held_summary(rows):
+    """Worst held-trim pushing by size, with its sign, and any failed calibration among the points."""
+    if len(rows) != len(held_points()) * (len(held_points()) - 1):
+        raise ValueError(f"{len(rows)} held-trim reads, not one from each point to each other point")
+    worst = max(rows, key=lambda row: abs(row["step_ghz_v"]))
+    return {"held_step_ghz_v": abs(worst["step_ghz_v"]), "held_step_signed_ghz_v": worst["step_ghz_v"],
+            "held_cal_fail": max(row["cal_fail"] for row in rows)}
+
+
 def summary(results):
     """Worst figures over the seeds; code is that of the seed with the worst trimmed step."""
     if not results:
@@ -444,13 +549,23 @@ def main():
     deck = (ROOT / "benches" / "push.sp").read_text()
     seeds = [Seed(deck, corner, folder, seed) for seed in SEEDS]
 
-    # The other seeds walk from the first seed's band, since mismatch moves it by a band or two.
+    # The other seeds walk from the first seed's band, since mismatch moves it by a band or two,
+    # and so do the held-trim points.
     seeds[0].search_band()
-    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
-        results = list(pool.map(lambda seed: seed.measure_all(seeds[0].band), seeds))
+    with ThreadPoolExecutor(max_workers=1) as side:
+        held = side.submit(held_trim, deck, corner, folder, seeds[0].band)
+        with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+            results = list(pool.map(lambda seed: seed.measure_all(seeds[0].band), seeds))
+        held = held.result()
 
     for name, value in summary(results).items():
         print(f"{name} = {value:.6g}")
+    for name, value in held_summary(held).items():
+        print(f"{name} = {value:.6g}")
+    for row in held:
+        print(f"held_{row['cal']}_to_{row['run']}_band = {row['band']}")
+        print(f"held_{row['cal']}_to_{row['run']}_code = {row['code']}")
+        print(f"held_{row['cal']}_to_{row['run']}_ghz_v = {row['step_ghz_v']:.6g}")
     for seed, result in zip(SEEDS, results):
         for name in ("band", "code", "cal_fail", "step_rising_ghz_v", "step_falling_ghz_v", "untrimmed_ghz_v", "sine_ghz_v",
                      "sine_i_ghz_v", "sine_q_ghz_v", "gds_gm_m0", "m0_vsd_inject_v", "vr_v", "code_slope_ghz_v",

@@ -12,7 +12,11 @@ current through a PMOS tail whose gate follows the rail through a replica block.
 replica's gain sits slightly above one and is trimmed by a 5-bit thermometer code, so
 ripple on the rail does not move the ring's frequency. At start-up a switched sink steps
 the rail by 10 mV, and the calibration picks the code at which the frequency stops
-following the step. A 5-bit capacitor bank sets the band, and the control voltage tunes
+following the step. Pushing after trim holds only at the temperature and supply of that
+calibration: with the code kept and the part moved to another corner of -20 to 110 C
+and 0.665 to 0.735 V, pushing reaches 5.55, 5.57 and 5.20 GHz/V at tt, ss and ff
+against the 1.0 GHz/V of the specification (push bench, blocks as drawn, doubled-wire
+view, 2026-12-22). A 5-bit capacitor bank sets the band, and the control voltage tunes
 within it.
 
 The IP consists of the analog core (pesclk_core, nine hand-written SPICE blocks) and the
@@ -490,14 +494,14 @@ figures are in the margin table.
      - 3.17
      - noise
      - model estimate from .noise and impulse sensitivity in the doubled-wire view
-   * - pushing_step, worse of a rising and a falling 10 mV step, worst of three seeds (GHz/V)
+   * - pushing_step, worse of a rising and a falling 10 mV step, worst of three seeds, at the calibration's own temperature and supply (GHz/V)
      - at most 1.0
      - 0.360
      - 0.418
      - 0.407
      - push
      - doubled-wire view
-   * - pushing_sine, 10 mVpp at 20 MHz, worst of three seeds (GHz/V)
+   * - pushing_sine, 10 mVpp at 20 MHz, worst of three seeds, at the calibration's own temperature and supply (GHz/V)
      - at most 1.0
      - 0.20
      - 0.215
@@ -511,6 +515,13 @@ figures are in the margin table.
      - 2.52
      - push
      - doubled-wire view
+   * - push_held_trim, rising 10 mV step with the band and code kept from a calibration at another corner of -20 to 110 C and 0.665 to 0.735 V, worst of twelve moves, project row (GHz/V)
+     - at most 1.0
+     - missed 5.55
+     - missed 5.57
+     - missed 5.20
+     - push
+     - doubled-wire view, blocks as drawn, signoff sim of 2026-12-22
    * - reference_spur, control-line ripple over the last 20 cycles times Kvco (dBc)
      - at most -35
      - -70.5
@@ -723,6 +734,12 @@ Rows missed:
   least 155 mV absorbs it.
 - The stretch row pushing_step_stretch misses at ss and ff (0.50 and 0.406 GHz/V
   against 0.4).
+- push_held_trim reads 5.55, 5.57 and 5.20 GHz/V at tt, ss and ff against 1.0: pushing
+  after trim holds only at the calibration's own temperature and supply. A bias core
+  cascoded in weak inversion, a fixed share flat over temperature and resistor cells
+  held it at 0.51 to 0.66 GHz/V, but moved the pump's current by 6 to 8% and left a
+  code step finer than the calibration's count, so that design was not kept (Design
+  failures, Ring and replica).
 
 Fault not caught:
 

@@ -204,3 +204,10 @@ signoff/pending.
        a507d8c, which took 47.3 and 352.5.
      - README bench table with CPU and wall minutes of each bench at each corner, from
        the fresh-clone CI run of a513249
+   * - H1
+     - A kept trim code pushes 5.2 to 5.6 GHz/V once temperature or supply moves
+       after calibration.
+     - misses pushing after trim
+     - Not mended after three attempts (Design failures, Ring and replica); row
+       pending.
+     - push bench, push_held_trim

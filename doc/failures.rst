@@ -77,6 +77,68 @@ Ring and replica
   ladder of about 3% a step. That changes the ring's ports, the controller and every
   deck that sets a band, so it was not built in this round. Both rows stay on
   signoff/pending.
+- Pushing after trim holds only at the calibration's own temperature and supply. The
+  controller calibrates at start-up and keeps band and code through lock, ramps and
+  standby, but the code that nulls the rail step moves with temperature and supply: at
+  tt it is 8, 9 and 13 at -20, 25 and 110 C, and 12 at 0.665 V against 7 at 0.735 V,
+  at about 0.45 GHz/V a code. The push bench calibrated and read at one point, and the
+  model carries each code's pushing at the corner's own temperature, so nothing read a
+  kept code elsewhere. The push bench now calibrates the blocks as drawn at each corner
+  of -20 to 110 C and 0.665 to 0.735 V and reads the kept band and code with a rising
+  10 mV step at the other three (project row push_held_trim, at most 1.0 GHz/V). It
+  reads 5.55, 5.57 and 5.20 GHz/V at tt, ss and ff (push bench, signoff sim at each
+  corner, 2026-12-22, doubled-wire view), and stands on signoff/pending.
+
+  The cause, from DC rail steps of bias, replica and injector with the ring as a
+  resistor (scratch runs, not kept): the fixed share follows the bias core, whose beta
+  multiplier amplifies the channel-length modulation of its PMOS pair, so the 160 uA
+  output moves 0.6 to 1.4 per volt of rail, most when hot and at 0.665 V; the replica's
+  PMOS copies and cascode diode add up to 0.8 more at ss; the cells, PMOS devices in
+  weak inversion under a gate referred to vss, lose half their strength at ss, -20 C
+  and 0.665 V; and the tail's own output conductance moves from about 0.19 to 0.28 per
+  volt over temperature and supply. Three attempts, each on scratch copies of the
+  blocks, in the doubled-wire view; the first two were read with the held-trim
+  procedure of the push bench without mismatch (2026-12-22, not kept):
+
+  * The replica's sink made rail-flat on a sourced reference: the reference current
+    runs down a resistor into a diode, which give the cascode and fixed-share gates, the
+    cascode and fixed share are longer, and each cell is one 16 kOhm resistor. On an
+    ideal reference current, flat in rail and temperature, it read 0.67, 1.18 and 0.42
+    GHz/V at tt, ss and ff, and 0.55, 0.94 and 0.38 with an 80 nm tail. With the bias
+    core's temperature slope on that reference (+0.24%/C) it read 1.35, 2.72 and 0.94:
+    a fixed cell conductance falls behind a tail current that rises when hot. On the
+    present bias core, through a PMOS copy of its output, the calibrations ended at
+    codes 21 to 31, where the ring ran too slow for the read's window, so no figure was
+    read.
+  * Cells whose output conductance follows the tail's (PMOS copies of the diode, 16
+    fins at 20 nm, each with a 4 kOhm drain resistor) read 0.06, 0.57 and 0.09 on the
+    ideal reference, but on the present bias the calibration ended at code 31 with
+    cal_fail at tt, and cells strong enough for a cascoded bias moved the tail current
+    from 3.18 to 0.79 mA over the codes at tt: a cell that works by output conductance
+    draws about the diode's own current.
+  * The bias core cascoded and the fixed share made flat over temperature, with the
+    resistor cells of the first attempt. The NMOS pair was four times wider (vbn near
+    0.28 V), the PMOS pair had cascodes whose gate a resistor in the diode branch set
+    45 mV under vbp, so five devices stayed in weak inversion within 0.65 V at ss,
+    0.665 V and 110 C, and the core moved 0.03 to 0.10 per volt; the replica's reference
+    was a cascoded PMOS source into an rvt diode whose slvt copy, the fixed share,
+    stayed within about 10% over temperature; the tail was 80 nm and the cells 24 kOhm.
+    A fresh-clone CI run of that tree (2026-12-22, SIGNOFF FAIL, not kept) read
+    push_held_trim 0.51, 0.66 and 0.48 GHz/V, pushing_step 0.058, 0.146 and 0.032 and
+    jitter 2.18, 2.00 and 2.01 ps at tt, ss and ff, but broke rows that hold now:
+    logic_bench failed 12 checks, because a code of 0.1 GHz/V is one divider count and
+    the calibration landed two or three codes under the best code; pump_match read
+    6.61% at ss and 5.18% at ff and pump_compliance_low 0.152 V at ss, because the
+    weak-inversion core gives the pump 74.3 and 75.8 uA where the present core gives
+    70.2 and 82.1 (with the pump's copy 6% smaller at ss, or 6% larger at ff, the pump
+    bench read 4.54% and 0.136 V, and 4.77%, signoff sim); and the phase detector bench
+    found no operating point at ff. Cells of 6 kOhm, about 0.4 GHz/V a code as in the
+    present design, read 1.06, 1.25 and 1.02 GHz/V (held-trim procedure, not kept).
+
+  The design is unchanged. A mend needs the third attempt's bias and replica with the
+  pump's current kept at its present values over process and temperature, and a code
+  step that the calibration's counts resolve to one code (0.44 GHz/V a code now), while
+  with such a step the drift left after the calibration read 1.02 to 1.25 GHz/V.
 
 Charge pump
 -----------

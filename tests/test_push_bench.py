@@ -402,3 +402,51 @@ def test_summary_code_step_is_the_largest_in_either_order():
 def test_summary_refuses_no_seeds():
     with pytest.raises(ValueError):
         push.summary([])
+
+
+# HELD TRIM
+
+def test_held_points_are_the_four_corners_of_the_range():
+    assert sorted(push.held_points()) == [(-20.0, 0.665), (-20.0, 0.735), (110.0, 0.665), (110.0, 0.735)]
+
+
+def test_held_tag_names_the_ends():
+    assert push.held_tag(-20.0, 0.735) == "cold_high"
+    assert push.held_tag(110.0, 0.665) == "hot_low"
+
+
+def test_held_tag_refuses_a_point_inside_the_range():
+    with pytest.raises(ValueError):
+        push.held_tag(25.0, 0.665)
+    with pytest.raises(ValueError):
+        push.held_tag(110.0, 0.7)
+
+
+def test_with_temperature_puts_the_line_after_the_title():
+    deck = push.with_temperature("title\n.param a=1\n.end\n", 110.0)
+    assert deck.splitlines()[:3] == ["title", ".temp 110", ".param a=1"]
+
+
+def test_a_seed_without_mismatch_needs_its_temperature_and_supply(tmp_path):
+    with pytest.raises(ValueError):
+        push.Seed("title\n.end\n", {"netlist": None}, tmp_path, None)
+
+
+def held_rows(values):
+    points = [push.held_tag(*point) for point in push.held_points()]
+    pairs = [(cal, run) for cal in points for run in points if run != cal]
+    return [{"cal": cal, "run": run, "band": 20, "code": 9, "cal_fail": 0, "step_ghz_v": value}
+            for (cal, run), value in zip(pairs, values)]
+
+
+def test_held_summary_takes_the_worst_by_size_with_its_sign():
+    rows = held_rows([0.2, -1.7, 0.4, 1.1, -0.3, 0.0, 0.5, -0.2, 0.9, -1.0, 0.3, 0.1])
+    figures = push.held_summary(rows)
+    assert figures["held_step_ghz_v"] == pytest.approx(1.7)
+    assert figures["held_step_signed_ghz_v"] == pytest.approx(-1.7)
+    assert figures["held_cal_fail"] == 0
+
+
+def test_held_summary_refuses_a_missing_read():
+    with pytest.raises(ValueError):
+        push.held_summary(held_rows([0.2] * 12)[:-1])

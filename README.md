@@ -88,6 +88,7 @@ alone it reads 41.0, 79.5 and 71.9%. The project's own rows, at the same runs:
 | osc_ring_power, ring and tail | at most 2 mW at tt | 1.58 | | | osc |
 | push_tail_headroom, tail Vsd with the injector on | at least 0.15 V | 0.30 | 0.29 | 0.33 | push |
 | push_calibration, cal_fail flags | 0 | 0 | 0 | 0 | push |
+| push_held_trim, band and code kept from a calibration at another corner of -20 to 110 C and 0.665 to 0.735 V, blocks as drawn (signoff sim of 2026-12-22) | at most 1.0 GHz/V | missed 5.55 | missed 5.57 | missed 5.20 | push |
 | pfd_dead_zone, on pumped charge | at most 1 ps | 0.000 | 0.000 | 0.000 | pfd |
 | pfd_charge_gain | 50 to 100 uA | 72.2 | 70.4 | 80.3 | pfd |
 | pfd_reset_pulse, with the pump, bias and filter as its loads | 20 to 80 ps | 46.2 | 61.8 | 36.5 | pfd |
@@ -221,7 +222,7 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 | bench | blocks | what it measures | CPU / wall minutes at tt, ss, ff |
 |---|---|---|---|
 | osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 4.9 / 6.0, 4.9 / 6.0, 5.5 / 6.5 |
-| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail | 11.7 / 14.0, 10.6 / 12.2, 13.3 / 14.8 |
+| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail; and the blocks as drawn calibrated at each corner of -20 to 110 C and 0.665 to 0.735 V, their band and code read with a rising step at the other three | 11.7 / 14.0, 10.6 / 12.2, 13.3 / 14.8 |
 | pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 5.0 / 4.8, 5.1 / 4.8, 4.9 / 4.4 |
 | pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 1.4 / 1.4, 1.4 / 1.4, 1.4 / 1.4 |
 | divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency, and a short ring run at band 31 and the top of vctrl for the margin | 11.0 / 11.8, 10.0 / 11.0, 12.1 / 11.3 |
@@ -301,7 +302,11 @@ the code is the fix, not built (doc/failures.rst, Ring and replica). The pump's 
 level misses its 5 mV at tt and ss (5.21 and 7.55 mV) since the bias core was raised to
 about 1.25 mA a branch for the jitter row, and the rail that this current drops moves
 the preset. The stretch pushing row misses at ss and ff (0.418 and 0.407 GHz/V against
-0.4). The detector without its reset delay is still not caught, because on this kit it
+0.4). Pushing after trim holds only at the calibration's own temperature and supply:
+with the code kept and the part moved to another corner of -20 to 110 C and 0.665 to
+0.735 V it reaches 5.55, 5.57 and 5.20 GHz/V at tt, ss and ff (push_held_trim, signoff
+sim of 2026-12-22); three attempts at a mend failed (Design failures, Ring and
+replica). The detector without its reset delay is still not caught, because on this kit it
 still works. The crossings and the schematic view of the margin table were run before
 the bias and replica change and not again. The fresh-clone CI run of a513249 took 37.5
 minutes and 281.6 CPU-minutes, within the project's 45 minutes and 330 CPU-minutes and
