@@ -248,7 +248,10 @@ minutes and 41 CPU-minutes, set by the flow under the SDC fault. The whole `bash
 its log), within the project's 45 minutes and 330 CPU-minutes, against 47.4 and 352.5 in
 the CI run of a507d8c. This machine's speed moves by a factor of about two within a run,
 so CPU-minutes stand for the run that gave them (doc/failures.rst, CI time, third
-round). The pump and push benches loop over three
+round). With its held-trim reads added, the push bench took 9.1 / 9.6, 8.6 / 9.2 and
+10.2 / 9.5 CPU / wall minutes at tt, ss and ff in the fresh-clone CI run of 9824d39 on
+2026-12-22, whose make check took 20.3 minutes and 153.5 CPU-minutes, SIGNOFF OPEN with
+every miss on signoff/pending. The pump and push benches loop over three
 fixed mismatch seeds (15 mV sigma of threshold on one fin, 15 mV/sqrt(n) on a device of
 n fins in all) inside one run.
 
