@@ -341,20 +341,21 @@ class Seed:
             raise ValueError(f"no whole cycle between {start} and {stop}")
         return f_cycle[inside]
 
-    def band_frequency(self, band):
+    def short_ring(self, name, band, code):
+        """Ring frequency from a short run at band and code, injector off."""
         stop = BAND_START + BAND_WINDOW
-        data = self.simulate(f"band{band:02d}", {
-            "band": band, "code": START_CODE, "tstop": off_grid(stop + TAIL, FIRST_STEP)}, FIRST_STEP)
-        frequency = self.frequency(data, BAND_START, stop)
+        data = self.simulate(name, {
+            "band": band, "code": code, "tstop": off_grid(stop + TAIL, FIRST_STEP)}, FIRST_STEP)
+        return self.frequency(data, BAND_START, stop)
+
+    def band_frequency(self, band):
+        frequency = self.short_ring(f"band{band:02d}", band, START_CODE)
         self.band_frequencies[band] = frequency
         return frequency
 
     def ring_at(self, code):
         """Ring frequency at the picked band and code, injector off, from a short run."""
-        stop = BAND_START + BAND_WINDOW
-        data = self.simulate(f"ring{code:02d}", {
-            "band": self.band, "code": code, "tstop": off_grid(stop + TAIL, FIRST_STEP)}, FIRST_STEP)
-        frequency = self.frequency(data, BAND_START, stop)
+        frequency = self.short_ring(f"ring{code:02d}", self.band, code)
         self.rings.setdefault(code, frequency)
         return frequency
 
