@@ -20,6 +20,8 @@ NDIV = 16
 TARGET = NDIV * FREF
 BANDS = 32
 KVCO_SPAN = 0.05  # either side of vmid
+END_SPAN = 0.03  # either side of the model's lock point at the ends of the temperature range
+END_TRIES = 3  # spans, each moved to the last one's secant lock point
 
 # One reference cycle of the whole transistor loop costs 18 to 22 s of CPU at tt
 # with 3.3 ps steps, and settling from the preset error leaves a tail of some 25 cycles
@@ -197,7 +199,7 @@ def step_error_pct(transistor, model, settled):
 
 
 def tuning_errors(fit, params, temperature, band, trim, points, lock):
-    """Fitted table against the ring runs: frequency error at the lock point and gain error, in percent.
+    """The model's ring against ring runs at one temperature: frequency error at the lock point and gain error, in percent.
 
     points holds the ring runs as vctrl: Hz, the lock point among them; the gain is the
     secant from the lowest to the highest run.
@@ -209,10 +211,24 @@ def tuning_errors(fit, params, temperature, band, trim, points, lock):
         raise ValueError(f"lock point {lock} lies outside the gain span {low}..{high}")
     if any(not points[v] > 0 for v in points):
         raise ValueError("a ring run has no positive frequency")
-    table = {v: fit.table_frequency(params, temperature, band, v, trim)[0] for v in (low, lock, high)}
-    frequency_error = table[lock] / points[lock] - 1
-    gain_error = (table[high] - table[low]) / (points[high] - points[low]) - 1
+    model = {v: fit.ring_frequency(params, temperature, band, v, trim)[0] for v in (low, lock, high)}
+    frequency_error = model[lock] / points[lock] - 1
+    gain_error = (model[high] - model[low]) / (points[high] - points[low]) - 1
     return 100 * frequency_error, 100 * gain_error
+
+
+def lock_error_mv(fit, params, temperature, band, trim, points, lock):
+    """Control voltage by which the model's lock point lies off the ring runs', in mV.
+
+    The model's frequency error at the runs' lock point over the runs' gain there: positive
+    when the model reaches the frequency at a higher vctrl than the transistors.
+    """
+    low, high = min(points), max(points)
+    gain = (points[high] - points[low]) / (high - low)
+    if not gain > 0:
+        raise ValueError(f"ring gain {gain} Hz/V is not positive")
+    model = fit.ring_frequency(params, temperature, band, lock, trim)[0]
+    return 1e3 * (points[lock] - model) / gain
 
 
 def release_time(fb_edges, lag, fref):
@@ -243,11 +259,18 @@ def held_run_stop(fb_edges, lag, fref, sign_cycles):
 
 # RUNS
 
-def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells):
-    """Compose and run one deck and return its waveforms; shorten the step once on a too-small step."""
+def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells, temperature=None):
+    """Compose and run one deck and return its waveforms; shorten the step once on a too-small step.
+
+    A temperature other than the corner's goes in as a .temp line after the deck's title,
+    which comes after the corner's own.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches" / deck).read_text()
+    if temperature is not None:
+        title, rest = body.split("\n", 1)
+        body = f"{title}\n.temp {temperature:g}\n{rest}"
     settings = dict(params)
     begun = time.time()
     for attempt in range(2):
@@ -275,13 +298,15 @@ def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells
     return data
 
 
-def ring_frequency(corner, folder, band, trim, vtune):
-    name = f"ring_b{band}_t{trim}_{vtune * 1000:.0f}mv"
+def ring_frequency(corner, folder, band, trim, vtune, temperature=None):
+    """Frequency of the ring run at one band, trim and control voltage, at the corner's temperature or another."""
+    tag = "" if temperature is None else f"_{temperature:g}c"
+    name = f"ring_b{band}_t{trim}_{vtune * 1000:.0f}mv{tag}"
     params = {"vtune": f"{vtune:.6f}", "span": RING_SPAN, "step": steps(corner)["ring"], "trim": trim,
               **band_bits(band)}
     data = simulate(
         "loop_ring.sp", RING_CELLS, corner, Path(folder) / name, "ring", params,
-        ["clk_div", "vr"], RING_SPAN, ["INVx4_ASAP7_75t_R"],
+        ["clk_div", "vr"], RING_SPAN, ["INVx4_ASAP7_75t_R"], temperature,
     )
     level = corner["vdd"] / 2
     return measure.frequency(data["time"], data["clk_div"], level, *RING_WINDOW)
@@ -311,6 +336,42 @@ def oscillator_at(corner, folder, band, trim):
         "f0": at_lock + kvco * (vmid - lock),
         "points": {controls[1]: low, lock: at_lock, vmid: at_vmid, controls[2]: high},
     }
+
+
+def oscillator_ends(corner, folder, band, trim, fit, params):
+    """Ring runs at the loop's band and trim at each end of the temperature range but the corner's own.
+
+    Two runs END_SPAN either side of the vctrl where the model reaches N fref there give
+    the transistors' gain, and a third at the lock point of their secant gives their
+    frequency there. A secant whose lock point falls outside its span moves the span there. Returns {temperature: (points, lock)} with points as vctrl: Hz.
+    """
+    vdd = corner["vdd"]
+    result = {}
+    for temperature in fit.RANGE_ENDS:
+        if abs(temperature - corner["temp"]) < 1e-9:
+            continue
+        guess = fit.vctrl_for(params, temperature, band, TARGET, trim)
+        for _ in range(END_TRIES):
+            middle = min(max(guess, fit.END + END_SPAN), vdd - fit.END - END_SPAN)
+            controls = (middle - END_SPAN, middle + END_SPAN)
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                jobs = [pool.submit(ring_frequency, corner, folder, band, trim, v, temperature) for v in controls]
+                low, high = (job.result() for job in jobs)
+            gain = (high - low) / (2 * END_SPAN)
+            if not gain > 0:
+                raise ValueError(f"ring gain {gain} Hz/V at {temperature:g} C is not positive")
+            lock = controls[0] + (TARGET - low) / gain
+            if controls[0] < lock < controls[1]:
+                break
+            # the transistors reach N fref outside the span: the span moves to their secant's lock point
+            guess = lock
+        else:
+            raise ValueError(f"at {temperature:g} C the ring at band {band}, trim {trim} reaches "
+                             f"{TARGET / 1e9:g} GHz near {lock:.3f} V, outside the control range or "
+                             f"{END_TRIES} spans of the ring runs")
+        at_lock = ring_frequency(corner, folder, band, trim, lock, temperature)
+        result[temperature] = ({controls[0]: low, lock: at_lock, controls[1]: high}, lock)
+    return result
 
 
 def steps(corner):
@@ -427,9 +488,9 @@ def whole(corner, folder, with_logic, side):
     analog_build = side.submit(model_binary, "build_analog", folder / "agreement" / "build")
     logic_job = side.submit(controller_power, folder / "flow") if with_logic else None
 
-    # model fitted at the corner picks the codes
+    # the model bench's model, fitted at the corner, picks the codes
     fit, run = load("fit"), load("run")
-    params_path, params = fit.fit(corner, folder / "fit", log, temperatures=(corner["temp"],))
+    params_path, params = fit.fit(corner, folder / "fit", log)
     choice = model_choice(run, model_build.result(), params_path, params, folder / "model")
     log(
         f"model: band {choice['band']}, trim {choice['trim']}, pump code {choice['icp']} "
@@ -443,25 +504,36 @@ def whole(corner, folder, with_logic, side):
         f"Kvco {oscillator['kvco'] / 1e9:.3f} GHz/V, lock near {oscillator['vlock']:.4f} V"
     )
 
+    # the model that signs the loop rows against the ring runs, at the corner's temperature
+    # and at both ends of the range
+    tuning_error, gain_error = tuning_errors(fit, params, corner["temp"], oscillator["band"], trim,
+                                            oscillator["points"], oscillator["vlock"])
+    ring_checks = {corner["temp"]: (tuning_error, gain_error, lock_error_mv(
+        fit, params, corner["temp"], oscillator["band"], trim, oscillator["points"], oscillator["vlock"]))}
+    for temperature, (points, lock) in oscillator_ends(corner, folder, oscillator["band"], trim, fit, params).items():
+        ring_checks[temperature] = (*tuning_errors(fit, params, temperature, oscillator["band"], trim, points, lock),
+                                    lock_error_mv(fit, params, temperature, oscillator["band"], trim, points, lock))
+        log(f"ring runs at band {oscillator['band']}, trim {trim}, {temperature:g} C: "
+            + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in sorted(points.items())))
+    for temperature, (frequency_error, gain, vctrl_error) in sorted(ring_checks.items()):
+        log(f"fitted model at band {oscillator['band']}, trim {trim}, {temperature:g} C: {frequency_error:+.3f}% off "
+            f"the ring run at its lock point, so the lock lies {vctrl_error:+.2f} mV off; gain {gain:+.1f}% off")
+    lock_miss = max((abs(value[2]), temperature) for temperature, value in ring_checks.items())
+    gain_miss = max((abs(value[1]), temperature) for temperature, value in ring_checks.items())
+
     # lock curve of the model
     # The fitted table carries the trim code as a frequency ratio read at vmid and
     # interpolates between its bands, so at the loop's band and trim it can run a few
     # tenths of a percent off at the lock point, 10 to 35 ps of drift a reference cycle
     # against the 40 ps step. The model of the comparison takes the ring runs above as
-    # its curve there, and the table's own error is printed beside it.
-    tuning_error, gain_error = tuning_errors(fit, params, params["temp"][0], oscillator["band"], trim,
-                                            oscillator["points"], oscillator["vlock"])
+    # its curve there, and the fitted model's own comparison is printed beside it.
     lock_params = fit.with_lock_curve(params, oscillator["band"], trim, oscillator["points"])
     lock_path = params_path.with_name(f"{params_path.stem}_lock.params")
     lock_path.write_text(fit.format_params(lock_params, corner["name"], (
         f"# generated by benches/loop.py from {params_path.name} and the ring runs at band "
         f"{oscillator['band']}, trim {trim}")))
-    log(
-        f"fitted table at band {oscillator['band']}, trim {trim}: {tuning_error:+.3f}% off the ring run at "
-        f"the lock point, gain {gain_error:+.1f}% off over vmid +-{KVCO_SPAN * 1e3:.0f} mV; "
-        "the model's ring takes the ring runs as its curve there: "
-        + ", ".join(f"{v:.4f} V x{r:.5f}" for v, r in zip(lock_params["lock_v"], lock_params["lock_ratio"]))
-    )
+    log("the lock curve's ring takes the ring runs as its curve at the loop's band and trim: "
+        + ", ".join(f"{v:.4f} V x{r:.5f}" for v, r in zip(lock_params["lock_v"], lock_params["lock_ratio"])))
 
     # settling run
     tick = usage.children_seconds()
@@ -552,15 +624,15 @@ def whole(corner, folder, with_logic, side):
     )
     model_offsets = run.step_response(lock_path, folder / "agreement", binary=analog, **start)[:offsets.size]
     agreement = step_error_pct(offsets, model_offsets, SETTLED_EDGES)
-    table_offsets = run.step_response(params_path, folder / "agreement_table", binary=analog, **start)[:offsets.size]
-    table_agreement = step_error_pct(offsets, table_offsets, SETTLED_EDGES)
+    fitted_offsets = run.step_response(params_path, folder / "agreement_fitted", binary=analog, **start)[:offsets.size]
+    fitted_agreement = step_error_pct(offsets, fitted_offsets, SETTLED_EDGES)
     log(
         "model with the lock curve against transistors, offsets in ps: "
         + ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(offsets, model_offsets))
     )
     log(
-        f"fitted table alone, for the record ({table_agreement:.2f}%): "
-        + ", ".join(f"{b * 1e12:.1f}" for b in table_offsets)
+        f"fitted model of the model bench ({fitted_agreement:.2f}%): "
+        + ", ".join(f"{b * 1e12:.1f}" for b in fitted_offsets)
     )
 
     window = (ref[-LAST - 1], ref[-1])
@@ -603,9 +675,14 @@ def whole(corner, folder, with_logic, side):
         print(f"power_mw = {(power + logic) * 1e3:.3f}")
     print(f"static_phase_ps = {static_phase * 1e12:.2f}")
     print(f"step_error_pct = {agreement:.2f}")
-    print(f"step_error_table_pct = {table_agreement:.2f}")
-    print(f"model_tuning_error_pct = {tuning_error:.3f}")
-    print(f"model_kvco_error_pct = {gain_error:.1f}")
+    print(f"step_error_fitted_pct = {fitted_agreement:.2f}")
+    for temperature, (frequency_error, gain, vctrl_error) in sorted(ring_checks.items()):
+        tag = f"{temperature:g}".replace("-", "m")
+        print(f"model_tuning_error_pct_{tag}c = {frequency_error:.3f}")
+        print(f"model_kvco_error_pct_{tag}c = {gain:.1f}")
+        print(f"model_lock_error_mv_{tag}c = {vctrl_error:.2f}")
+    print(f"model_lock_error_mv = {lock_miss[0]:.2f}")
+    print(f"model_kvco_error_pct = {gain_miss[0]:.1f}")
     print(f"settle_static_phase_ps = {settled_phase * 1e12:.2f}")
     print(f"cycles = {cycles:.1f}")
     print(f"band = {oscillator['band']}")

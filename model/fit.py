@@ -340,6 +340,22 @@ def lock_point(params, ndiv=16, code=MID_CODE, temperature=None):
     return band, vlock, ring_frequency(params, temperature, band, vlock, code)[1]
 
 
+def vctrl_for(params, temperature, band, target, code=MID_CODE):
+    """Control voltage between the rails where the model's ring at band and trim code reaches target."""
+    low, high = 0.0, params["vdd"][0]
+    f_low = ring_frequency(params, temperature, band, low, code)[0]
+    f_high = ring_frequency(params, temperature, band, high, code)[0]
+    if not f_low < target < f_high:
+        raise ValueError(f"band {band}, trim {code} does not reach {target / 1e9:.3f} GHz inside the rails at {temperature:g} C")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if ring_frequency(params, temperature, band, middle, code)[0] < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def icp_code(params, ndiv=16, code=MID_CODE):
     """Pump code whose current times the ring gain at the lock point lies nearest 70 uA times 4.8 GHz/V."""
     _, vlock, kvco = lock_point(params, ndiv, code)
