@@ -46,14 +46,17 @@ CAL_ZERO_OPTIMUM = 0.4       # trim code where pushing crosses zero
 
 # STANDBY FALLBACK CASE
 # The fitted ring hardly moves with temperature at vmid, so a 60 degC move in standby
-# relocks from the kept band. The derived ring is 1.55 times slower after a move up and
-# 1.55 times faster after a move down. That puts N fref outside what the kept band reaches
-# with vctrl anywhere between the rails, and still inside the band range of every set.
+# relocks from the kept band. The derived ring is 1.47 times slower after a move up and
+# 1.47 times faster after a move down. That puts N fref outside what the kept band reaches
+# with vctrl anywhere between the rails, and still inside the band range of every set:
+# the kept band's reach after the move ends at 3.86 and 3.93 GHz in the sets of tt and ff
+# and starts at 4.32 GHz in that of ss, and band 30 at tt is then the nearest at vmid
+# (1.55 left band 31 nearest at tt, at the edge of the range).
 # The tables are resampled at the set's temperature and the move either side, because
 # the model interpolates linearly between grid temperatures.
 FALLBACK_MOVE = 60.0         # degC, up from a set below FALLBACK_TURN, else down
 FALLBACK_TURN = 45.0         # degC
-FALLBACK_FACTOR = 1.55       # ring period ratio over one move up
+FALLBACK_FACTOR = 1.47       # ring period ratio over one move up
 
 
 class LogicBenchError(RuntimeError):
@@ -120,13 +123,23 @@ def vmid(params):
     return (params["ring_vddo"][0] - params["r_rail"][0] * params["i_core"][0]) / 2.0
 
 
+# The kept rows of a fitted set are ring runs at the codes that its own controller keeps,
+# so a derived set, whose ring, pushing or codes differ, runs on its table alone.
+KEPT = ("kept_band", "kept_trim", "kept_v", "kept_period")
+
+
+def table_only(params):
+    """Copy without the kept rows."""
+    return {name: list(values) for name, values in params.items() if name not in KEPT}
+
+
 def with_push_fall(params, new_fall):
     """Copy with push_fall replaced, and push_rise moved by the same amount at each code."""
     need(params, "trim_codes", "push_fall", "push_rise")
     old_fall = params["push_fall"]
     if len(new_fall) != len(old_fall) or len(params["push_rise"]) != len(old_fall):
         raise ValueError("push tables differ in length")
-    derived = {name: list(values) for name, values in params.items()}
+    derived = table_only(params)
     derived["push_fall"] = list(new_fall)
     derived["push_rise"] = [rise + new - old for rise, new, old in
                             zip(params["push_rise"], new_fall, old_fall)]
@@ -157,7 +170,7 @@ def derive_runaway(params):
     need(params, "fref", "div_fmax")
     target = RUNAWAY_BAND31 * RUNAWAY_N * params["fref"][0]
     scale = ring_frequency(params, 31, vmid(params)) / target
-    derived = {name: list(values) for name, values in params.items()}
+    derived = table_only(params)
     derived["ring_period"] = [period * scale for period in params["ring_period"]]
     derived["div_fmax"] = [RUNAWAY_DIVIDER * target]
     return derived
@@ -185,7 +198,7 @@ def derive_fallback(params):
             resampled.append(scale * interpolate(temps, column, new_temperature))
     if min(resampled) <= 0.0:
         raise ValueError("ring period is not positive")
-    derived = {name: list(values) for name, values in params.items()}
+    derived = table_only(params)
     derived["ring_temps"] = grid
     derived["ring_period"] = resampled
     return derived

@@ -45,13 +45,17 @@ def main():
         f"blocks at this corner, every other figure from the real-number model fitted to them")
 
     checks = {}
-    params_path, params = fit.fit(corner, folder / "fit", log, checks)
+    run = load("run")
+    try:
+        params_path, params, binary = run.fitted(corner, folder, log, checks)
+    except run.ModelError as error:
+        log(f"model: {error}")
+        return 1
     for name, value in {**checks, **fit_figures(fit, params)}.items():
         print(f"{name} = {value:.6g}")
 
-    run = load("run")
     try:
-        figures = run.figures(params_path, folder / "run")
+        figures = run.figures(params_path, folder / "run", binary=binary)
     except run.ModelError as error:
         log(f"model: {error}")
         return 1

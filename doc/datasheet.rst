@@ -323,7 +323,7 @@ OFF, 1 BIAS, 2 BAND, 3 CAL, 4 RELOCK, 5 ACQ, 6 LOCKED and 7 STANDBY.
 The controller does not choose the pump code. ICP resets to code 4, and no loop figure
 below was taken there. The model and loop benches run the code whose current times the
 ring's gain at the lock point lies nearest 70 uA times 4.8 GHz/V. In the CI run of
-a507d8c on 2026-12-21 that was code 0 at tt and ff and code 1 at ss, at N = 16. The ring's measured
+each bench's signoff sim of 2026-12-22 that was code 1 at tt and ss and code 0 at ff, at N = 16. The ring's measured
 gain is 6 to 10 GHz/V (Design failures, Closed loop).
 
 Operating conditions
@@ -415,15 +415,17 @@ divider, output buffer and pump, and keeps the band, trim and pump codes. On exi
 controller waits for the bias, presets vctrl for 512 cycles and relocks from the kept
 codes. In the model this takes 8.2 us at every corner, also after a move across the
 whole temperature range in standby. When no lock follows within 20 us, a full band
-search runs. On a parameter set whose ring moves 1.55 times per 60 C, where the kept
-band can no longer lock, the loop locks 41.0 us after the exit (model bench of the CI
-run of a507d8c on 2026-12-21).
+search runs. On a parameter set whose ring moves 1.47 times per 60 C, where the kept
+band can no longer lock, the loop locks 41.0 us after the exit (model bench, signoff
+sim of 2026-12-22).
 
 Results
 -------
 
-Every figure below comes from the fresh-clone CI run of a507d8c on 2026-12-21. That run ended
-SIGNOFF OPEN, with every miss on the pending list (signoff/pending). The fresh-clone CI
+Every figure below comes from the fresh-clone CI run of a507d8c on 2026-12-21, but those
+of the loop and model benches, which come from signoff sim of each at each corner on
+2026-12-22, after the fitted model took its kept rows. That CI run ended SIGNOFF OPEN,
+with every miss on the pending list (signoff/pending). The fresh-clone CI
 run of a513249 on 2026-12-21 gave every row the same figure, and took 37.5 minutes and
 281.6 CPU-minutes for make check on an 8-core 2.0 GHz machine (README, Benches). We sign the
 doubled-wire view, which is the transistor schematic with the wire load of the ring and
@@ -432,7 +434,11 @@ The source column names one of these:
 
 - doubled-wire view, a transistor bench in the signed view
 - model, the real-number model fitted at the corner to short ngspice runs of the blocks
-  in the doubled-wire view
+  in the doubled-wire view, with ring runs at each band and trim code that its controller
+  keeps from cold starts at N = 14, 16 and 18; at the loop's band and trim its lock point
+  lies within 0.16 mV of the transistor ring's and its gain within 3.2%, at the corner's
+  temperature and both ends of -20 to 110 C (loop bench, project rows model_ring_lock and
+  model_ring_gain)
 - RTL, the controller's SystemVerilog in Verilator or Icarus
 - routed controller, the report of the controller's flow
 - synthesised controller, the controller's netlist from the flow's synthesis alone,
@@ -476,15 +482,15 @@ figures are in the margin table.
    * - loop_bandwidth, worst of N = 14, 16, 18 (MHz)
      - 5 to 20
      - 11.2
-     - 12.3
-     - 13.4
+     - 11.9
+     - 8.99
      - model
      - model
    * - loop_peaking, worst of N = 14, 16, 18 (dB)
      - at most 2
-     - 1.14
-     - 0.862
-     - 1.51
+     - 1.12
+     - 0.880
+     - 1.85
      - model
      - model
    * - jitter, integrated 10 kHz to 100 MHz (ps rms)
@@ -524,16 +530,16 @@ figures are in the margin table.
      - doubled-wire view, blocks as drawn, signoff sim of 2026-12-22
    * - reference_spur, control-line ripple over the last 20 cycles times Kvco (dBc)
      - at most -35
-     - -70.5
+     - -68.3
      - -60.9
      - -55.0
      - loop
      - doubled-wire view
    * - ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 (mV)
      - at least 50
-     - 184.6
-     - 155.3
-     - 158.3
+     - 163.9
+     - 156.0
+     - 72.9
      - model
      - model
    * - ramp_loss_of_lock (flags)
@@ -550,9 +556,9 @@ figures are in the margin table.
      - 157.2
      - model
      - model
-   * - power at tt, analog blocks in lock from the rail (5.41 mW) plus the synthesised controller (0.097 mW) (mW)
+   * - power at tt, analog blocks in lock from the rail (5.42 mW) plus the synthesised controller (0.097 mW) (mW)
      - at most 20
-     - 5.51
+     - 5.52
      - \-
      - \-
      - loop
@@ -573,16 +579,30 @@ figures are in the margin table.
      - doubled-wire view
    * - static_phase_error, stretch, before trim (ps)
      - at most 30
-     - 2.47
+     - 2.13
      - -6.65
      - 8.74
      - loop
      - doubled-wire view
    * - model_agreement, response to a 40 ps phase step (%)
      - at most 20
-     - 6.68
-     - 15.8
-     - 3.56
+     - 7.39
+     - 16.3
+     - 3.64
+     - loop
+     - model against the doubled-wire view
+   * - model_ring_lock, fitted ring's lock point against the transistor ring's at the loop's band and trim, worst of the corner's temperature, -20 and 110 C, project row (mV)
+     - at most 10
+     - 0.15
+     - 0.15
+     - 0.16
+     - loop
+     - model against the doubled-wire view
+   * - model_ring_gain, the same for the ring's gain, project row (%)
+     - at most 20
+     - 2.6
+     - 3.2
+     - 1.3
      - loop
      - model against the doubled-wire view
    * - lock_typical, two-run form (locked)
@@ -649,7 +669,7 @@ divider fitted at the corner. The whole transistor loop then runs 24 reference c
 from the settled state with fb 40 ps early. The spur, power and static phase come from
 its last 20 cycles. The loop ran at band 19 and trim 9 at tt, band 30 and trim 17 at
 ss, and band 1 and trim 5 at ff, the codes that the controller picks in the model from
-a cold start at N = 16. The analog blocks draw 5.41 mW at tt, of which the ring and
+a cold start at N = 16. The analog blocks draw 5.42 mW at tt, of which the ring and
 its tail take 1.58 mW (osc bench) and the bias and replica about 3.5 mW, since the
 bias core runs at about 1.25 mA a branch for the jitter row. They draw 4.35 and
 6.93 mW at ss and ff. The routed controller draws 0.175 mW at typical Liberty with both
@@ -674,13 +694,15 @@ at the slow corner and 0.505 ns at the fast one, and its hold slack 0.042 and
 Margins
 -------
 
-In the CI run of a507d8c on 2026-12-21 the specification's rows with the smallest
-margins are band_high at ss (5.36 GHz, 14% above 4.7 GHz), jitter at tt (3.25 ps, 19%
-under 4 ps), model_agreement at ss (15.8%, 21% under 20%), loop_peaking at ff (1.51 dB,
-25% under 2 dB) and loop_bandwidth at ff (13.4 MHz, 33% under 20 MHz). The cold start
-(157.2 us) stays 37% under 250 us at every corner. Among the project's own block rows,
-osc_band_step_min at ss (2.02% against 2%), pump_match at ff (4.59% against 5%) and
-osc_vr_pole at ss (1.07 GHz against 1 GHz) are the closest.
+The specification's rows with the smallest margins are loop_peaking at ff (1.85 dB, 7%
+under 2 dB, model bench, signoff sim of 2026-12-22), band_high at ss (5.36 GHz, 14%
+above 4.7 GHz, CI run of a507d8c on 2026-12-21), model_agreement at ss (16.3%, 19% under
+20%, loop bench, signoff sim of 2026-12-22), jitter at tt (3.25 ps, 19% under 4 ps, CI
+run of a507d8c) and ramp_margin at ff (72.9 mV, 46% over 50 mV, model bench, signoff
+sim of 2026-12-22). loop_bandwidth at ff (8.99 MHz) lies 80% above 5 MHz. The cold
+start (157.2 us) stays 37% under 250 us at every corner. Among the project's own block
+rows, osc_band_step_min at ss (2.02% against 2%), pump_match at ff (4.59% against 5%)
+and osc_vr_pole at ss (1.07 GHz against 1 GHz) are the closest.
 
 The margin table (Margins of the doubled-wire view, doc/margins.rst) gives every row in
 both views, and the crossings, from the runs of 2026-12-20, before the bias and replica
@@ -731,7 +753,7 @@ Rows missed:
 - pump_preset reads 5.21 mV at tt and 7.55 mV at ss against 5 mV. The
   bias core now draws about 2.6 mA more for the jitter row, and the preset level follows
   the rail that this current drops across the 2 Ohm feed. The model's ramp margin of at
-  least 155 mV absorbs it.
+  least 72.9 mV (ff) absorbs it.
 - The stretch row pushing_step_stretch misses at ss and ff (0.50 and 0.406 GHz/V
   against 0.4).
 - push_held_trim reads 5.55, 5.57 and 5.20 GHz/V at tt, ss and ff against 1.0: pushing

@@ -211,3 +211,8 @@ signoff/pending.
      - Not mended after three attempts (Design failures, Ring and replica); row
        pending.
      - push bench, push_held_trim
+   * - H2
+     - The model signing the loop rows ran 41.6 to 77.9% off the transistors' step.
+     - model_agreement judged on a patched model
+     - The fit adds ring rows at every kept band and trim.
+     - loop bench, model_fitted_step, model_ring_lock, model_ring_gain

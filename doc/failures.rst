@@ -368,6 +368,38 @@ Model
   peaking still come from the table alone, whose gain at these trims is up to 33%
   high, so they read conservatively high.
 
+- The model that signed the loop rows was not the one that met model_agreement. The
+  loop bench gave its model a lock curve from its own ring runs, while the model bench,
+  whose figures sign bandwidth, peaking, the ramps and cold start, ran the fitted table
+  alone. Judged on the whole transistor loop's 40 ps step, that table read 41.6, 77.9
+  and 71.6% at tt, ss and ff against 20%. At the loop's band and trim its lock point lay
+  28.1 mV (tt, 110 C) and 76.2 mV (ff, 110 C) off the transistor ring's, and its gain
+  29.3% and 52.8% high (loop bench, signoff sim at each corner on 2026-12-22, doubled-wire
+  view). The cause: the fit read the ring at trim 16 over temperature, band and vctrl,
+  and carried every other code as one frequency ratio at vmid and the corner's
+  temperature, but the trim code changes the ring's temperature drift and the shape of
+  its curve. At ff the kept trim 5 runs 10.7% faster at 110 C than the table said, so the
+  model's ramp margin read 158.3 mV where the transistors leave about 73 mV.
+  Fix: the fit now cold-starts the model at N = 14, 16 and 18 from the corner's
+  temperature and both ends of the range, and runs the ring at every band and trim code
+  that the controller keeps, at each table temperature, over the control range with the
+  lock point and a point 50 mV either side. These kept rows are part of the fitted set,
+  the model runs on them at those codes, and the loop bench compares the same set with
+  the transistors. The first kept rows read the lock point 0.5 ns after a 50 mV move and
+  ran 0.4% slow at ss behind the slow vr pole there (2.1 mV of lock error); each row's
+  run now reads its lock point first, from the start-up settling. At ff the band search
+  moved from band 7 to 6 to 5 at N = 18 as rows were added, since the table runs about
+  2% slow at trim 5 in every band, and the cold starts now run up to five rounds until
+  every kept code has its row.
+
+- With the parameter sets in tests/cases renewed from that fit, the logic bench's
+  standby fallback case failed its own premise at tt (1 failed check): a ring 1.55 times
+  slower after the 60 C move left band 31, the edge of the range, nearest N fref at
+  vmid, since band 31 there runs only 1.52 times the kept band 19. The derived ring now
+  moves 1.47 times, which leaves the kept band short of N fref at every set (3.86 and
+  3.93 GHz at most at tt and ff, 4.32 GHz at least at ss) and band 30, 20 and 19 nearest
+  (logic bench, signoff sim of 2026-12-22, 0 failed checks).
+
 Jitter
 ------
 

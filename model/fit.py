@@ -115,7 +115,9 @@ SCALARS = (
     "vdd", "temp", "fref", "r_filter", "c1", "c2", "r_rail", "c_rail", "i_core", "i_inject",
     "preset_r", "pfd_reset", "vr_pole", "vb0_pole", "div_latency", "div_fmax", "ring_vddo",
 )
-LOCK_CURVE = ("lock_band", "lock_trim", "lock_v", "lock_ratio")  # optional, all or none
+KEPT = ("kept_band", "kept_trim", "kept_v", "kept_period")  # optional, all or none
+KEPT_POINTS = 7  # vctrl points of a kept row, one ring run of SEGMENTS at each table temperature
+KEPT_GAP = 0.02  # V, least distance of a kept row's lock points from the tuning marks
 
 
 # PARAMETER FILE
@@ -193,18 +195,30 @@ def check_params(params):
     for name in ("r_filter", "c1", "c2", "r_rail", "c_rail", "preset_r", "pfd_reset", "div_fmax", "fref"):
         if params[name][0] <= 0:
             raise ValueError(f"{name} must be positive")
-    given = [name for name in LOCK_CURVE if name in params]
+    given = [name for name in KEPT if name in params]
     if given:
-        if len(given) != len(LOCK_CURVE):
-            raise ValueError(f"the lock curve needs {', '.join(LOCK_CURVE)}, has {', '.join(given)}")
-        if len(params["lock_band"]) != 1 or len(params["lock_trim"]) != 1:
-            raise ValueError("lock_band and lock_trim need one value each")
-        if len(params["lock_ratio"]) != len(params["lock_v"]):
-            raise ValueError(f"lock_ratio has {len(params['lock_ratio'])} values for {len(params['lock_v'])} points")
-        if len(params["lock_v"]) > 1 and np.any(np.diff(params["lock_v"]) <= 0):
-            raise ValueError("lock_v must rise")
-        if min(params["lock_ratio"]) <= 0:
-            raise ValueError("lock_ratio holds a ratio that is not positive")
+        if len(given) != len(KEPT):
+            raise ValueError(f"the kept rows need {', '.join(KEPT)}, has {', '.join(given)}")
+        rows = len(params["kept_band"])
+        if len(params["kept_trim"]) != rows:
+            raise ValueError(f"kept_trim has {len(params['kept_trim'])} values for {rows} kept rows")
+        pairs = list(zip(params["kept_band"], params["kept_trim"]))
+        if len(set(pairs)) != rows:
+            raise ValueError("a band and trim code are kept twice")
+        for band, code in pairs:
+            if band != int(band) or code != int(code) or not 0 <= band <= 31 or not 0 <= code <= 31:
+                raise ValueError(f"kept band {band} or trim {code} is not a code")
+        if len(params["kept_v"]) != rows * KEPT_POINTS:
+            raise ValueError(f"kept_v has {len(params['kept_v'])} values for {rows} rows of {KEPT_POINTS}")
+        for row in range(rows):
+            axis = np.asarray(params["kept_v"][row * KEPT_POINTS:(row + 1) * KEPT_POINTS])
+            if np.any(np.diff(axis) <= 0):
+                raise ValueError(f"kept_v of row {row} must rise")
+        cells = rows * len(params["ring_temps"]) * KEPT_POINTS
+        if len(params["kept_period"]) != cells:
+            raise ValueError(f"kept_period has {len(params['kept_period'])} values for {cells} points")
+        if min(params["kept_period"]) <= 0:
+            raise ValueError("kept_period holds a period that is not positive")
 
 
 def read_params(path):
@@ -270,74 +284,79 @@ def trim_factor(params, code):
     return ratio[k0] + w * (ratio[k1] - ratio[k0])
 
 
-def lock_scale(params, band, code, vctrl):
-    """Scale of the lock curve and its slope in 1/V; 1 and 0 away from its band and trim."""
-    if "lock_v" not in params or band != params["lock_band"][0] or code != params["lock_trim"][0]:
-        return 1.0, 0.0
-    volts, ratios = params["lock_v"], params["lock_ratio"]
-    if len(volts) == 1 or vctrl <= volts[0]:
-        return ratios[0], 0.0
-    if vctrl >= volts[-1]:
-        return ratios[-1], 0.0
-    k = int(np.searchsorted(volts, vctrl, side="left") - 1)
-    slope = (ratios[k + 1] - ratios[k]) / (volts[k + 1] - volts[k])
-    return ratios[k] + slope * (vctrl - volts[k]), slope
-
-
 def table_frequency(params, temperature, band, vctrl, code=MID_CODE):
-    """Frequency and gain of the table alone, without the lock curve."""
+    """Frequency and gain of the table alone, at trim 16 times the trim code's ratio."""
     p, dp = period_at(params["ring_v"], period_curve(params, temperature, band), vctrl)
     ratio = trim_factor(params, code)
     return ratio / p, -ratio * dp / (p * p)
 
 
+def kept_row(params, band, code):
+    """Index of the kept row of a band and trim code, None when the table serves it."""
+    if "kept_band" not in params:
+        return None
+    for row, (kept_band, kept_code) in enumerate(zip(params["kept_band"], params["kept_trim"])):
+        if int(kept_band) == band and int(kept_code) == code:
+            return row
+    return None
+
+
+def kept_curve(params, row, temperature):
+    """vctrl axis and periods of a kept row at one temperature, linear between the table temperatures."""
+    temps = np.asarray(params["ring_temps"], dtype=float)
+    axis = np.asarray(params["kept_v"][row * KEPT_POINTS:(row + 1) * KEPT_POINTS], dtype=float)
+    table = np.asarray(params["kept_period"], dtype=float).reshape(-1, temps.size, KEPT_POINTS)[row]
+    t0, t1, wt = _linear(temps, temperature)
+    return axis, (1 - wt) * table[t0] + wt * table[t1]
+
+
 def ring_frequency(params, temperature, band, vctrl, code=MID_CODE):
-    """Frequency and its gain in Hz/V at the table's rail level."""
-    frequency, gain = table_frequency(params, temperature, band, vctrl, code)
-    scale, slope = lock_scale(params, band, code, vctrl)
-    return scale * frequency, scale * gain + slope * frequency
+    """Frequency and its gain in Hz/V at the table's rail level, as the model's ring gives them.
 
-
-def with_lock_curve(params, band, code, measured):
-    """The parameters with a lock curve from ring runs {vctrl: Hz} at one band and trim code.
-
-    Each ratio is the measured frequency over the table's at the corner temperature and
-    the table's rail level, so the model meets the ring runs at their points.
+    A band and trim code with a kept row run on that row's curve, the table serves the rest.
     """
-    if len(measured) < 1:
-        raise ValueError("no ring run for the lock curve")
-    if any(name in params for name in LOCK_CURVE):
-        raise ValueError("the parameters already hold a lock curve")
-    temperature = params["temp"][0]
-    volts = sorted(measured)
-    if any(not measured[v] > 0 for v in volts):
-        raise ValueError("a ring run of the lock curve has no positive frequency")
-    ratios = [measured[v] / table_frequency(params, temperature, band, v, code)[0] for v in volts]
-    result = dict(params, lock_band=[band], lock_trim=[code], lock_v=volts, lock_ratio=ratios)
+    row = kept_row(params, band, code)
+    if row is None:
+        return table_frequency(params, temperature, band, vctrl, code)
+    axis, curve = kept_curve(params, row, temperature)
+    p, dp = period_at(axis, curve, vctrl)
+    return 1 / p, -dp / (p * p)
+
+
+def kept_axis(vdd, lock):
+    """vctrl points of a kept row: the tuning marks and ends, and the lock point with a point either side."""
+    centre = min(max(lock, MARK + NEAR + KEPT_GAP), vdd - MARK - NEAR - KEPT_GAP)
+    return [END, MARK, centre - NEAR, centre, centre + NEAR, vdd - MARK, vdd - END]
+
+
+def at_table_rail(params, code, frequency, vddo):
+    """A ring run's frequency moved from its own mean vddo to the table's rail level by the pushing at its trim code."""
+    dv = vddo - params["ring_vddo"][0]
+    pushing = np.interp(code, params["trim_codes"], params["push_fall" if dv < 0 else "push_rise"])
+    return frequency - pushing * dv
+
+
+def with_kept_rows(params, rows):
+    """The parameters with kept rows added: rows is {(band, code): (axis, {temperature: [Hz]})}, from ring runs."""
+    result = {key: list(value) for key, value in params.items()}
+    for name in KEPT:
+        result.setdefault(name, [])
+    temps = [float(t) for t in params["ring_temps"]]
+    for (band, code), (axis, runs) in sorted(rows.items()):
+        if kept_row(params, band, code) is not None:
+            raise ValueError(f"band {band}, trim {code} is already kept")
+        if len(axis) != KEPT_POINTS or sorted(runs) != temps:
+            raise ValueError(f"the kept row at band {band}, trim {code} needs {KEPT_POINTS} points at {temps} C")
+        result["kept_band"].append(band)
+        result["kept_trim"].append(code)
+        result["kept_v"].extend(axis)
+        for temperature in temps:
+            frequencies = runs[temperature]
+            if len(frequencies) != KEPT_POINTS or not all(f > 0 for f in frequencies):
+                raise ValueError(f"the kept row at band {band}, trim {code} and {temperature:g} C is incomplete")
+            result["kept_period"].extend(1 / f for f in frequencies)
     check_params(result)
     return result
-
-
-def lock_point(params, ndiv=16, code=MID_CODE, temperature=None):
-    """Band whose f(vmid) lies nearest ndiv*fref, the vctrl where it reaches it, and the gain there."""
-    temperature = params["temp"][0] if temperature is None else temperature
-    target = ndiv * params["fref"][0]
-    vmid = params["vdd"][0] / 2
-    bands = range(int(round(min(params["ring_bands"]))), int(round(max(params["ring_bands"]))) + 1)
-    band = min(bands, key=lambda b: abs(ring_frequency(params, temperature, b, vmid, code)[0] - target))
-    low, high = 0.0, params["vdd"][0]
-    f_low = ring_frequency(params, temperature, band, low, code)[0]
-    f_high = ring_frequency(params, temperature, band, high, code)[0]
-    if not f_low < target < f_high:
-        raise ValueError(f"band {band} does not reach {target / 1e9:.3f} GHz inside the rails")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if ring_frequency(params, temperature, band, middle, code)[0] < target:
-            low = middle
-        else:
-            high = middle
-    vlock = 0.5 * (low + high)
-    return band, vlock, ring_frequency(params, temperature, band, vlock, code)[1]
 
 
 def vctrl_for(params, temperature, band, target, code=MID_CODE):
@@ -354,6 +373,17 @@ def vctrl_for(params, temperature, band, target, code=MID_CODE):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def lock_point(params, ndiv=16, code=MID_CODE, temperature=None):
+    """Band whose f(vmid) lies nearest ndiv*fref, the vctrl where it reaches it, and the gain there."""
+    temperature = params["temp"][0] if temperature is None else temperature
+    target = ndiv * params["fref"][0]
+    vmid = params["vdd"][0] / 2
+    bands = range(int(round(min(params["ring_bands"]))), int(round(max(params["ring_bands"]))) + 1)
+    band = min(bands, key=lambda b: abs(ring_frequency(params, temperature, b, vmid, code)[0] - target))
+    vlock = vctrl_for(params, temperature, band, target, code)
+    return band, vlock, ring_frequency(params, temperature, band, vlock, code)[1]
 
 
 def icp_code(params, ndiv=16, code=MID_CODE):
@@ -724,6 +754,36 @@ def push_segments(process, vdd, band, code):
     ]
 
 
+# A kept row's run visits its lock point first, up to the top and then down from below
+# the lock point. The first window reads within 2e-4 of the settled ring, where a window
+# 0.5 ns after a 50 mV move still read 0.4% slow at ss, behind the slow vr pole there.
+KEPT_ORDER = (3, 4, 5, 6, 2, 1, 0)
+
+
+def kept_segments(process, vdd, band, code, axis):
+    """Segments of a kept row's run in KEPT_ORDER over its axis points."""
+    segments, previous = [], None
+    for index in KEPT_ORDER:
+        vctrl = axis[index]
+        if previous is None:
+            settle = STARTUP[process]
+        else:
+            settle = SETTLE_LARGE if abs(vctrl - previous) > 0.1 else SETTLE_SMALL
+        previous = vctrl
+        window = WINDOW_PERIODS * guessed_period(process, band, vctrl, vdd, code)
+        segments.append({"vctrl": vctrl, "band": band, "code": code, "rail": vdd,
+                         "settle": settle, "window": window})
+    return segments
+
+
+def in_axis_order(values):
+    """A kept row run's values, given in KEPT_ORDER, in the order of its axis."""
+    result = [None] * len(KEPT_ORDER)
+    for index, value in zip(KEPT_ORDER, values):
+        result[index] = value
+    return result
+
+
 # RUNS
 
 class Fit:
@@ -1090,6 +1150,46 @@ def fit(corner, folder, log=None, figures=None, temperatures=None):
         })
     log(f"parameters written to {path}")
     return path, params
+
+
+def add_kept_rows(corner, folder, params, locks, log=None, figures=None):
+    """Ring runs at each band and trim code of locks {(band, code): vctrl}, added to the parameters as kept rows.
+
+    Each row takes one run at every table temperature over the tuning marks and ends and
+    the given lock point with a point either side, each window's frequency moved to the
+    table's rail level. The parameter file is written again. Returns its path and the
+    parameters.
+    """
+    log = log or (lambda text: print(text, file=sys.stderr))
+    job = Fit(corner, folder, log)
+    cpu_start = usage.children_seconds()
+    jobs, axes = {}, {}
+    for (band, code), lock in locks.items():
+        axes[(band, code)] = kept_axis(job.vdd, lock)
+        segments = kept_segments(job.process, job.vdd, band, code, axes[(band, code)])
+        for temperature in params["ring_temps"]:
+            jobs[(band, code, temperature)] = (run_length(segments), job.ring_run,
+                                               f"kept_t{temperature:g}_b{band}_c{code}", segments, temperature)
+    results = run_longest_first(jobs)
+    rows = {}
+    for (band, code), axis in axes.items():
+        runs = {}
+        for temperature in params["ring_temps"]:
+            frequencies, rails = (in_axis_order(values) for values in results[(band, code, temperature)])
+            runs[float(temperature)] = [at_table_rail(params, code, f, v) for f, v in zip(frequencies, rails)]
+            log(f"kept row band {band}, trim {code}, {temperature:g} C: "
+                + ", ".join(f"{v:.4f} V {f / 1e9:.4f}" for v, f in zip(axis, runs[float(temperature)])) + " GHz")
+        rows[(band, code)] = (axis, runs)
+    result = with_kept_rows(params, rows)
+    path = Path(folder).resolve() / f"model_{corner['name']}.params"
+    path.write_text(format_params(result, corner["name"]))
+    cpu = usage.children_seconds() - cpu_start
+    log(f"kept rows: {len(job.runs)} ngspice runs, {cpu:.0f} s of CPU; parameters written to {path}")
+    if figures is not None:
+        figures["fit_cpu_s"] = figures.get("fit_cpu_s", 0.0) + cpu
+        figures["fit_runs"] = figures.get("fit_runs", 0) + len(job.runs)
+        figures["fit_kept_rows"] = len(result["kept_band"])
+    return path, result
 
 
 def main():

@@ -182,6 +182,7 @@ module model_tb;
         end
         $display("locked = %0d", lock === 1'b1);
         $display("band = %0d", band_before);
+        $display("trim = %0d", model.analog.trim);
         $display("band_end = %0d", model.band);
         $display("ramp_vctrl_min = %.5f", vmin);
         $display("ramp_vctrl_max = %.5f", vmax);

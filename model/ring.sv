@@ -22,14 +22,21 @@ module ring;
   real vr_tau;              // s
   real vb0_tau;             // s
 
-  // ring runs of the loop's band and trim near its lock point, as ratios to the table
-  int  lock_band = -1;
-  int  lock_trim = -1;
-  int  lock_count = 0;
-  real lock_v[POINTS];      // V, rising
-  real lock_ratio[POINTS];
+  // kept rows: ring runs at the bands and trim codes that the loop keeps, each over its
+  // own vctrl points at every table temperature
+  localparam int KEPT_POINTS = 7;
+  localparam int KEPT_ROWS = 32;
+  int  kept_count = 0;
+  int  kept_band[KEPT_ROWS];
+  int  kept_trim[KEPT_ROWS];
+  real kept_v[KEPT_ROWS * KEPT_POINTS];
+  real kept_period[PERIODS];  // s, row-major, then temperature, then vctrl
 
-  // curve at the present temperature and band, and figures at the present trim code
+  // curve at the present temperature, band and trim code over its vctrl axis, and
+  // figures at the present trim code
+  real temp_now;
+  real axis[POINTS];          // V, rising
+  int  axis_count;
   real curve[POINTS];
   real slope[POINTS];
   real delta[POINTS];       // s/V, secant slopes of the curve
@@ -38,6 +45,7 @@ module ring;
   real rise_now;
   int  band_now = -1;
   int  trim_now = -1;
+  bit  kept_now = 0;      // the curve is a kept row, which the trim ratio does not scale
 
   function automatic void setup();
     int nt, nb, nv, nq, nl;
@@ -70,25 +78,32 @@ module ring;
     for (int k = 1; k < nb; k++) if (bands[k] <= bands[k - 1]) $fatal(1, "model: ring_bands must rise");
     for (int k = 1; k < nv; k++) if (volts[k] <= volts[k - 1]) $fatal(1, "model: ring_v must rise");
     for (int k = 1; k < nq; k++) if (trim_codes[k] <= trim_codes[k - 1]) $fatal(1, "model: trim_codes must rise");
-    if (has("lock_v")) begin
-      nl = size("lock_v");
-      if (size("lock_ratio") != nl) $fatal(1, "model: lock_ratio needs %0d values", nl);
-      if (nl > POINTS) $fatal(1, "model: lock_v holds at most %0d points", POINTS);
-      lock_band = int'(scalar("lock_band"));
-      lock_trim = int'(scalar("lock_trim"));
-      lock_count = nl;
+    if (has("kept_band")) begin
+      nl = size("kept_band");
+      if (nl > KEPT_ROWS) $fatal(1, "model: at most %0d kept rows", KEPT_ROWS);
+      if (size("kept_trim") != nl || size("kept_v") != nl * KEPT_POINTS || size("kept_period") != nl * nt * KEPT_POINTS)
+        $fatal(1, "model: kept rows need %0d codes, %0d points and %0d periods", nl, nl * KEPT_POINTS, nl * nt * KEPT_POINTS);
+      if (nl * nt * KEPT_POINTS > PERIODS) $fatal(1, "model: kept rows hold at most %0d periods", PERIODS);
+      kept_count = nl;
       for (int k = 0; k < nl; k++) begin
-        lock_v[k] = value("lock_v", k);
-        lock_ratio[k] = value("lock_ratio", k);
-        if (lock_ratio[k] <= 0.0) $fatal(1, "model: lock_ratio must be positive");
-        if (k > 0 && lock_v[k] <= lock_v[k - 1]) $fatal(1, "model: lock_v must rise");
+        kept_band[k] = int'(value("kept_band", k));
+        kept_trim[k] = int'(value("kept_trim", k));
+      end
+      for (int k = 0; k < nl * KEPT_POINTS; k++) begin
+        kept_v[k] = value("kept_v", k);
+        if (k % KEPT_POINTS != 0 && kept_v[k] <= kept_v[k - 1]) $fatal(1, "model: kept_v must rise in each row");
+      end
+      for (int k = 0; k < nl * nt * KEPT_POINTS; k++) begin
+        kept_period[k] = value("kept_period", k);
+        if (kept_period[k] <= 0.0) $fatal(1, "model: kept_period must be positive");
       end
     end
     ring_vddo = scalar("ring_vddo");
     vr_tau = 1.0 / (2.0 * 3.14159265358979 * scalar("vr_pole"));
     vb0_tau = 1.0 / (2.0 * 3.14159265358979 * scalar("vb0_pole"));
-    prepare(temps[0], 16);
+    trim_now = 16;
     prepare_trim(16);
+    prepare(temps[0], 16);
   endfunction
 
   // INTERPOLATION WEIGHTS
@@ -130,24 +145,45 @@ module ring;
     return period[(t * band_count + b) * volt_count + v];
   endfunction
 
-  // Period curve over vctrl at one temperature and band, with monotone cubic slopes.
+  function automatic int kept_row(int band, int code);
+    for (int k = 0; k < kept_count; k++) if (kept_band[k] == band && kept_trim[k] == code) return k;
+    return -1;
+  endfunction
+
+  // Period curve over vctrl at one temperature and band at the present trim code, with
+  // monotone cubic slopes: the kept row of the band and code where there is one, else
+  // the table at trim 16, which the trim code's ratio then scales.
   function automatic void prepare(real temperature, int band);
-    int kt, kb, nv, t1, b1;
+    int kt, kb, nv, t1, b1, row;
     real wt, wb, a, d0, d1;
-    nv = volt_count;
     band_now = band;
+    temp_now = temperature;
     kt = segment(TEMPS, temperature);
     wt = weight(TEMPS, kt, temperature);
-    kb = segment(BANDS, band);
-    wb = weight(BANDS, kb, band);
     t1 = temp_count > 1 ? kt + 1 : kt;
-    b1 = band_count > 1 ? kb + 1 : kb;
-    for (int v = 0; v < nv; v++) begin
-      a = (1.0 - wb) * stored(kt, kb, v) + wb * stored(kt, b1, v);
-      curve[v] = (1.0 - wt) * a + wt * ((1.0 - wb) * stored(t1, kb, v) + wb * stored(t1, b1, v));
+    row = kept_row(band, trim_now);
+    if (row >= 0) begin
+      nv = KEPT_POINTS;
+      for (int v = 0; v < nv; v++) begin
+        axis[v] = kept_v[row * KEPT_POINTS + v];
+        curve[v] = (1.0 - wt) * kept_period[(row * temp_count + kt) * KEPT_POINTS + v]
+                 + wt * kept_period[(row * temp_count + t1) * KEPT_POINTS + v];
+      end
+    end else begin
+      nv = volt_count;
+      kb = segment(BANDS, band);
+      wb = weight(BANDS, kb, band);
+      b1 = band_count > 1 ? kb + 1 : kb;
+      for (int v = 0; v < nv; v++) begin
+        axis[v] = volts[v];
+        a = (1.0 - wb) * stored(kt, kb, v) + wb * stored(kt, b1, v);
+        curve[v] = (1.0 - wt) * a + wt * ((1.0 - wb) * stored(t1, kb, v) + wb * stored(t1, b1, v));
+      end
     end
+    axis_count = nv;
+    kept_now = row >= 0;
 
-    for (int v = 0; v < nv - 1; v++) delta[v] = (curve[v + 1] - curve[v]) / (volts[v + 1] - volts[v]);
+    for (int v = 0; v < nv - 1; v++) delta[v] = (curve[v + 1] - curve[v]) / (axis[v + 1] - axis[v]);
     slope[0] = delta[0];
     slope[nv - 1] = delta[nv - 2];
     for (int v = 1; v < nv - 1; v++) begin
@@ -161,6 +197,8 @@ module ring;
     int k;
     real w;
     trim_now = code;
+    // the curve follows the code where the band has a kept row at the old code or the new
+    if (band_now >= 0 && (kept_now || kept_row(band_now, code) >= 0)) prepare(temp_now, band_now);
     k = segment(TRIMS, code);
     w = weight(TRIMS, k, code);
     if (trim_count < 2) begin
@@ -180,17 +218,18 @@ module ring;
   function automatic real period_at(real x);
     int k, last;
     real h, s, h00, h10, h01, h11, p, dp;
-    last = volt_count - 1;
-    if (x <= volts[0]) begin
+    last = axis_count - 1;
+    if (x <= axis[0]) begin
       dp = slope[0];
-      p = curve[0] + dp * (x - volts[0]);
-    end else if (x >= volts[last]) begin
+      p = curve[0] + dp * (x - axis[0]);
+    end else if (x >= axis[last]) begin
       dp = slope[last];
-      p = curve[last] + dp * (x - volts[last]);
+      p = curve[last] + dp * (x - axis[last]);
     end else begin
-      k = segment(VOLTS, x);
-      h = volts[k + 1] - volts[k];
-      s = (x - volts[k]) / h;
+      k = 0;
+      while (k < last - 1 && x > axis[k + 1]) k++;
+      h = axis[k + 1] - axis[k];
+      s = (x - axis[k]) / h;
       h00 = (1.0 + 2.0 * s) * (1.0 - s) * (1.0 - s);
       h10 = s * (1.0 - s) * (1.0 - s);
       h01 = s * s * (3.0 - 2.0 * s);
@@ -205,35 +244,17 @@ module ring;
     return p;
   endfunction
 
-  // LOCK CURVE
-  // At the loop's own band and trim the table's curve is scaled by the ratio of the
-  // ring runs to it, linear between their points and held past the ends.
-  real lock_slope;
-
-  function automatic real lock_scale(real x);
-    int k, last;
-    lock_slope = 0.0;
-    if (lock_count == 0 || band_now != lock_band || trim_now != lock_trim) return 1.0;
-    last = lock_count - 1;
-    if (last == 0 || x <= lock_v[0]) return lock_ratio[0];
-    if (x >= lock_v[last]) return lock_ratio[last];
-    k = 0;
-    while (x > lock_v[k + 1]) k++;
-    lock_slope = (lock_ratio[k + 1] - lock_ratio[k]) / (lock_v[k + 1] - lock_v[k]);
-    return lock_ratio[k] + lock_slope * (x - lock_v[k]);
-  endfunction
-
-  // f = scale(x) ratio(trim) / period(T, band, x) + push(trim, sign of dv) dv, dv = rail behind its poles - ring_vddo
+  // f = ratio(trim) / period(T, band, x) + push(trim, sign of dv) dv, dv = rail behind its poles - ring_vddo,
+  // with the ratio 1 on a kept row
   real gain_now;    // Hz/V, slope of the last frequency() call
 
   function automatic real frequency(real x, real rail);
-    real p, f, scale, dv;
+    real p, ratio, dv;
     p = period_at(x);
-    f = ratio_now / p;
-    scale = lock_scale(x);
-    gain_now = -scale * ratio_now * period_slope / (p * p) + lock_slope * f;
+    ratio = kept_now ? 1.0 : ratio_now;
+    gain_now = -ratio * period_slope / (p * p);
     dv = rail - ring_vddo;
-    return scale * f + (dv < 0.0 ? fall_now : rise_now) * dv;
+    return ratio / p + (dv < 0.0 ? fall_now : rise_now) * dv;
   endfunction
 
   function automatic real pushing(real rail);

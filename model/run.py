@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pesclk import measure  # noqa: E402
+from pesclk.modelfiles import load  # noqa: E402
 
 MODEL = ROOT / "model"
 BLOCKS = ["model_params.sv", "pfd_pump.sv", "loop_filter.sv", "ring.sv", "rail.sv", "divider.sv", "pesclk_analog.sv"]
@@ -162,6 +163,64 @@ def fallback_figures(standby_figures):
             raise ModelError(f"the standby run on the fallback set gave no {key}")
         result[name] = standby_figures[key]
     return result
+
+
+# FITTED SET
+
+KEPT_ROUNDS = 5  # rounds of cold starts and kept rows; a band search that still moves fails
+
+
+def kept_codes(binary, params_file, folder, temp, ndivs=(14, 16, 18), ends=RAMP_ENDS):
+    """Band and trim codes that the controller keeps from a cold start at each ratio and start temperature.
+
+    Returns {(band, trim): vctrl at lock}, the corner's temperature first, and the cold
+    starts as {(ndiv, temperature): figures}.
+    """
+    starts = [(n, t) for t in dict.fromkeys([float(temp), *ends]) for n in ndivs]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {key: pool.submit(run, binary, params_file, Path(folder) / f"cold_n{key[0]}_{key[1]:g}c",
+                                 "coldstart", name="coldstart", ndiv=key[0], icp=4, temp_start=key[1])
+                for key in starts}
+        colds = {key: job.result() for key, job in jobs.items()}
+    codes = {}
+    for key, figures in colds.items():
+        if figures.get("locked") != 1:
+            raise ModelError(f"no lock from a cold start at N = {key[0]} and {key[1]:g} C")
+        codes.setdefault((int(figures["band"]), int(figures["trim"])), figures["vctrl_lock"])
+    return codes, colds
+
+
+def fitted(corner, folder, log, figures=None, binary=None):
+    """The model's fitted set at the corner: block fits, then kept rows at the codes the loop keeps.
+
+    The blocks are fitted (model/fit.py), the whole model is built unless a binary is
+    given, and cold starts at N = 14, 16 and 18 from the corner's temperature and both
+    ends of the range name the band and trim codes that the controller keeps. Ring runs
+    at those codes become kept rows, and the cold starts run again until they keep no code
+    without a row. Returns the parameter file, the parameters and the binary.
+    """
+    fit = load("fit")
+    folder = Path(folder).resolve()
+    params_file, params = fit.fit(corner, folder / "fit", log, figures)
+    binary = binary or build(folder / "build")
+    for round_ in range(KEPT_ROUNDS):
+        codes, _ = kept_codes(binary, params_file, folder / "kept" / f"round{round_}", params["temp"][0])
+        missing = {code: vctrl for code, vctrl in codes.items() if fit.kept_row(params, *code) is None}
+        log(f"model: cold starts keep band and trim {sorted(codes)}; "
+            + (f"ring runs for {sorted(missing)}" if missing else "every one has its kept row"))
+        if not missing:
+            if figures is not None:
+                figures["fit_kept_rounds"] = round_
+            return params_file, params, binary
+        params_file, params = fit.add_kept_rows(corner, folder / "fit", params, missing, log, figures)
+    raise ModelError(f"the cold starts still keep codes without a kept row after {KEPT_ROUNDS} rounds")
+
+
+def unkept(params, runs):
+    """Names of runs whose band and trim codes have no kept row."""
+    fit = load("fit")
+    return [name for name, figures in runs
+            if fit.kept_row(params, int(figures["band"]), int(figures["trim"])) is None]
 
 
 # BUILD AND RUN
@@ -428,13 +487,16 @@ def ramp_flags(runs):
 BW_RANGE_MHZ = (5.0, 20.0)  # the loop bandwidth row
 
 
-def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
-    """Loop, cold-start, ramp and standby figures of the model at every ratio, worst kept."""
+def figures(params_file, folder, ndivs=(14, 16, 18), icp=None, binary=None):
+    """Loop, cold-start, ramp and standby figures of the model at every ratio, worst kept.
+
+    The whole model is built into folder unless its binary is given.
+    """
     folder = Path(folder).resolve()
     params = read_params(params_file)
     with ThreadPoolExecutor(max_workers=2) as pool:
         analog = pool.submit(build_analog, folder / "analog" / "build")
-        binary = build(folder / "build")
+        binary = binary or build(folder / "build")
         analog_binary = analog.result()
     fref = params["fref"][0]
     period = 1 / fref
@@ -468,6 +530,12 @@ def figures(params_file, folder, ndivs=(14, 16, 18), icp=None):
         standby_figures = standby.result()
         fallback_run = fallback.result()
         icarus, verilator = agreement.result()
+
+    # every loop figure must come from a band and trim with its kept row
+    off_rows = unkept(params, [(f"step_n{n}", step_results[n][0]) for n in ndivs] + ramp_runs)
+    if off_rows:
+        raise ModelError(f"{', '.join(off_rows)} ran at band and trim codes without a kept row")
+    result["kept_rows"] = len(params.get("kept_band", []))
 
     # loop response
     grid = response_grid(fref)

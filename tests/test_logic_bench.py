@@ -234,12 +234,12 @@ def test_fallback_tables_at_the_move_and_slower_up():
     # rows at the set's own temperature are kept
     assert derived["ring_period"][4:8] == params["ring_period"][0:4]
     # band 0, 0.2 V: 400 ps at 25 degC and 800 ps at 125 degC
-    assert derived["ring_period"][8] == pytest.approx((400e-12 + 0.6 * 400e-12) * 1.55)
-    assert derived["ring_period"][0] == pytest.approx((400e-12 - 0.6 * 400e-12) / 1.55)
+    assert derived["ring_period"][8] == pytest.approx((400e-12 + 0.6 * 400e-12) * logic.FALLBACK_FACTOR)
+    assert derived["ring_period"][0] == pytest.approx((400e-12 - 0.6 * 400e-12) / logic.FALLBACK_FACTOR)
     hot = logic.ring_frequency(dict(derived, temp=[85.0]), 31, 0.35)
-    assert hot == pytest.approx(1 / (240e-12 * 1.55))
+    assert hot == pytest.approx(1 / (240e-12 * logic.FALLBACK_FACTOR))
     cold = logic.ring_frequency(dict(derived, temp=[-35.0]), 31, 0.35)
-    assert cold == pytest.approx(1.55 / 60e-12)
+    assert cold == pytest.approx(logic.FALLBACK_FACTOR / 60e-12)
     assert logic.ring_frequency(derived, 31, 0.35) == pytest.approx(logic.ring_frequency(params, 31, 0.35))
 
 
@@ -293,3 +293,14 @@ def test_case_list_covers_every_set():
         assert [case.derivation for case in fallback] == ["fallback"]
     for case in cases:
         assert case.derivation is None or case.derivation in logic.DERIVATIONS
+
+
+@pytest.mark.parametrize("name", sorted(logic.DERIVATIONS))
+def test_derived_sets_run_on_the_table_alone(name):
+    params = logic.parse_params(SMALL_SET)
+    kept = dict(params, kept_band=[31], kept_trim=[16], kept_v=[0.15, 0.2, 0.3, 0.35, 0.4, 0.5, 0.55],
+                kept_period=[150e-12] * 7 * len(params["ring_temps"]))
+    derive, _ = logic.DERIVATIONS[name]
+    derived = derive(kept)
+    assert not any(key in derived for key in logic.KEPT)
+    assert derived == derive(params)

@@ -310,3 +310,88 @@ def test_only_the_time_step_code_of_the_whole_model_is_built_at_o3(tmp_path, mon
     assert analog == ["OBJCACHE=ccache", "OPT_FAST=-O0", "OPT_SLOW=-O0", "OPT_GLOBAL=-O3"]
     # a -CFLAGS level would stand after these and set every file alike
     assert not any("-CFLAGS" in command for command, _ in fake.calls)
+
+
+# KEPT ROWS
+
+def cold_starts(codes):
+    """A stand-in for run() whose cold starts keep codes[(ndiv, temp_start)] as (band, trim, vctrl)."""
+    calls = []
+
+    def fake(binary, params_file, folder, scenario, **options):
+        calls.append((scenario, options))
+        band, trim, vctrl = codes[(options["ndiv"], options["temp_start"])]
+        return {"locked": 1.0, "band": band, "trim": trim, "vctrl_lock": vctrl, "assert_failures": 0.0}
+    return fake, calls
+
+
+def test_kept_codes_from_cold_starts_at_each_ratio_and_start_temperature(tmp_path, monkeypatch):
+    codes = {(n, t): (n, 9, 0.34 + 0.001 * n + 0.0001 * t) for n in (14, 16, 18) for t in (25.0, -20.0, 110.0)}
+    codes[(16, -20.0)] = (16, 9, 0.30)  # the same codes as at 25 C, another lock point
+    fake, calls = cold_starts(codes)
+    monkeypatch.setattr(run, "run", fake)
+    kept, colds = run.kept_codes("binary", "set.params", tmp_path, 25.0)
+    assert sorted(kept) == [(14, 9), (16, 9), (18, 9)]
+    # the corner's own cold start gives the lock point
+    assert kept[(16, 9)] == pytest.approx(0.34 + 0.016 + 0.0025)
+    assert len(colds) == 9 and all(scenario == "coldstart" and options["icp"] == 4 for scenario, options in calls)
+
+
+def test_kept_codes_at_an_end_of_the_range_start_there_once(tmp_path, monkeypatch):
+    codes = {(n, t): (n, 5, 0.35) for n in (14, 16, 18) for t in (-20.0, 110.0)}
+    fake, calls = cold_starts(codes)
+    monkeypatch.setattr(run, "run", fake)
+    run.kept_codes("binary", "set.params", tmp_path, -20.0)
+    assert len(calls) == 6
+
+
+def test_kept_codes_without_lock_fail(tmp_path, monkeypatch):
+    def fake(binary, params_file, folder, scenario, **options):
+        return {"locked": 0.0, "band": 3, "trim": 9, "vctrl_lock": 0.3, "assert_failures": 0.0}
+    monkeypatch.setattr(run, "run", fake)
+    with pytest.raises(run.ModelError):
+        run.kept_codes("binary", "set.params", tmp_path, 25.0)
+
+
+class FakeFit:
+    """fit.fit and fit.add_kept_rows on a set that only records its kept codes."""
+
+    def __init__(self):
+        self.added = []
+
+    def fit(self, corner, folder, log, figures):
+        return Path("set.params"), {"temp": [25.0], "kept": []}
+
+    def kept_row(self, params, band, trim):
+        return params["kept"].index((band, trim)) if (band, trim) in params["kept"] else None
+
+    def add_kept_rows(self, corner, folder, params, locks, log, figures):
+        self.added.append(sorted(locks))
+        return Path("set.params"), dict(params, kept=params["kept"] + sorted(locks))
+
+
+def test_fitted_runs_cold_starts_until_every_kept_code_has_its_row(tmp_path, monkeypatch):
+    fake_fit = FakeFit()
+    rounds = iter([{(19, 9): 0.34}, {(19, 9): 0.34, (20, 9): 0.33}, {(19, 9): 0.34, (20, 9): 0.33}])
+    monkeypatch.setattr(run, "load", lambda name: fake_fit)
+    monkeypatch.setattr(run, "kept_codes", lambda *args, **kwargs: (next(rounds), {}))
+    figures = {}
+    _, params, binary = run.fitted({"name": "tt"}, tmp_path, lambda text: None, figures, binary="binary")
+    assert fake_fit.added == [[(19, 9)], [(20, 9)]]
+    assert params["kept"] == [(19, 9), (20, 9)] and binary == "binary" and figures["fit_kept_rounds"] == 2
+
+
+def test_fitted_fails_when_the_cold_starts_keep_moving(tmp_path, monkeypatch):
+    fake_fit = FakeFit()
+    band = iter(range(100))
+    monkeypatch.setattr(run, "load", lambda name: fake_fit)
+    monkeypatch.setattr(run, "kept_codes", lambda *args, **kwargs: ({(next(band), 9): 0.34}, {}))
+    with pytest.raises(run.ModelError):
+        run.fitted({"name": "tt"}, tmp_path, lambda text: None, binary="binary")
+
+
+def test_unkept_names_the_runs_off_the_kept_rows(monkeypatch):
+    monkeypatch.setattr(run, "load", lambda name: FakeFit())
+    params = {"kept": [(19, 9)]}
+    runs = [("step_n16", {"band": 19.0, "trim": 9.0}), ("ramp_n16_up", {"band": 20.0, "trim": 9.0})]
+    assert run.unkept(params, runs) == ["ramp_n16_up"]

@@ -43,20 +43,20 @@ the bias and replica change for the jitter row, and was not run again.
 | band_low: lowest band at the bottom of the control range | at most 3.3 GHz | 1.64 | 1.23 | 2.07 | doubled-wire view | osc |
 | band_high: highest band at the top of the control range | at least 4.7 GHz | 7.73 | 5.36 | 10.5 | doubled-wire view | osc |
 | band_overlap: least overlap of adjacent bands | at least 1 step | 10.2 | 6.49 | 15.6 | doubled-wire view | osc |
-| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 11.2 | 12.3 | 13.4 | model | model |
-| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.14 | 0.86 | 1.51 | model | model |
+| loop_bandwidth, worst of N = 14, 16, 18 | 5 to 20 MHz | 11.2 | 11.9 | 8.99 | model | model |
+| loop_peaking, worst of N = 14, 16, 18 | at most 2 dB | 1.12 | 0.88 | 1.85 | model | model |
 | jitter, 10 kHz to 100 MHz, estimate from impulse sensitivity and .noise | at most 4 ps rms | 3.25 | 2.68 | 3.17 | model, with noise and sensitivities of the doubled-wire view | noise |
 | pushing_step, worse of a rising and a falling step, worst of three seeds | at most 1.0 GHz/V | 0.36 | 0.42 | 0.41 | doubled-wire view | push |
 | pushing_sine, 20 MHz, worst of three seeds | at most 1.0 GHz/V | 0.20 | 0.21 | 0.32 | doubled-wire view | push |
 | pushing untrimmed (code 0), printed beside it | | 3.65 | 5.76 | 2.52 | doubled-wire view | push |
 | pushing stretch, step and sine | at most 0.4 GHz/V | 0.36 | 0.418, missed | 0.407, missed | doubled-wire view | push |
-| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -70.5 | -60.9 | -55.0 | doubled-wire view | loop |
-| ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 185 | 155 | 158 | model | model |
+| reference_spur, control-line ripple over the last 20 cycles times Kvco | at most -35 dBc | -68.3 | -60.9 | -55.0 | doubled-wire view | loop |
+| ramp_margin, 10 C/ms from either end, worst of N = 14, 16, 18 | at least 50 mV | 164 | 156 | 72.9 | model | model |
 | ramp_loss_of_lock | 0 | 0 | 0 | 0 | model | model |
 | cold_start, reset release to lock, worst of N = 14, 16, 18 | at most 250 us | 157.2 | 157.2 | 157.2 | model | model |
-| power at tt, analog blocks in lock from the rail plus the controller | at most 20 mW | 5.51 (5.41 + 0.097) | | | doubled-wire view, and the synthesised controller at typical Liberty | loop |
-| static_phase_error (stretch) | at most 30 ps | 2.5 | -6.7 | 8.7 | doubled-wire view | loop |
-| model_agreement, response to a 40 ps phase step | at most 20% | 6.7 | 15.8 | 3.6 | model against the doubled-wire view | loop |
+| power at tt, analog blocks in lock from the rail plus the controller | at most 20 mW | 5.52 (5.42 + 0.097) | | | doubled-wire view, and the synthesised controller at typical Liberty | loop |
+| static_phase_error (stretch) | at most 30 ps | 2.1 | -6.7 | 8.7 | doubled-wire view | loop |
+| model_agreement, response to a 40 ps phase step | at most 20% | 7.4 | 16.3 | 3.6 | model against the doubled-wire view | loop |
 | lock_typical and lock_corners, two-run form | locked | 1 | 1 | 1 | doubled-wire view | loop |
 | logic_bench, failed checks of 50 cases | 0 | 0 | | | RTL and model | logic |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL in Icarus | logic |
@@ -75,8 +75,13 @@ analog blocks draw 4.35 and 6.93 mW at ss and ff (loop bench). Of the jitter at 
 tail and replica line gives 2.96 ps, the filter resistor 1.05, the ring 0.79, the pump
 0.24, the divider with the detector 0.12, the reference buffer 0.04, and a reference
 source stated at -150 dBc/Hz (not simulated) 0.11. The model agreement compares the
-transistors with the model given the loop bench's lock curve; with the fitted table
-alone it reads 41.0, 79.5 and 71.9%. The project's own rows, at the same runs:
+transistors with the fitted model that the model bench runs, with its kept rows (Model).
+The loop and model rows above, with the model rows below, come from signoff sim of each
+bench at each corner on 2026-12-22, after the fitted model took its kept rows; the loop
+ran at pump code 1 at tt (code 0 before), since the kept rows give the ring's gain at the
+lock point, and its spur, power and static phase at tt moved with it. Every other figure
+is from the fresh-clone CI run of a513249, which the later runs matched where they ran.
+The project's own rows, at the same runs:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -103,11 +108,14 @@ alone it reads 41.0, 79.5 and 71.9%. The project's own rows, at the same runs:
 | divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 | 0 | 0 | divider |
 | divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.96 | 2.79 | 1.44 | divider |
 | outbuf_duty, deviation from 50% | at most 5% | 0.41 | 0.95 | 0.17 | outbuf |
+| model_fitted_step, the model bench's fitted model against the whole transistor loop on a 40 ps phase step (signoff sim of 2026-12-22) | at most 20% | 7.39 | 16.3 | 3.64 | loop |
+| model_ring_lock, the fitted ring's lock point against the transistor ring's at the loop's band and trim, worst of the corner's temperature, -20 and 110 C (signoff sim of 2026-12-22) | at most 10 mV | 0.15 | 0.15 | 0.16 | loop |
+| model_ring_gain, the same for the ring's gain (signoff sim of 2026-12-22) | at most 20% | 2.6 | 3.2 | 1.3 | loop |
 
 Other figures of the same CI run: the code step of the replica is 0.44, 0.44 and 0.52
 GHz/V a code at tt, ss and ff (push bench, worst seed). The band and trim that the
 controller picks in the model at N = 16, with the pump code that the bench writes to ICP
-for the fitted Kvco, are band 19, trim 9, code 0 at tt, band 30, trim 17, code 1 at ss,
+for the fitted Kvco, are band 19, trim 9, code 1 at tt, band 30, trim 17, code 1 at ss,
 and band 1, trim 5, code 0 at ff. The controller itself leaves ICP at its reset value
 (code 4) until it is written. Tuning curves of every band at the three corners are in
 doc/tuning.png, the phase noise by source at tt in doc/phase_noise.png, and the routed
@@ -116,7 +124,7 @@ controller in doc/layout_ctrl.png.
 Standby in the model: relock from the kept codes takes 8.2 us at every corner, also
 after a move across the whole temperature range in standby, since the kept band still
 reaches N times 250 MHz. The fallback band search is shown on a parameter set whose
-ring moves 1.55 times per 60 C, where the kept band can no longer lock: the controller
+ring moves 1.47 times per 60 C, where the kept band can no longer lock: the controller
 times out after 20 us, searches again and locks 41.0 us after the exit (model bench of
 the same CI run, and the logic bench's standby_fallback case at tt, ss and ff).
 
@@ -146,19 +154,28 @@ the injector, the pump held whenever the preset is on). The pump must be held wh
 the preset pair sets vctrl, since the detector runs during the band search, so hold and
 preset are asserted together by design.
 
-The model bench fits the blocks at its corner from about 20 short ngspice runs
-(model/fit.py), then runs the model: bandwidth and peaking from the response to a
-reference phase step, cold start, and the 10 C/ms ramps from either end of -20 to 110 C
-with the band chosen at the start, each the worst of N = 14, 16 and 18. The loop bench
-runs the same fit with its ring table at the corner's own temperature, the only one its
-model reads, takes the band and trim that the controller picks in the model from a cold
-start at N = 16 and the pump code nearest the planned loop gain for the fitted Kvco
-(written to ICP, as an integrator would), runs the whole transistor loop at those codes,
-and compares the model's response to the same 40 ps phase step with the transistors'.
-The four ring runs that the loop bench makes at its band and trim also give the model a
-lock curve there, since the fitted table carries each trim as one ratio read at vmid and
-runs up to 0.9% off at the loop's own trim. The bench prints the comparison with the
-table alone beside it (step_error_table_pct).
+The model bench fits the blocks at its corner from short ngspice runs (model/fit.py):
+the ring table over band, vctrl and temperature at trim 16, the trim codes' ratios and
+pushing, the pump, detector and divider. The controller in the model then cold-starts at
+N = 14, 16 and 18 from the corner's temperature and from both ends of -20 to 110 C, and
+each band and trim code that it keeps gets a kept row: ring runs at that band and code
+at each table temperature, over the control range with its lock point and a point 50 mV
+either side. The cold starts run again until every code they keep has its row
+(model/run.py, fitted). The model's ring runs on a kept row wherever its band and code
+have one, and on the table elsewhere, during the band search and calibration. The model
+bench then runs the model: bandwidth and peaking from the response to a reference phase
+step, cold start, and the 10 C/ms ramps from either end of -20 to 110 C with the band
+chosen at the start, each the worst of N = 14, 16 and 18, and fails when a step or ramp
+runs at codes without a kept row. The loop bench makes the same fitted set with the same
+runs, takes the band and trim that the controller picks in it from a cold start at
+N = 16 and the pump code nearest the planned loop gain for its Kvco (written to ICP, as
+an integrator would), runs the whole transistor loop at those codes, and compares the
+model's response to the same 40 ps phase step with the transistors'. Its own ring runs
+at that band and trim, at the corner's temperature and at both ends of the range, judge
+the fitted ring's lock point and gain there (the project rows model_ring_lock and
+model_ring_gain). The model's calibration reads the trim codes' pushing at the corner's
+temperature only, so a cold start at either end of the range keeps the corner's trim
+code.
 
 The noise bench runs the budget (benches/noise.py, model/noise.py) at its corner. Short
 ring runs find the lock point, the band nearest N times 250 MHz at vmid and the vctrl
@@ -271,11 +288,12 @@ in the CI run, on a loaded machine, after the pump's one-fin devices were merged
 Settling from a preset phase error takes well over 100 cycles, more than 30 minutes a
 corner, so the loop bench uses the specification's two-run form and prints form = 2:
 
-- the model bench's fit runs at the corner, with its ring table at the corner's
-  temperature alone, while the model's builds and at tt the controller's synthesised
-  power run beside it; the controller in the model picks the band
-  and trim from a cold start at N = 16, and the pump code is the one nearest the
-  planned loop gain for the fitted Kvco;
+- the model bench's fitted set is made at the corner with its kept rows, while the
+  model's builds and at tt the controller's synthesised power run beside it; the
+  controller in the model picks the band and trim from a cold start at N = 16, and the
+  pump code is the one nearest the planned loop gain for the fitted Kvco;
+- ring runs at that band and trim at the other ends of -20 to 110 C find where the
+  transistor ring reaches N times 250 MHz there, to judge the fitted ring;
 - short ring runs at that band and trim, with the rails ramped from zero as in the
   whole loop, give Kvco and the line through the lock point;
 - the settling run closes the loop with transistor pfd, cp, lf and bias around a
@@ -288,9 +306,9 @@ corner, so the loop bench uses the specification's two-run form and prints form 
   40 ps early, and must show 16 ring cycles in every fb period, a first correction of the
   right sign, and the last 20 edges within 50 ps. The spur, power and static phase come
   from those last 20 cycles;
-- the model starts from the transistors' vctrl, filter state and lead, with the lock
-  curve from the ring runs at the loop's band and trim, and its phase error over the
-  same edges is compared with the transistors', each taken from its own settled offset;
+- the fitted model, the one that the model bench runs, starts from the transistors'
+  vctrl, filter state and lead, and its phase error over the same edges is compared
+  with the transistors', each taken from its own settled offset;
 - at tt the power row adds the controller's power at typical Liberty, estimated from
   its synthesised netlist, to the analog blocks' power from the rail.
 
@@ -305,7 +323,10 @@ the code is the fix, not built (doc/failures.rst, Ring and replica). The pump's 
 level misses its 5 mV at tt and ss (5.21 and 7.55 mV) since the bias core was raised to
 about 1.25 mA a branch for the jitter row, and the rail that this current drops moves
 the preset. The stretch pushing row misses at ss and ff (0.418 and 0.407 GHz/V against
-0.4). Pushing after trim holds only at the calibration's own temperature and supply:
+0.4). The model's calibration reads the trim codes' pushing at the corner's temperature
+only, so a cold start at the other end of -20 to 110 C keeps the corner's trim code,
+where the transistors' calibration would move it. Pushing after trim holds only at the
+calibration's own temperature and supply:
 with the code kept and the part moved to another corner of -20 to 110 C and 0.665 to
 0.735 V it reaches 5.55, 5.57 and 5.20 GHz/V at tt, ss and ff (push_held_trim, signoff
 sim of 2026-12-22); three attempts at a mend failed (Design failures, Ring and
