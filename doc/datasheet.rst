@@ -323,7 +323,7 @@ OFF, 1 BIAS, 2 BAND, 3 CAL, 4 RELOCK, 5 ACQ, 6 LOCKED and 7 STANDBY.
 The controller does not choose the pump code. ICP resets to code 4, and no loop figure
 below was taken there. The model and loop benches run the code whose current times the
 ring's gain at the lock point lies nearest 70 uA times 4.8 GHz/V. In the CI run of
-each bench's signoff sim of 2026-12-22 that was code 1 at tt and ss and code 0 at ff, at N = 16. The ring's measured
+the fresh-clone CI run of 84da209 on 2026-12-22 that was code 1 at tt and ss and code 0 at ff, at N = 16. The ring's measured
 gain is 6 to 10 GHz/V (Design failures, Closed loop).
 
 Operating conditions
@@ -416,18 +416,17 @@ controller waits for the bias, presets vctrl for 512 cycles and relocks from the
 codes. In the model this takes 8.2 us at every corner, also after a move across the
 whole temperature range in standby. When no lock follows within 20 us, a full band
 search runs. On a parameter set whose ring moves 1.47 times per 60 C, where the kept
-band can no longer lock, the loop locks 41.0 us after the exit (model bench, signoff
-sim of 2026-12-22).
+band can no longer lock, the loop locks 41.0 us after the exit (model bench of the
+fresh-clone CI run of 84da209 on 2026-12-22).
 
 Results
 -------
 
-Every figure below comes from the fresh-clone CI run of a507d8c on 2026-12-21, but those
-of the loop and model benches, which come from signoff sim of each at each corner on
-2026-12-22, after the fitted model took its kept rows. That CI run ended SIGNOFF OPEN,
-with every miss on the pending list (signoff/pending). The fresh-clone CI
-run of a513249 on 2026-12-21 gave every row the same figure, and took 37.5 minutes and
-281.6 CPU-minutes for make check on an 8-core 2.0 GHz machine (README, Benches). We sign the
+Every figure below comes from the fresh-clone CI run of 84da209 on 2026-12-22. That run
+ended SIGNOFF OPEN, with every miss on the pending list (signoff/pending), and gave every
+figure outside the loop and model benches as the fresh-clone CI run of a507d8c on
+2026-12-21 did. make check took 26.1 minutes and 190.5 CPU-minutes on an 8-core
+machine (README, Benches). We sign the
 doubled-wire view, which is the transistor schematic with the wire load of the ring and
 replica nets doubled in place of a layout, since no analog block is drawn on this kit.
 The source column names one of these:
@@ -447,7 +446,7 @@ The source column names one of these:
 A dash marks a corner at which the specification gives no limit. The schematic view's
 figures are in the margin table.
 
-.. list-table:: Rows of the specification, fresh-clone CI run of a507d8c on 2026-12-21 (bash .ci/run, signoff run signoff/pesclk.toml)
+.. list-table:: Rows of the specification, fresh-clone CI run of 84da209 on 2026-12-22 (bash .ci/run, signoff run signoff/pesclk.toml)
    :header-rows: 1
    :widths: 26 14 9 9 9 8 25
 
@@ -527,7 +526,7 @@ figures are in the margin table.
      - missed 5.57
      - missed 5.20
      - push
-     - doubled-wire view, blocks as drawn, signoff sim of 2026-12-22
+     - doubled-wire view, blocks as drawn
    * - reference_spur, control-line ripple over the last 20 cycles times Kvco (dBc)
      - at most -35
      - -68.3
@@ -694,12 +693,10 @@ at the slow corner and 0.505 ns at the fast one, and its hold slack 0.042 and
 Margins
 -------
 
-The specification's rows with the smallest margins are loop_peaking at ff (1.85 dB, 7%
-under 2 dB, model bench, signoff sim of 2026-12-22), band_high at ss (5.36 GHz, 14%
-above 4.7 GHz, CI run of a507d8c on 2026-12-21), model_agreement at ss (16.3%, 19% under
-20%, loop bench, signoff sim of 2026-12-22), jitter at tt (3.25 ps, 19% under 4 ps, CI
-run of a507d8c) and ramp_margin at ff (72.9 mV, 46% over 50 mV, model bench, signoff
-sim of 2026-12-22). loop_bandwidth at ff (8.99 MHz) lies 80% above 5 MHz. The cold
+In the fresh-clone CI run of 84da209 on 2026-12-22 the specification's rows with the
+smallest margins are loop_peaking at ff (1.85 dB, 7% under 2 dB, model), band_high at ss
+(5.36 GHz, 14% above 4.7 GHz), model_agreement at ss (16.3%, 19% under 20%), jitter at
+tt (3.25 ps, 19% under 4 ps) and ramp_margin at ff (72.9 mV, 46% over 50 mV, model). loop_bandwidth at ff (8.99 MHz) lies 80% above 5 MHz. The cold
 start (157.2 us) stays 37% under 250 us at every corner. Among the project's own block
 rows, osc_band_step_min at ss (2.02% against 2%), pump_match at ff (4.59% against 5%)
 and osc_vr_pole at ss (1.07 GHz against 1 GHz) are the closest.
@@ -723,7 +720,7 @@ Plots
    :width: 70%
 
    Lock transient at tt in the two-run form, settling run then the whole transistor
-   loop, loop bench of the CI run of a507d8c on 2026-12-21, doubled-wire view.
+   loop, loop bench of the fresh-clone CI run of 84da209 on 2026-12-22, doubled-wire view.
 
 .. figure:: phase_noise.png
    :width: 70%
@@ -781,8 +778,13 @@ Crossings (outside CI, run on 2026-12-20 before the bias and replica change):
   range runs under two cycles in the osc bench's 1.5 ns window, so that bench stops. The
   ring still oscillates.
 
-Design finding not fixed:
+Design findings not fixed:
 
+- The model's calibration reads the trim codes' pushing at the corner's temperature
+  only, so a cold start at the other end of -20 to 110 C keeps the corner's trim code (9
+  at tt, 17 at ss, 5 at ff), where the transistors' calibration moves with temperature
+  and supply (push bench, held-trim points). The ramp rows from that end run on the
+  model's ring at the model's code.
 - At ff and -20 C with vctrl at 0.15 and 0.20 V the ring's swing (vr about 0.32 V) does
   not switch the output buffer, so clk_div stays flat. The recovery of a loop that falls
   there has not been simulated.

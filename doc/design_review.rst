@@ -192,7 +192,7 @@ signoff/pending.
        between edges, and the flow's repair is bounded. Push, divider, osc, pfd, fit and
        noise runs lost work that no figure reads (doc/failures.rst, CI time). The
        model's Verilator builds go through ccache and its ramps run at half the CPU,
-       the loop bench fits only its own temperature and builds beside its fit, the
+       the loop bench builds beside its fit, the
        push and fit runs start settled, the pump's hold runs on its own deck, the flow
        runs in two sessions, and benches off the loop's path run under nice 5
        (doc/failures.rst, CI time, second round). The flow runs with jemalloc on eight

@@ -31,9 +31,10 @@ results with the run behind each figure, margins, plots and open items for integ
 The doubled-wire view signs. Every ring and replica net, and the core's vr, vb0, outp
 and outn, carries 0.3 fF of wire, while every other local net keeps 0.15 fF. Each
 figure below comes from the `signoff run signoff/pesclk.toml` of `bash .ci/run` in a
-fresh clone of a513249 on 2026-12-21, in the doubled-wire view, which ended SIGNOFF OPEN
-with every miss on signoff/pending. Every figure is the same as in the fresh-clone run
-of a507d8c, from which the plots are drawn. Rows marked model come from the real-number model,
+fresh clone of 84da209 on 2026-12-22, in the doubled-wire view, which ended SIGNOFF OPEN
+with every miss on signoff/pending. Every figure outside the loop and model benches is
+the same as in the fresh-clone run of a507d8c, from which the tuning and phase noise
+plots are drawn. Rows marked model come from the real-number model,
 fitted at the corner to short runs of the blocks by the same bench. doc/margins.rst
 gives the margins in both views and the crossings from the runs of 2026-12-20, before
 the bias and replica change for the jitter row, and was not run again.
@@ -76,11 +77,9 @@ tail and replica line gives 2.96 ps, the filter resistor 1.05, the ring 0.79, th
 0.24, the divider with the detector 0.12, the reference buffer 0.04, and a reference
 source stated at -150 dBc/Hz (not simulated) 0.11. The model agreement compares the
 transistors with the fitted model that the model bench runs, with its kept rows (Model).
-The loop and model rows above, with the model rows below, come from signoff sim of each
-bench at each corner on 2026-12-22, after the fitted model took its kept rows; the loop
-ran at pump code 1 at tt (code 0 before), since the kept rows give the ring's gain at the
-lock point, and its spur, power and static phase at tt moved with it. Every other figure
-is from the fresh-clone CI run of a513249, which the later runs matched where they ran.
+The loop ran at pump code 1 at tt (code 0 before the fitted model took its kept rows),
+since the kept rows give the ring's gain at the lock point, and its spur, power and
+static phase at tt moved with it.
 The project's own rows, at the same runs:
 
 | row | limit | tt | ss | ff | bench |
@@ -93,7 +92,7 @@ The project's own rows, at the same runs:
 | osc_ring_power, ring and tail | at most 2 mW at tt | 1.58 | | | osc |
 | push_tail_headroom, tail Vsd with the injector on | at least 0.15 V | 0.30 | 0.29 | 0.33 | push |
 | push_calibration, cal_fail flags | 0 | 0 | 0 | 0 | push |
-| push_held_trim, band and code kept from a calibration at another corner of -20 to 110 C and 0.665 to 0.735 V, blocks as drawn (signoff sim of 2026-12-22) | at most 1.0 GHz/V | missed 5.55 | missed 5.57 | missed 5.20 | push |
+| push_held_trim, band and code kept from a calibration at another corner of -20 to 110 C and 0.665 to 0.735 V, blocks as drawn | at most 1.0 GHz/V | missed 5.55 | missed 5.57 | missed 5.20 | push |
 | pfd_dead_zone, on pumped charge | at most 1 ps | 0.000 | 0.000 | 0.000 | pfd |
 | pfd_charge_gain | 50 to 100 uA | 72.2 | 70.4 | 80.3 | pfd |
 | pfd_reset_pulse, with the pump, bias and filter as its loads | 20 to 80 ps | 46.2 | 61.8 | 36.5 | pfd |
@@ -108,9 +107,9 @@ The project's own rows, at the same runs:
 | divider_ratios, wrong counts over 8 and 14 to 18 at 4 GHz | 0 | 0 | 0 | 0 | divider |
 | divider_margin, top count frequency over the ring at band 31 and the top of vctrl | at least 1 | 1.96 | 2.79 | 1.44 | divider |
 | outbuf_duty, deviation from 50% | at most 5% | 0.41 | 0.95 | 0.17 | outbuf |
-| model_fitted_step, the model bench's fitted model against the whole transistor loop on a 40 ps phase step (signoff sim of 2026-12-22) | at most 20% | 7.39 | 16.3 | 3.64 | loop |
-| model_ring_lock, the fitted ring's lock point against the transistor ring's at the loop's band and trim, worst of the corner's temperature, -20 and 110 C (signoff sim of 2026-12-22) | at most 10 mV | 0.15 | 0.15 | 0.16 | loop |
-| model_ring_gain, the same for the ring's gain (signoff sim of 2026-12-22) | at most 20% | 2.6 | 3.2 | 1.3 | loop |
+| model_fitted_step, the model bench's fitted model against the whole transistor loop on a 40 ps phase step | at most 20% | 7.39 | 16.3 | 3.64 | loop |
+| model_ring_lock, the fitted ring's lock point against the transistor ring's at the loop's band and trim, worst of the corner's temperature, -20 and 110 C | at most 10 mV | 0.15 | 0.15 | 0.16 | loop |
+| model_ring_gain, the same for the ring's gain | at most 20% | 2.6 | 3.2 | 1.3 | loop |
 
 Other figures of the same CI run: the code step of the replica is 0.44, 0.44 and 0.52
 GHz/V a code at tt, ss and ff (push bench, worst seed). The band and trim that the
@@ -224,31 +223,31 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 
 | block | ports | design |
 |---|---|---|
-| pfd | ref fb up upb dn dnb vdd vss | tristate, two dynamic resettable flip-flops, an AND and a reset delay of about 19 ps (45 ps pulses at tt) |
+| pfd | ref fb up upb dn dnb vdd vss | 0.8 / 0.8, 0.9 / 0.9, 0.9 / 0.9 |
 | cp | up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss | current steering, 70 uA at code 4, scaled (4 + code)/8; degenerated low-density source and sink units (48 and 96 fins a unit), the source following the sink through a replica loop; dummy node held at vctrl by a rail-to-rail buffer; hold parks both currents; preset through a switched pair of 10 kOhm resistors |
 | lf | vctrl vss | 2.2 kOhm in series with 52 pF, 1.2 pF shunt |
 | ring | vr band4..band0 en outp outn vdd vss | three pseudo-differential stages with cross-coupled pairs on the virtual rail vr, 5-bit binary capacitor bank on each output, 2 pF on vr |
 | replica | vctrl therm30..therm0 ibias vb0 vr vddo vss | 160 uA reference, diode PMOS over a cascode and the vctrl device, 2:1 tail mirror, 31 switched fractional cells each on a 2 kOhm source resistor, vb0 decoupled to vddo |
 | inject | en ibias vddo vss | switched NMOS sink, 5 mA |
-| divider | in en p3 p2 p1 p0 ext out vdd vss | four TSPC 2/3 cells, ratio 16 + p, or 8 + p2..p0 with ext high |
+| divider | in en p3 p2 p1 p0 ext out vdd vss | 6.4 / 7.0, 5.6 / 5.6, 6.8 / 5.7 |
 | bias | en ibias_cp ibias_rep ibias_inj ibias_buf vdd vss | constant-gm beta multiplier with start-up, about 1.25 mA a branch for low noise; 10 uA to the pump, injector and buffer, 160 uA to the replica |
-| outbuf | inp inn en ibias clkp clkn clk_div vdd vss | cross-coupled level shifter to the rail, separate drivers for the outputs and the divider |
+| outbuf | inp inn en ibias clkp clkn clk_div vdd vss | 0.3 / 0.4, 0.3 / 0.4, 0.3 / 0.5 |
 
 ## Benches
 
 | bench | blocks | what it measures | CPU / wall minutes at tt, ss, ff |
 |---|---|---|---|
-| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 4.9 / 6.0, 4.9 / 6.0, 5.5 / 6.5 |
-| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail; and the blocks as drawn calibrated at each corner of -20 to 110 C and 0.665 to 0.735 V, their band and code read with a rising step at the other three | 11.7 / 14.0, 10.6 / 12.2, 13.3 / 14.8 |
-| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 5.0 / 4.8, 5.1 / 4.8, 4.9 / 4.4 |
-| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 1.4 / 1.4, 1.4 / 1.4, 1.4 / 1.4 |
-| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency, and a short ring run at band 31 and the top of vctrl for the margin | 11.0 / 11.8, 10.0 / 11.0, 12.1 / 11.3 |
-| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0.5 / 0.9, 0.5 / 0.9, 0.6 / 1.0 |
-| model | all nine | fits of every block at the corner, then bandwidth, peaking, cold start, ramps and standby in the model | 7.0 / 4.7, 8.2 / 4.6, 7.9 / 4.7 |
-| noise | pfd, cp, lf, ring, replica, divider, bias, outbuf | lock point from ring runs, the ring's impulse sensitivity, .noise at frozen points of the ring, the pump, the filter resistor and the driven edges, the jitter by source | 7.9 / 13.5, 8.2 / 13.6, 10.9 / 12.8 |
-| loop | all nine | the same fit at the corner's own temperature and the controller's codes in the model, settling, the whole transistor loop started in lock, the model's response against it, and at tt the controller's synthesised power | 22.1 / 20.3, 20.9 / 18.9, 28.0 / 24.6 |
-| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 2.2 / 2.6, once |
-| flow | RTL | the controller through the kit's stock stages in two OpenROAD sessions up to the routed layout and its parasitics (flow/run.sh, flow/layout.tcl), then its own timing of the routed layout at the slow and fast Liberty corners with a 5% derate, violations, area, cells and power | 11.9 / 7.7, once |
+| osc | ring, replica, bias | all 32 bands at the two marks and vmid: band edges, overlap, tuning, Kvco, band steps, vr pole | 2.9 / 3.6, 2.8 / 3.5, 3.2 / 3.9 |
+| push | ring, replica, inject, bias | the calibration's five-step sign search at held vctrl over three mismatch seeds, then pushing from a rising and a falling 10 mV rail step and a 10 mVpp 20 MHz sine, untrimmed figure, code step, 1 + gds0/gm0 of the tail; and the blocks as drawn calibrated at each corner of -20 to 110 C and 0.665 to 0.735 V, their band and code read with a rising step at the other three | 10.5 / 12.6, 10.0 / 11.3, 11.2 / 11.0 |
+| pump | cp, lf, bias | currents and code ratio, up/down match and compliance over three mismatch seeds, preset level, hold droop over 25 us and under a 10 mV rail step | 2.7 / 2.6, 2.9 / 2.9, 2.8 / 2.7 |
+| pfd | pfd, cp, lf, bias | dead zone on the pumped charge, reset pulse and skews at the pump's switch gates | 0.8 / 0.8, 0.9 / 0.9, 0.9 / 0.9 |
+| divider | divider, outbuf, ring, replica, bias | ratios 8 and 14 to 18, top input frequency, and a short ring run at band 31 and the top of vctrl for the margin | 6.4 / 7.0, 5.6 / 5.6, 6.8 / 5.7 |
+| outbuf | outbuf | duty and swing into a kit INVx4 and 10 fF, power | 0.3 / 0.4, 0.3 / 0.4, 0.3 / 0.5 |
+| model | all nine | fits of every block at the corner, cold starts and ring runs for the kept rows at every band and trim that the controller keeps, then bandwidth, peaking, cold start, ramps and standby in the model | 6.4 / 3.8, 6.1 / 3.7, 6.9 / 4.9 |
+| noise | pfd, cp, lf, ring, replica, divider, bias, outbuf | lock point from ring runs, the ring's impulse sensitivity, .noise at frozen points of the ring, the pump, the filter resistor and the driven edges, the jitter by source | 4.4 / 9.0, 4.4 / 9.0, 5.5 / 7.5 |
+| loop | all nine | the model bench's fitted set and the controller's codes in it, ring runs at those codes at the corner's temperature and both ends of the range against the fitted ring, settling, the whole transistor loop started in lock, the model's response against it, and at tt the controller's synthesised power | 16.1 / 12.8, 13.7 / 11.5, 18.6 / 15.6 |
+| logic | RTL and model | 50 self-checking cases at the tt, ss and ff parameter sets, one in Icarus, and the Icarus reset test | 0.9 / 1.0, once |
+| flow | RTL | the controller through the kit's stock stages in two OpenROAD sessions up to the routed layout and its parasitics (flow/run.sh, flow/layout.tcl), then its own timing of the routed layout at the slow and fast Liberty corners with a 5% derate, violations, area, cells and power | 5.9 / 4.1, once |
 
 Each bench prints its own CPU seconds, its child processes included, and its wall
 seconds (cpu_s and wall_s). The figures above come from the CI run named under Results,
@@ -257,24 +256,21 @@ at a time, the model's cases four, the other benches two or three, and the flow 
 threads with jemalloc. Every bench but osc, model, loop and pfd runs under nice 5, so
 that each loop corner's one chain of runs in sequence keeps a core, and the model's
 Verilator builds go through ccache, which CI starts empty under build/. Every bench's
-time-out is at least twice its wall time there. The specification phase took 31.4
-minutes and 240 CPU-minutes. The loop bench starts as the model jobs end, 4.7 to 6
-minutes in, and at ff ends under a minute before the phase does. The faults took 5.9
-minutes and 41 CPU-minutes, set by the flow under the SDC fault. The whole `bash
-.ci/run` took 37.5 minutes and 281.6 CPU-minutes (/usr/bin/time, printed at the end of
-its log), within the project's 45 minutes and 330 CPU-minutes, against 47.4 and 352.5 in
-the CI run of a507d8c. This machine's speed moves by a factor of about two within a run,
+time-out is at least twice its wall time there. The specification phase took 21.0
+minutes and the faults 5.0 minutes. make check took 26.1 minutes and 190.5 CPU-minutes
+(printed at the end of the CI log), within the project's 45 minutes and 330 CPU-minutes
+and its aim of 30 and 240; the fresh-clone CI run of 9824d39, before the fitted model
+took its kept rows, took 20.3 and 153.5. The kept rows cost the model bench 10 to 15
+ring runs a corner, and the loop bench as many, with six more for the table's other
+temperatures and three to six at the ends of the range. This machine's speed moves by a factor of about two within a run,
 so CPU-minutes stand for the run that gave them (doc/failures.rst, CI time, third
-round). With its held-trim reads added, the push bench took 9.1 / 9.6, 8.6 / 9.2 and
-10.2 / 9.5 CPU / wall minutes at tt, ss and ff in the fresh-clone CI run of 9824d39 on
-2026-12-22, whose make check took 20.3 minutes and 153.5 CPU-minutes, SIGNOFF OPEN with
-every miss on signoff/pending. The pump and push benches loop over three
+round). The pump and push benches loop over three
 fixed mismatch seeds (15 mV sigma of threshold on one fin, 15 mV/sqrt(n) on a device of
 n fins in all) inside one run.
 
 The faults of signoff/pesclk.toml, each a patch applied to a copy: the pump's output
-mirror at four times its size (caught by loop_bandwidth in the model bench: 42.3 to
-74.5 MHz), the clkn driver's pull-up at the divider driver's size (caught by
+mirror at four times its size (caught by loop_bandwidth in the model bench: 41.2 to
+58.7 MHz), the clkn driver's pull-up at the divider driver's size (caught by
 outbuf_duty: 7.7 to 19.0%), the calibration's decision sign inverted (caught by
 logic_bench: 62 failed checks) and the SDC periods written in ns where the platform
 takes ps (caught by flow_setup: -1.678 ns). These figures are from the fault runs of
@@ -332,9 +328,9 @@ with the code kept and the part moved to another corner of -20 to 110 C and 0.66
 sim of 2026-12-22); three attempts at a mend failed (Design failures, Ring and
 replica). The detector without its reset delay is still not caught, because on this kit it
 still works. The crossings and the schematic view of the margin table were run before
-the bias and replica change and not again. The fresh-clone CI run of a513249 took 37.5
-minutes and 281.6 CPU-minutes, within the project's 45 minutes and 330 CPU-minutes and
-short of its aim of 30 and 240.
+the bias and replica change and not again. The fresh-clone CI run of 84da209 took 26.1
+minutes and 190.5 CPU-minutes for make check, within the project's 45 minutes and 330
+CPU-minutes and its aim of 30 and 240.
 signoff/pending lists every row, part and fault that is not met or not built, with its
 reason, and CI prints it. doc/design_review.rst keeps the review findings with the run
 that covers each, and doc/failures.rst the design failures met so far.
