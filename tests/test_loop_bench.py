@@ -312,3 +312,40 @@ def test_tuning_errors_refuse_missing_or_misplaced_runs():
         loop.tuning_errors(fit, params, 25.0, 9, 16, {0.30: 3.6e9, 0.34: 3.9e9, 0.35: 4e9}, 0.30)
     with pytest.raises(ValueError):
         loop.tuning_errors(fit, params, 25.0, 9, 16, {**points, 0.34: 0.0}, 0.34)
+
+
+def test_lock_error_is_the_model_frequency_error_over_the_runs_gain():
+    fit, params, points = tuning_case(3.90e9, 10e9)
+    model = 1 / straight_period(0.34)
+    # the model runs faster than the runs at their lock point, so it locks lower
+    assert loop.lock_error_mv(fit, params, 25.0, 9, 16, points, 0.34) == pytest.approx(
+        1e3 * (3.90e9 - model) / 10e9, rel=1e-9)
+    fit, params, points = tuning_case(3.94e9, 6.4e9)
+    assert loop.lock_error_mv(fit, params, 25.0, 9, 16, points, 0.34) > 0
+
+
+def test_ring_ends_run_at_the_other_ends_and_move_the_span_to_the_lock(monkeypatch):
+    fit, params, _ = tuning_case(3.90e9, 10e9)
+    params = dict(params, vdd=[0.7])
+    runs = []
+
+    def ring(corner, folder, band, trim, vtune, temperature=None):
+        runs.append((vtune, temperature))
+        # the transistors reach 4 GHz at 0.25 V, far below the model's lock point
+        return 4e9 + 8e9 * (vtune - 0.25)
+
+    monkeypatch.setattr(loop, "ring_frequency", ring)
+    corner = {"vdd": 0.7, "temp": -20.0}
+    ends = loop.oscillator_ends(corner, "folder", 9, 16, fit, params)
+    assert list(ends) == [110.0] and all(temperature == 110.0 for _, temperature in runs)
+    points, lock = ends[110.0]
+    assert lock == pytest.approx(0.25) and min(points) < lock < max(points)
+    assert len(runs) == 5  # a first span, a second at the secant's lock point, then the lock run
+
+
+def test_ring_ends_fail_outside_the_control_range(monkeypatch):
+    fit, params, _ = tuning_case(3.90e9, 10e9)
+    params = dict(params, vdd=[0.7])
+    monkeypatch.setattr(loop, "ring_frequency", lambda *args, **kwargs: 4e9 + 8e9 * (args[4] - 0.05))
+    with pytest.raises(ValueError):
+        loop.oscillator_ends({"vdd": 0.7, "temp": 25.0}, "folder", 9, 16, fit, params)
