@@ -223,15 +223,15 @@ included by the loop decks. Every supply pin of the blocks is tied to vddo.
 
 | block | ports | design |
 |---|---|---|
-| pfd | ref fb up upb dn dnb vdd vss | 0.8 / 0.8, 0.9 / 0.9, 0.9 / 0.9 |
+| pfd | ref fb up upb dn dnb vdd vss | tristate, two dynamic resettable flip-flops, an AND and a reset delay of about 19 ps (45 ps pulses at tt) |
 | cp | up upb dn dnb hold preset icp2 icp1 icp0 ibias vctrl vdd vss | current steering, 70 uA at code 4, scaled (4 + code)/8; degenerated low-density source and sink units (48 and 96 fins a unit), the source following the sink through a replica loop; dummy node held at vctrl by a rail-to-rail buffer; hold parks both currents; preset through a switched pair of 10 kOhm resistors |
 | lf | vctrl vss | 2.2 kOhm in series with 52 pF, 1.2 pF shunt |
 | ring | vr band4..band0 en outp outn vdd vss | three pseudo-differential stages with cross-coupled pairs on the virtual rail vr, 5-bit binary capacitor bank on each output, 2 pF on vr |
 | replica | vctrl therm30..therm0 ibias vb0 vr vddo vss | 160 uA reference, diode PMOS over a cascode and the vctrl device, 2:1 tail mirror, 31 switched fractional cells each on a 2 kOhm source resistor, vb0 decoupled to vddo |
 | inject | en ibias vddo vss | switched NMOS sink, 5 mA |
-| divider | in en p3 p2 p1 p0 ext out vdd vss | 6.4 / 7.0, 5.6 / 5.6, 6.8 / 5.7 |
+| divider | in en p3 p2 p1 p0 ext out vdd vss | four TSPC 2/3 cells, ratio 16 + p, or 8 + p2..p0 with ext high |
 | bias | en ibias_cp ibias_rep ibias_inj ibias_buf vdd vss | constant-gm beta multiplier with start-up, about 1.25 mA a branch for low noise; 10 uA to the pump, injector and buffer, 160 uA to the replica |
-| outbuf | inp inn en ibias clkp clkn clk_div vdd vss | 0.3 / 0.4, 0.3 / 0.4, 0.3 / 0.5 |
+| outbuf | inp inn en ibias clkp clkn clk_div vdd vss | cross-coupled level shifter to the rail, separate drivers for the outputs and the divider |
 
 ## Benches
 
