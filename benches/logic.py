@@ -125,7 +125,7 @@ def vmid(params):
 
 # The kept rows of a fitted set are ring runs at the codes that its own controller keeps,
 # so a derived set, whose ring, pushing or codes differ, runs on its table alone.
-KEPT = ("kept_band", "kept_trim", "kept_v", "kept_period")
+KEPT = load("fit").KEPT
 
 
 def table_only(params):

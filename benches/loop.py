@@ -269,8 +269,7 @@ def simulate(deck, cells, corner, folder, name, params, vectors, stop, kit_cells
     folder.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches" / deck).read_text()
     if temperature is not None:
-        title, rest = body.split("\n", 1)
-        body = f"{title}\n.temp {temperature:g}\n{rest}"
+        body = spice.with_temperature(body, temperature)
     settings = dict(params)
     begun = time.time()
     for attempt in range(2):

@@ -269,12 +269,6 @@ def held_tag(temp, vdd):
     return f"{('cold', 'hot')[HELD_TEMPS.index(temp)]}_{('low', 'high')[HELD_VDDS.index(vdd)]}"
 
 
-def with_temperature(deck, temp):
-    """Deck with a .temp line after its title, which comes after the corner's own."""
-    title, body = deck.split("\n", 1)
-    return f"{title}\n.temp {temp:g}\n{body}"
-
-
 class Seed:
     """One netlist of the blocks at one temperature and supply: a mismatch seed, or the
     blocks as drawn (seed None) at a held-trim point."""
@@ -286,7 +280,7 @@ class Seed:
                 raise ValueError("a run without mismatch is a held-trim point and needs its temperature and supply")
             self.folder = (Path(folder) / held_tag(temp, vdd)).resolve()
             text = block_text(corner)
-            deck = with_temperature(deck, temp)
+            deck = spice.with_temperature(deck, temp)
             corner = dict(corner, vdd=vdd, temp=temp)
         else:
             self.folder = (Path(folder) / f"seed{seed}").resolve()

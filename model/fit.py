@@ -719,18 +719,22 @@ def tuning_points(vdd):
     return [END, MARK, vdd / 2 - NEAR, vdd / 2, vdd / 2 + NEAR, vdd - MARK, vdd - END]
 
 
-def ring_segments(process, vdd, band):
-    points = tuning_points(vdd)
+def sweep_segments(process, vdd, band, code, controls):
+    """Segments of one ring run over controls in the order given, each settling for its move from the last."""
     segments = []
-    for index, vctrl in enumerate(points):
+    for index, vctrl in enumerate(controls):
         if index == 0:
             settle = STARTUP[process]
         else:
-            settle = SETTLE_LARGE if abs(vctrl - points[index - 1]) > 0.1 else SETTLE_SMALL
-        window = WINDOW_PERIODS * guessed_period(process, band, vctrl, vdd)
-        segments.append({"vctrl": vctrl, "band": band, "code": MID_CODE, "rail": vdd,
+            settle = SETTLE_LARGE if abs(vctrl - controls[index - 1]) > 0.1 else SETTLE_SMALL
+        window = WINDOW_PERIODS * guessed_period(process, band, vctrl, vdd, code)
+        segments.append({"vctrl": vctrl, "band": band, "code": code, "rail": vdd,
                          "settle": settle, "window": window})
     return segments
+
+
+def ring_segments(process, vdd, band):
+    return sweep_segments(process, vdd, band, MID_CODE, tuning_points(vdd))
 
 
 def check_segments(process, vdd, bands):
@@ -762,18 +766,7 @@ KEPT_ORDER = (3, 4, 5, 6, 2, 1, 0)
 
 def kept_segments(process, vdd, band, code, axis):
     """Segments of a kept row's run in KEPT_ORDER over its axis points."""
-    segments, previous = [], None
-    for index in KEPT_ORDER:
-        vctrl = axis[index]
-        if previous is None:
-            settle = STARTUP[process]
-        else:
-            settle = SETTLE_LARGE if abs(vctrl - previous) > 0.1 else SETTLE_SMALL
-        previous = vctrl
-        window = WINDOW_PERIODS * guessed_period(process, band, vctrl, vdd, code)
-        segments.append({"vctrl": vctrl, "band": band, "code": code, "rail": vdd,
-                         "settle": settle, "window": window})
-    return segments
+    return sweep_segments(process, vdd, band, code, [axis[index] for index in KEPT_ORDER])
 
 
 def in_axis_order(values):
@@ -804,8 +797,7 @@ class Fit:
         where.mkdir(parents=True, exist_ok=True)
         text = (ROOT / "benches" / deck).read_text()
         if temperature is not None and abs(temperature - self.corner["temp"]) > 1e-9:
-            title, body = text.split("\n", 1)
-            text = f"{title}\n.temp {temperature:g}\n{body}"
+            text = spice.with_temperature(text, temperature)
         values = {key: (f"{value:.9g}" if isinstance(value, float) else str(value)) for key, value in params.items()}
         composed = spice.compose(text, self.corner, cells, ROOT, where, params=values, kit_cells=kit_cells)
         started = time.time()

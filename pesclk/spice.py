@@ -246,3 +246,9 @@ def compose(deck_text, corner, cells, root, folder, params=None, kit_cells=None)
     values.update(params or {})
     overrides = [f".param {key}={value}" for key, value in values.items()]
     return "\n".join([title] + preamble + body + overrides + [".end"]) + "\n"
+
+
+def with_temperature(deck, temp):
+    """Deck with a .temp line after its title, which comes after the corner's own."""
+    title, body = deck.split("\n", 1)
+    return f"{title}\n.temp {temp:g}\n{body}"

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pesclk import spice
+
 SPEC = importlib.util.spec_from_file_location("push_bench", Path(__file__).resolve().parents[1] / "benches" / "push.py")
 push = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(push)
@@ -423,7 +425,7 @@ def test_held_tag_refuses_a_point_inside_the_range():
 
 
 def test_with_temperature_puts_the_line_after_the_title():
-    deck = push.with_temperature("title\n.param a=1\n.end\n", 110.0)
+    deck = spice.with_temperature("title\n.param a=1\n.end\n", 110.0)
     assert deck.splitlines()[:3] == ["title", ".temp 110", ".param a=1"]
 
 
